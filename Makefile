@@ -1,0 +1,65 @@
+# zinc-trip: make targets (the specification's "Make targets", and the project's own)
+SHELL      := /bin/bash
+CONFIG     := signoff/zt_comp.toml
+SWEEP      := signoff/corners.toml
+CELLS      := zt_bias zt_preamp zt_d2s zt_outbuf zt_testmux
+NETLISTS   := $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+JOBS       ?= $(shell nproc)
+BENCHES    := tpd preamp_ac noise offset zin idd ipd startup headroom tg
+SEED       ?= 7
+SAMPLES    ?= 50
+MODE       ?=
+TCLSH      ?= tclsh
+
+.PHONY: all netlist typ corners mc ate core model test signoff clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem writes one leaf netlist a cell; an empty HOME needs its .xschem folder first.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist "$${HOME:-/tmp}/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/netlist $< >build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist: $@ has no .subckt line (see build/netlist/$*.log)"; exit 1; }
+
+# Every bench at the typical corner, mismatch off; the figures as a table.
+# Here and in corners, mc and ate, signoff's exit status (a failed run, a missed row) is kept
+# past tee and stands once the Tcl script has printed and passed.
+typ: netlist
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/typ | tee build/typ.log; \
+	  status=$${PIPESTATUS[0]}; $(TCLSH) scripts/results.tcl build/typ.log && exit $$status
+
+# The designers' sweep: five processes at 1.62 and 1.98 V, -40 and 125 C (not a sign-off).
+corners: netlist
+	signoff sim $(SWEEP) $(BENCHES) --samples 0 -j $(JOBS) --out build/signoff/corners | tee build/corners.log; \
+	  status=$${PIPESTATUS[0]}; $(TCLSH) scripts/results.tcl build/corners.log && exit $$status
+
+# Offset under mismatch from one seed: the samples and their sigma.
+mc: netlist
+	@$(TCLSH) scripts/check_arg.tcl seed "$(SEED)"
+	@$(TCLSH) scripts/check_arg.tcl samples "$(SAMPLES)"
+	signoff sim $(CONFIG) offset --corner tt --samples $(SAMPLES) --seed $(SEED) -j $(JOBS) --out build/signoff/mc | tee build/mc.log; \
+	  status=$${PIPESTATUS[0]}; $(TCLSH) scripts/mc_summary.tcl build/signoff/mc $(SAMPLES) && exit $$status
+
+# The tester's view: MODE=offset prints the trip point, MODE=gain the ATEST gain.
+ate: netlist
+	@$(TCLSH) scripts/check_arg.tcl mode "$(MODE)"
+	signoff sim $(CONFIG) ate_$(MODE) --corner tt --samples 0 -j $(JOBS) --out build/signoff/ate | tee build/ate.log; \
+	  status=$${PIPESTATUS[0]}; $(TCLSH) scripts/ate_readout.tcl "$(MODE)" build/ate.log && exit $$status
+
+core:
+	@echo "make core: not built yet (the drawn core is the next issue)"; exit 1
+
+model:
+	@echo "make model: not built yet (the real-number model is a later issue)"; exit 1
+
+# What CI runs: the Tcl tests, the netlists, then the sign-off.
+test: netlist
+	$(TCLSH) tests/all.tcl
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,35 @@
+* noise: input-referred preamp noise of zt_comp, 1 kHz to 500 MHz (an estimate from .noise)
+* Output O2P-O2N, referred to the differential source. vn_uvrms with the two 500 ohm source
+* resistors noiseless (the specification's figure), vn_src_uvrms with them noisy.
+.include spice/zt_ctrl.spice
+.include spice/zt_comp.spice
+.param vcm=1.05
+vdd  vdd  0 {vdd}
+vbuf vddb 0 {vdd}
+ven  en   0 {vdd}
+vtm1 tm1  0 0
+vtm0 tm0  0 0
+vd vdn 0 dc 0 ac 1
+bp sp 0 v = {vcm} + v(vdn)/2
+bn sn 0 v = {vcm} - v(vdn)/2
+* the source: noiseless 500 ohm a side first, then noisy
+rsp sp inp 500 noisy=0
+rsn sn inn 500 noisy=0
+vtp tp 0 {vcm}
+vtn tn 0 {vcm}
+xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 out zt_comp
+xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
+.control
+set num_threads=1
+noise v(xdut.o2p,xdut.o2n) vd dec 20 1k 500meg
+setplot noise2
+let vn_uvrms = inoise_total*1e6
+print vn_uvrms
+alter rsp noisy=1
+alter rsn noisy=1
+noise v(xdut.o2p,xdut.o2n) vd dec 20 1k 500meg
+setplot noise4
+let vn_src_uvrms = inoise_total*1e6
+print vn_src_uvrms
+.endc
+.end

@@ -1,0 +1,14 @@
+* zt_comp: the zinc-trip comparator, top level (hand-written).
+* Pins: VDD VSS INP INN TP TN ATP ATN EN TM1 TM0 OUT.
+* OUT is high when the selected P input is above N by more than the trip point;
+* low in power-down (EN low) and until the bias reports RDY.
+* Leaf blocks are the xschem netlists in build/netlist; zt_ctrl is spice/zt_ctrl.spice.
+* A bench includes spice/zt_ctrl.spice and this file.
+.subckt zt_comp VDD VSS INP INN TP TN ATP ATN EN TM1 TM0 OUT
+xctrl VDD VSS EN TM1 TM0 PD PDB TSEL TSELB AEN AENB zt_ctrl
+xbias VDD VSS PD PDB VBN RDY zt_bias
+xmux  VDD VSS INP INN TP TN GP GN O2P O2N ATP ATN TSEL TSELB AEN AENB zt_testmux
+xpre  VDD VSS GP GN VBN O2P O2N zt_preamp
+xd2s  VDD VSS O2P O2N VBN PD D zt_d2s
+xbuf  VDD VSS D PDB RDY OUT zt_outbuf
+.ends zt_comp
