@@ -22,7 +22,8 @@ The plan's ``zin`` probed one gate at a time and each pair differentially, never
 phase. With split tails the bridge carries nothing in common mode, so each source is a follower
 into its own small capacitance, and that is where the real part is most negative. In the first
 cut, with the plan's plain bridge, the common-mode conductance without shunts reached -0.71 mS
-at 5 GHz at ff_cold, twice the differential figure. The bridge is now centre-tapped and the tap
+at 5 GHz at ff_cold, twice the differential figure (a ``zin`` run without shunts on a scratch
+copy of the first cut, 2026-12-24). The bridge is now centre-tapped and the tap
 bypassed, ``zin`` drives the gates in phase as well, and that drive counts in ``re_min_ohm`` and
 in a row of its own.
 
