@@ -4,213 +4,290 @@ K {}
 V {}
 S {}
 E {}
-T {zt_preamp: two RC-degenerated, resistively loaded stages (the drawn core)} -400 -420 0 0 0.5 0.5 {}
-T {Capacitors marked WIRE LOAD stand for routing until the core is drawn.} -400 -326 0 0 0.25 0.25 {}
-T {O1P rises with GP, O2P with O1P: O2P-O2N = A*(GP-GN).} -400 -344 0 0 0.25 0.25 {}
-T {Split tails: no DC current through 2Rs. Gate shunts to a bypassed mid node; bridge centre tapped and bypassed.} -400 -362 0 0 0.25 0.25 {}
-T {Each stage: A = gm*Rd/(1+gm*Rs), pole-zero cancelled by Rs*Cs = Rd*Cd, bandwidth (1+gm*Rs)/(Rd*Cd).} -400 -380 0 0 0.25 0.25 {}
-C {devices/iopin.sym} -400 -300 0 0 {name=pVDD lab=VDD}
-C {devices/iopin.sym} -400 -270 0 0 {name=pVSS lab=VSS}
-C {devices/ipin.sym} -400 -240 0 0 {name=pGP lab=GP}
-C {devices/ipin.sym} -400 -210 0 0 {name=pGN lab=GN}
-C {devices/ipin.sym} -400 -180 0 0 {name=pVBN lab=VBN}
-C {devices/opin.sym} -400 -150 0 0 {name=pO2P lab=O2P}
-C {devices/opin.sym} -400 -120 0 0 {name=pO2N lab=O2N}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RD1A W=2.85 L=12 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=O1N}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=VSS}
-T {RD1A: res_high_po 2.85 x 12} 90 -20 0 0 0.25 0.25 {}
-T {Rd1 ~1.5k: I*Rd1 0.3 V at tt; low stage-1 gain keeps the Miller part of C_in small; 34 um2 for offset} 90 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 150 0 0 {name=RD1B W=2.85 L=12 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 120 0 1 {name=l4 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 0 180 0 1 {name=l5 sig_type=std_logic lab=O1P}
-C {devices/lab_pin.sym} -20 150 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {RD1B: res_high_po 2.85 x 12} 90 130 0 0 0.25 0.25 {}
-T {matches RD1A} 90 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M1A W=96 L=0.3 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l7 sig_type=std_logic lab=O1N}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l8 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 20 330 0 1 {name=l9 sig_type=std_logic lab=S1A}
-C {devices/lab_pin.sym} 20 300 0 1 {name=l10 sig_type=std_logic lab=VSS}
-T {M1A: 96/0.3 nf=16} 90 280 0 0 0.25 0.25 {}
-T {stage-1 pair, 200 uA: 29 um2 a device for offset; 6 um fingers (5 um fingers stall Newton)} 90 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 450 0 0 {name=M1B W=96 L=0.3 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 420 0 1 {name=l11 sig_type=std_logic lab=O1P}
-C {devices/lab_pin.sym} -20 450 0 0 {name=l12 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 20 480 0 1 {name=l13 sig_type=std_logic lab=S1B}
-C {devices/lab_pin.sym} 20 450 0 1 {name=l14 sig_type=std_logic lab=VSS}
-T {M1B: 96/0.3 nf=16} 90 430 0 0 0.25 0.25 {}
-T {matches M1A (common centroid when drawn)} 90 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MT1A W=75 L=0.5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l15 sig_type=std_logic lab=S1A}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l16 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l17 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 600 0 1 {name=l18 sig_type=std_logic lab=VSS}
-T {MT1A: 75/0.5 nf=5} 90 580 0 0 0.25 0.25 {}
-T {split tail, 200 uA (10 units); Vdsat ~0.1 V for ss_cold at Vcm 0.9 V} 90 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=MT1B W=75 L=0.5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 720 0 1 {name=l19 sig_type=std_logic lab=S1B}
-C {devices/lab_pin.sym} -20 750 0 0 {name=l20 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 20 780 0 1 {name=l21 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 750 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {MT1B: 75/0.5 nf=5} 90 730 0 0 0.25 0.25 {}
-T {matches MT1A} 90 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=RS1A W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 870 0 1 {name=l23 sig_type=std_logic lab=S1A}
-C {devices/lab_pin.sym} 0 930 0 1 {name=l24 sig_type=std_logic lab=SC1}
-C {devices/lab_pin.sym} -20 900 0 0 {name=l25 sig_type=std_logic lab=VSS}
-T {RS1A: res_high_po 5.73 x 0.5} 90 880 0 0 0.25 0.25 {}
-T {half of the bridge 2Rs: Rs ~100 ohm, gm*Rs ~0.35 (weak: Rd mismatch refers to the input times 1+gm*Rs)} 90 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1050 0 0 {name=RS1B W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1020 0 1 {name=l26 sig_type=std_logic lab=SC1}
-C {devices/lab_pin.sym} 0 1080 0 1 {name=l27 sig_type=std_logic lab=S1B}
-C {devices/lab_pin.sym} -20 1050 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {RS1B: res_high_po 5.73 x 0.5} 90 1030 0 0 0.25 0.25 {}
-T {other half of 2Rs} 90 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CS1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1170 0 1 {name=l29 sig_type=std_logic lab=S1A}
-C {devices/lab_pin.sym} 0 1230 0 1 {name=l30 sig_type=std_logic lab=S1B}
-T {CS1: cap_mim_m3_1 40 x 40} 90 1180 0 0 0.25 0.25 {}
-T {bridge Cs/2 ~3.2 pF: Rs*Cs = Rd*Cd, set for a flat response at ss_hot} 90 1200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1350 0 0 {name=CC1 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1320 0 1 {name=l31 sig_type=std_logic lab=SC1}
-C {devices/lab_pin.sym} 0 1380 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {CC1: cap_mim_m3_1 45 x 45} 90 1330 0 0 0.25 0.25 {}
-T {centre-tap bypass ~4 pF: in common mode each source sees Rs, not only Ct} 90 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1500 0 0 {name=RSH1A W=0.69 L=25 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1470 0 1 {name=l33 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 0 1530 0 1 {name=l34 sig_type=std_logic lab=M1}
-C {devices/lab_pin.sym} -20 1500 0 0 {name=l35 sig_type=std_logic lab=VSS}
-T {RSH1A: res_high_po 0.69 x 25} 90 1480 0 0 0.25 0.25 {}
-T {gate shunt Rsh1 ~12k (83 uS): the worst negative conductance without it is -3 uS (ff_cold); kept strong until the drawn core is measured; 0.5 dB of input divider} 90 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1650 0 0 {name=RSH1B W=0.69 L=25 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1620 0 1 {name=l36 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 0 1680 0 1 {name=l37 sig_type=std_logic lab=M1}
-C {devices/lab_pin.sym} -20 1650 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {RSH1B: res_high_po 0.69 x 25} 90 1630 0 0 0.25 0.25 {}
-T {matches RSH1A} 90 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CM1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1770 0 1 {name=l39 sig_type=std_logic lab=M1}
-C {devices/lab_pin.sym} 0 1830 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {CM1: cap_mim_m3_1 22 x 22} 90 1780 0 0 0.25 0.25 {}
-T {mid-node bypass ~1 pF: the shunts also damp the common mode} 90 1800 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1950 0 0 {name=CW1A m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 1920 0 1 {name=l41 sig_type=std_logic lab=O1N}
-C {devices/lab_pin.sym} 0 1980 0 1 {name=l42 sig_type=std_logic lab=VSS}
-T {CW1A: WIRE LOAD 20f (marked; removed once drawn)} 90 1930 0 0 0.25 0.25 {}
-T {O1 routing to stage 2} 90 1950 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 2100 0 0 {name=CW1B m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 2070 0 1 {name=l43 sig_type=std_logic lab=O1P}
-C {devices/lab_pin.sym} 0 2130 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {CW1B: WIRE LOAD 20f (marked; removed once drawn)} 90 2080 0 0 0.25 0.25 {}
-T {O1 routing to stage 2} 90 2100 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 2250 0 0 {name=CT1A m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 2220 0 1 {name=l45 sig_type=std_logic lab=S1A}
-C {devices/lab_pin.sym} 0 2280 0 1 {name=l46 sig_type=std_logic lab=VSS}
-T {CT1A: WIRE LOAD 10f (marked; removed once drawn)} 90 2230 0 0 0.25 0.25 {}
-T {source node wiring (tail, bridge, pair)} 90 2250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 2400 0 0 {name=CT1B m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 2370 0 1 {name=l47 sig_type=std_logic lab=S1B}
-C {devices/lab_pin.sym} 0 2430 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {CT1B: WIRE LOAD 10f (marked; removed once drawn)} 90 2380 0 0 0.25 0.25 {}
-T {source node wiring} 90 2400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=RD2A W=2.85 L=30 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 -30 0 1 {name=l49 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 900 30 0 1 {name=l50 sig_type=std_logic lab=O2N}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l51 sig_type=std_logic lab=VSS}
-T {RD2A: res_high_po 2.85 x 30} 990 -20 0 0 0.25 0.25 {}
-T {Rd2 ~3.5k at 100 uA: most of the gain here, away from the input; O2 near VDD-0.35 V} 990 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 150 0 0 {name=RD2B W=2.85 L=30 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 120 0 1 {name=l52 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 900 180 0 1 {name=l53 sig_type=std_logic lab=O2P}
-C {devices/lab_pin.sym} 880 150 0 0 {name=l54 sig_type=std_logic lab=VSS}
-T {RD2B: res_high_po 2.85 x 30} 990 130 0 0 0.25 0.25 {}
-T {matches RD2A} 990 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 300 0 0 {name=M2A W=30 L=0.3 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 920 270 0 1 {name=l55 sig_type=std_logic lab=O2N}
-C {devices/lab_pin.sym} 880 300 0 0 {name=l56 sig_type=std_logic lab=O1P}
-C {devices/lab_pin.sym} 920 330 0 1 {name=l57 sig_type=std_logic lab=S2A}
-C {devices/lab_pin.sym} 920 300 0 1 {name=l58 sig_type=std_logic lab=VSS}
-T {M2A: 30/0.3 nf=5} 990 280 0 0 0.25 0.25 {}
-T {stage-2 pair, 100 uA; small so O1 stays light; 6 um fingers} 990 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 450 0 0 {name=M2B W=30 L=0.3 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 920 420 0 1 {name=l59 sig_type=std_logic lab=O2P}
-C {devices/lab_pin.sym} 880 450 0 0 {name=l60 sig_type=std_logic lab=O1N}
-C {devices/lab_pin.sym} 920 480 0 1 {name=l61 sig_type=std_logic lab=S2B}
-C {devices/lab_pin.sym} 920 450 0 1 {name=l62 sig_type=std_logic lab=VSS}
-T {M2B: 30/0.3 nf=5} 990 430 0 0 0.25 0.25 {}
-T {matches M2A} 990 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=MT2A W=37.5 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 570 0 1 {name=l63 sig_type=std_logic lab=S2A}
-C {devices/lab_pin.sym} 880 600 0 0 {name=l64 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 920 630 0 1 {name=l65 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 600 0 1 {name=l66 sig_type=std_logic lab=VSS}
-T {MT2A: 37.5/0.5 nf=3} 990 580 0 0 0.25 0.25 {}
-T {split tail, 100 uA (5 units)} 990 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 750 0 0 {name=MT2B W=37.5 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 720 0 1 {name=l67 sig_type=std_logic lab=S2B}
-C {devices/lab_pin.sym} 880 750 0 0 {name=l68 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 920 780 0 1 {name=l69 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 750 0 1 {name=l70 sig_type=std_logic lab=VSS}
-T {MT2B: 37.5/0.5 nf=3} 990 730 0 0 0.25 0.25 {}
-T {matches MT2A} 990 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 900 0 0 {name=RS2A W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 870 0 1 {name=l71 sig_type=std_logic lab=S2A}
-C {devices/lab_pin.sym} 900 930 0 1 {name=l72 sig_type=std_logic lab=SC2}
-C {devices/lab_pin.sym} 880 900 0 0 {name=l73 sig_type=std_logic lab=VSS}
-T {RS2A: res_high_po 5.73 x 1} 990 880 0 0 0.25 0.25 {}
-T {half of the bridge 2Rs: Rs ~150 ohm} 990 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 1050 0 0 {name=RS2B W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 1020 0 1 {name=l74 sig_type=std_logic lab=SC2}
-C {devices/lab_pin.sym} 900 1080 0 1 {name=l75 sig_type=std_logic lab=S2B}
-C {devices/lab_pin.sym} 880 1050 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {RS2B: res_high_po 5.73 x 1} 990 1030 0 0 0.25 0.25 {}
-T {other half of 2Rs} 990 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1200 0 0 {name=CS2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 1170 0 1 {name=l77 sig_type=std_logic lab=S2A}
-C {devices/lab_pin.sym} 900 1230 0 1 {name=l78 sig_type=std_logic lab=S2B}
-T {CS2: cap_mim_m3_1 20 x 20} 990 1180 0 0 0.25 0.25 {}
-T {bridge Cs/2 ~0.8 pF: Rs*Cs = Rd*Cd} 990 1200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1350 0 0 {name=CC2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 1320 0 1 {name=l79 sig_type=std_logic lab=SC2}
-C {devices/lab_pin.sym} 900 1380 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {CC2: cap_mim_m3_1 22 x 22} 990 1330 0 0 0.25 0.25 {}
-T {centre-tap bypass ~1 pF} 990 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 1500 0 0 {name=RSH2A W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 1470 0 1 {name=l81 sig_type=std_logic lab=O1P}
-C {devices/lab_pin.sym} 900 1530 0 1 {name=l82 sig_type=std_logic lab=M2}
-C {devices/lab_pin.sym} 880 1500 0 0 {name=l83 sig_type=std_logic lab=VSS}
-T {RSH2A: res_high_po 0.69 x 40} 990 1480 0 0 0.25 0.25 {}
-T {gate shunt Rsh2 ~19k; costs Rsh2/(Rsh2+Rd1) of stage-1 gain (-0.7 dB)} 990 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 1650 0 0 {name=RSH2B W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 1620 0 1 {name=l84 sig_type=std_logic lab=O1N}
-C {devices/lab_pin.sym} 900 1680 0 1 {name=l85 sig_type=std_logic lab=M2}
-C {devices/lab_pin.sym} 880 1650 0 0 {name=l86 sig_type=std_logic lab=VSS}
-T {RSH2B: res_high_po 0.69 x 40} 990 1630 0 0 0.25 0.25 {}
-T {matches RSH2A} 990 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1800 0 0 {name=CM2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 1770 0 1 {name=l87 sig_type=std_logic lab=M2}
-C {devices/lab_pin.sym} 900 1830 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {CM2: cap_mim_m3_1 22 x 22} 990 1780 0 0 0.25 0.25 {}
-T {mid-node bypass ~1 pF} 990 1800 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 1950 0 0 {name=CW2A m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 900 1920 0 1 {name=l89 sig_type=std_logic lab=O2N}
-C {devices/lab_pin.sym} 900 1980 0 1 {name=l90 sig_type=std_logic lab=VSS}
-T {CW2A: WIRE LOAD 20f (marked; removed once drawn)} 990 1930 0 0 0.25 0.25 {}
-T {O2 routing to the d2s and the ATEST resistor} 990 1950 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 2100 0 0 {name=CW2B m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 900 2070 0 1 {name=l91 sig_type=std_logic lab=O2P}
-C {devices/lab_pin.sym} 900 2130 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {CW2B: WIRE LOAD 20f (marked; removed once drawn)} 990 2080 0 0 0.25 0.25 {}
-T {O2 routing} 990 2100 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 2250 0 0 {name=CT2A m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 900 2220 0 1 {name=l93 sig_type=std_logic lab=S2A}
-C {devices/lab_pin.sym} 900 2280 0 1 {name=l94 sig_type=std_logic lab=VSS}
-T {CT2A: WIRE LOAD 10f (marked; removed once drawn)} 990 2230 0 0 0.25 0.25 {}
-T {source node wiring} 990 2250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 2400 0 0 {name=CT2B m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 900 2370 0 1 {name=l95 sig_type=std_logic lab=S2B}
-C {devices/lab_pin.sym} 900 2430 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {CT2B: WIRE LOAD 10f (marked; removed once drawn)} 990 2380 0 0 0.25 0.25 {}
-T {source node wiring} 990 2400 0 0 0.2 0.2 {}
+T {RD1A: res_high_po 2.85 x 12
+Rd1 ~1.5k: I*Rd1 0.3 V at tt; low
+stage-1 gain keeps the Miller part
+of C_in small; 34 um2 for offset} 570 -280 0 1 0.22 0.22 {}
+T {RD1B: res_high_po 2.85 x 12
+matches RD1A} 1270 -270 0 0 0.22 0.22 {}
+T {M1A: 96/0.3 nf=16
+stage-1 pair, 200 uA: 29 um2 a
+device for offset; 6 um fingers
+(5 um fingers stall Newton)} 580 -65 0 1 0.22 0.22 {}
+T {M1B: 96/0.3 nf=16
+matches M1A (common centroid
+when drawn)} 1330 -50 0 0 0.22 0.22 {}
+T {CW1A: WIRE LOAD 20f
+(marked; removed once drawn)
+O1 routing to stage 2} 500 -155 0 1 0.22 0.22 {}
+T {CW1B: WIRE LOAD 20f
+(marked; removed once drawn)
+O1 routing to stage 2} 1340 -140 0 0 0.22 0.22 {}
+T {MT1A: 75/0.5 nf=5
+split tail, 200 uA (10 units); Vdsat
+~0.1 V for ss_cold at Vcm 0.9 V} 580 615 0 1 0.22 0.22 {}
+T {MT1B: 75/0.5 nf=5
+matches MT1A} 1330 650 0 0 0.22 0.22 {}
+T {CS1: cap_mim_m3_1 40 x 40
+bridge Cs/2 ~3.2 pF: Rs*Cs = Rd*Cd,
+set for a flat response at ss_hot} 660 295 0 0 0.22 0.22 {}
+T {RS1A: res_high_po 5.73 x 0.5
+half of the bridge 2Rs: Rs ~100 ohm,
+gm*Rs ~0.35 (weak: Rd mismatch
+refers to the input times 1+gm*Rs)} 655 475 0 0 0.22 0.22 {}
+T {RS1B: res_high_po 5.73 x 0.5
+other half of 2Rs} 1030 475 0 0 0.22 0.22 {}
+T {CC1: cap_mim_m3_1 45 x 45
+centre-tap bypass ~4 pF: in common
+mode each source sees Rs, not only Ct} 900 575 0 1 0.22 0.22 {}
+T {CT1A: WIRE LOAD 10f
+(marked; removed once drawn)
+source node wiring (tail, bridge, pair)} 500 495 0 1 0.22 0.22 {}
+T {CT1B: WIRE LOAD 10f
+(marked; removed once drawn)
+source node wiring} 1340 495 0 0 0.22 0.22 {}
+T {RSH1A: res_high_po 0.69 x 25
+gate shunt Rsh1 ~12k (83 uS): the
+worst negative conductance without
+it is -3 uS (ff_cold); kept strong
+until the drawn core is measured;
+0.5 dB of input divider} 230 8 0 1 0.22 0.22 {}
+T {RSH1B: res_high_po 0.69 x 25
+matches RSH1A} 230 155 0 1 0.22 0.22 {}
+T {CM1: cap_mim_m3_1 22 x 22
+mid-node bypass ~1 pF: the shunts
+also damp the common mode} 410 30 0 0 0.22 0.22 {}
+T {RD2A: res_high_po 2.85 x 30
+Rd2 ~3.5k at 100 uA: most of the
+gain here, away from the input;
+O2 near VDD-0.35 V} 2210 -280 0 1 0.22 0.22 {}
+T {RD2B: res_high_po 2.85 x 30
+matches RD2A} 2910 -270 0 0 0.22 0.22 {}
+T {M2A: 30/0.3 nf=5
+stage-2 pair, 100 uA; small so O1
+stays light; 6 um fingers} 2220 -65 0 1 0.22 0.22 {}
+T {M2B: 30/0.3 nf=5
+matches M2A} 2970 -50 0 0 0.22 0.22 {}
+T {CW2A: WIRE LOAD 20f
+(marked; removed once drawn)
+O2 routing to the d2s and
+the ATEST resistor} 2140 -155 0 1 0.22 0.22 {}
+T {CW2B: WIRE LOAD 20f
+(marked; removed once drawn)
+O2 routing} 2980 -140 0 0 0.22 0.22 {}
+T {MT2A: 37.5/0.5 nf=3
+split tail, 100 uA (5 units)} 2220 615 0 1 0.22 0.22 {}
+T {MT2B: 37.5/0.5 nf=3
+matches MT2A} 2970 650 0 0 0.22 0.22 {}
+T {CS2: cap_mim_m3_1 20 x 20
+bridge Cs/2 ~0.8 pF: Rs*Cs = Rd*Cd} 2300 295 0 0 0.22 0.22 {}
+T {RS2A: res_high_po 5.73 x 1
+half of the bridge 2Rs: Rs ~150 ohm} 2295 475 0 0 0.22 0.22 {}
+T {RS2B: res_high_po 5.73 x 1
+other half of 2Rs} 2670 475 0 0 0.22 0.22 {}
+T {CC2: cap_mim_m3_1 22 x 22
+centre-tap bypass ~1 pF} 2540 575 0 1 0.22 0.22 {}
+T {CT2A: WIRE LOAD 10f
+(marked; removed once drawn)
+source node wiring} 2140 495 0 1 0.22 0.22 {}
+T {CT2B: WIRE LOAD 10f
+(marked; removed once drawn)
+source node wiring} 2980 495 0 0 0.22 0.22 {}
+T {RSH2A: res_high_po 0.69 x 40
+gate shunt Rsh2 ~19k; costs
+Rsh2/(Rsh2+Rd1) of stage-1 gain
+(-0.7 dB)} 1870 8 0 1 0.22 0.22 {}
+T {RSH2B: res_high_po 0.69 x 40
+matches RSH2A} 1870 155 0 1 0.22 0.22 {}
+T {CM2: cap_mim_m3_1 22 x 22
+mid-node bypass ~1 pF} 2050 30 0 0 0.22 0.22 {}
+T {zt_preamp: two RC-degenerated, resistively loaded stages (the drawn core)} -40 -640 0 0 0.5 0.5 {}
+T {Each stage: A = gm*Rd/(1+gm*Rs), pole-zero cancelled by Rs*Cs = Rd*Cd, bandwidth (1+gm*Rs)/(Rd*Cd).} -40 -585 0 0 0.3 0.3 {}
+T {Split tails: no DC current through 2Rs. Gate shunts to a bypassed mid node; bridge centre tapped and bypassed.} -40 -560 0 0 0.3 0.3 {}
+T {O1P rises with GP, O2P with O1P: O2P-O2N = A*(GP-GN).} -40 -535 0 0 0.3 0.3 {}
+T {Capacitors marked WIRE LOAD stand for routing until the core is drawn.} -40 -510 0 0 0.3 0.3 {}
+T {STAGE 1} 870 -440 0 0 0.4 0.4 {}
+T {STAGE 2} 2510 -440 0 0 0.4 0.4 {}
+N 640 -340 640 -270 {lab=VDD}
+N 1200 -340 1200 -270 {lab=VDD}
+N 640 0 750 0 {lab=VSS}
+N 1200 0 1090 0 {lab=VSS}
+N 640 -210 640 -150 {lab=O1N}
+N 640 -150 640 -30 {lab=O1N}
+N 1200 -210 1200 -150 {lab=O1P}
+N 1200 -150 1200 -30 {lab=O1P}
+N 640 -150 560 -150 {lab=O1N}
+N 1200 -150 1280 -150 {lab=O1P}
+N 640 670 640 700 {lab=VSS}
+N 640 700 640 770 {lab=VSS}
+N 1200 670 1200 700 {lab=VSS}
+N 1200 700 1200 770 {lab=VSS}
+N 860 420 920 420 {lab=SC1}
+N 920 420 980 420 {lab=SC1}
+N 920 420 920 520 {lab=SC1}
+N 920 580 920 770 {lab=VSS}
+N 830 440 830 460 {lab=VSS}
+N 1010 440 1010 460 {lab=VSS}
+N 640 30 640 280 {lab=S1A}
+N 640 280 640 420 {lab=S1A}
+N 640 420 640 500 {lab=S1A}
+N 640 500 640 640 {lab=S1A}
+N 1200 30 1200 280 {lab=S1B}
+N 1200 280 1200 420 {lab=S1B}
+N 1200 420 1200 500 {lab=S1B}
+N 1200 500 1200 640 {lab=S1B}
+N 640 280 890 280 {lab=S1A}
+N 950 280 1200 280 {lab=S1B}
+N 640 420 800 420 {lab=S1A}
+N 1040 420 1200 420 {lab=S1B}
+N 640 500 560 500 {lab=S1A}
+N 1200 500 1280 500 {lab=S1B}
+N 300 60 300 100 {lab=M1}
+N 300 100 300 140 {lab=M1}
+N 300 100 480 100 {lab=M1}
+N 480 160 480 180 {lab=VSS}
+N 300 0 600 0 {lab=GP}
+N 300 200 1280 200 {lab=GN}
+N 1280 200 1280 0 {lab=GN}
+N 1280 0 1240 0 {lab=GN}
+N 2280 -340 2280 -270 {lab=VDD}
+N 2840 -340 2840 -270 {lab=VDD}
+N 2280 0 2390 0 {lab=VSS}
+N 2840 0 2730 0 {lab=VSS}
+N 2280 -210 2280 -150 {lab=O2N}
+N 2280 -150 2280 -30 {lab=O2N}
+N 2840 -210 2840 -150 {lab=O2P}
+N 2840 -150 2840 -30 {lab=O2P}
+N 2280 -150 2200 -150 {lab=O2N}
+N 2840 -150 2920 -150 {lab=O2P}
+N 2280 670 2280 700 {lab=VSS}
+N 2280 700 2280 770 {lab=VSS}
+N 2840 670 2840 700 {lab=VSS}
+N 2840 700 2840 770 {lab=VSS}
+N 2500 420 2560 420 {lab=SC2}
+N 2560 420 2620 420 {lab=SC2}
+N 2560 420 2560 520 {lab=SC2}
+N 2560 580 2560 770 {lab=VSS}
+N 2470 440 2470 460 {lab=VSS}
+N 2650 440 2650 460 {lab=VSS}
+N 2280 30 2280 280 {lab=S2A}
+N 2280 280 2280 420 {lab=S2A}
+N 2280 420 2280 500 {lab=S2A}
+N 2280 500 2280 640 {lab=S2A}
+N 2840 30 2840 280 {lab=S2B}
+N 2840 280 2840 420 {lab=S2B}
+N 2840 420 2840 500 {lab=S2B}
+N 2840 500 2840 640 {lab=S2B}
+N 2280 280 2530 280 {lab=S2A}
+N 2590 280 2840 280 {lab=S2B}
+N 2280 420 2440 420 {lab=S2A}
+N 2680 420 2840 420 {lab=S2B}
+N 2280 500 2200 500 {lab=S2A}
+N 2840 500 2920 500 {lab=S2B}
+N 1940 60 1940 100 {lab=M2}
+N 1940 100 1940 140 {lab=M2}
+N 1940 100 2120 100 {lab=M2}
+N 2120 160 2120 180 {lab=VSS}
+N 1940 0 2240 0 {lab=O1P}
+N 1940 200 2920 200 {lab=O1N}
+N 2920 200 2920 0 {lab=O1N}
+N 2920 0 2880 0 {lab=O1N}
+N 0 -340 640 -340 {lab=VDD}
+N 640 -340 1200 -340 {lab=VDD}
+N 1200 -340 2280 -340 {lab=VDD}
+N 2280 -340 2840 -340 {lab=VDD}
+N 0 770 640 770 {lab=VSS}
+N 640 770 920 770 {lab=VSS}
+N 920 770 1200 770 {lab=VSS}
+N 1200 770 2280 770 {lab=VSS}
+N 2280 770 2560 770 {lab=VSS}
+N 2560 770 2840 770 {lab=VSS}
+N 0 0 300 0 {lab=GP}
+N 0 200 300 200 {lab=GN}
+N 0 670 600 670 {lab=VBN}
+N 1660 0 1940 0 {lab=O1P}
+N 1660 200 1940 200 {lab=O1N}
+N 2280 -190 3260 -190 {lab=O2N}
+N 2920 -150 3260 -150 {lab=O2P}
+C {devices/iopin.sym} 0 -340 0 1 {name=pVDD lab=VDD}
+C {devices/iopin.sym} 0 770 0 1 {name=pVSS lab=VSS}
+C {devices/ipin.sym} 0 0 0 0 {name=pGP lab=GP}
+C {devices/ipin.sym} 0 200 0 0 {name=pGN lab=GN}
+C {devices/ipin.sym} 0 670 0 0 {name=pVBN lab=VBN}
+C {devices/opin.sym} 3260 -150 0 0 {name=pO2P lab=O2P}
+C {devices/opin.sym} 3260 -190 0 0 {name=pO2N lab=O2N}
+C {sky130_fd_pr/res_high_po.sym} 640 -240 0 0 {name=RD1A W=2.85 L=12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 -240 0 1 {name=RD1B W=2.85 L=12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 0 0 0 {name=M1A W=96 L=0.3 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 0 0 1 {name=M1B W=96 L=0.3 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 670 0 0 {name=MT1A W=75 L=0.5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 670 0 1 {name=MT1B W=75 L=0.5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 830 420 3 0 {name=RS1A W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1010 420 3 0 {name=RS1B W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 280 3 0 {name=CS1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 550 0 0 {name=CC1 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 300 30 0 0 {name=RSH1A W=0.69 L=25 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 170 2 1 {name=RSH1B W=0.69 L=25 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 130 0 0 {name=CM1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/capa.sym} 560 -120 0 0 {name=CW1A m=1 value=20f footprint=1206 device="wire load"}
+C {devices/capa.sym} 1280 -120 0 0 {name=CW1B m=1 value=20f footprint=1206 device="wire load"}
+C {devices/capa.sym} 560 530 0 0 {name=CT1A m=1 value=10f footprint=1206 device="wire load"}
+C {devices/capa.sym} 1280 530 0 0 {name=CT1B m=1 value=10f footprint=1206 device="wire load"}
+C {sky130_fd_pr/res_high_po.sym} 2280 -240 0 0 {name=RD2A W=2.85 L=30 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2840 -240 0 1 {name=RD2B W=2.85 L=30 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2260 0 0 0 {name=M2A W=30 L=0.3 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2860 0 0 1 {name=M2B W=30 L=0.3 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 670 0 0 {name=MT2A W=37.5 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 670 0 1 {name=MT2B W=37.5 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2470 420 3 0 {name=RS2A W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2650 420 3 0 {name=RS2B W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2560 280 3 0 {name=CS2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2560 550 0 0 {name=CC2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1940 30 0 0 {name=RSH2A W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1940 170 2 1 {name=RSH2B W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 130 0 0 {name=CM2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/capa.sym} 2200 -120 0 0 {name=CW2A m=1 value=20f footprint=1206 device="wire load"}
+C {devices/capa.sym} 2920 -120 0 0 {name=CW2B m=1 value=20f footprint=1206 device="wire load"}
+C {devices/capa.sym} 2200 530 0 0 {name=CT2A m=1 value=10f footprint=1206 device="wire load"}
+C {devices/capa.sym} 2920 530 0 0 {name=CT2B m=1 value=10f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 620 -240 0 0 {name=l1 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 -240 0 1 {name=l2 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 750 0 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1090 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 560 -90 0 0 {name=l5 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1280 -90 0 1 {name=l6 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1240 670 0 1 {name=l7 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 830 460 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1010 460 0 1 {name=l9 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 560 560 0 0 {name=l10 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1280 560 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 480 180 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 30 0 0 {name=l13 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 170 0 0 {name=l14 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 690 280 0 0 {name=l15 sig_type=std_logic lab=S1A}
+C {devices/lab_wire.sym} 1190 280 0 0 {name=l16 sig_type=std_logic lab=S1B}
+C {devices/lab_wire.sym} 965 420 0 0 {name=l17 sig_type=std_logic lab=SC1}
+C {devices/lab_wire.sym} 340 100 0 0 {name=l18 sig_type=std_logic lab=M1}
+C {devices/lab_pin.sym} 2260 -240 0 0 {name=l19 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2860 -240 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2390 0 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2730 0 0 0 {name=l22 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2200 -90 0 0 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2920 -90 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2880 670 0 1 {name=l25 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 2470 460 0 0 {name=l26 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2650 460 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2200 560 0 0 {name=l28 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2920 560 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2120 180 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1920 30 0 0 {name=l31 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1920 170 0 0 {name=l32 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 2330 280 0 0 {name=l33 sig_type=std_logic lab=S2A}
+C {devices/lab_wire.sym} 2830 280 0 0 {name=l34 sig_type=std_logic lab=S2B}
+C {devices/lab_wire.sym} 2605 420 0 0 {name=l35 sig_type=std_logic lab=SC2}
+C {devices/lab_wire.sym} 1980 100 0 0 {name=l36 sig_type=std_logic lab=M2}
+C {devices/lab_pin.sym} 560 -150 0 0 {name=l37 sig_type=std_logic lab=O1N}
+C {devices/lab_pin.sym} 1280 -150 0 1 {name=l38 sig_type=std_logic lab=O1P}
+C {devices/lab_pin.sym} 1660 0 0 0 {name=l39 sig_type=std_logic lab=O1P}
+C {devices/lab_pin.sym} 1660 200 0 0 {name=l40 sig_type=std_logic lab=O1N}
+C {devices/lab_pin.sym} 2240 670 0 0 {name=l41 sig_type=std_logic lab=VBN}
