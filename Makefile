@@ -5,6 +5,8 @@ SWEEP      := signoff/corners.toml
 CELLS      := zt_bias zt_preamp zt_d2s zt_outbuf zt_testmux
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+GDS        := build/gds/zt_preamp.gds
 JOBS       ?= $(shell nproc)
 BENCHES    := tpd preamp_ac noise offset zin idd ipd startup headroom tg
 SEED       ?= 7
@@ -18,6 +20,16 @@ all: netlist
 
 netlist: $(NETLISTS)
 
+# The drawn core: layout/zt_preamp.tcl draws it in Magic with the kit's generators and writes the
+# GDS. Every target that simulates needs it, because signoff/zt_comp.toml simulates the extracted
+# core (PL-3). The script runs in its own folder, so Magic's side files stay out of the project.
+$(GDS): layout/zt_preamp.tcl
+	@mkdir -p build/gds/run
+	cd build/gds/run && OUT=../zt_preamp.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../../layout/zt_preamp.tcl </dev/null >../zt_preamp.log 2>&1
+	@grep -q '^zt_preamp: wrote' build/gds/zt_preamp.log && test -s $@ || \
+	  { echo "layout: $@ was not written (see build/gds/zt_preamp.log)"; rm -f $@; exit 1; }
+
 # xschem writes one leaf netlist a cell; an empty HOME needs its .xschem folder first.
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist "$${HOME:-/tmp}/.xschem"
@@ -28,37 +40,40 @@ build/netlist/%.spice: xschem/%.sch
 # Every bench at the typical corner, mismatch off; the figures as a table.
 # Here and in corners, mc and ate, signoff's exit status (a failed run, a missed row) is kept
 # past tee and stands once the Tcl script has printed and passed.
-typ: netlist
+typ: netlist $(GDS)
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/typ | tee build/typ.log; \
 	  status=$${PIPESTATUS[0]}; $(TCLSH) scripts/results.tcl build/typ.log && exit $$status
 
 # The designers' sweep: five processes at 1.62 and 1.98 V, -40 and 125 C (not a sign-off).
-corners: netlist
+corners: netlist $(GDS)
 	signoff sim $(SWEEP) $(BENCHES) --samples 0 -j $(JOBS) --out build/signoff/corners | tee build/corners.log; \
 	  status=$${PIPESTATUS[0]}; $(TCLSH) scripts/results.tcl build/corners.log && exit $$status
 
 # Offset under mismatch from one seed: the samples and their sigma.
-mc: netlist
+mc: netlist $(GDS)
 	@$(TCLSH) scripts/check_arg.tcl seed "$(SEED)"
 	@$(TCLSH) scripts/check_arg.tcl samples "$(SAMPLES)"
 	signoff sim $(CONFIG) offset --corner tt --samples $(SAMPLES) --seed $(SEED) -j $(JOBS) --out build/signoff/mc | tee build/mc.log; \
 	  status=$${PIPESTATUS[0]}; $(TCLSH) scripts/mc_summary.tcl build/signoff/mc $(SAMPLES) && exit $$status
 
 # The tester's view: MODE=offset prints the trip point, MODE=gain the ATEST gain.
-ate: netlist
+ate: netlist $(GDS)
 	@$(TCLSH) scripts/check_arg.tcl mode "$(MODE)"
 	signoff sim $(CONFIG) ate_$(MODE) --corner tt --samples 0 -j $(JOBS) --out build/signoff/ate | tee build/ate.log; \
 	  status=$${PIPESTATUS[0]}; $(TCLSH) scripts/ate_readout.tcl "$(MODE)" build/ate.log && exit $$status
 
-core:
-	@echo "make core: not built yet (the drawn core is the next issue)"; exit 1
+# The drawn core alone: the GDS, then its sign-off (DRC in KLayout and Magic, netgen LVS against
+# the xschem netlist, C-only extraction, the core_bw row at five corners).
+core: netlist $(GDS)
+	signoff run signoff/zt_preamp.toml
 
 model:
 	@echo "make model: not built yet (the real-number model is a later issue)"; exit 1
 
-# What CI runs: the Tcl tests, the netlists, then the sign-off.
-test: netlist
+# What CI runs: the Tcl tests, the drawn core's sign-off, then the comparator's.
+test: netlist $(GDS)
 	$(TCLSH) tests/all.tcl
+	$(MAKE) core
 	signoff run $(CONFIG)
 
 clean:

@@ -11,4 +11,11 @@ xmux  VDD VSS INP INN TP TN GP GN O2P O2N ATP ATN TSEL TSELB AEN AENB zt_testmux
 xpre  VDD VSS GP GN VBN O2P O2N zt_preamp
 xd2s  VDD VSS O2P O2N VBN PD D zt_d2s
 xbuf  VDD VSS D PDB RDY OUT zt_outbuf
+* Marked wire loads for the routing outside the drawn core, until those blocks are drawn:
+* GP and GN from the test mux (about 100 um of minimum m2 at 0.1 fF/um), O2P and O2N to the d2s
+* and the ATEST resistors (the 20 fF that the preamp's schematic carried before it was drawn).
+cwgp GP  VSS 10f
+cwgn GN  VSS 10f
+cwop O2P VSS 20f
+cwon O2N VSS 20f
 .ends zt_comp

@@ -1,8 +1,9 @@
 # Design failures
 
-One note a failure met while building the first cut: what was seen, the cause, the fix. Figures
-come from `signoff sim` runs of the named bench on 2026-12-24 (a scratch copy of the project where
-the note says so), or from the sign-off run named in the README.
+One note a failure met: what was seen, the cause, the fix. Figures come from `signoff sim` runs
+of the named bench on 2026-12-24 (a scratch copy of the project where the note says so), or from
+the sign-off runs named in the README. The first part is the first cut (schematics); the second
+part, "The drawn core", is the layout of `zt_preamp` and the runs on its extraction.
 
 ## DC sweeps fell back on gmin stepping at every point
 Seen: every point of a DC sweep of the whole comparator started "dynamic gmin stepping"; an
@@ -76,3 +77,65 @@ keyword, and keeps measure results in the plot of their analysis (copy them with
 in a B-source expression returned a wrong value (write parameters bare). A failed measure must be
 listed in the bench's `may_fail` where a dead circuit is a legitimate outcome (the planted
 start-up fault).
+
+# The drawn core
+
+## RS1 at L = 0.5 um fails Magic's DRC
+Seen: Magic's full rules flagged "xhrpoly resistor width < 0.35um (P+ poly.1a)" on both bridge
+resistors of stage 1 (5.73 x 0.5), drawn by the kit's own generator (`res_high_po_5p73`, l 0.5).
+Cause: at its minimum length the generator overlaps the poly contacts onto the body and leaves
+0.34 um of high-resistance poly between them.
+Fix: L = 0.51 um in the layout and the schematic (the body takes 0.35 um). The resistance moves by
+about 0.6% (most of a 0.5 um resistor is its end term).
+
+## MIM capacitors too close to other metal3 (capm.11)
+Seen: Magic's rule "MiM cap spacing to unrelated metal3 < 1.34um" between the two stacked halves
+of CS1, between the halves of CS2 side by side, and from CS2B to CM2, and from CS1A's capm to the
+S1A riser beside it.
+Cause: the bottom plate of one capacitor (metal3) counts as unrelated metal for its neighbour's
+top plate; the first placement kept only the metal3 spacing (0.3 um).
+Fix: 1.4 um or more from each capm edge to any other net's metal3 (CS1B moved down, CS2B, CM2 and
+CC2 moved right, the S1A riser moved out).
+
+## Via and contact enclosures on the generator's strips
+Seen: "Metal1 overlap of Via1 < 0.03um in one direction (via.5a)" on the vias that land the
+pair's source and drain strips on their tracks, and "Metal1 overlap of local interconnect
+contact" on the ring ties.
+Cause: a 0.26 x 0.6 um via1 area holds two cuts, each with only 0.055 and 0.065 um of metal1
+around it; the ties' metal1 ended flush with their mcon.
+Fix: via1 areas of 0.26 x 0.32 um (one cut, 0.085 um above and below); metal1 0.06 um past every
+mcon.
+
+## Row-1 sources of M1B left open (LVS)
+Seen: `signoff extract`: five `nfet_01v8_lvt` in the layout against four in the schematic; eight
+M1B fingers had a source net of their own.
+Cause: the S1B riser (metal3) stopped at y = -1.35 um, below row 1's S1B track (y = 1.65 um), so
+the two B units of row 1 had no path to the tail.
+Fix: the riser runs to the row-1 track; LVS matches.
+
+## Make corners (schematics, first cut): figures missed at corners not signed off
+Seen in `make corners` (run of 2026-12-24, 504 runs, 21 corners, schematics with marked wire
+loads):
+- supply current 1107 to 1274 uA at ff (1.62 and 1.98 V) and fs (1.98 V), 125 C, against
+  1100 uA. The specification gives supply current at typical (843 uA), where it is met. Cause:
+  the constant-gm bias holds gm, not current: at 125 C the mobility is low, so the bias sets a
+  larger current for the same gm, and the fast corners add leakage. Not a row of the sign-off;
+  written here for the datasheet.
+- OUT during the slow supply ramp 0.88 to 0.93 V at 125 C at tt, ff, sf and fs (limit 0.81 V):
+  the case of "OUT rises during a slow supply ramp at ff_hot" above (pending), at every hot
+  corner.
+- headroom 20.3 mV at sf, 1.62 V, -40 C (project row: at least 50 mV), on the d2s input pair
+  (M1 and M2 of zt_d2s). Cause: slow NMOS at -40 C give the pair a large Vgs, so its common
+  source T sits low, while the fast PMOS diodes (lvt) hold their drains only |Vgs,p| below VDD;
+  with O2 at its highest (low I·Rd2 when cold) the pair keeps 20 mV of Vds above Vdsat. It is
+  still saturated and the comparator works there (10 mV delay at most 1.81 ns). Not fixed in this issue
+  (the d2s is not drawn yet); the fix is a longer, narrower PMOS diode or a lower O2 common mode.
+
+## Gate shunts on the extracted core (review FC-5)
+Measured once on a scratch copy: the extracted core at ff_cold with the four gate shunts taken
+out of its netlist, the `zin` bench turned to print conductance (Re 1/Z) at every probe, Vcm 0.9,
+1.05 and 1.2 V. Stage 1: the worst is -0.57 uS, differential, at 97 MHz (Vcm 1.2 V); single gates
+and common mode stay positive from 1 MHz to 5 GHz. Stage 2: positive everywhere (Rd1 loads
+those gates). The stage-1 shunt is 96.4 uS at ff_cold (res_high_po 0.69 x 25, low resistors,
+-40 C), a margin of 169, far above 3: no resize. Not a failure; kept here with the other
+figures of the drawn core.
