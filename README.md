@@ -171,7 +171,10 @@ the rest (xschem, ngspice, Magic, `signoff`). CI (`.ci/run`) runs the second com
 A bad `MODE` or `SEED` stops with a one-line error naming what is allowed. On the first cut
 (schematics), `make mc SEED=7`, run on 2026-12-24, gave a sigma of 1.90 mV over 50 samples at
 each common mode (mean 0.12 mV); `make ate` at tt gave a trip point of -0.099 mV
-(`MODE=offset`) and 24.30 dB (`MODE=gain`). @@MCATE@@
+(`MODE=offset`) and 24.30 dB (`MODE=gain`). On the drawn core
+(a clean clone with an empty HOME, 2026-12-24): `make mc SEED=7` gave 1.70 to 1.71 mV over the
+three common modes (mean -0.55 mV), `make ate` -0.100 mV (`MODE=offset`) and 24.21 dB
+(`MODE=gain`; 24.37 dB at O2 itself), and `make typ` 33 runs with none failed.
 
 ## Sign-off
 

@@ -27,5 +27,5 @@ first cut's sign-off (schematics), S2 the sign-off with the core extracted, K1 `
 | FC-5 `gate_re` says little of the shunts' margin | a scratch run on the extracted core at ff_cold with the shunts taken out, conductance at every probe (failures note "Gate shunts on the extracted core") | worst -0.57 uS (stage 1, differential, 97 MHz) against 96.4 uS of shunt: margin 169, no resize |
 | FC-6 two documents folders | one folder, `doc/` | done |
 | PL-1 the core's sign-off needs its locked limits | `signoff/zt_preamp.limits.toml` copied from the lock as it is; `make core` | lock check passed (2 of 2 items) and `SIGNOFF PASS` (K1); CI runs `make core` |
-| PL-3 `make typ`, `mc` and `ate` need the GDS on a clean clone | the GDS is a file target of the Makefile and a prerequisite of `typ`, `corners`, `mc`, `ate` and `test` | @@PL3@@ |
+| PL-3 `make typ`, `mc` and `ate` need the GDS on a clean clone | the GDS is a file target of the Makefile and a prerequisite of `typ`, `corners`, `mc`, `ate` and `test` | each run once from a clean clone with an empty HOME (2026-12-24), `build/` removed before each: `make typ` (33 runs, 0 failed), `make mc SEED=7` (sigma 1.71 mV), `make ate MODE=offset` (-0.100 mV) and `MODE=gain` (24.21 dB); each built the GDS first |
 | PL-6 the wiring outside the core | marked wire loads in `spice/zt_comp.spice`: 10 fF on GP and GN (the route from the test mux), 20 fF on O2P and O2N (to the d2s and the ATEST resistors) | in every run since S2 |
