@@ -44,6 +44,16 @@ proc stub {x y1 y2 ytrack} {
 proc via1on {x yt {h 0.16}} { r via1 [expr {$x-0.13}] [expr {$yt-$h}] [expr {$x+0.13}] [expr {$yt+$h}] }
 proc trk {x1 x2 yt {h 0.3}} { r m2 $x1 [expr {$yt-$h}] $x2 [expr {$yt+$h}] }
 proc via2at {x yt {h 0.3}} { r via2 [expr {$x-0.3}] [expr {$yt-$h}] [expr {$x+0.3}] [expr {$yt+$h}] }
+# from a metal1 bar down to metal4 at x: via1 below yt, an m2 jog of `jog` um, via2, an m3 riser
+# down to ybot, via3 there (the vias are staggered, not stacked)
+proc drop {x yt jog ybot} {
+    set x1 [expr {$x-0.4}]; set x2 [expr {$x+0.4}]; set y2 [expr {$yt-$jog}]
+    r via1 $x1 [expr {$yt-0.8}] $x2 $yt
+    r m2 $x1 $y2 $x2 $yt
+    r via2 $x1 $y2 $x2 [expr {$y2+0.8}]
+    r m3 $x1 $ybot $x2 [expr {$y2+0.8}]
+    r via3 $x1 $ybot $x2 [expr {$ybot+0.6}]
+}
 
 # ---------------- rails and bias ----------------
 r m2 -25 47.5 50 49.5               ;# VDD rail
@@ -179,11 +189,7 @@ r via1 2.2 -12.4 4.0 -11.9
 r m2 2.2 -12.4 10.8 -11.9
 via2at 10.5 -12.15 0.25
 r m1 -1.0 -15.2 1.0 -14.1                         ;# SC1: both bottom ends
-r via1 -0.4 -15.4 0.4 -14.6
-r m2 -0.4 -16.6 0.4 -14.6
-r via2 -0.4 -16.6 0.4 -15.8
-r m3 -0.4 -31.9 0.4 -15.8
-r via3 -0.4 -31.9 0.4 -31.3
+drop 0.0 -14.6 2.0 -31.9
 r m4 -46.4 -31.9 0.4 -31.3                        ;# SC1 to CC1
 foreach sx {-1 1} {
     r mcon [expr {$sx*6.45}] -14.4 [expr {$sx*6.62}] -12.4
@@ -310,11 +316,7 @@ r m1 14.85 -21.7 18.95 -20.3                     ;# bottom ends: M2
 foreach xd {15.145 18.655} { r m1 [expr {$xd-0.25}] -22.05 [expr {$xd+0.25}] 22.05 }
 r mcon 19.48 -9.9 19.65 -6.1
 r m1 19.42 -10.0 22.85 -6.0
-r via1 18.1 -21.6 18.9 -20.8
-r m2 18.1 -23.2 18.9 -20.8
-r via2 18.1 -23.2 18.9 -22.4
-r m3 18.1 -32.9 18.9 -22.4
-r via3 18.1 -32.9 18.9 -32.3
+drop 18.5 -20.8 2.4 -32.9
 r m4 18.1 -32.9 64.8 -32.3                     ;# M2 to CM2
 
 # Bridge Rs2A/Rs2B: res_high_po 5.73 x 1, centre tap SC2
@@ -326,11 +328,7 @@ r via1 35.2 -12.2 37.0 -11.7
 r m2 35.2 -12.2 44.3 -11.7
 via2at 44.0 -11.95 0.25
 r m1 32.0 -15.6 34.0 -14.2
-r via1 32.6 -15.4 33.4 -14.6
-r m2 32.6 -16.6 33.4 -14.6
-r via2 32.6 -16.6 33.4 -15.8
-r m3 32.6 -31.9 33.4 -15.8
-r via3 32.6 -31.9 33.4 -31.3
+drop 33.0 -14.6 2.0 -31.9
 r m4 32.6 -31.9 90.8 -31.3                     ;# SC2 to CC2
 r mcon 26.38 -14.4 26.55 -12.4
 r m1 22.39 -14.5 26.61 -12.3
