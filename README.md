@@ -42,12 +42,14 @@ Three runs, all of 2026-12-24:
 
 - **S1**: `signoff run signoff/zt_comp.toml` on the first cut, every block a schematic, the
   core's routing as marked wire loads (the run that the first cut landed with).
-- **S2**: `signoff run signoff/zt_comp.toml` with the core drawn: `zt_preamp` simulated from
+- **S2**: `signoff run signoff/zt_comp.toml` in `.ci/run` on a clean clone of commit 2030ae3
+  (19 min on 8 cores), with the core drawn: `zt_preamp` simulated from
   its extracted layout (capacitance only, 872 fF of wiring), the other blocks schematics, marked
   wire loads on GP, GN, O2P and O2N outside the core. It ended `SIGNOFF OPEN` (both planted faults
   caught). The sign-off prints these rows as "on the schematic" because the comparator still has
   blocks that are schematics; each deck's `cells.spice` holds "zt_preamp, extracted by Magic".
-- **K1**: `make core` (`signoff run signoff/zt_preamp.toml`): the core alone, `SIGNOFF PASS`.
+- **K1**: `make core` (`signoff run signoff/zt_preamp.toml`) in that same CI run: the core alone,
+  `SIGNOFF PASS`.
 
 Each figure is the worst over the three common modes 0.9, 1.05 and 1.2 V at that corner (Vcm in
 brackets where it matters). Corners: tt (1.8 V, 27 C), ss_hot and ss_cold (1.62 V, 125 and
@@ -79,11 +81,11 @@ The project's own rows:
 | OUT during supply ramps and EN edges | at most 0.81 V | **0.913 V, ff_hot: missed** | 0.278 V | **0.912 V, ff_hot: missed, pending** |
 | trips right after every start | 1 | 1 at every corner | 1 | 1 at every corner |
 | start-up branch current when running | at most 1 uA | 0.0125 uA, ss_hot | 0.0011 uA | 0.0125 uA, ss_hot |
-| headroom, least Vds - Vdsat | at least 50 mV | 147.7 mV, ss_cold, 1.2 V | 184.2 mV | 132.1 mV, ss_cold, 1.2 V |
+| headroom, least Vds - Vdsat | at least 50 mV | 147.7 mV, ss_cold, 1.2 V | 184.5 mV | 132.1 mV, ss_cold, 1.2 V |
 | input TG on-resistance, 0.9 to 1.2 V | at most 250 ohm | 219.9 ohm, ss_cold | 75.5 ohm | 219.9 ohm, ss_cold |
 | output buffer's own current (crowbar) | at most 2 uA | 0.86 uA, ff_hot, 0.9 V | 0.10 uA | 0.82 uA, ff_hot, 1.2 V |
 | gate real part, gates driven in phase | at least 0 ohm | 13.10 ohm, ss_hot, 1.2 V | 11.89 ohm | 11.71 ohm, ss_hot, 1.2 V |
-| at ff, 1.62 V, 125 C, low resistors: headroom / gain / bandwidth / 10 mV delay | 50 mV / 20 dB / 250 MHz / 6 ns | 177.8 mV / 23.87 dB / 373.3 MHz / 1.82 ns | | 178.8 mV / 23.96 dB / 321.2 MHz / 2.01 ns |
+| at ff, 1.62 V, 125 C, low resistors: headroom / gain / bandwidth / 10 mV delay | 50 mV / 20 dB / 250 MHz / 6 ns | 177.8 mV / 23.87 dB / 373.3 MHz / 1.82 ns | | 179.1 mV / 23.96 dB / 321.2 MHz / 2.01 ns |
 
 What the extraction changed, read from S2's decks and logs:
 

@@ -4,7 +4,8 @@ The findings of "zinc-trip: design review of the architecture" (DR-1 to DR-7), o
 review of the plan (cases 1 to 3), of the review of the first cut (FC-1 to FC-6) and of the
 review of the plan for the drawn core (PL-1, PL-3, PL-6), each with what shows it in this project
 and its latest result. Runs, all of 2026-12-24 and named as in the README ("Results"): S1 the
-first cut's sign-off (schematics), S2 the sign-off with the core extracted, K1 `make core`, C1
+first cut's sign-off (schematics), S2 the sign-off with the core extracted (in CI on a clean
+clone of commit 2030ae3), K1 `make core` in that CI run, C1
 `make corners`. The DR rows and the second review's cases give S1's figures where they say
 "met", unless a line names another run; S2's are in the README beside them.
 
