@@ -15,7 +15,7 @@ clone of commit 2030ae3), K1 `make core` in that CI run, C1
 | DR-2 OUT can rise while the comparator wakes or sleeps | `startup` bench: rows `startup_out` (at most 0.81 V), `startup_ok`, `startup_current`; planted fault `tests/faults/no_startup.patch` must fail `startup_ok` | `startup_ok` met at every corner; start-up current at most 0.0125 uA; the fault is caught; **`startup_out` missed at ff_hot: 0.913 V during a 10 us supply ramp with EN tied to VDD (pending)**, at most 0.336 V elsewhere |
 | DR-3 the input TGs nearly turn off mid-range | `tg` bench, row `tg_ron` (at most 250 ohm) at every corner; every locked row at Vcm 1.05 V | met: 219.9 ohm at ss_cold; locked rows met at 1.05 V |
 | DR-4 headroom checked at the wrong corner | `headroom` bench, row `headroom` (at least 50 mV) at every corner and Vcm; gain, bandwidth and delay rows at ss_hot and ss_cold | met: least 147.7 mV (ss_cold, 1.2 V); gain at least 23.59 dB, bandwidth at least 352.5 MHz, delay at most 2.05 ns |
-| DR-5 stage-1 gain-bandwidth at the budgeted current | locked rows `preamp_gain`, `preamp_bw`, `delay_10mv` at ss_hot (extracted: not yet); `preamp_ac` prints the input-pole frequency (fin_mhz) | met on schematics: 24.3 dB, 352.5 MHz, 2.05 ns at ss_hot; the input pole is at 365 MHz there (the TGs sized for DR-3 dominate it). Extracted core (S2): 23.19 dB (ss_cold), 294.5 MHz and 2.30 ns at ss_hot, input pole 342.4 MHz |
+| DR-5 stage-1 gain-bandwidth at the budgeted current | locked rows `preamp_gain`, `preamp_bw`, `delay_10mv` at ss_hot (on the extracted core since S2); `preamp_ac` prints the input-pole frequency (fin_mhz) | met on schematics: 24.3 dB, 352.5 MHz, 2.05 ns at ss_hot; the input pole is at 365 MHz there (the TGs sized for DR-3 dominate it). Extracted core (S2): 23.19 dB (ss_cold), 294.5 MHz and 2.30 ns at ss_hot, input pole 342.4 MHz |
 | DR-6 the gate shunts left the common mode unstabilised | `zin` bench: single-gate, differential and (second review) common-mode drives, row `gate_re` and `gate_re_cm`; planted fault `tests/faults/no_mid_bypass.patch` must fail `gate_re` | met: least 5.91 ohm (ff_cold), common mode at least 13.10 ohm; the fault is caught (common-mode real part about -2.4 kohm without the bypass). Extracted core (S2): least 5.23 ohm (ff_cold), common mode at least 11.71 ohm; the fault, now on the layout script, caught at -360.5 ohm |
 | DR-7 an ATEST pad collapses stage 2 in observe mode | `tpd` bench, row `delay_10mv_obs` (2 pF on ATP and ATN); `ate_gain` against `preamp_ac` | met: at most 2.37 ns (ss_hot). `make ate MODE=gain` at tt gave 24.30 dB through ATEST against 24.47 dB at O2 itself (`signoff sim ... ate_gain --corner tt`, 2026-12-24); `preamp_ac` gives 24.52 dB at 1 MHz at the same common mode (1.05 V) |
 | second review, case 1: fast NMOS at 1.62 V is the worst O1 headroom | rows `headroom_ff_lv`, `preamp_gain_ff_lv`, `preamp_bw_ff_lv`, `delay_10mv_ff_lv` at ff_hot with VDD 1.62 V (low resistors) | met: 177.8 mV, 23.87 dB, 373.3 MHz, 1.82 ns |
