@@ -14,7 +14,7 @@ SAMPLES    ?= 50
 MODE       ?=
 TCLSH      ?= tclsh
 
-.PHONY: all netlist typ corners mc ate core model test signoff clean
+.PHONY: all netlist typ corners mc ate core pictures model test signoff clean
 
 all: netlist
 
@@ -66,6 +66,17 @@ ate: netlist $(GDS)
 # the xschem netlist, C-only extraction, the core_bw row at five corners).
 core: netlist $(GDS)
 	signoff run signoff/zt_preamp.toml
+
+# The two pictures in doc/ (generated, committed): the zt_preamp sheet printed by xschem under
+# Xvfb and cut to 16 colours, and the drawn core from its GDS (scripts/layout_png.py, KLayout).
+pictures: $(GDS)
+	@mkdir -p build/pictures "$${HOME:-/tmp}/.xschem"
+	printf 'xschem load %s\nxschem zoom_full\nxschem print png %s 3000 1480\nxschem exit closewindow force\n' \
+	  $(CURDIR)/xschem/zt_preamp.sch $(CURDIR)/build/pictures/zt_preamp_sch.png >build/pictures/print.tcl
+	xvfb-run -a xschem --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0; set undo_type memory' \
+	  --script build/pictures/print.tcl >build/pictures/xschem.log 2>&1
+	convert build/pictures/zt_preamp_sch.png -colors 16 PNG8:doc/zt_preamp_sch.png
+	klayout -zz -rd gds=$(GDS) -rd png=doc/zt_preamp_layout.png -r scripts/layout_png.py
 
 model:
 	@echo "make model: not built yet (the real-number model is a later issue)"; exit 1

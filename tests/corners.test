@@ -75,8 +75,9 @@ test corners-1.3 {each corner is what its name says, with res and cap on ss and 
     set wrong
 } {}
 
-test corners-2.1 {the same library and benches as the sign-off} {
-    expr {[of $sweep library] eq [of $signoff library] && [of $sweep bench] eq [of $signoff bench]}
+test corners-2.1 {the same library, drawn cells and benches as the sign-off} {
+    expr {[of $sweep library] eq [of $signoff library] && [of $sweep cell] eq [of $signoff cell]
+          && [of $sweep bench] eq [of $signoff bench]}
 } 1
 
 test corners-3.1 {one row for each figure that results.tcl owes, bar the tester's benches, and tpd's trip_mv} {
