@@ -85,8 +85,8 @@ Seen: Magic's full rules flagged "xhrpoly resistor width < 0.35um (P+ poly.1a)" 
 resistors of stage 1 (5.73 x 0.5), drawn by the kit's own generator (`res_high_po_5p73`, l 0.5).
 Cause: at its minimum length the generator overlaps the poly contacts onto the body and leaves
 0.34 um of high-resistance poly between them.
-Fix: L = 0.51 um in the layout and the schematic (the body takes 0.35 um). The resistance moves by
-about 0.6% (most of a 0.5 um resistor is its end term).
+Fix: L = 0.51 um in the layout and the schematic (the body takes 0.35 um): 101.6 ohm at tt (an
+ngspice run of the resistor alone), most of it the end term, so the bridge barely moves.
 
 ## MIM capacitors too close to other metal3 (capm.11)
 Seen: Magic's rule "MiM cap spacing to unrelated metal3 < 1.34um" between the two stacked halves
