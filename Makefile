@@ -2,6 +2,7 @@
 SHELL      := /bin/bash
 CONFIG     := signoff/zt_comp.toml
 SWEEP      := signoff/corners.toml
+FIT        := signoff/model_fit.toml
 CELLS      := zt_bias zt_preamp zt_d2s zt_outbuf zt_testmux
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -14,7 +15,7 @@ SAMPLES    ?= 50
 MODE       ?=
 TCLSH      ?= tclsh
 
-.PHONY: all netlist typ corners mc ate core pictures model test signoff clean
+.PHONY: all netlist typ corners mc ate core pictures model logic logic-check datasheet test signoff clean
 
 all: netlist
 
@@ -78,14 +79,51 @@ pictures: $(GDS)
 	convert build/pictures/zt_preamp_sch.png -colors 16 PNG8:doc/zt_preamp_sch.png
 	klayout -zz -rd gds=$(GDS) -rd png=doc/zt_preamp_layout.png -r scripts/layout_png.py
 
-model:
-	@echo "make model: not built yet (the real-number model is a later issue)"; exit 1
+# The model's fit: the transistors at the five corners (steps at 2, 5, 20 and 50 mV, ramps at 1
+# and 0.05 mV/ns, ATEST, wake-up; noise; offset sigma from 50 fixed-seed samples), then
+# scripts/model_fit.tcl rewrites model/params/CORNER.svh (generated, committed), then the check:
+# the sign-off's model bench at tt, whose err10_pct judges the parameters just written.
+model: netlist $(GDS)
+	@$(TCLSH) scripts/check_arg.tcl seed "$(SEED)"
+	signoff sim $(FIT) model_fit noise --samples 0 -j $(JOBS) --out build/signoff/model_fit | tee build/model_fit.log; \
+	  test $${PIPESTATUS[0]} -eq 0
+	signoff sim $(FIT) offset --samples 50 --seed $(SEED) -j $(JOBS) --out build/signoff/model_mc | tee build/model_mc.log; \
+	  test $${PIPESTATUS[0]} -eq 0
+	$(TCLSH) scripts/model_fit.tcl build/signoff/model_fit build/signoff/model_mc model/params
+	signoff sim $(CONFIG) model model_modes --corner tt --samples 0 -j $(JOBS) --out build/signoff/model | tee build/model.log; \
+	  status=$${PIPESTATUS[0]}; grep -E '^model tt: ' build/model.log | tr ',' '\n' | grep -E 'err10_pct|ramp_err_pct' && exit $$status
 
-# What CI runs: the Tcl tests, the drawn core's sign-off, then the comparator's.
+# zt_ctrl: the exhaustive bench on the RTL, then the OpenROAD flow in build/flow (timing at the slow
+# and fast Liberty, DRC, Magic/netgen LVS, the bench on the gate netlist); build/flow/zt_ctrl.spice
+# is the flow's netlist as SPICE, which the sign-off's rebuilt check compares with the committed
+# spice/zt_ctrl.spice. `make logic` does the same and rewrites spice/zt_ctrl.spice (generated).
+logic-check:
+	flow/logic_bench.sh build/logic
+	flow/run.sh build/flow
+
+logic:
+	flow/logic_bench.sh build/logic
+	flow/run.sh build/flow spice/zt_ctrl.spice
+
+# The datasheet, doc/datasheet.md and its plots (generated), from a complete sign-off run and the
+# core's: make datasheet RUN_NAME=S3 (RUN and CORE_RUN default to the folders make test leaves).
+RUN       ?= build/signoff/zt_comp
+CORE_RUN  ?= build/signoff/zt_preamp
+RUN_NAME  ?=
+CORE_NAME ?= $(RUN_NAME)
+datasheet:
+	@test -n "$(RUN_NAME)" || { echo "make datasheet: RUN_NAME must name the run (e.g. RUN_NAME=S3)"; exit 1; }
+	$(TCLSH) scripts/datasheet.tcl $(if $(NO_MODEL),--no-model) --core-name "$(CORE_NAME)" $(RUN) $(CORE_RUN) doc "$(RUN_NAME)"
+
+# What CI runs: the Tcl tests, the drawn core's sign-off, the logic's flow (for the rebuilt check),
+# then the comparator's sign-off, and the datasheet's generator on that run (into build/, to show
+# that it reruns; the committed sheet names the run it came from).
 test: netlist $(GDS)
 	$(TCLSH) tests/all.tcl
 	$(MAKE) core
+	$(MAKE) logic-check
 	signoff run $(CONFIG)
+	$(TCLSH) scripts/datasheet.tcl --core-name CI $(RUN) $(CORE_RUN) build/datasheet CI
 
 clean:
 	rm -rf build

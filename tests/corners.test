@@ -75,9 +75,15 @@ test corners-1.3 {each corner is what its name says, with res and cap on ss and 
     set wrong
 } {}
 
-test corners-2.1 {the same library, drawn cells and benches as the sign-off} {
+# The sign-off's command benches stay out of the sweep: the model bench judges parameters fitted at
+# the five sign-off corners only (model/params/CORNER.svh), and the logic's benches have no corners.
+proc decks {tables} {
+    lmap bench [of $tables bench] {expr {[dict exists $bench deck] ? $bench : [continue]}}
+}
+
+test corners-2.1 {the same library, drawn cells and deck benches as the sign-off} {
     expr {[of $sweep library] eq [of $signoff library] && [of $sweep cell] eq [of $signoff cell]
-          && [of $sweep bench] eq [of $signoff bench]}
+          && [of $sweep bench] eq [decks $signoff] && [decks $sweep] eq [of $sweep bench]}
 } 1
 
 test corners-3.1 {one row for each figure that results.tcl owes, bar the tester's benches, and tpd's trip_mv} {

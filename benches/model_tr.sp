@@ -1,0 +1,106 @@
+* model_tr: the transistors' side of the model bench (scripts/model_bench.tcl puts the corner's
+* models, the cells, the kit's standard cells, spice/zt_ctrl.spice and spice/zt_comp.spice ahead of
+* this text; it is not run on its own).
+* Vcm 1.05 V, normal mode, each input behind 500 ohm, OUT loaded by a sky130_fd_sc_hd__buf_2.
+* 1. Trip point from a DC sweep, coarse then fine (as the tpd bench).
+* 2. Steps of 100 mV, 200 ps edges, ending 2, 5, 10, 20 and 50 mV past the trip point, rising
+*    and falling: one 60 ns segment each. Delay from vd crossing the trip point to OUT at VDD/2.
+* 3. A ramp of 0.1 mV/ns from 10 mV below the trip point to 10 mV above it, then back down
+*    (second review, case 3): the trip error is vd past the trip point when OUT crosses VDD/2.
+* 4. The same at 1 mV/ns, then at 0.05 mV/ns from 5 mV below to 5 mV above (the model's fit uses
+*    these two ramps; the check judges the 0.1 mV/ns one).
+.param vcm=1.05 vtrip=0
+.csparam vhalf={vdd/2}
+vdd  vdd  0 {vdd}
+vbuf vddb 0 {vdd}
+ven  en   0 {vdd}
+vtm1 tm1  0 0
+vtm0 tm0  0 0
+* steps: segment k starts at 60k ns, settles 10 ns 100 mV below the end point, steps up, holds
+* 20 ns, steps 100 mV above the falling end point, holds 10 ns, steps down, holds 20 ns
+vd vdn 0 dc 0 pwl(0 {vtrip-0.098} 10n {vtrip-0.098} 10.2n {vtrip+0.002} 30n {vtrip+0.002}
++ 30.2n {vtrip+0.098} 40n {vtrip+0.098} 40.2n {vtrip-0.002} 60n {vtrip-0.002}
++ 60.2n {vtrip-0.095} 70n {vtrip-0.095} 70.2n {vtrip+0.005} 90n {vtrip+0.005}
++ 90.2n {vtrip+0.095} 100n {vtrip+0.095} 100.2n {vtrip-0.005} 120n {vtrip-0.005}
++ 120.2n {vtrip-0.09} 130n {vtrip-0.09} 130.2n {vtrip+0.01} 150n {vtrip+0.01}
++ 150.2n {vtrip+0.09} 160n {vtrip+0.09} 160.2n {vtrip-0.01} 180n {vtrip-0.01}
++ 180.2n {vtrip-0.08} 190n {vtrip-0.08} 190.2n {vtrip+0.02} 210n {vtrip+0.02}
++ 210.2n {vtrip+0.08} 220n {vtrip+0.08} 220.2n {vtrip-0.02} 240n {vtrip-0.02}
++ 240.2n {vtrip-0.05} 250n {vtrip-0.05} 250.2n {vtrip+0.05} 270n {vtrip+0.05}
++ 270.2n {vtrip+0.05} 280n {vtrip+0.05} 280.2n {vtrip-0.05} 300n {vtrip-0.05}
++ 300.2n {vtrip-0.01} 320n {vtrip-0.01} 520n {vtrip+0.01} 540n {vtrip+0.01} 740n {vtrip-0.01}
++ 760n {vtrip-0.01} 780n {vtrip+0.01} 800n {vtrip+0.01} 820n {vtrip-0.01} 840n {vtrip-0.01}
++ 850n {vtrip-0.005} 860n {vtrip-0.005} 1060n {vtrip+0.005} 1080n {vtrip+0.005} 1280n {vtrip-0.005}
++ 1300n {vtrip-0.005})
+bp sp 0 v = {vcm} + v(vdn)/2
+bn sn 0 v = {vcm} - v(vdn)/2
+rsp sp inp 500
+rsn sn inn 500
+vtp tp 0 {vcm}
+vtn tn 0 {vcm}
+xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 out zt_comp
+xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
+.save v(out) v(vdn)
+.control
+set num_threads=1
+dc vd -0.03 0.03 0.001
+meas dc vt0 when v(out)=$&vhalf cross=1
+let lo = vt0 - 0.0012
+let hi = vt0 + 0.0012
+dc vd $&lo $&hi 0.00003
+meas dc vta when v(out)=$&vhalf cross=1
+let trip_mv = vta*1000
+print trip_mv
+set vts = "$&vta"
+alterparam vtrip=$vts
+reset
+tran 10p 1300n
+* the five steps: k = 0..4 for 2, 5, 10, 20, 50 mV
+let k = 0
+foreach vod 2 5 10 20 50
+  let t1 = 60n*k + 10n
+  let t2 = 60n*k + 40n
+* a failed meas keeps its old value: each starts from zero, which the script rejects
+  let tor = 0
+  let tir = 0
+  let tof = 0
+  let tif = 0
+  meas tran tor when v(out)=$&vhalf rise=1 from=$&t1
+  meas tran tir when v(vdn)=$vts rise=1 from=$&t1
+  meas tran tof when v(out)=$&vhalf fall=1 from=$&t2
+  meas tran tif when v(vdn)=$vts fall=1 from=$&t2
+  let dr = (tor - tir)*1e9
+  let df = (tof - tif)*1e9
+  echo "step vod_mv=$vod rise_ns=$&dr fall_ns=$&df"
+  let k = k + 1
+end
+* the ramp: OUT's crossing and vd at that moment, up then down
+let tramp_r = 0
+let tramp_f = 0
+meas tran tramp_r when v(out)=$&vhalf rise=1 from=300n
+meas tran vramp_r find v(vdn) at=$&tramp_r
+meas tran tramp_f when v(out)=$&vhalf fall=1 from=530n
+meas tran vramp_f find v(vdn) at=$&tramp_f
+let ramp_rise_mv = (vramp_r - $vts)*1000
+let ramp_fall_mv = ($vts - vramp_f)*1000
+echo "ramp rise_mv=$&ramp_rise_mv fall_mv=$&ramp_fall_mv"
+let tramp_r = 0
+let tramp_f = 0
+meas tran tramp_r when v(out)=$&vhalf rise=1 from=750n
+meas tran vramp_r find v(vdn) at=$&tramp_r
+meas tran tramp_f when v(out)=$&vhalf fall=1 from=790n
+meas tran vramp_f find v(vdn) at=$&tramp_f
+let ramp_rise_mv = (vramp_r - $vts)*1000
+let ramp_fall_mv = ($vts - vramp_f)*1000
+echo "fastramp rise_mv=$&ramp_rise_mv fall_mv=$&ramp_fall_mv"
+let tramp_r = 0
+let tramp_f = 0
+meas tran tramp_r when v(out)=$&vhalf rise=1 from=850n
+meas tran vramp_r find v(vdn) at=$&tramp_r
+meas tran tramp_f when v(out)=$&vhalf fall=1 from=1070n
+meas tran vramp_f find v(vdn) at=$&tramp_f
+let ramp_rise_mv = (vramp_r - $vts)*1000
+let ramp_fall_mv = ($vts - vramp_f)*1000
+echo "slowramp rise_mv=$&ramp_rise_mv fall_mv=$&ramp_fall_mv"
+.endc
+.end

@@ -1,0 +1,115 @@
+// tb_zt_comp_check: the model's side of the model bench (scripts/model_bench.tcl). The same
+// stimuli as the transistors' decks benches/model_tr.sp and benches/model_wake.sp, relative to
+// the model's own trip point, with the instance's offset and noise off (the transistor runs have
+// neither): 100 mV steps with 200 ps edges ending 2, 5, 10, 20 and 50 mV past the trip point,
+// rising and falling; a 0.1 mV/ns ramp up and down through it, then 1 mV/ns and 0.05 mV/ns
+// ones; the wake-up from power-down.
+// The inputs are updated every UPDATE_NS, as a chip's real-number nets would be.
+// Prints "md ..." lines that the script reads, and "md done" last.
+`timescale 1ns/1ps
+module tb_zt_comp_check #(parameter real UPDATE_NS = 0.01);
+  real vdd, inp, inn, tp, tn, atp, atn, vd;
+  logic en, tm1, tm0, out;
+  localparam real VCM   = 1.05;
+  localparam real VTRIP = `ZT_VTRIP_MV * 1e-3;
+
+  zt_comp #(.MISMATCH(1'b0), .NOISE(1'b0)) dut (
+    .VDD(vdd), .VSS(0.0), .INP(inp), .INN(inn), .TP(tp), .TN(tn), .ATP(atp), .ATN(atn),
+    .EN(en), .TM1(tm1), .TM0(tm0), .OUT(out));
+
+  // the piecewise-linear vd of benches/model_tr.sp, relative to the trip point (ns, V)
+  localparam int NP = 56;
+  real pt[NP] = '{0, 10, 10.2, 30, 30.2, 40, 40.2, 60,
+                  60.2, 70, 70.2, 90, 90.2, 100, 100.2, 120,
+                  120.2, 130, 130.2, 150, 150.2, 160, 160.2, 180,
+                  180.2, 190, 190.2, 210, 210.2, 220, 220.2, 240,
+                  240.2, 250, 250.2, 270, 270.2, 280, 280.2, 300,
+                  300.2, 320, 520, 540, 740, 760, 780, 800, 820, 840,
+                  850, 860, 1060, 1080, 1280, 1300};
+  real pv[NP] = '{-0.098, -0.098, 0.002, 0.002, 0.098, 0.098, -0.002, -0.002,
+                  -0.095, -0.095, 0.005, 0.005, 0.095, 0.095, -0.005, -0.005,
+                  -0.09, -0.09, 0.01, 0.01, 0.09, 0.09, -0.01, -0.01,
+                  -0.08, -0.08, 0.02, 0.02, 0.08, 0.08, -0.02, -0.02,
+                  -0.05, -0.05, 0.05, 0.05, 0.05, 0.05, -0.05, -0.05,
+                  -0.01, -0.01, 0.01, 0.01, -0.01, -0.01, 0.01, 0.01, -0.01, -0.01,
+                  -0.005, -0.005, 0.005, 0.005, -0.005, -0.005};
+
+  function automatic real pwl(input real t);
+    for (int i = 0; i < NP - 1; i++)
+      if (t >= pt[i] && t < pt[i+1])
+        return pv[i] + (pv[i+1] - pv[i]) * (t - pt[i]) / (pt[i+1] - pt[i]);
+    return pv[NP-1];
+  endfunction
+
+  // the time at which the PWL crosses the trip point going up (dir 1) or down (dir 0) after t0
+  function automatic real crossing(input real t0, input bit dir);
+    for (int i = 0; i < NP - 1; i++)
+      if (pt[i+1] > t0 && (dir ? (pv[i] <= 0.0 && pv[i+1] > 0.0) : (pv[i] >= 0.0 && pv[i+1] < 0.0)))
+        return pt[i] + (pt[i+1] - pt[i]) * (0.0 - pv[i]) / (pv[i+1] - pv[i]);
+    return -1.0;
+  endfunction
+
+  // OUT's edges, in order
+  real t_rise[0:63], t_fall[0:63];
+  int  n_rise = 0, n_fall = 0;
+  always @(posedge out) if (n_rise < 64) begin t_rise[n_rise] = $realtime; n_rise++; end
+  always @(negedge out) if (n_fall < 64) begin t_fall[n_fall] = $realtime; n_fall++; end
+
+  function automatic real first_rise_after(input real t0);
+    for (int i = 0; i < n_rise; i++) if (t_rise[i] > t0) return t_rise[i];
+    return -1.0;
+  endfunction
+  function automatic real first_fall_after(input real t0);
+    for (int i = 0; i < n_fall; i++) if (t_fall[i] > t0) return t_fall[i];
+    return -1.0;
+  endfunction
+
+  real t, tw0, tr, tf;
+  int k;
+  int vods[5] = '{2, 5, 10, 20, 50};
+
+  initial begin
+    vdd = 1.8; en = 1'b1; tm1 = 1'b0; tm0 = 1'b0;
+    tp = VCM; tn = VCM;
+    // the model's trip point is its parameter (offset and noise off)
+    $display("md trip_mv=%.6f", `ZT_VTRIP_MV);
+    // steps and ramps: the model wakes first (its wake-up time is run at time 0 here)
+    vd = VTRIP + pwl(0.0); inp = VCM + vd / 2; inn = VCM - vd / 2;
+    #(`ZT_TWAKE_NS + 50.0);
+    tw0 = $realtime;
+    for (t = 0.0; t <= 1300.0; t += UPDATE_NS) begin
+      vd  = VTRIP + pwl(t);
+      inp = VCM + vd / 2;
+      inn = VCM - vd / 2;
+      #(UPDATE_NS);
+    end
+    for (k = 0; k < 5; k++) begin
+      tr = first_rise_after(tw0 + 60.0 * k + 10.0) - (tw0 + crossing(60.0 * k + 10.0, 1'b1));
+      tf = first_fall_after(tw0 + 60.0 * k + 40.0) - (tw0 + crossing(60.0 * k + 40.0, 1'b0));
+      $display("md step vod_mv=%0d rise_ns=%.6f fall_ns=%.6f", vods[k], tr, tf);
+    end
+    tr = first_rise_after(tw0 + 300.0);
+    tf = first_fall_after(tw0 + 530.0);
+    $display("md ramp rise_mv=%.6f fall_mv=%.6f",
+             (tr < 0.0) ? -1.0 : pwl(tr - tw0) * 1e3, (tf < 0.0) ? -1.0 : -pwl(tf - tw0) * 1e3);
+    tr = first_rise_after(tw0 + 750.0);
+    tf = first_fall_after(tw0 + 790.0);
+    $display("md fastramp rise_mv=%.6f fall_mv=%.6f",
+             (tr < 0.0) ? -1.0 : pwl(tr - tw0) * 1e3, (tf < 0.0) ? -1.0 : -pwl(tf - tw0) * 1e3);
+    tr = first_rise_after(tw0 + 850.0);
+    tf = first_fall_after(tw0 + 1070.0);
+    $display("md slowramp rise_mv=%.6f fall_mv=%.6f",
+             (tr < 0.0) ? -1.0 : pwl(tr - tw0) * 1e3, (tf < 0.0) ? -1.0 : -pwl(tf - tw0) * 1e3);
+    // wake-up: power-down 1 us with vd 10 mV past the trip point, then EN rises
+    vd = VTRIP + 0.01; inp = VCM + vd / 2; inn = VCM - vd / 2;
+    en = 1'b0;
+    #1000.0;
+    en = 1'b1;
+    tw0 = $realtime;
+    #2000.0;
+    tr = first_rise_after(tw0);
+    $display("md wake ns=%.6f", (tr < 0.0) ? -1.0 : tr - tw0);
+    $display("md done");
+    $finish;
+  end
+endmodule

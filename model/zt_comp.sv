@@ -1,0 +1,146 @@
+// zt_comp: real-number model of the zinc-trip comparator, for a chip's verification in place of
+// the transistors. Same pins as the transistor view; the analog pins are `real` volts, the mode
+// pins EN, TM1, TM0 are logic (the chip's logic drives them), OUT is logic.
+//
+// Compile a corner's parameters ahead of this file, e.g.
+//   iverilog -g2012 model/params/tt.svh model/zt_comp.sv ...
+// (model/params/CORNER.svh are written by `make model`; see model/README.md).
+//
+// Equations (voltages input-referred, in volts; times in ns):
+//   x        = vp - vn - VTRIP - vos                      selected input, trip point, offset
+//   y1      += (x - y1) * (1 - exp(-DT/TAU1))             the preamp: one pole, time constant TAU1
+//   yo       = y1 + vnoise                                its output, with the input-referred noise
+//   y2      += DT * (clamp(G2 * yo, SR2) - y2 / TAU2)     the d2s stage: a transconductor that
+//   y2       = clamp(y2, 1)                               slews at SR2 into a node of time constant
+//                                                         TAU2, whose swing is normalised to +-1
+//   D        = (y2 > 0)                                   the buffer's threshold
+//   OUT      = D, T0R later when rising, T0F later when falling; 0 in power-down and for TWAKE
+//              after EN rises; X when enabled below the operating range (VDD < 1.62 V)
+//   ATP, ATN = ATEST_CM +- clamp(A * yo, ATEST_MAX) / 2   in gain test and observe (A from dB)
+// Every update is at the fixed step DT, whatever the inputs do. A large step is set by the
+// preamp's pole and the d2s slewing: the delay falls about TAU1 * ln 10 a decade of overdrive
+// (review FC-8). On a slow ramp the d2s stage is linear, and its node's time constant adds to the
+// lag: the ramp needs no rule of its own (second review, case 3).
+// Noise: a Gaussian of VN_UVRMS drawn every TNOISE (half the period of the 500 MHz noise band)
+// and held between draws, never at input updates, so it does not depend on the simulator's step
+// (review FC-7). It is added at the preamp's output, input-referred, because VN_UVRMS is the
+// transistors' noise at that output over the band, referred back through the preamp's gain. Offset: one Gaussian draw of SIGMA_OS_MV per instance, from SEED.
+`timescale 1ns/1ps
+
+`ifndef ZT_TAU1_NS
+  `include "params/tt.svh"
+`endif
+
+module zt_comp #(
+  parameter int  SEED      = 1,              // this instance's offset and noise draws
+  parameter bit  MISMATCH  = 1'b1,           // draw the instance's offset (0: the trip point only)
+  parameter bit  NOISE     = 1'b1,           // add the input-referred noise
+  parameter real DT_NS     = 0.01,           // the preamp's update step
+  parameter real TNOISE_NS = 1.0             // noise draw interval: 1 / (2 * 500 MHz)
+) (
+  input  real  VDD, VSS,
+  input  real  INP, INN,                     // converter's sense inputs (normal, observe)
+  input  real  TP, TN,                       // tester's inputs (offset test, gain test)
+  output real  ATP, ATN,                     // stage-2 output in gain test and observe
+  input  logic EN, TM1, TM0,
+  output logic OUT
+);
+  // the corner's fitted parameters (model/params/CORNER.svh)
+  localparam real TAU1_NS     = `ZT_TAU1_NS;
+  localparam real G2          = `ZT_G2_PER_V_NS;
+  localparam real SR2         = `ZT_SR2_PER_NS;
+  localparam real TAU2_NS     = `ZT_TAU2_NS;
+  localparam real T0R_NS      = `ZT_T0R_NS;
+  localparam real T0F_NS      = `ZT_T0F_NS;
+  localparam real VTRIP       = `ZT_VTRIP_MV * 1e-3;
+  localparam real SIGMA_OS    = `ZT_SIGMA_OS_MV * 1e-3;
+  localparam real VN_RMS      = `ZT_VN_UVRMS * 1e-6;
+  localparam real TWAKE_NS    = `ZT_TWAKE_NS;
+  localparam real ATEST_A     = 10.0 ** (`ZT_ATEST_GAIN_DB / 20.0);
+  localparam real ATEST_CM    = `ZT_ATEST_CM_V;
+  localparam real ATEST_MAX   = `ZT_ATEST_MAX_V;
+  localparam real VDD_MIN     = 1.62;        // operating range (specification)
+  localparam real VDD_MAX     = 1.98;
+  localparam real ALPHA       = 1.0 - $exp(-DT_NS / TAU1_NS);
+
+  // modes (architecture, "Top level"): TSEL = TM1 ^ TM0 picks TP/TN, AEN = TM1 opens ATEST.
+  // Enabled below the operating range the model does not know the answer: OUT is X.
+  wire vdd_ok = (VDD - VSS >= VDD_MIN);
+  wire on     = (EN === 1'b1) && vdd_ok;
+  wire tsel   = (TM1 ^ TM0) === 1'b1;
+  wire aen    = on && (TM1 === 1'b1);
+
+  real vos, vnoise, y1, yo, y2, x, t_on;
+  logic awake, d, out_q;
+  integer seed_os, seed_vn;
+
+  initial begin
+    seed_os = SEED;
+    seed_vn = SEED * 7919 + 17;
+    vos     = MISMATCH ? SIGMA_OS * $dist_normal(seed_os, 0, 1000000) * 1e-6 : 0.0;
+    vnoise  = 0.0;
+    y1      = 0.0;
+    yo      = 0.0;
+    y2      = -1.0;
+    t_on    = 0.0;
+    awake   = 1'b0;
+    d       = 1'b0;
+    out_q   = 1'b0;
+  end
+
+  function automatic real vdiff();
+    return tsel ? (TP - TN) : (INP - INN);
+  endfunction
+
+  function automatic real clamp(input real v, input real lim);
+    return (v > lim) ? lim : ((v < -lim) ? -lim : v);
+  endfunction
+
+  // noise: drawn on its own clock, held between draws
+  always #(TNOISE_NS) if (NOISE) vnoise = VN_RMS * $dist_normal(seed_vn, 0, 1000000) * 1e-6;
+
+  // power-up: the wake-up time starts; the preamp state starts settled on the input
+  always @(posedge on) begin
+    t_on  = $realtime;
+    awake = 1'b0;
+    y1    = vdiff() - VTRIP - vos;
+    yo    = y1 + vnoise;
+    y2    = clamp(TAU2_NS * clamp(G2 * yo, SR2), 1.0);
+    d     = (y2 > 0.0);
+  end
+  always @(negedge on) awake = 1'b0;
+
+  // the preamp, the d2s stage and the threshold, at a fixed step; the bias is ready TWAKE after EN
+  always #(DT_NS) if (on) begin
+    if (!awake && ($realtime - t_on >= TWAKE_NS)) awake = 1'b1;
+    x  = vdiff() - VTRIP - vos;
+    y1 = y1 + (x - y1) * ALPHA;
+    yo = y1 + vnoise;
+    y2 = clamp(y2 + DT_NS * (clamp(G2 * yo, SR2) - y2 / TAU2_NS), 1.0);
+    d  = (y2 > 0.0);
+  end
+
+  // the fixed delay of the buffer and OUT's load, per edge
+  always @(posedge d) out_q <= #(T0R_NS) 1'b1;
+  always @(negedge d) out_q <= #(T0F_NS) 1'b0;
+
+  assign OUT = (EN === 1'b0) ? 1'b0 : (on ? (awake && out_q) : 1'bx);
+
+  // ATEST: the stage-2 output through the test mux, limited to the preamp's swing
+  real atd;
+  always @* begin
+    atd = ATEST_A * yo;
+    if (atd >  ATEST_MAX) atd =  ATEST_MAX;
+    if (atd < -ATEST_MAX) atd = -ATEST_MAX;
+  end
+  assign ATP = aen ? ATEST_CM + atd / 2.0 : 0.0;   // open: 0.0 (a real net has no high impedance)
+  assign ATN = aen ? ATEST_CM - atd / 2.0 : 0.0;
+
+  // above the operating range: said once
+  logic warned = 1'b0;
+  always @(VDD, VSS) if ((VDD - VSS > VDD_MAX) && !warned) begin
+    $display("zt_comp %m: VDD %.3f V is above the operating range (1.62 to 1.98 V) at %t",
+             VDD - VSS, $realtime);
+    warned = 1'b1;
+  end
+endmodule

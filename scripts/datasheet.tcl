@@ -1,0 +1,1198 @@
+#!/usr/bin/env tclsh
+# datasheet.tcl [OPTIONS] RUN_DIR CORE_RUN_DIR OUT_DIR "RUN NAME"
+#
+# Writes OUT_DIR/datasheet.md and its plots OUT_DIR/datasheet_*.png from the output folder of
+# `signoff run signoff/zt_comp.toml` (RUN_DIR) and of `signoff run signoff/zt_preamp.toml`
+# (CORE_RUN_DIR). doc/datasheet.md is this script's output: regenerate it, don't edit it.
+#
+# What it reads, and nothing else:
+#   the configuration (signoff/zt_comp.toml and the locked limits file it includes): each row's
+#     figure, so its bench, the corners, which blocks are drawn; rows of the included (locked)
+#     file are the specification's, the others the project's
+#   RUN_DIR/report.json, RUN_DIR/spec/table.md, RUN_DIR/spec/values.csv: each row's status,
+#     limit, unit and every figure (row, where, value); the three must name the same rows
+#   RUN_DIR/spec/BENCH/WHERE/run.log: the figures that are no rows (fin_mhz, the stages' gain and
+#     bandwidth, the shunt's margin) and the curves that the benches echo as
+#     'curve NAME KEY=NUMBER ...'; RUN_DIR/spec/BENCH/*/cells.spice: whether the core was extracted
+#   RUN_DIR/spec/model/CORNER/command.log: the model bench's delays against overdrive (tr_tdN_ns for
+#     the transistors, md_tdN_ns for the model); --no-model prints that plot and row as
+#     "not in this run" instead
+#   CORE_RUN_DIR/report.json (zt_preamp.area_um2) and CORE_RUN_DIR/netlists/zt_preamp.spice,
+#     RUN_DIR/netlists/CELL.schematic.spice, the zt_ctrl subcircuit in a run's deck and the kit's
+#     LEF (cell sizes): the area estimate
+#
+# It fails (exit 1, one line 'datasheet: ...' on stderr) on a missing file, row, figure or curve,
+# on a line it can't parse and on a number that is none (nan, inf), and then writes nothing (a
+# failure of gnuplot itself may leave the plots made before it, never the sheet): it never
+# prints a blank or a zero for a figure it did not read. Plots need gnuplot (png terminal,
+# built-in font, palette colours: no date and no font of the machine in them).
+#
+# Options:
+#   --no-model          the model bench has not run: its plot and row read "not in this run"
+#   --config FILE       the sign-off configuration (default signoff/zt_comp.toml)
+#   --kit-lef FILE      the standard cells' LEF (default: sky130_fd_sc_hd's under PDK_ROOT)
+#   --core-name NAME    the core run's name in the sheet (default: RUN NAME)
+
+package require Tcl 8.6
+package require json
+package require csv
+
+namespace eval ds {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    # The typical point: the typical corner at the middle of the input common-mode range.
+    variable typ_corner tt
+    variable typ_vcm 1.05
+    # The delays that the model bench prints, in mV of overdrive.
+    variable overdrives {2 5 10 20 50}
+    # Fixed colours for the corners in every plot (gnuplot's palette is set by these alone).
+    variable colours {#000000 #d62728 #1f77b4 #2ca02c #ff7f0e #9467bd #8c564b}
+}
+
+proc ds::fail {message} {
+    return -code error -errorcode DATASHEET $message
+}
+
+# A finite number as ngspice, Python or signoff print it (1.5, -2e-05, 1E+06).
+proc ds::is_number {text} {
+    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]} {return 0}
+    if {[catch {expr {abs(double($text)) < Inf}} finite]} {return 0}
+    return $finite
+}
+
+proc ds::slurp {path {what "file"}} {
+    if {![file isfile $path] || ![file readable $path]} {fail "missing $what: $path"}
+    set stream [open $path r]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
+# ---- the configuration (the plain subset of TOML the project writes) ----
+
+# {rows {name {figure F locked 0|1 stretch 0|1}} order {names} corners {name {process vdd temp
+# res cap}} corner_order {names} cells {names} drawn {names}}. Keys not needed here are passed
+# over; a row without name or figure, or a corner without vdd or temp, fails.
+proc ds::read_config {path} {
+    variable root
+    set config [dict create rows {} order {} corners {} corner_order {} cells {} drawn {}]
+    read_config_file $path 0 config
+    foreach name [dict get $config order] {
+        if {![dict exists $config rows $name figure]} {fail "configuration: row $name has no figure"}
+        if {![regexp {^(\w+)\.(\w+)$} [dict get $config rows $name figure] -> bench figure]} {
+            fail "configuration: row $name: figure '[dict get $config rows $name figure]' is not BENCH.NAME"
+        }
+    }
+    foreach name [dict get $config corner_order] {
+        foreach key {process vdd temp} {
+            if {![dict exists $config corners $name $key]} {fail "configuration: corner $name has no $key"}
+        }
+    }
+    if {![llength [dict get $config order]]} {fail "configuration $path: no \[\[spec\]\] row"}
+    if {![llength [dict get $config corner_order]]} {fail "configuration $path: no \[\[corner\]\]"}
+    return $config
+}
+
+proc ds::toml_value {text} {
+    set text [string trim $text]
+    if {[regexp {^"((?:[^"\\]|\\.)*)"} $text -> string]} {return [string map {\\\" \"} $string]}
+    if {[regexp {^\[(.*)\]$} $text -> inner]} {
+        return [lmap item [regexp -all -inline {"[^"]*"} $inner] {string trim $item \"}]
+    }
+    regsub {\s*#.*$} $text {} text
+    return $text
+}
+
+proc ds::read_config_file {path locked configVar} {
+    variable root
+    upvar 1 $configVar config
+    set table ""
+    set current ""
+    set depth 0
+    foreach line [split [slurp $path "configuration"] \n] {
+        set line [string trim $line]
+        # a value that runs over several lines (an array of strings): pass over it
+        if {$depth > 0} {
+            if {[regexp {^\]} $line]} {set depth 0}
+            continue
+        }
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[regexp {^\[\[(\w+)\]\]$} $line -> table]} {
+            set current ""
+            continue
+        }
+        if {[regexp {^\[(\w+)\]$} $line -> table]} {
+            set table "=$table"
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key text]} {
+            fail "configuration $path: can't read the line '$line'"
+        }
+        if {[regexp {^\[[^\]]*$} [string trim $text]]} {set depth 1}
+        set value [toml_value $text]
+        switch -- $table {
+            "" {
+                if {$key eq "include"} {
+                    foreach file $value {read_config_file [file join $root $file] 1 config}
+                }
+            }
+            spec {
+                if {$key eq "name"} {
+                    if {[dict exists $config rows $value]} {fail "configuration: row $value twice"}
+                    set current $value
+                    dict set config rows $value [dict create locked $locked stretch 0]
+                    dict lappend config order $value
+                } elseif {$current eq ""} {
+                    fail "configuration $path: a \[\[spec\]\] key before its name: '$line'"
+                } elseif {$key eq "figure"} {
+                    dict set config rows $current figure $value
+                } elseif {$key eq "stretch"} {
+                    dict set config rows $current stretch [expr {$value eq "true"}]
+                }
+            }
+            corner {
+                if {$key eq "name"} {
+                    set current $value
+                    dict set config corners $value [dict create res "" cap ""]
+                    dict lappend config corner_order $value
+                } elseif {$current ne "" && $key in {process vdd temp res cap}} {
+                    dict set config corners $current $key $value
+                }
+            }
+            =library {
+                if {$key eq "cells"} {dict set config cells $value}
+            }
+            cell {
+                if {$key eq "name"} {
+                    set current $value
+                } elseif {$key eq "layout" && $current ne ""} {
+                    dict lappend config drawn $current
+                }
+            }
+        }
+    }
+}
+
+# ---- the run: report.json, spec/table.md, spec/values.csv ----
+
+# A where of values.csv, 'CORNER [NAME=VALUE ...][, NOTE]', as {corner C params {NAME VALUE}
+# note N}.
+proc ds::parse_where {where} {
+    if {![regexp {^([A-Za-z]\w*)((?: [A-Za-z_]\w*=[^\s,]+)*)(?:, (.+))?$} $where -> corner params note]} {
+        fail "values.csv: can't read the place '$where'"
+    }
+    set pairs {}
+    foreach item [regexp -all -inline {\S+} $params] {
+        lassign [split $item =] key value
+        if {![is_number $value]} {fail "values.csv: parameter $key is no number in '$where'"}
+        dict set pairs $key $value
+    }
+    return [dict create corner $corner params $pairs note $note]
+}
+
+# Where a figure was taken, for a reader: 'ss_hot, 0.9 V', 'ff_hot, 0.9 V, VDD 1.62 V'.
+proc ds::place {record} {
+    set words [list [dict get $record corner]]
+    dict for {key value} [dict get $record params] {
+        switch -- $key {
+            vcm     {lappend words "$value V"}
+            vdd     {lappend words "VDD $value V"}
+            default {lappend words "$key $value"}
+        }
+    }
+    return [join $words ", "]
+}
+
+proc ds::read_values {path corners} {
+    set text [string trim [slurp $path "values file"]]
+    set lines [split $text \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        fail "$path: the first line is not 'row,where,value,unit,netlist'"
+    }
+    set records {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[catch {csv::split $line} fields] || [llength $fields] != 5} {
+            fail "$path line $number: can't parse '$line'"
+        }
+        lassign $fields row where value unit netlist
+        if {![is_number $value]} {fail "$path line $number: the value '$value' of $row is no number"}
+        if {![regexp {^\w+$} $row]} {fail "$path line $number: can't read the row name '$row'"}
+        set record [parse_where $where]
+        if {[dict get $record corner] ni $corners} {
+            fail "$path line $number: corner [dict get $record corner] is not in the configuration"
+        }
+        dict set record value $value
+        dict set record unit $unit
+        dict set record netlist $netlist
+        dict lappend records $row $record
+    }
+    return $records
+}
+
+proc ds::read_report {path} {
+    set text [slurp $path "report"]
+    if {[catch {json::json2dict $text} report]} {fail "$path: can't parse: $report"}
+    foreach key {verdict checks} {
+        if {![dict exists $report $key]} {fail "$path: no '$key'"}
+    }
+    if {![dict exists $report checks spec items]} {fail "$path: no checks.spec.items"}
+    return $report
+}
+
+proc ds::read_table {path} {
+    set header {| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |}
+    set lines [split [string trim [slurp $path "table"]] \n]
+    if {[lindex $lines 0] ne $header} {fail "$path: the first line is not '$header'"}
+    set rows {}
+    set number 2
+    foreach line [lrange $lines 2 end] {
+        incr number
+        set cells [lmap cell [split $line |] {string trim $cell}]
+        if {[llength $cells] != 10 || [lindex $cells 0] ne "" || [lindex $cells end] ne ""} {
+            fail "$path line $number: can't parse '$line'"
+        }
+        lassign [lrange $cells 1 8] about limit worst unit where least greatest status
+        if {![regexp {^(met|missed|not measured)\M} $status -> verdict]} {
+            fail "$path line $number: can't read the status '$status'"
+        }
+        lappend rows [dict create about $about limit $limit worst $worst unit $unit where $where \
+                          status $verdict]
+    }
+    return $rows
+}
+
+# Every row of the configuration, with what the run says of it:
+# {name {figure bench locked stretch about limit unit status pending records}}. table.md lists
+# every row in the configuration's order; report.json has an item for each row but the stretch
+# rows, which stand in its notes as 'stretch row NAME, STATUS: TEXT'.
+proc ds::read_rows {config run} {
+    set corners [dict get $config corner_order]
+    set report [read_report [file join $run report.json]]
+    set table [read_table [file join $run spec table.md]]
+    set values [read_values [file join $run spec values.csv] $corners]
+    set items {}
+    foreach item [dict get $report checks spec items] {
+        dict set items [dict get $item name] $item
+    }
+    set notes [expr {[dict exists $report checks spec notes] ? [dict get $report checks spec notes] : {}}]
+    set order [dict get $config order]
+    foreach name [dict keys $items] {
+        if {$name ni $order} {fail "row $name of $run/report.json is not in the configuration (an older run?)"}
+    }
+    foreach name [dict keys $values] {
+        if {$name ni $order} {fail "row $name of values.csv is not in the configuration"}
+    }
+    if {[llength $table] != [llength $order]} {
+        fail "missing row: $run/spec/table.md has [llength $table] rows, the configuration [llength $order]"
+    }
+    set rows {}
+    foreach name $order line $table {
+        if {[dict get $config rows $name stretch]} {
+            set text ""
+            foreach note $notes {
+                if {[string match "stretch row $name, *" $note]} {set text $note}
+            }
+            if {$text eq ""} {fail "missing row: stretch row $name is not in the notes of $run/report.json"}
+            set item [dict create name $name status [expr {[string match "*, met *" $text] ? "pass" : "fail"}] text $text]
+        } elseif {[dict exists $items $name]} {
+            set item [dict get $items $name]
+        } else {
+            fail "missing row: $name is in the configuration but not in $run/report.json"
+        }
+        set text [dict get $item text]
+        # table.md, report.json and the configuration name the rows in one order: the worst
+        # place shows that this line of table.md is this row
+        set where [dict get $line where]
+        if {$where ne "" && [string first " at $where" $text] < 0} {
+            fail "row $name: table.md's place '$where' is not in report.json's '$text'"
+        }
+        set records [expr {[dict exists $values $name] ? [dict get $values $name] : {}}]
+        set status [dict get $line status]
+        if {$status in {met missed} && ![llength $records]} {
+            fail "missing row: $name is $status in table.md but has no figure in values.csv"
+        }
+        if {$status eq "not measured" && [llength $records]} {
+            fail "row $name: not measured in table.md but values.csv holds figures"
+        }
+        set row [dict merge [dict get $config rows $name] $line]
+        regexp {^(\w+)\.(\w+)$} [dict get $row figure] -> bench figure
+        dict set row bench $bench
+        dict set row pending [expr {[dict exists $item pending] ? [dict get $item pending] : ""}]
+        dict set row records $records
+        dict set rows $name $row
+    }
+    return [list $rows [dict get $report verdict]]
+}
+
+# ---- the run logs ----
+
+# One run.log as {figures {name value} curves {name {point ...}} notes {text ...}}: a figure is
+# a line 'name = value' (the last one counts, as signoff reads it; a value that is no number
+# is kept as text and fails where it is used), a curve point a line 'curve NAME KEY=NUMBER ...'.
+# A curve line of another form, or an ngspice error, fails.
+proc ds::parse_log {path} {
+    set figures {}
+    set curves {}
+    set notes {}
+    set number 0
+    foreach line [split [slurp $path "run log"] \n] {
+        incr number
+        set line [string trimright $line]
+        if {[regexp {^curve\M} $line]} {
+            if {![regexp {^curve ([A-Za-z_]\w*)((?: [A-Za-z_]\w*=\S+)+)$} $line -> name pairs]} {
+                fail "$path line $number: can't parse the curve line '$line'"
+            }
+            set point {}
+            foreach item [regexp -all -inline {\S+} $pairs] {
+                regexp {^(\w+)=(\S+)$} $item -> key value
+                if {![is_number $value]} {
+                    fail "$path line $number: $key is no number in '$line'"
+                }
+                if {[dict exists $point $key]} {fail "$path line $number: $key twice in '$line'"}
+                dict set point $key $value
+            }
+            dict lappend curves $name $point
+        } elseif {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M(?!\s*=)} $line]} {
+            fail "$path line $number: ngspice error: [string trim $line]"
+        } elseif {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S*)} $line -> name value]} {
+            dict set figures [string tolower $name] $value
+        } elseif {[regexp {^shunt (.+)$} $line -> note]} {
+            lappend notes "shunt $note"
+        }
+    }
+    return [dict create figures $figures curves $curves notes $notes]
+}
+
+proc ds::log_path {run bench where} {
+    return [file join $run spec $bench $where run.log]
+}
+
+# A figure of a parsed log, or a failure naming the log.
+proc ds::log_figure {log path name} {
+    if {![dict exists $log figures $name]} {fail "missing figure: $path has no line '$name = number'"}
+    set value [dict get $log figures $name]
+    if {![is_number $value]} {fail "$path: $name is no number ('$value')"}
+    return $value
+}
+
+# A curve of a parsed log: its points in order of frequency, each with every key asked for.
+proc ds::log_curve {log path name keys} {
+    if {![dict exists $log curves $name]} {fail "missing curve: $path has no 'curve $name' line"}
+    set points [dict get $log curves $name]
+    if {[llength $points] < 2} {fail "curve $name in $path has fewer than two points"}
+    set last -Inf
+    foreach point $points {
+        foreach key $keys {
+            if {![dict exists $point $key]} {fail "curve $name in $path: a point without $key"}
+        }
+        set x [dict get $point [lindex $keys 0]]
+        if {$x <= $last} {fail "curve $name in $path: [lindex $keys 0] does not rise at $x"}
+        set last $x
+    }
+    return $points
+}
+
+# ---- figures: the least, typical and greatest of a set of records ----
+
+proc ds::fmt {value} {
+    if {abs($value) >= 10000} {return [format %.0f $value]}
+    set text [format %.4g $value]
+    # %g writes 1e-05 for tiny figures: keep them readable
+    if {[string match *e* $text]} {set text [format %.3e $value]}
+    return $text
+}
+
+# {least RECORD greatest RECORD typical RECORD-or-""} of records {corner params value ...}.
+proc ds::extremes {records} {
+    variable typ_corner
+    variable typ_vcm
+    set least ""
+    set greatest ""
+    set typical ""
+    set tt {}
+    foreach record $records {
+        set value [dict get $record value]
+        if {$least eq "" || $value < [dict get $least value]} {set least $record}
+        if {$greatest eq "" || $value > [dict get $greatest value]} {set greatest $record}
+        if {[dict get $record corner] eq $typ_corner} {lappend tt $record}
+    }
+    foreach record $tt {
+        set params [dict get $record params]
+        if {[dict exists $params vcm] && [dict get $params vcm] == $typ_vcm && [dict size $params] == 1} {
+            set typical $record
+        }
+    }
+    # a row at tt alone with no common mode (tg_ron, startup rows): that point is its typical
+    if {$typical eq "" && [llength $tt] == 1 && ![dict exists [lindex $tt 0] params vcm]} {
+        set typical [lindex $tt 0]
+    }
+    return [dict create least $least greatest $greatest typical $typical]
+}
+
+# 'a', 'a and b', 'a, b and c', with 'is' or 'are' after it.
+proc ds::names_are {names} {
+    if {[llength $names] == 1} {return "[lindex $names 0] is"}
+    return "[join [lrange $names 0 end-1] {, }] and [lindex $names end] are"
+}
+
+proc ds::cell {record} {
+    return "[fmt [dict get $record value]] ([place $record])"
+}
+
+# ---- the area ----
+
+# The device lines of one netlist: {model params} with lower-case parameter names.
+proc ds::devices {path} {
+    set text [slurp $path "netlist"]
+    regsub -all {\n\+} $text " " text
+    set found {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^x} $line]} continue
+        set words [regexp -all -inline {\S+} $line]
+        set model ""
+        set params {}
+        foreach word $words {
+            if {[regexp {^(sky130_fd_pr__\w+|sky130_fd_sc_hd__\w+)$} $word]} {
+                set model $word
+            } elseif {$model ne "" && [regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                dict set params [string tolower $key] $value
+            }
+        }
+        if {$model eq ""} {fail "$path: no kit device or cell in '$line'"}
+        lappend found [list $model $params]
+    }
+    if {![llength $found]} {fail "$path: no device"}
+    return $found
+}
+
+# Drawn-device area in um2 by a stated rule: MOS W x (L + 0.58) (the gate and a contacted source
+# or drain strip per finger), poly resistors W x L, MIM capacitors W x L, each times m; a kit
+# cell its LEF size.
+proc ds::device_area {path model params lef} {
+    set m [expr {[dict exists $params m] ? [dict get $params m] : 1}]
+    if {[string match sky130_fd_sc_hd__* $model]} {
+        return [expr {$m * [lef_area $lef $model]}]
+    }
+    foreach key {l} {
+        if {![dict exists $params $key] || ![is_number [dict get $params $key]]} {
+            fail "$path: $model without a number for $key"
+        }
+    }
+    set l [dict get $params l]
+    if {[regexp {^sky130_fd_pr__res_\w+_(\d+)p(\d+)$} $model -> whole part]} {
+        set w "$whole.$part"
+    } elseif {[dict exists $params w] && [is_number [dict get $params w]]} {
+        set w [dict get $params w]
+    } else {
+        fail "$path: $model without a number for w"
+    }
+    if {![is_number $m]} {fail "$path: $model with m='$m'"}
+    switch -glob -- $model {
+        sky130_fd_pr__?fet_* {return [expr {$m * $w * ($l + 0.58)}]}
+        sky130_fd_pr__res_*  {return [expr {$m * $w * $l}]}
+        sky130_fd_pr__cap_mim_* {return [expr {$m * $w * $l}]}
+        default {fail "$path: no area rule for $model"}
+    }
+}
+
+proc ds::lef_area {lef cell} {
+    variable lef_lines
+    if {![info exists lef_lines]} {set lef_lines [split [slurp $lef "kit LEF"] \n]}
+    set inside 0
+    foreach line $lef_lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {$words eq [list MACRO $cell]} {set inside 1; continue}
+        if {!$inside} continue
+        if {[lindex $words 0] eq "END" && [lindex $words 1] eq $cell} break
+        if {[lindex $words 0] eq "SIZE" && [lindex $words 2] eq "BY"} {
+            lassign $words - w - h
+            if {[is_number $w] && [is_number $h]} {return [expr {$w * $h}]}
+        }
+    }
+    fail "$lef: no SIZE for $cell"
+}
+
+proc ds::netlist_area {path lef} {
+    set total 0.0
+    foreach device [devices $path] {
+        lassign $device model params
+        set total [expr {$total + [device_area $path $model $params $lef]}]
+    }
+    return $total
+}
+
+# The kit cells of zt_ctrl, from the subcircuit that a deck of the run carries.
+proc ds::ctrl_area {deck lef} {
+    set inside 0
+    set total 0.0
+    set count 0
+    foreach line [split [slurp $deck "run deck"] \n] {
+        if {[regexp -nocase {^\.subckt zt_ctrl\M} $line]} {set inside 1; continue}
+        if {!$inside} continue
+        if {[regexp -nocase {^\.ends} $line]} {set inside 2; break}
+        if {![regexp -nocase {^x} $line]} continue
+        set cell [lindex [regexp -all -inline {\S+} $line] end]
+        if {![string match sky130_fd_sc_hd__* $cell]} {fail "$deck: zt_ctrl holds '$cell', not a kit cell"}
+        set total [expr {$total + [lef_area $lef $cell]}]
+        incr count
+    }
+    if {$inside != 2} {fail "$deck: no whole .subckt zt_ctrl"}
+    if {!$count} {fail "$deck: zt_ctrl has no cell"}
+    return [list $total $count]
+}
+
+# ---- plots ----
+
+proc ds::gnuplot {script png} {
+    set gp [auto_execok gnuplot]
+    if {$gp eq ""} {fail "gnuplot is not installed (bash scripts/setup.sh installs gnuplot-nox)"}
+    set path "$png.gp"
+    set stream [open $path w]
+    puts $stream $script
+    close $stream
+    set failed [catch {exec {*}$gp $path 2>@1} output]
+    file delete $path
+    if {$failed} {fail "gnuplot failed on [file tail $png]: $output"}
+    if {![file exists $png] || [file size $png] == 0} {fail "gnuplot wrote no [file tail $png]"}
+}
+
+# A datablock of gnuplot: one line of numbers for each point.
+proc ds::block {name points keys} {
+    set lines [list "\$$name << EOD"]
+    foreach point $points {
+        lappend lines [join [lmap key $keys {dict get $point $key}] " "]
+    }
+    lappend lines EOD
+    return [join $lines \n]
+}
+
+proc ds::plot_head {png title xlabel ylabel} {
+    return [join [list \
+        "set terminal png notruecolor size 640,400 medium" \
+        "set output '$png'" \
+        "set termoption noenhanced" \
+        "set title \"$title\"" \
+        "set xlabel \"$xlabel\"" \
+        "set ylabel \"$ylabel\"" \
+        "set grid" \
+        "set key outside right top" \
+        "set border 3" \
+        "set tics nomirror" \
+        "set autoscale xfixmin" \
+        "set autoscale xfixmax"] \n]
+}
+
+proc ds::colour {index} {
+    variable colours
+    return [lindex $colours [expr {$index % [llength $colours]}]]
+}
+
+# ---- the sheet ----
+
+proc ds::main {argv} {
+    variable root
+    variable typ_corner
+    variable typ_vcm
+    variable overdrives
+    set nomodel 0
+    set config_path [file join $root signoff zt_comp.toml]
+    set lef ""
+    set core_name ""
+    set args {}
+    while {[llength $argv]} {
+        set argv [lassign $argv word]
+        switch -glob -- $word {
+            --no-model  {set nomodel 1}
+            --config    {set argv [lassign $argv config_path]}
+            --kit-lef   {set argv [lassign $argv lef]}
+            --core-name {set argv [lassign $argv core_name]}
+            --help - -h {puts [usage]; return 0}
+            --*         {puts stderr "datasheet: unknown option $word\n[usage]"; return 2}
+            default     {lappend args $word}
+        }
+    }
+    if {[llength $args] != 4 || [lindex $args 3] eq ""} {
+        puts stderr [usage]
+        return 2
+    }
+    lassign $args run core out name
+    if {$core_name eq ""} {set core_name $name}
+    if {$lef eq ""} {
+        if {![info exists ::env(PDK_ROOT)]} {fail "PDK_ROOT is not set and no --kit-lef given"}
+        set lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+    }
+    foreach folder [list $run $core] {
+        if {![file isdirectory $folder]} {fail "missing folder: $folder"}
+    }
+
+    # -- the rows
+    set config [read_config $config_path]
+    set corners [dict get $config corner_order]
+    if {$typ_corner ni $corners} {fail "the configuration has no corner $typ_corner"}
+    lassign [read_rows $config $run] rows verdict
+    set vcms {}
+    dict for {rowname row} $rows {
+        foreach record [dict get $row records] {
+            if {[dict exists $record params vcm]} {
+                set v [dict get $record params vcm]
+                if {$v ni $vcms} {lappend vcms $v}
+            }
+        }
+    }
+    set vcms [lsort -real $vcms]
+    if {$typ_vcm ni $vcms} {fail "values.csv has no point at vcm=$typ_vcm"}
+    set typ_where "${typ_corner}_vcm_$typ_vcm"
+    set drawn [dict get $config drawn]
+    set schematic_cells [lmap cell [dict get $config cells] {
+        if {$cell in $drawn} continue
+        set cell
+    }]
+
+    # -- each row's source: the benches' cells files say whether the core was extracted
+    set sources {}
+    dict for {rowname row} $rows {
+        set bench [dict get $row bench]
+        # the command benches: no cells file, their source by what they run
+        set command_sources {
+            model       "model against extraction"
+            model_modes "model (Icarus)"
+            logic_rtl   "RTL (Icarus)"
+            logic_flow  "OpenROAD flow (gate netlist and layout)"
+        }
+        if {[dict exists $command_sources $bench]} {
+            dict set sources $rowname [dict get $command_sources $bench]
+            continue
+        }
+        if {![llength [dict get $row records]]} {
+            dict set sources $rowname "none"
+            continue
+        }
+        if {[dict exists $sources @$bench]} {
+            dict set sources $rowname [dict get $sources @$bench]
+            continue
+        }
+        set files [glob -nocomplain -directory [file join $run spec $bench] */cells.spice]
+        if {![llength $files]} {fail "missing file: no $run/spec/$bench/*/cells.spice for row $rowname"}
+        set kinds {}
+        set blocks {}
+        foreach file $files {
+            set text [slurp $file "cells file"]
+            set kind [expr {[regexp -line {^\* zt_preamp, extracted by Magic$} $text] ? "extracted" : "schematic"}]
+            if {$kind ni $kinds} {lappend kinds $kind}
+            foreach {- cell} [regexp -all -inline -line -nocase {^\.subckt (\w+)} $text] {
+                if {$cell in [dict get $config cells] && $cell ni $blocks} {lappend blocks $cell}
+            }
+        }
+        if {[llength $kinds] != 1} {fail "bench $bench: some runs extracted the core and some did not"}
+        if {$kinds eq "extracted" && [llength $schematic_cells]} {
+            set source "extraction (core) with schematic (other blocks)"
+        } elseif {$kinds eq "extracted"} {
+            set source "extraction"
+        } elseif {[llength $blocks] == 1} {
+            set source "schematic ($blocks alone)"
+        } else {
+            set source "schematic"
+        }
+        dict set sources @$bench $source
+        dict set sources $rowname $source
+    }
+
+    # -- the figures that are no rows, at every corner and common mode
+    set points {}
+    foreach corner $corners {
+        foreach vcm $vcms {lappend points [list $corner $vcm]}
+    }
+    set logs {}
+    foreach bench {preamp_ac noise zin} {
+        foreach point $points {
+            lassign $point corner vcm
+            set where "${corner}_vcm_$vcm"
+            set path [log_path $run $bench $where]
+            dict set logs $bench $where [list $path [parse_log $path]]
+        }
+    }
+    set extra {
+        fin_mhz  {preamp_ac MHz "input pole: GP-GN 3 dB below its 1 MHz value (source, TGs and C_in)"}
+        gain1_db {preamp_ac dB  "stage 1 gain at 1 MHz, O1P-O1N over GP-GN, in place"}
+        bw1_mhz  {preamp_ac MHz "stage 1 -3 dB bandwidth, in place"}
+        gain2_db {preamp_ac dB  "stage 2 gain at 1 MHz, O2P-O2N over O1P-O1N, loaded by zt_d2s"}
+        bw2_mhz  {preamp_ac MHz "stage 2 -3 dB bandwidth, loaded by zt_d2s"}
+    }
+    set extra_records {}
+    dict for {figure spec} $extra {
+        lassign $spec bench unit about
+        foreach point $points {
+            lassign $point corner vcm
+            lassign [dict get $logs $bench "${corner}_vcm_$vcm"] path log
+            dict lappend extra_records $figure [dict create corner $corner params [list vcm $vcm] \
+                note "" value [log_figure $log $path $figure]]
+        }
+    }
+    # the shunt's margin: a number where a remainder is negative, else the deck says so
+    set margins {}
+    set unbounded {}
+    set margin_detail {}
+    foreach point $points {
+        lassign $point corner vcm
+        set where "${corner}_vcm_$vcm"
+        lassign [dict get $logs zin $where] path log
+        set gneg [log_figure $log $path gneg_us]
+        set gsh [log_figure $log $path gsh_us]
+        set fneg [log_figure $log $path fneg_mhz]
+        set record [dict create corner $corner params [list vcm $vcm] note ""]
+        if {$gneg > 0} {
+            set margin [log_figure $log $path shunt_margin]
+            dict set record value $margin
+            lappend margins $record
+            dict set margin_detail $where [list $gsh $gneg $fneg]
+        } else {
+            if {"shunt no negative conductance" ni [dict get $log notes]} {
+                fail "$path: gneg_us is $gneg but the deck did not say 'shunt no negative conductance'"
+            }
+            lappend unbounded [place $record]
+        }
+    }
+
+    # -- the curves of the plots: every corner at the typical common mode
+    set curves {}
+    foreach corner $corners {
+        set where "${corner}_vcm_$typ_vcm"
+        foreach {bench curve keys} {
+            preamp_ac preamp_ac {f_hz gain_db gain1_db gain2_db}
+            noise     noise     {f_hz vn_nv}
+            zin       zin       {f_hz re_ohm}
+        } {
+            lassign [dict get $logs $bench $where] path log
+            dict set curves $curve $corner [log_curve $log $path $curve $keys]
+        }
+    }
+
+    # -- the model bench: delay against overdrive, transistors and model, at each corner
+    set delays {}
+    if {!$nomodel} {
+        foreach corner $corners {
+            set path [file join $run spec model $corner command.log]
+            if {![file exists $path]} {
+                fail "the model bench's logs are missing ($path): the model is not built yet, or this run left it out; run with --no-model to print its plot and row as 'not in this run'"
+            }
+            set log [parse_log $path]
+            foreach od $overdrives {
+                dict set delays $corner tr $od [log_figure $log $path tr_td${od}_ns]
+                dict set delays $corner md $od [log_figure $log $path md_td${od}_ns]
+            }
+        }
+    }
+
+    # -- the area
+    set core_report [read_report_figures [file join $core report.json]]
+    set area_key "zt_preamp.area_um2"
+    if {![dict exists $core_report $area_key] || ![is_number [dict get $core_report $area_key]]} {
+        fail "$core/report.json has no figure $area_key"
+    }
+    set core_area [dict get $core_report $area_key]
+    set core_devices [netlist_area [file join $core netlists zt_preamp.spice] $lef]
+    set factor [expr {$core_area / $core_devices}]
+    set blocks {}
+    foreach cell $schematic_cells {
+        set path [file join $run netlists $cell.schematic.spice]
+        lappend blocks [list $cell [netlist_area $path $lef] "devices of its schematic"]
+    }
+    lassign [ctrl_area [file join $run spec preamp_ac $typ_where run.sp] $lef] ctrl_cells ctrl_count
+    lappend blocks [list zt_ctrl $ctrl_cells "$ctrl_count kit cells at their LEF size"]
+
+    # -- the sheet's text first: nothing is written until every figure has been read and checked
+    set md [sheet $config $rows $verdict $sources $extra $extra_records $margins $unbounded \
+                $margin_detail $nomodel $corners $vcms $run $core $out $name $core_name \
+                $core_area $core_devices $factor $blocks $schematic_cells $drawn]
+    file mkdir $out
+    set pngs {}
+    lappend pngs [plot_preamp $out $curves $corners $typ_corner $typ_vcm $name]
+    lappend pngs [plot_noise $out $curves $corners $typ_vcm $name]
+    lappend pngs [plot_zin $out $curves $corners $typ_vcm $name]
+    set delay_png [file join $out datasheet_delay.png]
+    if {$nomodel} {
+        # a plot of an earlier run must not stand beside this sheet
+        file delete $delay_png
+    } else {
+        lappend pngs [plot_delay $out $delays $corners $name]
+    }
+    set tmp [file join $out .datasheet.md.tmp]
+    set stream [open $tmp w]
+    puts -nonewline $stream $md
+    close $stream
+    file rename -force $tmp [file join $out datasheet.md]
+    puts "datasheet: wrote [file join $out datasheet.md] and [join [lmap p $pngs {file tail $p}] {, }]"
+    return 0
+}
+
+proc ds::read_report_figures {path} {
+    set text [slurp $path "report"]
+    if {[catch {json::json2dict $text} report]} {fail "$path: can't parse: $report"}
+    if {![dict exists $report figures]} {fail "$path: no 'figures'"}
+    return [dict get $report figures]
+}
+
+proc ds::usage {} {
+    return "usage: tclsh scripts/datasheet.tcl \[--no-model\] \[--config FILE\] \[--kit-lef FILE\] \[--core-name NAME\] RUN_DIR CORE_RUN_DIR OUT_DIR \"RUN NAME\""
+}
+
+# ---- the four plots ----
+
+proc ds::plot_preamp {out curves corners typ_corner typ_vcm name} {
+    set png [file join $out datasheet_preamp.png]
+    set script [plot_head $png "Preamp response at Vcm $typ_vcm V, run $name" "frequency (Hz)" "gain (dB)"]
+    append script "\nset logscale x\nset format x '%.0s%c'\nset yrange \[-20:*\]\n"
+    set plots {}
+    set i 0
+    foreach corner $corners {
+        append script [block p$i [dict get $curves preamp_ac $corner] {f_hz gain_db gain1_db gain2_db}] \n
+        lappend plots "\$p$i using 1:2 with lines lw 2 lc rgb '[colour $i]' title '$corner, two stages'"
+        if {$corner eq $typ_corner} {set typ $i}
+        incr i
+    }
+    lappend plots "\$p$typ using 1:3 with lines lw 1 lc rgb '#7f7f7f' title '$typ_corner, stage 1'"
+    lappend plots "\$p$typ using 1:4 with lines lw 1 lc rgb '#17becf' title '$typ_corner, stage 2'"
+    append script "plot [join $plots {, }]\n"
+    gnuplot $script $png
+    return $png
+}
+
+proc ds::plot_noise {out curves corners typ_vcm name} {
+    set png [file join $out datasheet_noise.png]
+    set script [plot_head $png "Input-referred noise density at Vcm $typ_vcm V, run $name" "frequency (Hz)" "nV/rtHz"]
+    append script "\nset logscale xy\nset format x '%.0s%c'\n"
+    set plots {}
+    set i 0
+    foreach corner $corners {
+        append script [block n$i [dict get $curves noise $corner] {f_hz vn_nv}] \n
+        lappend plots "\$n$i using 1:2 with lines lw 2 lc rgb '[colour $i]' title '$corner'"
+        incr i
+    }
+    append script "plot [join $plots {, }]\n"
+    gnuplot $script $png
+    return $png
+}
+
+proc ds::plot_zin {out curves corners typ_vcm name} {
+    set png [file join $out datasheet_zin.png]
+    set positive 1
+    foreach corner $corners {
+        foreach point [dict get $curves zin $corner] {
+            if {[dict get $point re_ohm] <= 0} {set positive 0}
+        }
+    }
+    set script [plot_head $png "Least real part at the preamp gates, Vcm $typ_vcm V, run $name" "frequency (Hz)" "Re Z (ohm)"]
+    append script "\nset format x '%.0s%c'\n"
+    append script [expr {$positive ? "set logscale xy\n" : "set logscale x\n"}]
+    set plots {}
+    set i 0
+    foreach corner $corners {
+        append script [block z$i [dict get $curves zin $corner] {f_hz re_ohm}] \n
+        lappend plots "\$z$i using 1:2 with lines lw 2 lc rgb '[colour $i]' title '$corner'"
+        incr i
+    }
+    append script "plot [join $plots {, }]\n"
+    gnuplot $script $png
+    return $png
+}
+
+proc ds::plot_delay {out delays corners name} {
+    variable overdrives
+    set png [file join $out datasheet_delay.png]
+    set script [plot_head $png "Delay against overdrive, run $name" "overdrive (mV)" "delay (ns)"]
+    append script "\nset logscale x\nset xrange \[1.5:70\]\nset xtics ([join $overdrives {, }])\n"
+    set plots {}
+    set i 0
+    foreach corner $corners {
+        set points [lmap od $overdrives {
+            dict create od $od tr [dict get $delays $corner tr $od] md [dict get $delays $corner md $od]
+        }]
+        append script [block d$i $points {od tr md}] \n
+        lappend plots "\$d$i using 1:2 with linespoints lw 2 pt 7 lc rgb '[colour $i]' title '$corner, transistors'"
+        lappend plots "\$d$i using 1:3 with points pt 6 ps 1.5 lc rgb '[colour $i]' title '$corner, model'"
+        incr i
+    }
+    append script "plot [join $plots {, }]\n"
+    gnuplot $script $png
+    return $png
+}
+
+# A path from folder FROM to file TO, for a link in the sheet.
+proc ds::relative {from to} {
+    set a [file split [file normalize $from]]
+    set b [file split [file normalize $to]]
+    set i 0
+    while {$i < [llength $a] && $i < [llength $b] && [lindex $a $i] eq [lindex $b $i]} {incr i}
+    set up [lrepeat [expr {[llength $a] - $i}] ..]
+    return [join [concat $up [lrange $b $i end]] /]
+}
+
+# ---- the text ----
+
+proc ds::sheet {config rows verdict sources extra extra_records margins unbounded margin_detail
+                nomodel corners vcms run core out name core_name core_area core_devices factor
+                blocks schematic_cells drawn} {
+    variable root
+    variable typ_corner
+    variable typ_vcm
+    set L {}
+    set cfg [dict get $config corners]
+    set vdds [lmap c $corners {dict get $cfg $c vdd}]
+    set temps [lmap c $corners {dict get $cfg $c temp}]
+    set vdd_lo [tcl::mathfunc::min {*}$vdds]
+    set vdd_hi [tcl::mathfunc::max {*}$vdds]
+    set t_lo [tcl::mathfunc::min {*}$temps]
+    set t_hi [tcl::mathfunc::max {*}$temps]
+    set vcm_lo [lindex $vcms 0]
+    set vcm_hi [lindex $vcms end]
+
+    lappend L "# zinc-trip: datasheet" ""
+    lappend L "Generated by `scripts/datasheet.tcl` from the sign-off run **$name** (`signoff run signoff/zt_comp.toml`, output folder `$run`, verdict SIGNOFF [string toupper $verdict]) and the core's sign-off **$core_name** (`$core`). Do not edit: regenerate it from a run."
+    if {$nomodel} {
+        lappend L "" "Generated with `--no-model`: the real-number model's bench is not in this run, so its row and its plot read \"not in this run\"."
+    }
+    lappend L "" "## What it is" ""
+    lappend L "zinc-trip is a continuous-time comparator for the zero-current detector of a synchronous buck converter. It watches the converter's level-shifted current sense and raises OUT when the inductor current crosses zero, so that the controller turns the low-side switch off before the current reverses. A production tester reaches its offset and gain through static test-mode pins; there is no clock."
+    lappend L "" "Inside: an RC-degenerated two-stage preamp (`nfet_01v8_lvt` pairs, `res_high_po` loads, split tails bridged by 2Rs in parallel with Cs/2, gate shunts to a bypassed mid node), a differential-to-single-ended stage (current-mirror OTA), a CMOS output buffer (OUT = D and PDB and RDY), a constant-gm bias with start-up, and a transmission-gate test mux. The preamp core `[join $drawn {, }]` is drawn; [names_are $schematic_cells] still schematics, and `zt_ctrl` is kit cells."
+    lappend L "" "## Pins" ""
+    lappend L "| pin | direction | function |" "|---|---|---|"
+    foreach {pin dir text} {
+        VDD supply "$vdd_lo to $vdd_hi V"
+        VSS supply "ground"
+        INP input "comparator input, P side (normal and observe modes); common mode $vcm_lo to $vcm_hi V behind 500 ohm"
+        INN input "comparator input, N side"
+        TP input "tester input, P side (offset-test and gain-test modes)"
+        TN input "tester input, N side"
+        ATP output "stage-2 output O2P through 20 kohm and a transmission gate (gain-test and observe modes); open otherwise"
+        ATN output "stage-2 output O2N, likewise"
+        EN input "enable, CMOS level: low is power-down"
+        TM1 input "test mode, static, CMOS level"
+        TM0 input "test mode, static, CMOS level"
+        OUT output "high when the selected P input is above N by more than the trip point; low in power-down and until the bias is ready"
+    } {
+        lappend L "| $pin | $dir | [subst $text] |"
+    }
+    lappend L "" "## Modes" "" "Mode pins are static (\"zinc-trip: architecture\", \"Top level\")." ""
+    lappend L "| EN | TM1 TM0 | mode | preamp inputs | ATP, ATN | OUT |" "|---|---|---|---|---|---|"
+    lappend L "| 0 | x x | power-down | INP, INN | open | 0 |"
+    lappend L "| 1 | 0 0 | normal | INP, INN | open | compares |"
+    lappend L "| 1 | 0 1 | offset test | TP, TN | open | compares |"
+    lappend L "| 1 | 1 0 | gain test | TP, TN | stage-2 output | compares |"
+    lappend L "| 1 | 1 1 | observe | INP, INN | stage-2 output | compares |"
+
+    lappend L "" "## Operating conditions" ""
+    lappend L "VDD $vdd_lo to $vdd_hi V, $t_lo to $t_hi C, input common mode $vcm_lo to $vcm_hi V with each input behind 500 ohm. The sign-off runs these corners, each at Vcm [join $vcms {, }] V where a row has a common mode:" ""
+    lappend L "| corner | process | VDD (V) | temperature (C) | resistors, capacitors |" "|---|---|---|---|---|"
+    foreach c $corners {
+        set rc [dict get $cfg $c res]
+        if {$rc eq ""} {set rc typical} elseif {[dict get $cfg $c cap] ne $rc} {set rc "[dict get $cfg $c res], [dict get $cfg $c cap]"}
+        lappend L "| $c | [dict get $cfg $c process] | [dict get $cfg $c vdd] | [dict get $cfg $c temp] | $rc |"
+    }
+    lappend L "" "### Conditions applied in simulation" ""
+    lappend L "These are what the benches applied, not stress ratings: nothing beyond them was simulated."
+    set other_vdd {}
+    dict for {rowname row} $rows {
+        foreach record [dict get $row records] {
+            if {[dict exists $record params vdd]} {
+                set text "[dict get $record corner] at VDD [dict get $record params vdd] V"
+                if {$text ni $other_vdd} {lappend other_vdd $text}
+            }
+        }
+    }
+    set also [expr {[llength $other_vdd] ? " (and some rows at [join $other_vdd {, }])" : ""}]
+    lappend L "" "- Supply: $vdd_lo to $vdd_hi V at the corners above$also; ramps from 0 V in 100 ns and in 10 us, and EN edges with VDD steady (start-up bench)."
+    lappend L "- Temperature: $t_lo to $t_hi C."
+    lappend L "- Inputs: common mode $vcm_lo, [lindex $vcms 1] and $vcm_hi V, each input through 500 ohm; differential steps of 100 mV with 200 ps edges ending 10 or 5 mV past the trip point, DC sweeps within +-30 mV, and -100 to +10 mV during start-up; TP and TN at the common mode."
+    lappend L "- Loads: OUT drives a `sky130_fd_sc_hd__buf_2`; ATP and ATN carry 2 pF in the observe-mode delay row."
+
+    # -- the electrical table
+    lappend L "" "## Electrical characteristics" ""
+    lappend L "Every row of the specification (locked limits) and of the project, from run **$name**: the least and the greatest figure over the [llength $corners] corners and the [llength $vcms] common modes, with the corner and common mode of each, and the typical figure ($typ_corner at Vcm $typ_vcm V, or $typ_corner where the row has no common mode)."
+    lappend L "" "Source. The sign-off's values file writes \"schematic\" for every row, because [names_are $schematic_cells] still schematics; every bench simulates the drawn core `[join $drawn {, }]` from its extracted layout (capacitance only), as each run's cells file shows (\"zt_preamp, extracted by Magic\"). This sheet writes that source as \"extraction (core) with schematic (other blocks)\"."
+    set notes {}
+    foreach {title locked} {"The specification's rows" 1 "The project's rows" 0} {
+        lappend L "" "### $title" ""
+        lappend L "| row | what | limit | min | typ | max | unit | result | source, run |" "|---|---|---|---|---|---|---|---|---|"
+        dict for {rowname row} $rows {
+            if {[dict get $row locked] != $locked} continue
+            lappend L [row_line $rowname $row [dict get $sources $rowname] $nomodel $name notes]
+        }
+    }
+    if {[llength $notes]} {
+        lappend L "" "Rows missed or not measured, with their reason:" ""
+        foreach note $notes {lappend L "- $note"}
+    }
+
+    # -- offset over temperature
+    lappend L "" "## Offset over temperature" ""
+    lappend L "Sigma under mismatch (50 fixed-seed samples) and the trip point with no mismatch, at each corner that has a sigma row; run **$name**, source [offset_source $rows $sources]." ""
+    lappend L "| corner | VDD (V) | temperature (C) | [join [lmap v $vcms {set _ "sigma at $v V (mV)"}] { | }] | [join [lmap v $vcms {set _ "systematic at $v V (mV)"}] { | }] |"
+    lappend L "|[string repeat ---| [expr {3 + 2 * [llength $vcms]}]]"
+    set sigma {}
+    set systematic {}
+    dict for {rowname row} $rows {
+        if {[dict get $row figure] ne "offset.vos_mv"} continue
+        foreach record [dict get $row records] {
+            if {![dict exists $record params vcm]} continue
+            set key "[dict get $record corner] [dict get $record params vcm]"
+            if {[string match "sigma of *" [dict get $record note]]} {
+                dict set sigma $key [dict get $record value]
+            } elseif {[dict get $record note] eq ""} {
+                dict set systematic $key [dict get $record value]
+            }
+        }
+    }
+    set any 0
+    foreach c $corners {
+        if {![dict exists $sigma "$c [lindex $vcms 0]"]} continue
+        set any 1
+        set cells {}
+        foreach v $vcms {
+            if {![dict exists $sigma "$c $v"]} {fail "offset: a sigma at $c but none at vcm=$v"}
+            lappend cells [fmt [dict get $sigma "$c $v"]]
+        }
+        foreach v $vcms {
+            if {![dict exists $systematic "$c $v"]} {fail "offset: no trip point with no mismatch at $c, vcm=$v"}
+            lappend cells [fmt [dict get $systematic "$c $v"]]
+        }
+        lappend L "| $c | [dict get $cfg $c vdd] | [dict get $cfg $c temp] | [join $cells { | }] |"
+    }
+    if {!$any} {fail "offset: no sigma row at any corner"}
+
+    # -- the preamp
+    lappend L "" "## Preamp: input pole, stages, gate shunt" ""
+    lappend L "Figures the `preamp_ac` and `zin` benches print beside their rows, over the [llength $corners] corners and [llength $vcms] common modes; run **$name**, source extraction (core) with schematic (other blocks)." ""
+    lappend L "| figure | min | typ | max | unit |" "|---|---|---|---|---|"
+    dict for {figure spec} $extra {
+        lassign $spec bench unit about
+        set e [extremes [dict get $extra_records $figure]]
+        lappend L "| $about (`$bench.$figure`) | [cell [dict get $e least]] | [fmt [dict get $e typical value]] | [cell [dict get $e greatest]] | $unit |"
+    }
+    lappend L "" "Gate shunt (review FC-5): the stage-1 shunt's conductance over the largest negative conductance of the stage-1 gates without it, from 1 MHz to 5 GHz, differential and common-mode drives (`zin.shunt_margin`; the bench subtracts a replica of the shunt network, `res_high_po` 0.69 x 25 with the 22 x 22 um bypass, from each gate's admittance)."
+    if {[llength $margins]} {
+        set e [extremes $margins]
+        set least [dict get $e least]
+        set lw "[dict get $least corner]_vcm_[dict get $least params vcm]"
+        lassign [dict get $margin_detail $lw] gsh gneg fneg
+        set typ [dict get $e typical]
+        set typtext [expr {$typ eq "" ? "no negative conductance at $typ_corner, $typ_vcm V" : [fmt [dict get $typ value]]}]
+        lappend L "" "| figure | min | typ | max |" "|---|---|---|---|"
+        lappend L "| shunt margin | [cell $least] | $typtext | [cell [dict get $e greatest]] |"
+        lappend L "" "The least margin: a shunt of [fmt $gsh] uS against [fmt $gneg] uS of negative conductance at [fmt $fneg] MHz ([place $least])."
+    }
+    if {[llength $unbounded]} {
+        lappend L "" "No negative gate conductance without the shunt (margin unbounded) at: [join $unbounded {; }]."
+    }
+
+    # -- area
+    lappend L "" "## Area" ""
+    lappend L "The drawn core `zt_preamp`: **[format %.0f $core_area] um2** (`zt_preamp.area_um2`, the core's sign-off **$core_name**)."
+    set rest 0.0
+    foreach b $blocks {set rest [expr {$rest + [lindex $b 1]}]}
+    set estimate [expr {$core_area + $factor * $rest}]
+    lappend L "" "The whole IP, an estimate while [names_are $schematic_cells] schematics and `zt_ctrl` is kit cells: **about [format %.0f [expr {round($estimate / 100.0) * 100}]] um2**. Each block's device area is summed from its netlist in run **$name** (MOS W x (L + 0.58 um), a gate and a contacted source or drain strip per finger; poly resistors and MIM capacitors W x L; kit cells at their LEF size; each times m) and multiplied by a routing factor of [format %.2f $factor]: the drawn core's area over its own device area by the same rule ([format %.0f $core_devices] um2, dummies included, from its extracted netlist). The core is mostly MIM capacitors, so the factor is a stated guess for the other blocks, not a measurement." ""
+    lappend L "| block | device area (um2) | estimated area (um2) | from |" "|---|---|---|---|"
+    lappend L "| zt_preamp | [format %.0f $core_devices] | [format %.0f $core_area] (drawn) | its layout |"
+    foreach b $blocks {
+        lassign $b cell area how
+        lappend L "| $cell | [format %.1f $area] | [format %.0f [expr {$factor * $area}]] | $how |"
+    }
+    lappend L "| whole IP | | [format %.0f $estimate] | |"
+
+    # -- plots
+    lappend L "" "## Plots" ""
+    lappend L "Each corner at Vcm $typ_vcm V, run **$name**, core extracted, other blocks schematics; made from the curves the benches echo into their logs."
+    lappend L "" "Delay against overdrive, transistors and model (bench `model`):" ""
+    if {$nomodel} {
+        lappend L "Not in this run: the model bench has not run."
+    } else {
+        lappend L "!\[delay against overdrive\](datasheet_delay.png)"
+    }
+    lappend L "" "Preamp response, source behind 500 ohm to O2P-O2N loaded by `zt_d2s` (bench `preamp_ac`); stage 1 (O1P-O1N over GP-GN) and stage 2 (O2 over O1) at $typ_corner:" ""
+    lappend L "!\[preamp response\](datasheet_preamp.png)"
+    lappend L "" "Input-referred noise density, 500 ohm source resistors noiseless (bench `noise`):" ""
+    lappend L "!\[noise density\](datasheet_noise.png)"
+    lappend L "" "Least real part of the impedance at the four preamp gates, each probed alone, each pair differentially and in common mode, shunts included (bench `zin`):" ""
+    lappend L "!\[gate real part\](datasheet_zin.png)"
+
+    lappend L "" "## The drawn core" "" "Pictures made by `make pictures` (from the layout script's GDS and from the xschem sheet), not by this script:" ""
+    foreach {file text} {zt_preamp_layout.png "Layout of zt_preamp" zt_preamp_sch.png "Schematic of zt_preamp"} {
+        set path [file join $root doc $file]
+        if {![file exists $path]} {fail "missing file: $path"}
+        lappend L "!\[$text\]([relative $out $path])" ""
+    }
+    lappend L ""
+    return [join $L \n]
+}
+
+proc ds::offset_source {rows sources} {
+    dict for {rowname row} $rows {
+        if {[dict get $row figure] eq "offset.vos_mv" && [llength [dict get $row records]]} {
+            return [dict get $sources $rowname]
+        }
+    }
+    fail "offset: no row on offset.vos_mv has figures"
+}
+
+# One line of the electrical table; a missed or unmeasured row adds a note.
+proc ds::row_line {rowname row source nomodel name notesVar} {
+    upvar 1 $notesVar notes
+    set about [dict get $row about]
+    set records [dict get $row records]
+    set stretch [expr {[dict get $row stretch] ? " (stretch)" : ""}]
+    set unit [dict get $row unit]
+    if {$unit eq ""} {set unit "-"}
+    set suffix ""
+    foreach record $records {
+        if {[dict get $record note] ne ""} {set suffix " ([dict get $record note])"}
+    }
+    if {[dict get $row bench] eq "model" && $nomodel} {
+        set none "not in this run"
+        return "| `$rowname` | $about | [dict get $row limit] | $none | $none | $none | $unit | not in this run$stretch | model against extraction |"
+    }
+    if {![llength $records]} {
+        set none "not measured in this run"
+        set reason [dict get $row pending]
+        lappend notes "`$rowname`: not measured in run $name[expr {$reason ne "" ? "; pending: $reason" : ""}]"
+        return "| `$rowname` | $about | [dict get $row limit] | $none | $none | $none | $unit | not measured$stretch | $source |"
+    }
+    set e [extremes $records]
+    set typ [dict get $e typical]
+    set typtext [expr {$typ eq "" ? "no $::ds::typ_corner point" : [fmt [dict get $typ value]]}]
+    set status [dict get $row status]
+    if {$status eq "missed"} {
+        set worst [worst_of $row $e]
+        set result "**missed: [cell $worst]**"
+        set reason [dict get $row pending]
+        lappend notes "`$rowname` missed in run $name: [fmt [dict get $worst value]] [dict get $row unit] at [place $worst], against a limit of [dict get $row limit] [dict get $row unit][expr {$reason ne "" ? "; on the pending list: $reason" : ""}]"
+    } else {
+        set result "met"
+    }
+    return "| `$rowname` | $about$suffix | [dict get $row limit] | [cell [dict get $e least]] | $typtext | [cell [dict get $e greatest]] | $unit | $result$stretch | $source, $name |"
+}
+
+# The figure that decides a row: the greatest for 'at most', the least for 'at least'.
+proc ds::worst_of {row e} {
+    set limit [dict get $row limit]
+    if {[string match "at most*" $limit]} {return [dict get $e greatest]}
+    if {[string match "at least*" $limit] && ![string match "*at most*" $limit]} {return [dict get $e least]}
+    # both bounds: the figure farther out
+    regexp {at least ([-+0-9.e]+), at most ([-+0-9.e]+)} $limit -> lo hi
+    set least [dict get $e least]
+    set greatest [dict get $e greatest]
+    if {[info exists lo] && [dict get $least value] < $lo} {return $least}
+    return $greatest
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {ds::main $::argv} status options]} {
+        if {[dict get $options -errorcode] eq "DATASHEET"} {
+            puts stderr "datasheet: $status"
+        } else {
+            puts stderr "datasheet: crashed: $status\n[dict get $options -errorinfo]"
+        }
+        exit 1
+    }
+    exit $status
+}

@@ -1,0 +1,310 @@
+# Tests of scripts/datasheet.tcl on the made-up sign-off folders in tests/data/datasheet (see its
+# about.txt): the log parser, the extremes and where they sit, the sheet's rows, the plots, and
+# its failures on a missing file, row, figure or curve and on a line it can't parse. Each failing
+# case edits a copy of the fixture in a scratch folder under TMPDIR (or /tmp), removed at the end.
+package require tcltest 2.5
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+set data [file join $root tests data datasheet]
+source [file join $root scripts datasheet.tcl]
+
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+                 "zinc-trip-datasheet-test-[pid]"]
+file delete -force $scratch
+file mkdir $scratch
+
+proc slurp {path} {
+    set stream [open $path r]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
+proc spew {path text} {
+    set stream [open $path w]
+    puts -nonewline $stream $text
+    close $stream
+}
+
+# A fresh copy of the fixture's run folder: its path.
+proc fresh {name} {
+    set copy [file join $::scratch $name]
+    file delete -force $copy
+    file mkdir $copy
+    file copy [file join $::data run] [file join $copy run]
+    return [file join $copy run]
+}
+
+# Runs the generator on RUN (the fixture's core, configuration and LEF) into OUT:
+# {exit status, what it printed}.
+proc generate {run out args} {
+    set command [list [info nameofexecutable] [file join $::root scripts datasheet.tcl] \
+                     --config [file join $::data zt_comp.toml] --kit-lef [file join $::data cells.lef] \
+                     {*}$args $run [file join $::data core] $out F1]
+    if {[catch {exec {*}$command 2>@1} output options]} {
+        lassign [dict get $options -errorcode] kind - status
+        if {$kind ne "CHILDSTATUS"} {error $output}
+        regsub {\nchild process exited abnormally$} $output {} output
+        return [list $status $output]
+    }
+    return [list 0 $output]
+}
+
+# The line of the sheet that starts with this text, or "no such line".
+proc line_of {sheet start} {
+    foreach line [split $sheet \n] {
+        if {[string first $start $line] == 0} {return $line}
+    }
+    return "no such line"
+}
+
+# A PNG's colour type (3: palette) from its header.
+proc png_type {path} {
+    set stream [open $path rb]
+    set head [read $stream 26]
+    close $stream
+    if {[string range $head 1 3] ne "PNG"} {return "not a PNG"}
+    binary scan [string index $head 25] cu type
+    return $type
+}
+
+# One good run of the fixture, read by the tests of section 3.
+set good [file join $scratch good]
+set good_result [generate [file join $data run] $good]
+set sheet [expr {[file exists [file join $good datasheet.md]] ? [slurp [file join $good datasheet.md]] : ""}]
+
+# ---- 1. the log parser ----
+
+test datasheet-1.1 {a log's figures and its curve, in order} {
+    set log [ds::parse_log [file join $data run spec preamp_ac tt_vcm_1.05 run.log]]
+    set points [dict get $log curves preamp_ac]
+    list [dict get $log figures fin_mhz] [dict get $log figures gain_db] [llength $points] \
+        [dict keys [lindex $points 0]] [dict get [lindex $points 0] f_hz] [dict get [lindex $points end] f_hz]
+} {3.6039603960e+02 2.440000e+01 11 {f_hz gain_db gain1_db gain2_db} 100000 1E+10}
+test datasheet-1.2 {a figure printed twice keeps its last value, as signoff reads it} {
+    set path [file join $scratch twice.log]
+    spew $path "gain1_db = 1\ngain1_db = 2.5\n"
+    dict get [ds::parse_log $path] figures gain1_db
+} 2.5
+test datasheet-1.3 {a curve line of another form fails, naming the line} {
+    set path [file join $scratch badcurve.log]
+    spew $path "curve noise f_hz=1000 vn_nv=88.4\ncurve noise f_hz=1258.93 vn_nv\n"
+    list [catch {ds::parse_log $path} message] [string match "*line 2: can't parse the curve line 'curve noise f_hz=1258.93 vn_nv'" $message]
+} {1 1}
+test datasheet-1.4 {a curve value that is no number fails} {
+    set path [file join $scratch nancurve.log]
+    spew $path "curve zin f_hz=1E+06 re_ohm=nan\n"
+    list [catch {ds::parse_log $path} message] [string match "*re_ohm is no number*" $message]
+} {1 1}
+test datasheet-1.5 {an ngspice error in a log fails} {
+    set path [file join $scratch error.log]
+    spew $path "Error: no such vector xdut.xpre.o1p\nbw1_mhz = 1\n"
+    list [catch {ds::parse_log $path} message] [string match "*ngspice error: Error: no such vector*" $message]
+} {1 1}
+test datasheet-1.6 {a figure that is no number fails where it is read, naming the log} {
+    set path [file join $scratch nanfigure.log]
+    spew $path "bw1_mhz = nan\n"
+    list [catch {ds::log_figure [ds::parse_log $path] $path bw1_mhz} message] [string match "*bw1_mhz is no number ('nan')" $message]
+} {1 1}
+test datasheet-1.7 {a where of values.csv: corner, parameters, note} {
+    set a [ds::parse_where "ff_hot vcm=0.9 vdd=1.62"]
+    set b [ds::parse_where "tt vcm=1.05, sigma of 50 samples"]
+    list [dict get $a corner] [dict get $a params] [dict get $b params] [dict get $b note] [ds::place $a] [ds::place $b]
+} {ff_hot {vcm 0.9 vdd 1.62} {vcm 1.05} {sigma of 50 samples} {ff_hot, 0.9 V, VDD 1.62 V} {tt, 1.05 V}}
+test datasheet-1.8 {a line of values.csv with a value that is no number fails} {
+    set path [file join $scratch values.csv]
+    spew $path "row,where,value,unit,netlist\ndelay_10mv,tt vcm=0.9,1.9,ns,schematic\ndelay_10mv,tt vcm=1.05,,ns,schematic\n"
+    list [catch {ds::read_values $path {tt}} message] [string match "*line 3: the value '' of delay_10mv is no number" $message]
+} {1 1}
+
+# ---- 2. extremes: which corner and common mode ----
+
+test datasheet-2.1 {least, greatest and typical name their corner and common mode} {
+    set records [dict get [ds::read_values [file join $data run spec values.csv] {tt ss_hot}] delay_10mv]
+    set e [ds::extremes $records]
+    list [ds::cell [dict get $e least]] [ds::cell [dict get $e greatest]] [ds::cell [dict get $e typical]]
+} {{1.96 (tt, 0.9 V)} {2.31 (ss_hot, 1.05 V)} {1.99 (tt, 1.05 V)}}
+test datasheet-2.2 {a row with no tt point has no typical; one with tt and no common mode takes it} {
+    set records [list [dict create corner ff_hot params {} note "" value 0.85]]
+    set tt [list [dict create corner tt params {} note "" value 75.5] [dict create corner ss_cold params {} note "" value 219.9]]
+    list [dict get [ds::extremes $records] typical] [dict get [ds::extremes $tt] typical value] \
+        [ds::cell [dict get [ds::extremes $tt] greatest]]
+} {{} 75.5 {219.9 (ss_cold)}}
+
+# ---- 3. the sheet from the fixture ----
+
+test datasheet-3.1 {the fixture gives a sheet and four plots: exit 0} {
+    list [lindex $good_result 0] [lsort [glob -tails -directory $good *]]
+} {0 {datasheet.md datasheet_delay.png datasheet_noise.png datasheet_preamp.png datasheet_zin.png}}
+test datasheet-3.2 {the first lines say it is generated, by which script, from which run} {
+    string match "# zinc-trip: datasheet\n\nGenerated by `scripts/datasheet.tcl` from the sign-off run **F1** *verdict SIGNOFF OPEN*Do not edit*" $sheet
+} 1
+test datasheet-3.3 {a row's extremes name corner and common mode; the worst sits at 1.05 V} {
+    line_of $sheet "| `delay_10mv` |"
+} {| `delay_10mv` | propagation delay at 10 mV overdrive | at most 6 | 1.96 (tt, 0.9 V) | 1.99 | 2.31 (ss_hot, 1.05 V) | ns | met | extraction (core) with schematic (other blocks), F1 |}
+test datasheet-3.4 {a row at least: the least figure at ss_hot, 1.05 V} {
+    line_of $sheet "| `preamp_bw` |"
+} {| `preamp_bw` | preamp bandwidth | at least 250 | 294.5 (ss_hot, 1.05 V) | 327 | 335 (tt, 0.9 V) | MHz | met | extraction (core) with schematic (other blocks), F1 |}
+test datasheet-3.5 {a missed row is marked missed with its figure, and its reason listed} {
+    list [line_of $sheet "| `startup_out` |"] [line_of $sheet "- `startup_out` missed"]
+} {{| `startup_out` | highest OUT during start-up | at most 0.81 | 0.278 (tt) | 0.278 | 0.912 (ss_hot) | V | **missed: 0.912 (ss_hot)** | extraction (core) with schematic (other blocks), F1 |} {- `startup_out` missed in run F1: 0.912 V at ss_hot, against a limit of at most 0.81 V; on the pending list: fixture: OUT follows D during the slow ramp}}
+test datasheet-3.6 {the model's row: model against extraction; a stretch row says so; a bench on one block alone} {
+    list [line_of $sheet "| `model_delay` |"] [line_of $sheet "| `noise_low` |"] [line_of $sheet "| `tg_ron` |"]
+} {{| `model_delay` | model's 10 mV delay against the transistors | at most 15 | 4.2 (tt) | 4.2 | 6.1 (ss_hot) | % | met | model against extraction, F1 |} {| `noise_low` | integrated noise, stretch | at most 300 | 126 (tt, 0.9 V) | 127.5 | 170 (ss_hot, 0.9 V) | uV rms | met (stretch) | extraction (core) with schematic (other blocks), F1 |} {| `tg_ron` | input TG on-resistance | at most 250 | 75.5 (tt) | 75.5 | 120.7 (ss_hot) | ohm | met | schematic (zt_testmux alone), F1 |}}
+test datasheet-3.7 {rows of the included limits file are the specification's, the others the project's} {
+    set spec [string range $sheet [string first "### The specification's rows" $sheet] [string first "### The project's rows" $sheet]]
+    list [string match "*`delay_10mv`*" $spec] [string match "*`noise_low`*" $spec] [string match "*`tg_ron`*" $spec]
+} {1 1 0}
+test datasheet-3.8 {the stages' figures over every corner and common mode} {
+    line_of $sheet "| stage 1 gain at 1 MHz"
+} {| stage 1 gain at 1 MHz, O1P-O1N over GP-GN, in place (`preamp_ac.gain1_db`) | 10.8 (ss_hot, 0.9 V) | 11.1 | 11.2 (tt, 1.2 V) | dB |}
+test datasheet-3.9 {the shunt's least margin and where; a point with no negative conductance} {
+    list [line_of $sheet "| shunt margin |"] [line_of $sheet "The least margin:"] [line_of $sheet "No negative gate conductance"]
+} {{| shunt margin | 47.6 (ss_hot, 1.2 V) | 61.92 | 62.54 (tt, 0.9 V) |} {The least margin: a shunt of 69.3 uS against 1.456 uS of negative conductance at 112 MHz (ss_hot, 1.2 V).} {No negative gate conductance without the shunt (margin unbounded) at: ss_hot, 0.9 V.}}
+test datasheet-3.10 {offset over temperature: sigma and trip point at each corner with a sigma row} {
+    line_of $sheet "| tt | 1.8 | 27 |"
+} {| tt | 1.8 | 27 | 1.85 | 1.84 | 1.83 | -0.099 | -0.097 | -0.096 |}
+test datasheet-3.11 {area: the core's from its sign-off, the whole IP's estimate by a factor of 4 (worked by hand)} {
+    # core devices 6 x 0.88 + 0.69 x 25 + 20 x 20 = 422.53 um2 against 1690.12 drawn: factor 4.00;
+    # zt_bias 7.5 x 1.08 + 1.41 x 12 + 100 = 125.02, zt_testmux 2 x 10 x 0.73 + 20 x 0.73 = 29.2,
+    # zt_ctrl two inv_1 of 1.38 x 2.72: 7.5072; 1690.12 + 4 x 161.7272 = 2337.03
+    list [line_of $sheet "The drawn core `zt_preamp`:"] [line_of $sheet "| whole IP |"] \
+        [string match "*about 2300 um2*routing factor of 4.00*" $sheet]
+} {{The drawn core `zt_preamp`: **1690 um2** (`zt_preamp.area_um2`, the core's sign-off **F1**).} {| whole IP | | 2337 | |} 1}
+test datasheet-3.12 {the plots: palette PNGs of a few kB, linked from the sheet} {
+    set out {}
+    foreach name {delay noise preamp zin} {
+        set png [file join $good datasheet_$name.png]
+        lappend out [png_type $png] [expr {[file size $png] < 60000}] \
+            [string match "*(datasheet_$name.png)*" $sheet]
+    }
+    set out
+} {3 1 1 3 1 1 3 1 1 3 1 1}
+test datasheet-3.13 {the core's layout and schematic pictures are linked} {
+    list [string match "*zt_preamp_layout.png)*" $sheet] [string match "*zt_preamp_sch.png)*" $sheet]
+} {1 1}
+test datasheet-3.14 {the same run gives the same sheet and plots, byte for byte} {
+    set again [file join $scratch again]
+    generate [file join $data run] $again
+    lmap name {datasheet.md datasheet_delay.png datasheet_noise.png datasheet_preamp.png datasheet_zin.png} {
+        expr {[slurp [file join $good $name]] eq [slurp [file join $again $name]]}
+    }
+} {1 1 1 1 1}
+
+# ---- 4. the model bench ----
+
+test datasheet-4.1 {without the model bench's logs: exit 1, naming them and --no-model, and nothing written} {
+    set run [fresh nomodel]
+    file delete -force [file join $run spec model]
+    set out [file join $scratch nomodel out]
+    lassign [generate $run $out] status message
+    list $status [string match "*the model bench's logs are missing*spec/model/tt/command.log*--no-model*" $message] \
+        [file exists [file join $out datasheet.md]]
+} {1 1 0}
+test datasheet-4.2 {--no-model: the model's row and plot read 'not in this run'} {
+    set run [fresh nomodel2]
+    file delete -force [file join $run spec model]
+    set out [file join $scratch nomodel2 out]
+    lassign [generate $run $out --no-model] status message
+    set text [slurp [file join $out datasheet.md]]
+    list $status [line_of $text "| `model_delay` |"] [file exists [file join $out datasheet_delay.png]] \
+        [string match "*Not in this run: the model bench has not run.*" $text]
+} {0 {| `model_delay` | model's 10 mV delay against the transistors | at most 15 | not in this run | not in this run | not in this run | % | not in this run | model against extraction |} 0 1}
+test datasheet-4.3 {a model log without one of its delays: exit 1} {
+    set run [fresh modelfigure]
+    set path [file join $run spec model ss_hot command.log]
+    spew $path [regsub -line {^md_td20_ns = .*$} [slurp $path] {}]
+    lassign [generate $run [file join $scratch modelfigure out]] status message
+    list $status [string match "*missing figure: *ss_hot/command.log has no line 'md_td20_ns = number'" $message]
+} {1 1}
+test datasheet-4.4 {a row with no figure is 'not measured in this run', never blank} {
+    set run [fresh unmeasured]
+    set values [file join $run spec values.csv]
+    spew $values [regsub -all -line {^model_delay,.*\n} [slurp $values] {}]
+    set table [file join $run spec table.md]
+    spew $table [string map {"| at most 15 | 6.1 | % | ss_hot | 4.2 | 6.1 | met on the schematic |" "| at most 15 |  | % |  |  |  | not measured |"} [slurp $table]]
+    set report [file join $run report.json]
+    spew $report [string map {{"status": "pass", "text": "6.1 % (at most 15) at ss_hot; 2 values from 4.2 to 6.1"} {"status": "fail", "text": "there is no [[bench]] named model yet", "pending": "fixture: no model"}} [slurp $report]]
+    set out [file join $scratch unmeasured out]
+    lassign [generate $run $out] status message
+    set text [slurp [file join $out datasheet.md]]
+    list $status [line_of $text "| `model_delay` |"] [line_of $text "- `model_delay`"]
+} {0 {| `model_delay` | model's 10 mV delay against the transistors | at most 15 | not measured in this run | not measured in this run | not measured in this run | % | not measured | model against extraction |} {- `model_delay`: not measured in run F1; pending: fixture: no model}}
+
+# ---- 5. what must fail ----
+
+test datasheet-5.1 {a row missing from values.csv: exit 1, naming it} {
+    set run [fresh missingrow]
+    set values [file join $run spec values.csv]
+    spew $values [regsub -all -line {^delay_10mv,.*\n} [slurp $values] {}]
+    lassign [generate $run [file join $scratch missingrow out]] status message
+    list $status $message
+} {1 {datasheet: missing row: delay_10mv is met in table.md but has no figure in values.csv}}
+test datasheet-5.2 {a row missing from the report: exit 1} {
+    set run [fresh missingitem]
+    set report [file join $run report.json]
+    spew $report [regsub -line {^    \{"name": "preamp_bw".*\n} [slurp $report] {}]
+    lassign [generate $run [file join $scratch missingitem out]] status message
+    list $status [string match "datasheet: missing row: preamp_bw is in the configuration but not in */missingitem/run/report.json" $message]
+} {1 1}
+test datasheet-5.3 {a curve missing from a log: exit 1, naming the log} {
+    set run [fresh missingcurve]
+    set path [file join $run spec zin ss_hot_vcm_1.05 run.log]
+    spew $path [regsub -all -line {^curve .*\n} [slurp $path] {}]
+    lassign [generate $run [file join $scratch missingcurve out]] status message
+    list $status [string match "datasheet: missing curve: *zin/ss_hot_vcm_1.05/run.log has no 'curve zin' line" $message]
+} {1 1}
+test datasheet-5.4 {a figure missing from a log: exit 1} {
+    set run [fresh missingfigure]
+    set path [file join $run spec preamp_ac ss_hot_vcm_0.9 run.log]
+    spew $path [regsub -line {^gain1_db = .*$} [slurp $path] {}]
+    lassign [generate $run [file join $scratch missingfigure out]] status message
+    list $status [string match "datasheet: missing figure: *preamp_ac/ss_hot_vcm_0.9/run.log has no line 'gain1_db = number'" $message]
+} {1 1}
+test datasheet-5.5 {a curve line it can't parse: exit 1} {
+    set run [fresh badline]
+    set path [file join $run spec noise tt_vcm_1.05 run.log]
+    spew $path "[slurp $path]curve noise f_hz=2E+08 vn_nv=\n"
+    lassign [generate $run [file join $scratch badline out]] status message
+    list $status [string match "datasheet: *noise/tt_vcm_1.05/run.log line *: can't parse the curve line*" $message]
+} {1 1}
+test datasheet-5.6 {a missing file: exit 1, naming it} {
+    set run [fresh missingfile]
+    file delete [file join $run report.json]
+    lassign [generate $run [file join $scratch missingfile out]] status message
+    list $status [string match "datasheet: missing report: */missingfile/run/report.json" $message]
+} {1 1}
+test datasheet-5.7 {a log folder missing at one corner and common mode: exit 1} {
+    set run [fresh missinglog]
+    file delete -force [file join $run spec zin tt_vcm_1.2]
+    lassign [generate $run [file join $scratch missinglog out]] status message
+    list $status [string match "datasheet: missing run log: */zin/tt_vcm_1.2/run.log" $message]
+} {1 1}
+test datasheet-5.8 {no negative conductance without the deck saying so: exit 1} {
+    set run [fresh shuntnote]
+    set path [file join $run spec zin ss_hot_vcm_0.9 run.log]
+    spew $path [regsub -line {^shunt no negative conductance$} [slurp $path] {}]
+    lassign [generate $run [file join $scratch shuntnote out]] status message
+    list $status [string match "*gneg_us is -2.0000000000e-02 but the deck did not say 'shunt no negative conductance'" $message]
+} {1 1}
+test datasheet-5.9 {a table.md line of another form: exit 1} {
+    set run [fresh badtable]
+    set table [file join $run spec table.md]
+    spew $table [string map {"| input TG on-resistance | at most 250 |" "| input TG on-resistance, at most 250 |"} [slurp $table]]
+    lassign [generate $run [file join $scratch badtable out]] status message
+    list $status [string match "datasheet: *table.md line 10: can't parse*" $message]
+} {1 1}
+test datasheet-5.10 {a corner of values.csv that the configuration lacks: exit 1} {
+    set run [fresh badcorner]
+    set values [file join $run spec values.csv]
+    spew $values "[slurp $values]tg_ron,ff_hot,47.1,ohm,schematic\n"
+    lassign [generate $run [file join $scratch badcorner out]] status message
+    list $status [string match "datasheet: *corner ff_hot is not in the configuration" $message]
+} {1 1}
+test datasheet-5.11 {wrong arguments: exit 2 with the usage} {
+    lassign [generate [file join $data run] [file join $scratch args out] --bogus] status message
+    list $status [string match "datasheet: unknown option --bogus*usage:*" $message]
+} {2 1}
+
+file delete -force $scratch
+cleanupTests

@@ -1,0 +1,231 @@
+# Tests of the model's scripts (scripts/model_lib.tcl, used by scripts/model_bench.tcl and
+# scripts/model_fit.tcl): the readers of the transistors' and the model's logs and their
+# failures, the check's figures, the model's equations as the fit steps them, the fit's recovery
+# of known parameters, the parameter files, and the copy of the kit's cells. The logs here are
+# made up in the tests (marked so); no simulator runs.
+package require tcltest 2.5
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts model_lib.tcl]
+
+# A made-up transistors' log pair (not from a simulation), with DELAYS {rise fall} a step.
+proc tr_logs {{delays {}} {extra ""}} {
+    if {$delays eq ""} {
+        set delays {2 {2.53 2.51} 5 {2.11 2.23} 10 {1.87 1.99} 20 {1.62 1.76} 50 {1.28 1.42}}
+    }
+    set tr "made-up log\ntrip_mv = -9.67e-02\n"
+    foreach {v d} $delays {append tr "step vod_mv=$v rise_ns=[lindex $d 0] fall_ns=[lindex $d 1]\n"}
+    append tr "ramp rise_mv=0.2058 fall_mv=0.2181\nfastramp rise_mv=1.749 fall_mv=1.811\n"
+    append tr "slowramp rise_mv=0.15 fall_mv=0.16\n$extra"
+    set wake "made-up log\natest gain_db=24.22 cm_v=1.38 max_v=0.748\nwake ns=115.76\n"
+    return [list $tr $wake]
+}
+
+proc md_log {{tail "md done\n"}} {
+    set t "md trip_mv=-0.096\n"
+    foreach v {2 5 10 20 50} d {2.50 2.12 1.85 1.63 1.30} {
+        append t "md step vod_mv=$v rise_ns=$d fall_ns=[expr {$d + 0.1}]\n"
+    }
+    append t "md ramp rise_mv=0.21 fall_mv=0.22\nmd fastramp rise_mv=1.7 fall_mv=1.8\n"
+    append t "md slowramp rise_mv=0.15 fall_mv=0.16\nmd wake ns=115.0\n$tail"
+    return $t
+}
+
+test read-tr-1 {the transistors' figures are read} -body {
+    lassign [tr_logs] a b
+    set r [zt_model::read_transistors $a $b]
+    list [dict get $r trip_mv] [dict get $r rise,10] [dict get $r fall,50] \
+        [dict get $r ramp_fall_mv] [dict get $r slowramp_rise_mv] [dict get $r wake_ns] [dict get $r atest_cm_v]
+} -result {-0.0967 1.87 1.42 0.2181 0.15 115.76 1.38}
+
+test read-tr-2 {a missing step fails} -body {
+    lassign [tr_logs {2 {2.5 2.5} 5 {2.1 2.2} 20 {1.6 1.7} 50 {1.3 1.4}}] a b
+    zt_model::read_transistors $a $b
+} -returnCodes error -match glob -result {no line 'step vod_mv=10 *}
+
+test read-tr-3 {a failed measure (zero delay) fails} -body {
+    lassign [tr_logs {2 {2.5 2.5} 5 {2.1 2.2} 10 {0 1.9} 20 {1.6 1.7} 50 {1.3 1.4}}] a b
+    zt_model::read_transistors $a $b
+} -returnCodes error -match glob -result {*rise delay at 10 mV is 0.0 ns*}
+
+test read-tr-4 {an empty value fails} -body {
+    lassign [tr_logs] a b
+    zt_model::read_transistors [string map {"ramp rise_mv=0.2058" "ramp rise_mv="} $a] $b
+} -returnCodes error -match glob -result {*rise_mv is not a number*}
+
+test read-tr-5 {an ngspice error fails} -body {
+    lassign [tr_logs {} "Error: unknown subckt: x1\n"] a b
+    zt_model::read_transistors $a $b
+} -returnCodes error -match glob -result {model_tr: ngspice: Error: unknown subckt*}
+
+test read-tr-6 {a line printed twice fails} -body {
+    lassign [tr_logs {} "wake ns=1\n"] a b
+    zt_model::read_transistors $a "$b\nwake ns=2\n"
+} -returnCodes error -match glob -result {2 lines 'wake *}
+
+test read-tr-7 {a trip point printed twice fails} -body {
+    lassign [tr_logs {} "trip_mv = 1\n"] a b
+    zt_model::read_transistors $a $b
+} -returnCodes error -match glob -result {expected one line 'trip_mv = number', found 2}
+
+test read-md-1 {the model's figures are read} -body {
+    set r [zt_model::read_model [md_log]]
+    list [dict get $r rise,10] [dict get $r fall,10] [dict get $r ramp_rise_mv] [dict get $r wake_ns]
+} -result {1.85 1.9500000000000002 0.21 115.0}
+
+test read-md-2 {a bench that did not finish fails} -body {
+    zt_model::read_model [md_log ""]
+} -returnCodes error -result {model: the bench did not finish ('md done' missing)}
+
+test read-md-3 {OUT that never switched in the ramp fails} -body {
+    zt_model::read_model [string map {"md ramp rise_mv=0.21" "md ramp rise_mv=-1.0"} [md_log]]
+} -returnCodes error -match glob -result {model: ramp rise error -1.0 mV*}
+
+test check-1 {err10_pct is the worse edge, ramp_err_pct the worse ramp edge} -body {
+    lassign [tr_logs] a b
+    set tr [zt_model::read_transistors $a $b]
+    set md [zt_model::read_model [md_log]]
+    set f [zt_model::check_figures $tr $md]
+    # rise 1.85 against 1.87 (1.07%), fall 1.95 against 1.99 (2.01%); ramp 0.21/0.2058, 0.22/0.2181
+    list [format %.3f [dict get $f err10_pct]] [format %.3f [dict get $f ramp_err_pct]] \
+        [dict get $f tr_td10_ns] [format %.3f [dict get $f md_td50_ns]] [dict get $f tr_wake_ns]
+} -result {2.010 2.041 1.99 1.400 115.76}
+
+test check-2 {a zero reference fails} -body {
+    zt_model::pct 1.0 0.0
+} -returnCodes error -result {percent of a zero reference}
+
+# The equations as the fit steps them, against their closed form where one exists: with the
+# d2s stage fast and strong (tau2 and the slew large, g2 huge) y2 follows the sign of y1 at once,
+# so a step crosses where the preamp's pole does, tau1 * ln(100 mV / Vod) after the step for an
+# ideal edge; the 200 ps edge and the update step move it by a few ps only.
+test eq-1 {a step crosses where the preamp's pole does} -body {
+    set p {0.4 1e9 1e6 1e3}
+    set d [zt_model::step_delay $p 0.01]
+    set pole [expr {0.4 * log(0.1 / 0.01)}]
+    expr {abs($d - $pole) < 0.12}
+} -result 1
+
+test eq-2 {a slow ramp lags by tau1 with the d2s stage fast} -body {
+    set d [zt_model::ramp_delay {0.4 1e9 1e6 1e3} 1e-4]
+    expr {abs($d - 0.4) < 0.03}
+} -result 1
+
+test eq-3 {the d2s node's time constant adds to the slow ramp's lag} -body {
+    set a [zt_model::ramp_delay {0.4 3000.0 2.5 1.0} 1e-4]
+    set b [zt_model::ramp_delay {0.4 3000.0 2.5 2.0} 1e-4]
+    expr {$b > $a + 0.5}
+} -result 1
+
+test eq-4 {delay falls with overdrive} -body {
+    set p {0.37 3000.0 2.5 1.0}
+    set d [lmap v {0.002 0.005 0.01 0.02 0.05} {zt_model::step_delay $p $v}]
+    expr {[lsort -real -decreasing $d] eq $d}
+} -result 1
+
+# The fit recovers delays made from known parameters: the points it fits on within 6 ps rms (the
+# crossings fall on the 10 ps update grid, so the cost is flat below a few ps), and the 10 mV
+# step and 0.1 mV/ns ramp, which it never sees, within 2%.
+test fit-1 {the fit recovers known parameters' delays} -body {
+    set p {0.4 3000.0 2.5 1.0}
+    set tr {}
+    foreach v {2 5 10 20 50} {
+        set d [zt_model::step_delay $p [expr {$v * 1e-3}]]
+        dict set tr rise,$v [expr {$d + 0.75}]
+        dict set tr fall,$v [expr {$d + 0.85}]
+    }
+    set fr [zt_model::ramp_delay $p 1e-3 0.01]
+    set sr [zt_model::ramp_delay $p 5e-5 0.005]
+    foreach edge {rise fall} t0 {0.75 0.85} {
+        dict set tr fastramp_${edge}_mv [expr {($fr + $t0) * 1.0}]
+        dict set tr slowramp_${edge}_mv [expr {($sr + $t0) * 0.05}]
+    }
+    lassign [zt_model::fit_delay $tr] tau1 g2 sr2 tau2 t0r t0f rms
+    set q [list $tau1 $g2 $sr2 $tau2]
+    set e10 [expr {abs([zt_model::step_delay $q 0.01] + $t0r - [dict get $tr rise,10]) / [dict get $tr rise,10]}]
+    set truth [expr {[zt_model::ramp_delay $p 1e-4] + 0.75}]
+    set er [expr {abs([zt_model::ramp_delay $q 1e-4] + $t0r - $truth) / $truth}]
+    list [expr {$rms < 0.006}] [expr {$e10 < 0.02}] [expr {$er < 0.02}] [expr {abs(($t0f - $t0r) - 0.1) < 0.005}]
+} -result {1 1 1 1}
+
+test fit-2 {the fit never reads the 10 mV step or the 0.1 mV/ns ramp} -body {
+    set pts [zt_model::fit_points [dict create \
+        rise,2 2.5 rise,5 2.1 rise,20 1.6 rise,50 1.3 fall,2 2.5 fall,5 2.2 fall,20 1.7 fall,50 1.4 \
+        fastramp_rise_mv 1.7 fastramp_fall_mv 1.8 slowramp_rise_mv 0.15 slowramp_fall_mv 0.16]]
+    lsort -unique [lmap p $pts {lrange $p 1 2}]
+} -result {{fastramp 1e-3} {slowramp 5e-5} {step 0.002} {step 0.005} {step 0.02} {step 0.05}}
+
+test fit-3 {a missing fit point fails} -body {
+    zt_model::fit_points [dict create rise,2 2.5]
+} -returnCodes error -match glob -result {*rise,5*}
+
+set values {TAU1_NS 0.371 G2_PER_V_NS 2827 SR2_PER_NS 2.31 TAU2_NS 1.35 T0R_NS 0.696 T0F_NS 0.786
+    VTRIP_MV -0.0967 SIGMA_OS_MV 1.85 VN_UVRMS 138.8 TWAKE_NS 115.8 ATEST_GAIN_DB 24.22
+    ATEST_CM_V 1.38 ATEST_MAX_V 0.748}
+
+test params-1 {a parameter file says it is generated and reads back} -body {
+    set text [zt_model::params_text tt $values "a test"]
+    list [string match "*Generated by scripts/model_fit.tcl*" $text] \
+        [dict get [zt_model::read_params $text] TAU2_NS] [dict get [zt_model::read_params $text] VTRIP_MV]
+} -result {1 1.35 -0.0967}
+
+test params-2 {a missing parameter fails} -body {
+    zt_model::params_text tt [dict remove $values TWAKE_NS] "a test"
+} -returnCodes error -result {params: no value for TWAKE_NS}
+
+test params-3 {a file without a parameter fails to read} -body {
+    zt_model::read_params [regsub -line {^`define ZT_SR2_PER_NS.*$} [zt_model::params_text tt $values x] ""]
+} -returnCodes error -result {params: no ZT_SR2_PER_NS}
+
+test params-4 {the committed parameter files are complete, one per sign-off corner} -body {
+    set found {}
+    foreach c {tt ss_hot ss_cold ff_cold ff_hot} {
+        set text [zt_model::slurp [file join $root model params $c.svh]]
+        zt_model::read_params $text
+        lappend found [regexp "`define ZT_CORNER \"$c\"" $text]
+    }
+    set found
+} -result {1 1 1 1 1}
+
+test kit-1 {the kit's cells that a netlist calls are copied, and buf_2} -setup {
+    set kit [file join [temporaryDirectory] kit-[pid].spice]
+    set f [open $kit w]
+    puts $f "* made-up kit\n.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nm1 Y A VGND VNB n\n.ends\n"
+    puts $f ".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\nm1 X A VGND VNB n\n.ends\n"
+    puts $f ".subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y\n.ends\n"
+    close $f
+} -body {
+    set out [zt_model::kit_cells $kit {sky130_fd_sc_hd__buf_2} "xpd EN VSS VSS VDD VDD PD sky130_fd_sc_hd__inv_1\n"]
+    list [regexp -all {\.subckt} $out] [string match "*inv_1*" $out] [string match "*nand2_1*" $out]
+} -cleanup {
+    file delete $kit
+} -result {2 1 0}
+
+test kit-2 {a cell missing from the kit fails} -setup {
+    set kit [file join [temporaryDirectory] kit2-[pid].spice]
+    set f [open $kit w]
+    puts $f "* made-up kit\n.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\n.ends\n"
+    close $f
+} -body {
+    zt_model::kit_cells $kit {} "x1 A VSS VSS VDD VDD Y sky130_fd_sc_hd__inv_1\n"
+} -cleanup {
+    file delete $kit
+} -returnCodes error -match glob -result {kit cell sky130_fd_sc_hd__inv_1 not found*}
+
+# The fit's configuration runs the sign-off's corners: its [[corner]] tables equal the locked ones.
+proc corner_tables {path} {
+    set text [zt_model::slurp $path]
+    set found {}
+    foreach {- body} [regexp -all -inline {\[\[corner\]\]\n((?:[a-z]+ = [^\n]*\n)+)} $text] {
+        lappend found [string trim $body]
+    }
+    return $found
+}
+
+test fit-config-1 {signoff/model_fit.toml has the corners of the specification's limits} -body {
+    set fit [corner_tables [file join $root signoff model_fit.toml]]
+    set locked [corner_tables [file join $root signoff zt_comp.limits.toml]]
+    list [llength $fit] [expr {$fit eq $locked}]
+} -result {5 1}
+
+cleanupTests

@@ -8,9 +8,14 @@ through static test-mode pins. VDD 1.62 to 1.98 V, -40 to 125 C.
 
 Every block is in transistors (xschem leaf schematics, hand-written SPICE above them), and the
 preamp core `zt_preamp` is drawn (`layout/zt_preamp.tcl`, Magic with the kit's generators) and
-simulated from its extraction in every bench; the other blocks are still schematics. The
-sign-off command judges it at five corners. The real-number model, the logic flow and the
-datasheet are not built yet (see `signoff/pending`).
+simulated from its extraction in every bench; the other analog blocks are still schematics. The
+mode logic `zt_ctrl` is RTL (`rtl/zt_ctrl.sv`) taken through OpenROAD on sky130hd (`flow/`), and
+its gate netlist, converted to kit cells, is what the transistor benches simulate. A real-number
+SystemVerilog model (`model/zt_comp.sv`, fitted per corner) stands in for the transistors in a
+chip's verification. The sign-off command judges all of it at five corners.
+
+**Datasheet: [`doc/datasheet.md`](doc/datasheet.md)** (every figure with its source and run, the
+area, the curves).
 
 ## Block diagram
 
@@ -33,7 +38,7 @@ datasheet are not built yet (see `signoff/pending`).
 | `zt_d2s` | `xschem/zt_d2s.sch` | no | current-mirror OTA, D rail to rail; power-down switch on the mirrors and a clamp on D |
 | `zt_outbuf` | `xschem/zt_outbuf.sch` | no | NAND3 and inverter: OUT = D·PDB·RDY |
 | `zt_testmux` | `xschem/zt_testmux.sch` | no | lvt input TGs (INP/INN or TP/TN), ATEST through 20 kohm and a TG |
-| `zt_ctrl` | `spice/zt_ctrl.spice` | no | mode decode from kit cells (`sky130_fd_sc_hd`) |
+| `zt_ctrl` | `rtl/zt_ctrl.sv`; `spice/zt_ctrl.spice` generated from the flow's netlist by `flow/v2spice.tcl` | yes: OpenROAD flow `flow/run.sh` (sky130hd, 15 cells) | mode decode (PD, PDB, TSEL, TSELB, AEN, AENB from EN, TM1, TM0), combinational |
 | `zt_comp` | `spice/zt_comp.spice` | no (marked wire loads on GP, GN, O2P, O2N) | the top level |
 
 ## Results
@@ -152,8 +157,9 @@ On a fresh machine of this kind (Debian with the EDA tools, the kit under `PDK_R
     bash scripts/setup.sh && make typ      # every bench at typical, as a table
     bash scripts/setup.sh && make test     # what CI runs: the Tcl tests, then the sign-offs
 
-`scripts/setup.sh` installs the Debian packages the project uses (Tcl, make, patch) and checks
-the rest (xschem, ngspice, Magic, `signoff`). CI (`.ci/run`) runs the second command on a clean clone with an empty HOME.
+`scripts/setup.sh` installs the Debian packages the project uses (Tcl with tcllib, make, patch,
+time, gnuplot) and checks the rest (xschem, ngspice, Magic, Icarus Verilog, Yosys, OpenROAD and
+its flow scripts under `FLOW_HOME`, netgen, `signoff`). CI (`.ci/run`) runs the second command on a clean clone with an empty HOME.
 
 ## Make targets
 
@@ -168,8 +174,11 @@ the rest (xschem, ngspice, Magic, `signoff`). CI (`.ci/run`) runs the second com
 | `make ate MODE=offset` | the tester's offset ramp in offset-test mode; prints the trip point |
 | `make ate MODE=gain` | the tester's gain read-out in gain-test mode; prints the gain |
 | `make core` | the drawn core and its own sign-off, `signoff run signoff/zt_preamp.toml`: DRC with the kit's KLayout deck and Magic's full rules, netgen LVS against `build/netlist/zt_preamp.spice`, C-only extraction, and the row `core_bw` (bench `core_ac`) at the five corners |
-| `make model` | not built yet: exits non-zero |
-| `make test` | what CI runs: `tclsh tests/all.tcl`, `make core`, then `signoff run signoff/zt_comp.toml` |
+| `make model` | the model's fit: `signoff sim signoff/model_fit.toml` at the five corners (the transistors' steps at 2, 5, 20 and 50 mV, ramps at 1 and 0.05 mV/ns, ATEST, wake-up; the noise bench; 50 offset samples from SEED), `scripts/model_fit.tcl` rewrites `model/params/CORNER.svh` (generated), then the check at tt prints `err10_pct` and `ramp_err_pct` (see `model/README.md`) |
+| `make logic-check` | the logic: the exhaustive bench on `rtl/zt_ctrl.sv` (Icarus), then the OpenROAD flow in `build/flow` (`flow/run.sh`: timing at the slow and fast Liberty against a 10 ns virtual clock, the router's and Magic's DRC, Magic extraction and netgen LVS, the bench on the gate netlist) and `build/flow/zt_ctrl.spice` |
+| `make logic` | the same, and rewrites `spice/zt_ctrl.spice` (generated) |
+| `make datasheet RUN_NAME=S3` | `doc/datasheet.md` and its plots (generated) by `scripts/datasheet.tcl` from a sign-off run's folder (`RUN`, default `build/signoff/zt_comp`) and the core's (`CORE_RUN`); fails on any missing row, figure or curve |
+| `make test` | what CI runs: `tclsh tests/all.tcl`, `make core`, `make logic-check`, `signoff run signoff/zt_comp.toml`, then the datasheet's generator on that run into `build/datasheet` |
 
 A bad `MODE` or `SEED` stops with a one-line error naming what is allowed. On the first cut
 (schematics), `make mc SEED=7`, run on 2026-12-24, gave a sigma of 1.90 mV over 50 samples at
@@ -198,4 +207,6 @@ pending list; CI accepts it and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 - `doc/zt_preamp_sch.png`, `doc/zt_preamp_layout.png`: the `zt_preamp` sheet and the drawn
   core, generated by `make pictures`.
 - `doc/design_review.rst`: the second review's cases that held for the plan.
-- `model/README.md`: the plan of the real-number model (not built yet).
+- `doc/datasheet.md` with `doc/datasheet_*.png`: the datasheet, generated by
+  `scripts/datasheet.tcl` from a sign-off run (it names the run).
+- `model/README.md`: the real-number model: pins, equations, parameters, the fit and its checks.

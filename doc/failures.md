@@ -139,3 +139,35 @@ and common mode stay positive from 1 MHz to 5 GHz. Stage 2: positive everywhere 
 those gates). The stage-1 shunt is 96.4 uS at ff_cold (res_high_po 0.69 x 25, low resistors,
 -40 C), a margin of 169, far above 3: no resize. Not a failure; kept here with the other
 figures of the drawn core.
+
+## Noise integrated to 446.7 MHz, not 500 MHz
+Seen: reading the `noise` bench's spectrum for the datasheet's plot: its last point was
+446.7 MHz. ngspice's `noise ... dec 20 1k 500meg` stops at the last point of the sweep at or
+below the stop frequency, and integrates only that far.
+Effect: `noise.vn_uvrms` read about 9% low (127.6 against 138.8 uV at tt, 1.05 V); every earlier
+noise figure in these documents (S1, S2) is that low.
+Fix: the sweep stops at 502 MHz, so its last point is 501.2 MHz and the integral covers the band
+(0.2% past it). The limits are far off (500 uV, stretch 300 uV).
+
+## Delay buffers as the logic's port buffers (Magic DRC)
+Seen: the first OpenROAD run of `zt_ctrl` put `sky130_fd_sc_hd__clkdlybuf4s15_1` on its ports;
+Magic's full rules found 14 licon.8a errors, two inside each of those cells.
+Cause: the kit's delay-buffer layouts break a rule of Magic's deck that the flow's own checks do
+not carry.
+Fix: `flow/config.mk` names `buf_2` as the port buffer and keeps the `clkdlybuf4s*` cells out;
+Magic's DRC of the flow's GDS is then clean (row `logic_magic_drc`).
+
+## The model's delay: one pole and a fixed delay missed the ramp
+Attempt 1 (the plan after review FC-8): the preamp as one pole (tau) ahead of a threshold and a
+fixed delay t0. It follows the steps (fitted on 2, 5, 20 and 50 mV at tt on the extracted core:
+10 mV within 3%), but a pole's lag on a ramp is tau + t0, about 1.35 ns at tt, where the
+transistors lag 2.06 ns (rising) on the 0.1 mV/ns ramp: 35% short.
+Cause: on a slow ramp the d2s stage is linear, and its high-impedance node D adds its own time
+constant to the lag; on a large step it slews, and that constant hardly counts.
+Attempt 2: a d2s stage after the pole, a transconductor that slews into a node of its own time
+constant (model/README.md, "Equations"), fitted on the steps and a 1 mV/ns ramp. Steps within 3%
+at every corner, but the fast ramp leaves the node's time constant loose: the 0.1 mV/ns ramp
+came out 14% to 22% long at tt, ff_cold and ff_hot (M1's transistor figures, fitted in Tcl).
+Fix: the fit adds a 0.05 mV/ns ramp (the check's 0.1 mV/ns ramp is still never fitted on). On
+M1's figures the fitted equations give the 10 mV step within 3% and the 0.1 mV/ns ramp within 5%
+at all five corners; the sign-off's `model` bench judges the committed parameters in Icarus.

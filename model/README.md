@@ -1,41 +1,84 @@
-# zt_comp real-number model: plan
+# zt_comp real-number model
 
-Not built yet (listed on the pending list as `model_zt_comp`). This page is the model's
-description, so that the rules found in review are kept with it until it is written.
+`model/zt_comp.sv` is the comparator's real-number SystemVerilog model, for a chip's verification
+in place of the transistors. `model/params/CORNER.svh` holds its parameters at each of the
+sign-off's five corners; `make model` writes them (generated files: do not edit).
 
-## Ports and modes
+## Pins and modes
 
-The same pins as `zt_comp`: `VDD VSS INP INN TP TN ATP ATN EN TM1 TM0 OUT`, with the inputs
-as `real` voltages. The mode table is the architecture's ("Top level"): power-down, normal,
-offset test, gain test, observe. OUT is low in power-down and during wake-up.
+The pins of `zt_comp`: `VDD VSS INP INN TP TN ATP ATN EN TM1 TM0 OUT`. The analog pins (`VDD`,
+`VSS`, `INP`, `INN`, `TP`, `TN` in, `ATP`, `ATN` out) are `real` volts; the mode pins `EN`, `TM1`,
+`TM0` are logic, as the chip's logic drives them; `OUT` is logic. The mode table is the
+architecture's ("Top level"):
 
-## Delay
+| EN | TM1 TM0 | mode | compared | ATP, ATN | OUT |
+|---|---|---|---|---|---|
+| 0 | x x | power-down | - | open (0.0) | 0 |
+| 1 | 0 0 | normal | INP - INN | open (0.0) | compares |
+| 1 | 0 1 | offset test | TP - TN | open (0.0) | compares |
+| 1 | 1 0 | gain test | TP - TN | stage-2 output | compares |
+| 1 | 1 1 | observe | INP - INN | stage-2 output | compares |
 
-Fitted per corner from the transistor benches: a step of overdrive Vod gives
-`td = t0 + k / Vod`.
+OUT is 0 for `TWAKE` after EN rises (the bias's wake-up), and X when enabled with VDD below the
+operating range (1.62 V): the model does not know the answer there. A real net has no high
+impedance, so an open ATEST pin reads 0.0.
 
-Second review, case 3: the converter's input is a ramp, not a step, so the overdrive at the
-moment of crossing is close to zero and `td = t0 + k / Vod` would be evaluated at the first
-sample past the trip point, giving a delay set by the simulator's time step. The model must
-therefore integrate instead of evaluating the formula once:
+Use: compile the corner's parameters ahead of the model, for example
+`iverilog -g2012 -I model model/params/tt.svh model/zt_comp.sv your_bench.sv`. Instance
+parameters: `SEED` (the instance's offset and noise draws), `MISMATCH` and `NOISE` (both on by
+default; off, the model is the corner's nominal comparator), `DT_NS` (the update step, 10 ps) and
+`TNOISE_NS` (the noise's draw interval, 1 ns).
 
-- after the input crosses the trip point (offset included), accumulate `S += Vod * dt / k` on
-  every input update;
-- when S reaches 1, schedule OUT to switch `t0` later;
-- if the input goes back across the trip point before that, reset S to 0.
+## Equations
 
-For a step this gives the same delay as `t0 + k / Vod`; for a ramp it follows the charge the
-transistors actually integrate. The model's checks then compare a ramp (0.1 mV/ns through the
-trip point) against the transistors, beside the 10 mV step of the `model_delay` row.
+Voltages input-referred, in volts; every update at the fixed step DT, whatever the inputs do:
 
-## Offset, noise, wake-up
+    x   = (INP - INN or TP - TN) - VTRIP - vos        trip point and the instance's offset
+    y1 += (x - y1) * (1 - exp(-DT/TAU1))              preamp: one pole
+    yo  = y1 + vnoise                                 its output, with the input-referred noise
+    y2 += DT * (clamp(G2 * yo, SR2) - y2/TAU2)        d2s: a transconductor slewing at SR2 into a
+    y2  = clamp(y2, 1)                                node of time constant TAU2, swing +-1
+    D   = y2 > 0                                      the buffer's threshold
+    OUT = D, T0R later rising, T0F later falling
+    ATP, ATN = ATEST_CM +- clamp(A * yo, ATEST_MAX)/2 in gain test and observe
 
-- Offset: a fixed term per instance, drawn from a seeded Gaussian of the measured sigma.
-- Noise: a seeded Gaussian added to the input at each update, sized from the `noise` bench.
-- Wake-up: OUT held low for `t_wake` after EN rises, from the `startup` bench.
+- **Delay against overdrive (review FC-8).** The transistors' delay falls about 0.7 to 0.9 ns a
+  decade of overdrive, which `t0 + k/Vod` fits poorly. Here a large step is set by the preamp's
+  pole (`TAU1 * ln(100 mV / Vod)`) and the d2s stage's slewing; the 10 mV step is never fitted on.
+- **Ramps (second review, case 3).** On a slow ramp the d2s stage is linear and its node's time
+  constant adds to the lag: the converter's ramp needs no rule of its own, and the lag does not
+  depend on the simulator's step. The plan's integrating rule (accumulate `Vod * dt / k` after the
+  crossing), written for `t0 + k/Vod`, is replaced by these equations.
+- **Offset.** One Gaussian draw of `SIGMA_OS_MV` per instance, from `SEED`.
+- **Noise (review FC-7).** A Gaussian of `VN_UVRMS` drawn every `TNOISE` (half the period of the
+  specification's 500 MHz noise band) and held between draws, on its own clock: never at input
+  updates, so the noise does not depend on the simulator's step. It is added at the preamp's
+  output because `VN_UVRMS` is the transistors' noise there, referred back through the gain.
+- **Wake-up.** `TWAKE_NS`, from EN's rise to OUT at VDD/2 with 10 mV of overdrive.
 
-## Parameters
+## Parameters and the fit (`make model`)
 
-A Tcl fit writes `model/params/CORNER.svh` from the sign-off's corner runs (generated, committed
-with its generator); one command bench a corner simulates the transistors and the model and
-prints `err10_pct`.
+`make model` runs `signoff sim signoff/model_fit.toml` at the five corners: the transistors'
+steps (100 mV, 200 ps edges, ending 2, 5, 10, 20 and 50 mV past the trip point), ramps at 0.1, 1
+and 0.05 mV/ns, the trip point, ATEST in gain test and the wake-up (`benches/model_tr.sp`,
+`benches/model_wake.sp` through `scripts/model_bench.tcl fit`), the noise bench, and 50
+fixed-seed offset samples (SEED, 7 by default). `scripts/model_fit.tcl` fits the delay
+parameters by least squares on the steps at 2, 5, 20 and 50 mV and the ramps at 1 and
+0.05 mV/ns (the model's equations stepped in Tcl; Nelder-Mead, 400 iterations from a fixed
+start), takes the rest as measured, and rewrites `model/params/CORNER.svh`. Then it runs the check
+at tt and prints `err10_pct` and `ramp_err_pct`.
+
+## The checks
+
+- **`model` bench** (sign-off, every corner; review PL-2: its `cell` lists the five leaf blocks,
+  so the drawn core stays extracted): the transistors on the same stimuli, then the model with
+  the **committed** parameters of that corner (review PL-4: never a fit made in the same run) in
+  Icarus (`model/tb_zt_comp_check.sv`). `err10_pct` is the locked row `model_delay` (within 15%,
+  the worse edge); `ramp_err_pct`, the same for the trip error on the 0.1 mV/ns ramp, is the
+  project row `model_ramp` (second review, case 3). The planted fault
+  `tests/faults/model_param.patch` perturbs one committed parameter and must fail `model_delay`.
+- **`model_modes` bench** (sign-off, no corners; `model/tb_zt_comp_modes.sv`): every mode of the
+  table, the wake-up, X below the operating range, the sigma of 200 instances' offsets, and the
+  noise at ATEST with inputs updated every 10 ps and every 500 ps (FC-7): rows `model_modes`
+  (failures) and `model_noise_rate` (the difference, at most 5%).
+- `tests/model.test`: the fit script's readers, equations, fit and parameter files.
