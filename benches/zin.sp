@@ -8,18 +8,19 @@
 * re_min_ohm: the least real part over every probe and frequency.
 * shunt_margin (review FC-5): the stage-1 shunt's conductance over the largest negative conductance
 * of the gates without it. The extracted core keeps its shunts, so the deck carries a replica of
-* the shunt network beside the comparator (RSH1A, RSH1B: res_high_po 0.69 x 25 to a mid node, CM1:
+* the shunt network beside the comparator (RSH1A, RSH1B: res_high_po 0.69 x 8 to a mid node, CM1:
 * cap_mim_m3_1 22 x 22 from it, as in the zt_preamp sheet), at the gates' DC level and driven as
 * the gates are, and subtracts its admittance from each gate's: in the differential drive (the mid
 * node is an AC ground: each gate's shunt is one RSH1) and in the common-mode drive (each gate sees
 * RSH1 in series with half of CM1). gsh_us is the replica's conductance at 1 MHz (1/RSH1); gneg_us
 * the most negative remainder over 1 MHz to 5 GHz with its sign turned (positive where a gate's
 * conductance without the shunt goes negative), at fneg_mhz; gneg_dm_us and gneg_cm_us the same
-* for each drive; shunt_margin = gsh_us/gneg_us, printed only where gneg_us is positive (else the
-* deck echoes 'shunt no negative conductance'). The single-gate drives are left out: there the
-* other gate's own admittance sits in the shunt's path, which a replica can't hold. Checked once
-* against a copy of the extracted netlist with RSH1A and RSH1B deleted (ff_cold, Vcm 1.2 V): the
-* same -1.45 uS at 130 MHz, differential.
+* for each drive; shunt_margin = gsh_us/gneg_us (capped at 1000 where the gates have no negative
+* conductance). Row shunt_margin: at least 3 (review FC-5). The single-gate drives are left
+* out: there the other gate's own admittance sits in the shunt's path, which a replica can't
+* hold. Checked against copies of the extracted netlist with RSH1A and RSH1B deleted (before the
+* resize, at L 25): differential -1.45 uS at 130 MHz (ff_cold, Vcm 1.2 V), and common mode
+* -61 uS at 246 MHz with the flow's zt_ctrl (ff_cold, Vcm 0.9 V), as the subtraction gives.
 * For the datasheet's plot the deck echoes, at ten points a decade, the least real part over the
 * eight probes as lines 'curve zin f_hz=F re_ohm=R'.
 .include spice/zt_ctrl.spice
@@ -46,8 +47,8 @@ ion 0 xdut.xpre.o1n dc 0 ac 0
 * replica of the stage-1 shunt network, driven by its own AC sources, apart from the comparator
 vrp rp 0 dc {vcm} ac 0
 vrn rn 0 dc {vcm} ac 0
-xrsa rm rp 0 sky130_fd_pr__res_high_po W=0.69 L=25 mult=1 m=1
-xrsb rm rn 0 sky130_fd_pr__res_high_po W=0.69 L=25 mult=1 m=1
+xrsa rm rp 0 sky130_fd_pr__res_high_po W=0.69 L=8 mult=1 m=1
+xrsb rm rn 0 sky130_fd_pr__res_high_po W=0.69 L=8 mult=1 m=1
 xcm rm 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 out zt_comp
 xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
@@ -165,12 +166,15 @@ while kc < nc
   let kc = kc + 1
 end
 print gsh_us gneg_dm_us gneg_cm_us gneg_us fneg_mhz
-if gneg_us > 0
+* With no negative conductance (or less than a thousandth of the shunt's) the margin is
+* unbounded: it is printed as the cap, 1000, and the deck says so.
+if gneg_us > gsh_us/1000
   let shunt_margin = gsh_us/gneg_us
-  print shunt_margin
 else
-  echo shunt no negative conductance
+  echo shunt no negative conductance: shunt_margin printed as its cap, 1000
+  let shunt_margin = 1000
 end
+print shunt_margin
 * the curve: the least real part over the eight probes, every fourth point (40 a decade) and the last
 let zl = {$p_gp}.z
 let zl = (zl + {$p_gn}.z - abs(zl - {$p_gn}.z))/2

@@ -156,22 +156,26 @@ r m1 -9.55 17.5 -6.84 21.5
 r mcon 6.9 17.6 7.07 21.4
 r m1 6.84 17.5 9.55 21.5
 
-# Gate shunts Rsh1A (GP) / Rsh1B (GN): res_high_po 0.69 x 25 to the mid node M1, dummies
-dev RSH1 res_high_po_0p69 -19.5 0 l 25 nx 4 guard 1
-r via1 -20.38 13.9 -19.79 14.4                    ;# Rsh1A top: GP
+# Gate shunts Rsh1A (GP) / Rsh1B (GN): res_high_po 0.69 x 8 to the mid node M1, dummies; the
+# tops rise on metal2 to the GP and GN tracks
+dev RSH1 res_high_po_0p69 -19.5 0 l 8 nx 4 guard 1
+r via1 -20.38 5.4 -19.79 5.9                      ;# Rsh1A top: GP
+r m2 -20.38 5.4 -19.79 14.4
 r m2 -20.38 13.9 -12.6 14.4
 via2at -12.9 14.15 0.25
-r via1 -19.21 12.6 -18.62 13.1                    ;# Rsh1B top: GN
+r via1 -19.21 4.1 -18.62 4.6                      ;# Rsh1B top: GN
+r m2 -19.21 4.1 -18.62 13.1
 r m2 -19.21 12.6 -11.4 13.1
 via2at -11.7 12.85 0.25
-r m1 -21.5 -14.2 -17.45 -13.0                     ;# bottom ends: M1
-foreach xd {-21.255 -17.745} { r m1 [expr {$xd-0.25}] -14.55 [expr {$xd+0.25}] 14.55 }
-r mcon -22.25 -10.0 -22.08 -5.1
-r m1 -22.5 -31.2 -21.85 -5.0                      ;# RSH1's VSS spine
+r m1 -21.5 -5.7 -17.45 -4.5                       ;# bottom ends: M1
+foreach xd {-21.255 -17.745} { r m1 [expr {$xd-0.25}] -6.05 [expr {$xd+0.25}] 6.05 }
+r mcon -22.25 -1.5 -22.08 3.4
+r m1 -22.5 -31.2 -21.85 3.5                       ;# RSH1's VSS spine
 r via1 -22.5 -31.2 -21.85 -29.8
 # CM1: mid-node bypass, 22 x 22, left of the shunts; M1 reaches its top plate from below
 dev CM1 cap_mim_m3_1 -36 0 w 22 l 22
-r via1 -20.0 -14.0 -19.0 -13.4
+r via1 -20.0 -5.4 -19.0 -4.8                      ;# M1 down on metal2 to CM1
+r m2 -20.0 -14.0 -19.0 -4.8
 r m2 -40.0 -14.0 -19.0 -13.4
 r via2 -40.0 -14.0 -39.4 -13.4
 r m3 -40.0 -15.0 -38.4 -13.4

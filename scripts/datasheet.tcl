@@ -858,15 +858,16 @@ proc ds::plot_preamp {out curves corners typ_corner typ_vcm name} {
     return $png
 }
 
-proc ds::plot_noise {out curves corners typ_vcm name} {
-    set png [file join $out datasheet_noise.png]
-    set script [plot_head $png "Input-referred noise density at Vcm $typ_vcm V, run $name" "frequency (Hz)" "nV/rtHz"]
-    append script "\nset logscale xy\nset format x '%.0s%c'\n"
+# One curve a corner, from the bench's curve lines: X and Y name the columns, SETTINGS are gnuplot
+# lines after the head.
+proc ds::plot_corners {png title xlabel ylabel settings points corners x y} {
+    set script [plot_head $png $title $xlabel $ylabel]
+    append script "\n$settings"
     set plots {}
     set i 0
     foreach corner $corners {
-        append script [block n$i [dict get $curves noise $corner] {f_hz vn_nv}] \n
-        lappend plots "\$n$i using 1:2 with lines lw 2 lc rgb '[colour $i]' title '$corner'"
+        append script [block c$i [dict get $points $corner] [list $x $y]] \n
+        lappend plots "\$c$i using 1:2 with lines lw 2 lc rgb '[colour $i]' title '$corner'"
         incr i
     }
     append script "plot [join $plots {, }]\n"
@@ -874,27 +875,23 @@ proc ds::plot_noise {out curves corners typ_vcm name} {
     return $png
 }
 
+proc ds::plot_noise {out curves corners typ_vcm name} {
+    plot_corners [file join $out datasheet_noise.png] \
+        "Input-referred noise density at Vcm $typ_vcm V, run $name" "frequency (Hz)" "nV/rtHz" \
+        "set logscale xy\nset format x '%.0s%c'\n" [dict get $curves noise] $corners f_hz vn_nv
+}
+
 proc ds::plot_zin {out curves corners typ_vcm name} {
-    set png [file join $out datasheet_zin.png]
     set positive 1
     foreach corner $corners {
         foreach point [dict get $curves zin $corner] {
             if {[dict get $point re_ohm] <= 0} {set positive 0}
         }
     }
-    set script [plot_head $png "Least real part at the preamp gates, Vcm $typ_vcm V, run $name" "frequency (Hz)" "Re Z (ohm)"]
-    append script "\nset format x '%.0s%c'\n"
-    append script [expr {$positive ? "set logscale xy\n" : "set logscale x\n"}]
-    set plots {}
-    set i 0
-    foreach corner $corners {
-        append script [block z$i [dict get $curves zin $corner] {f_hz re_ohm}] \n
-        lappend plots "\$z$i using 1:2 with lines lw 2 lc rgb '[colour $i]' title '$corner'"
-        incr i
-    }
-    append script "plot [join $plots {, }]\n"
-    gnuplot $script $png
-    return $png
+    plot_corners [file join $out datasheet_zin.png] \
+        "Least real part at the preamp gates, Vcm $typ_vcm V, run $name" "frequency (Hz)" "Re Z (ohm)" \
+        "set format x '%.0s%c'\n[expr {$positive ? "set logscale xy" : "set logscale x"}]\n" \
+        [dict get $curves zin] $corners f_hz re_ohm
 }
 
 proc ds::plot_delay {out delays corners name} {

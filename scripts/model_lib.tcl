@@ -87,26 +87,10 @@ proc zt_model::check_ngspice {text what} {
 # fastramp_ and slowramp_rise_mv and _fall_mv, atest_gain_db, atest_cm_v, atest_max_v. Delays must lie
 # between 0 and 20 ns, the ramp errors between 0 and 10 mV, the wake-up between 0 and 1400 ns: a figure outside is a failed measure.
 proc zt_model::read_transistors {trtext waketext} {
-    variable vods
     check_ngspice $trtext "model_tr"
     check_ngspice $waketext "model_wake"
     set r [dict create trip_mv [print_value $trtext trip_mv]]
-    foreach v $vods {
-        set f [line_fields $trtext "step vod_mv=$v "]
-        foreach edge {rise fall} {
-            set t [dict get $f ${edge}_ns]
-            if {$t <= 0 || $t >= 20} {error "transistors: $edge delay at $v mV is $t ns (failed measure)"}
-            dict set r $edge,$v $t
-        }
-    }
-    foreach {prefix key} {"ramp " ramp "fastramp " fastramp "slowramp " slowramp} {
-        set f [line_fields $trtext $prefix]
-        foreach edge {rise fall} {
-            set e [dict get $f ${edge}_mv]
-            if {$e <= 0 || $e >= 10} {error "transistors: $key $edge error $e mV (failed measure)"}
-            dict set r ${key}_${edge}_mv $e
-        }
-    }
+    set r [dict merge $r [read_steps_ramps $trtext "" transistors "failed measure"]]
     set f [line_fields $waketext "atest "]
     dict set r atest_gain_db [dict get $f gain_db]
     dict set r atest_cm_v [dict get $f cm_v]
@@ -119,28 +103,37 @@ proc zt_model::read_transistors {trtext waketext} {
 
 # The model's figures from tb_zt_comp_check's output, in the same dict form.
 proc zt_model::read_model {text} {
-    variable vods
     if {[string first "md done" $text] < 0} {error "model: the bench did not finish ('md done' missing)"}
     set r [dict create trip_mv [dict get [line_fields $text "md trip_mv="] trip_mv]]
-    foreach v $vods {
-        set f [line_fields $text "md step vod_mv=$v "]
-        foreach edge {rise fall} {
-            set t [dict get $f ${edge}_ns]
-            if {$t <= 0 || $t >= 20} {error "model: $edge delay at $v mV is $t ns (OUT did not switch)"}
-            dict set r $edge,$v $t
-        }
-    }
-    foreach {prefix key} {"md ramp " ramp "md fastramp " fastramp "md slowramp " slowramp} {
-        set f [line_fields $text $prefix]
-        foreach edge {rise fall} {
-            set e [dict get $f ${edge}_mv]
-            if {$e <= 0 || $e >= 10} {error "model: $key $edge error $e mV (OUT did not switch in the ramp)"}
-            dict set r ${key}_${edge}_mv $e
-        }
-    }
+    set r [dict merge $r [read_steps_ramps $text "md " model "OUT did not switch"]]
     set w [dict get [line_fields $text "md wake "] ns]
     if {$w <= 0} {error "model: no wake-up"}
     dict set r wake_ns $w
+    return $r
+}
+
+# The steps' delays and the ramps' errors that both sides print, on lines that start with LEAD
+# ("" for the transistors, "md " for the model): rise,VOD and fall,VOD (ns, between 0 and 20) and
+# KEY_rise_mv, KEY_fall_mv for the ramps (mV, between 0 and 10). WHO and WHY name a failure.
+proc zt_model::read_steps_ramps {text lead who why} {
+    variable vods
+    set r {}
+    foreach v $vods {
+        set f [line_fields $text "${lead}step vod_mv=$v "]
+        foreach edge {rise fall} {
+            set t [dict get $f ${edge}_ns]
+            if {$t <= 0 || $t >= 20} {error "$who: $edge delay at $v mV is $t ns ($why)"}
+            dict set r $edge,$v $t
+        }
+    }
+    foreach key {ramp fastramp slowramp} {
+        set f [line_fields $text "$lead$key "]
+        foreach edge {rise fall} {
+            set e [dict get $f ${edge}_mv]
+            if {$e <= 0 || $e >= 10} {error "$who: $key $edge error $e mV ($why)"}
+            dict set r ${key}_${edge}_mv $e
+        }
+    }
     return $r
 }
 

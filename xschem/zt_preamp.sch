@@ -47,14 +47,14 @@ centre-tap bypass ~4 pF: in common
 mode each source sees Rs, not only Ct;
 three 26 x 26 units (4.1 pF, +0.8%):
 the kit's largest MIM is 30 um a side} 900 715 0 1 0.22 0.22 {}
-T {RSH1A: res_high_po 0.69 x 25
-gate shunt Rsh1 ~12k (83 uS): the
-worst negative conductance without
-it, extracted core at ff_cold, is
--0.57 uS (differential, 97 MHz):
-margin about 170; 0.5 dB of input
-divider} 230 8 0 1 0.22 0.22 {}
-T {RSH1B: res_high_po 0.69 x 25
+T {RSH1A: res_high_po 0.69 x 8
+gate shunt Rsh1 ~4k (214 to 275 uS):
+the gates' worst negative conductance
+without it, extracted core, is common
+mode, up to 59 uS at 250 MHz (ff_cold):
+margin at least 4.2 (review: at least 3);
+about 1 dB of input divider} 230 8 0 1 0.22 0.22 {}
+T {RSH1B: res_high_po 0.69 x 8
 matches RSH1A} 230 155 0 1 0.22 0.22 {}
 T {CM1: cap_mim_m3_1 22 x 22
 mid-node bypass ~1 pF: the shunts
@@ -213,8 +213,8 @@ C {sky130_fd_pr/res_high_po.sym} 1010 520 3 0 {name=RS1B W=5.73 L=0.51 model=res
 C {sky130_fd_pr/cap_mim_m3_1.sym} 740 280 0 0 {name=CS1A model=cap_mim_m3_1 W=28.3 L=28.3 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 280 2 0 {name=CS1B model=cap_mim_m3_1 W=28.3 L=28.3 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 920 690 0 0 {name=CC1 model=cap_mim_m3_1 W=26 L=26 MF=3 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 300 30 0 0 {name=RSH1A W=0.69 L=25 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 300 170 2 1 {name=RSH1B W=0.69 L=25 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 30 0 0 {name=RSH1A W=0.69 L=8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 170 2 1 {name=RSH1B W=0.69 L=8 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 130 0 0 {name=CM1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 2280 -240 0 0 {name=RD2A W=2.85 L=30 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 2840 -240 0 1 {name=RD2B W=2.85 L=30 model=res_high_po spiceprefix=X mult=1}

@@ -132,25 +132,43 @@ loads):
   (the d2s is not drawn yet); the fix is a longer, narrower PMOS diode or a lower O2 common mode.
 
 ## Gate shunts on the extracted core (review FC-5)
-Measured once on a scratch copy: the extracted core at ff_cold with the four gate shunts taken
-out of its netlist, the `zin` bench turned to print conductance (Re 1/Z) at every probe, Vcm 0.9,
-1.05 and 1.2 V. Stage 1: the worst is -0.57 uS, differential, at 97 MHz (Vcm 1.2 V); single gates
-and common mode stay positive from 1 MHz to 5 GHz. Stage 2: positive everywhere (Rd1 loads
-those gates). The stage-1 shunt is 96.4 uS at ff_cold (res_high_po 0.69 x 25, low resistors,
--40 C), a margin of 169, far above 3: no resize. Not a failure; kept here with the other
-figures of the drawn core.
+First measure (S2 time, a scratch copy of the extracted core with the four gate shunts taken out,
+the `zin` bench printing conductance, Vcm 0.9, 1.05 and 1.2 V): the worst stage-1 conductance
+was -0.57 uS, differential, at 97 MHz, against 96.4 uS of shunt: a margin of 169, no resize.
+That run was not kept, and its corner is in doubt: D1 (the `zin` bench's replica subtraction,
+the hand-written zt_ctrl) gives 57.0 to 71.4 at ff_cold and 167.6 at ff_hot (Vcm 1.2 V), so the
+169 matches ff_hot. D1's least margin was 29.9 (ss_cold, 1.2 V).
+
+## Gate shunt margin under 3 with the flow's zt_ctrl (review FC-5)
+Seen: S3, the first sign-off with the OpenROAD netlist of zt_ctrl: `zin.shunt_margin` 1.41 to
+3.12 (least at ss_cold, 0.9 V; 1.55 at ff_cold). The gates' common-mode conductance without the
+shunts goes down to -62 uS at 246 MHz (ff_cold), where D1 had none. Checked by deleting the
+shunts from a copy of S3's extracted netlist (ff_cold, 0.9 V): -61 uS with the flow's zt_ctrl,
++34 uS least with the hand-written one, shunts deleted in both.
+Cause: the stage-1 pair's common-mode negative conductance was always there; the hand-written
+zt_ctrl drove TSEL and TSELB from inv_1 and nand2_1, whose output resistance in series with the
+input TGs' large gate capacitance made a lossy RC on GP and GN that hid it. The flow sizes those
+outputs for their 0.85 pF (buf_8): the RC loss is gone.
+Fix (review FC-5: resize under a factor of 3): RSH1A and RSH1B 0.69 x 25 -> 0.69 x 8 (about
+2.8 times the conductance; the layout script moves their tops and bottoms and rises on metal2 to
+the old GP, GN and CM1 routes; `make core` passes). Extracted, at ss_cold and ff_cold (runs of
+`signoff sim ... zin` on the working tree): margin 4.17 to 5.76 and 4.68 to 4.85; the gate real
+part at least 5.55 ohm. The schematic at ss_cold: preamp gain 22.48 dB (was 23.19 extracted),
+bandwidth 408 to 413 MHz. A row `shunt_margin` (at least 3, every corner and Vcm) now holds it,
+and the `no_mid_bypass` fault is still caught (gate real part -890 ohm at ss_cold, 0.9 V).
 
 ## Noise integrated to 446.7 MHz, not 500 MHz
 Seen: reading the `noise` bench's spectrum for the datasheet's plot: its last point was
 446.7 MHz. ngspice's `noise ... dec 20 1k 500meg` stops at the last point of the sweep at or
 below the stop frequency, and integrates only that far.
-Effect: `noise.vn_uvrms` read about 9% low (127.6 against 138.8 uV at tt, 1.05 V); every earlier
-noise figure in these documents (S1, S2) is that low.
+Effect: `noise.vn_uvrms` read about 9% low at tt, 1.05 V (127.6 uV in S2, 138.8 uV over the
+whole band in M1); every earlier noise figure in these documents (S1, S2) is that low.
 Fix: the sweep stops at 502 MHz, so its last point is 501.2 MHz and the integral covers the band
 (0.2% past it). The limits are far off (500 uV, stretch 300 uV).
 
 ## Delay buffers as the logic's port buffers (Magic DRC)
-Seen: the first OpenROAD run of `zt_ctrl` put `sky130_fd_sc_hd__clkdlybuf4s15_1` on its ports;
+Seen: the first trial run of the OpenROAD flow of `zt_ctrl` (not kept) put
+`sky130_fd_sc_hd__clkdlybuf4s15_1` on its ports;
 Magic's full rules found 14 licon.8a errors, two inside each of those cells.
 Cause: the kit's delay-buffer layouts break a rule of Magic's deck that the flow's own checks do
 not carry.
@@ -159,9 +177,10 @@ Magic's DRC of the flow's GDS is then clean (row `logic_magic_drc`).
 
 ## The model's delay: one pole and a fixed delay missed the ramp
 Attempt 1 (the plan after review FC-8): the preamp as one pole (tau) ahead of a threshold and a
-fixed delay t0. It follows the steps (fitted on 2, 5, 20 and 50 mV at tt on the extracted core:
-10 mV within 3%), but a pole's lag on a ramp is tau + t0, about 1.35 ns at tt, where the
-transistors lag 2.06 ns (rising) on the 0.1 mV/ns ramp: 35% short.
+fixed delay t0. A pole's lag on a ramp is tau + t0: run in Icarus with tau 0.30 ns and t0
+1.09 ns (which give the review's step delays at tt within 3%), the 0.1 mV/ns ramp tripped
+0.139 mV past the trip point, where the transistors trip 0.206 mV past it (rising, tt, M1): 33%
+short.
 Cause: on a slow ramp the d2s stage is linear, and its high-impedance node D adds its own time
 constant to the lag; on a large step it slews, and that constant hardly counts.
 Attempt 2: a d2s stage after the pole, a transconductor that slews into a node of its own time
