@@ -1066,7 +1066,7 @@ proc ds::sheet {config rows verdict sources extra extra_records margins unbounde
         set e [extremes [dict get $extra_records $figure]]
         lappend L "| $about (`$bench.$figure`) | [cell [dict get $e least]] | [fmt [dict get $e typical value]] | [cell [dict get $e greatest]] | $unit |"
     }
-    lappend L "" "Gate shunt (review FC-5): the stage-1 shunt's conductance over the largest negative conductance of the stage-1 gates without it, from 1 MHz to 5 GHz, differential and common-mode drives (`zin.shunt_margin`; the bench subtracts a replica of the shunt network, `res_high_po` 0.69 x 25 with the 22 x 22 um bypass, from each gate's admittance)."
+    lappend L "" "Gate shunt (review FC-5): the stage-1 shunt's conductance over the largest negative conductance of the stage-1 gates without it, from 1 MHz to 5 GHz, differential and common-mode drives (`zin.shunt_margin`; the bench subtracts a replica of the shunt network, `res_high_po` 0.69 x 8 with the 22 x 22 um bypass, from each gate's admittance)."
     if {[llength $margins]} {
         set e [extremes $margins]
         set least [dict get $e least]

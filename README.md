@@ -43,83 +43,105 @@ area, the curves).
 
 ## Results
 
-Three runs, all of 2026-12-24:
+The runs, all of 2026-12-24:
 
 - **S1**: `signoff run signoff/zt_comp.toml` on the first cut, every block a schematic, the
   core's routing as marked wire loads (the run that the first cut landed with).
 - **S2**: `signoff run signoff/zt_comp.toml` in `.ci/run` on a clean clone of commit 2030ae3
-  (19 min on 8 cores), with the core drawn: `zt_preamp` simulated from
-  its extracted layout (capacitance only, 872 fF of wiring), the other blocks schematics, marked
-  wire loads on GP, GN, O2P and O2N outside the core. It ended `SIGNOFF OPEN` (both planted faults
-  caught). The sign-off prints these rows as "on the schematic" because the comparator still has
-  blocks that are schematics; each deck's `cells.spice` holds "zt_preamp, extracted by Magic".
-- **K1**: `make core` (`signoff run signoff/zt_preamp.toml`) in that same CI run: the core alone,
-  `SIGNOFF PASS`.
+  (19 min on 8 cores), with the core drawn: `zt_preamp` simulated from its extracted layout
+  (capacitance only), the other blocks schematics, zt_ctrl hand-written kit cells. `SIGNOFF OPEN`.
+- **K1**: `make core` in that same CI run: the core alone, `SIGNOFF PASS`.
+- **M1**: the steps of `make model` run by hand in a scratch copy of the working tree (before
+  the shunt resize): `signoff sim signoff/model_fit.toml` model_fit and noise at the five
+  corners, and offset with 50 samples from seed 7 at each.
+- **D1**: S2's output folder with `preamp_ac`, `noise` and `zin` rerun on their new decks (the
+  curves, the stage figures, the shunt margin), hand-written zt_ctrl.
+- **S3**: `.ci/run` on a clean clone of commit a152043 (model, logic, datasheet generator; 65 min
+  on 8 cores): `SIGNOFF OPEN`, every fault caught. It found the shunt margin under 3 ("Design
+  failures", "Gate shunt margin under 3 with the flow's zt_ctrl").
+- **M2**: `signoff sim signoff/model_fit.toml model_fit noise` at the five corners on the resized
+  shunts, then `scripts/model_fit.tcl` with M1's offset samples (the shunts carry no DC current):
+  the committed `model/params/`.
+- **S4**: `.ci/run` on a clean clone of commit 1114914 (the shunts resized, the model refitted):
+  80 min on 8 cores, `SIGNOFF OPEN` (only `startup_out` open), all five planted faults caught; **K2**: `make core` in it, `SIGNOFF PASS`. The datasheet is
+  generated from S4 and K2.
 
-Each figure is the worst over the three common modes 0.9, 1.05 and 1.2 V at that corner (Vcm in
-brackets where it matters). Corners: tt (1.8 V, 27 C), ss_hot and ss_cold (1.62 V, 125 and
--40 C, resistors and capacitors high), ff_cold and ff_hot (1.98 V, -40 and 125 C, low).
+The sign-off prints every zt_comp row "on the schematic" because four analog blocks are still
+schematics; each deck's `cells.spice` holds "zt_preamp, extracted by Magic". Each figure is the
+worst over the three common modes 0.9, 1.05 and 1.2 V (Vcm in brackets where it matters).
+Corners: tt (1.8 V, 27 C), ss_hot and ss_cold (1.62 V, 125 and -40 C, resistors and capacitors
+high), ff_cold and ff_hot (1.98 V, -40 and 125 C, low). The noise figures of S1 and S2 were
+integrated to 446.7 MHz only (about 9% low); S4's cover 1 kHz to 500 MHz.
 
-| row (the specification's) | limit | schematic, worst (S1) | extracted core, tt (S2) | extracted core, worst (S2) |
-|---|---|---|---|---|
-| propagation delay, 10 mV overdrive | at most 6 ns | 2.05 ns, ss_hot, 0.9 V | 1.99 ns | 2.30 ns, ss_hot, 0.9 V |
-| preamp gain, 1 MHz | at least 20 dB | 23.59 dB, ss_cold, 0.9 V | 24.26 dB | 23.19 dB, ss_cold, 0.9 V |
-| preamp bandwidth | at least 250 MHz | 352.5 MHz, ss_hot, 1.05 V | 327.3 MHz | 294.5 MHz, ss_hot, 0.9 V |
-| input-referred noise, 1 kHz to 500 MHz (estimate) | at most 500 uV rms | 166.3 uV, ss_hot, 0.9 V | 127.6 uV | 170.4 uV, ss_hot, 0.9 V |
-| offset sigma, 50 samples, tt | at most 3 mV | 1.81 mV | 1.85 mV (0.9 V) | (typical only) |
-| real part at each preamp gate, 1 MHz to 5 GHz | at least 0 ohm | 5.91 ohm, ff_cold, 1.05 V | 6.60 ohm | 5.23 ohm, ff_cold, 1.05 V |
-| supply current | at most 1100 uA | 843.0 uA (tt) | 835.5 uA | (typical only) |
-| power-down current | at most 2 uA | 0.84 uA, ff_hot | (not run at tt) | 0.85 uA, ff_hot |
-| model's 10 mV delay against the transistors | within 15% | not built | not built | not built |
-| delay at 5 mV (stretch) | at most 6 ns | 2.26 ns, ss_hot, 0.9 V | 2.23 ns | 2.55 ns, ss_hot, 0.9 V |
-| integrated noise (stretch) | at most 300 uV rms | 166.3 uV, ss_hot, 0.9 V | 127.6 uV | 170.4 uV, ss_hot, 0.9 V |
+| row (the specification's) | limit | schematic, worst (S1) | extracted core, tt (S4) | extracted core, worst (S4) | model, worst (S4) |
+|---|---|---|---|---|---|
+| propagation delay, 10 mV overdrive | at most 6 ns | 2.05 ns, ss_hot, 0.9 V | 1.94 ns | 2.25 ns, ss_hot, 0.9 V | 2.14 ns, ss_hot (Vcm 1.05 V) |
+| preamp gain, 1 MHz | at least 20 dB | 23.59 dB, ss_cold, 0.9 V | 23.73 dB | 22.41 dB, ss_cold, 0.9 V | ATEST gain, a parameter |
+| preamp bandwidth | at least 250 MHz | 352.5 MHz, ss_hot, 1.05 V | 343.2 MHz | 306.2 MHz, ss_hot, 0.9 V | a pole of 0.31 to 0.39 ns |
+| input-referred noise, 1 kHz to 500 MHz (estimate) | at most 500 uV rms | 166.3 uV, ss_hot, 0.9 V (to 446.7 MHz) | 149.1 uV | 198.0 uV, ss_hot, 0.9 V | the parameter (1.05 V) |
+| offset sigma, 50 samples, tt | at most 3 mV | 1.81 mV | 2.00 mV (1.05 V) | (typical only) | 1.70 mV (M1, seed 7) |
+| real part at each preamp gate, 1 MHz to 5 GHz | at least 0 ohm | 5.91 ohm, ff_cold, 1.05 V | 8.73 ohm | 5.55 ohm, ff_cold, 1.05 V | not modelled |
+| supply current | at most 1100 uA | 843.0 uA (tt) | 825.5 uA | (typical only) | not modelled |
+| power-down current | at most 2 uA | 0.84 uA, ff_hot | (not run at tt) | 0.87 uA, ff_hot | not modelled |
+| model's 10 mV delay against the transistors | within 15% | not built | 3.38% | 4.57%, ss_hot | (this row) |
+| delay at 5 mV (stretch) | at most 6 ns | 2.26 ns, ss_hot, 0.9 V | 2.16 ns | 2.49 ns, ss_hot, 0.9 V | 2.40 ns, ss_hot (1.05 V) |
+| integrated noise (stretch) | at most 300 uV rms | 166.3 uV, ss_hot, 0.9 V (to 446.7 MHz) | 149.1 uV | 198.0 uV, ss_hot, 0.9 V | the parameter |
 
 The project's own rows:
 
-| row | limit | schematic, worst (S1) | extracted core, tt (S2) | extracted core, worst (S2) |
+| row | limit | schematic, worst (S1) | extracted core, tt (S4) | extracted core, worst (S4) |
 |---|---|---|---|---|
-| 10 mV delay at typical (the proof it works) | at most 6 ns | 1.80 ns (tt) | 1.99 ns | (typical only) |
-| 10 mV delay in observe mode, 2 pF on ATP/ATN | at most 6 ns | 2.37 ns, ss_hot, 0.9 V | 2.33 ns | 2.67 ns, ss_hot, 0.9 V |
-| offset sigma at ss_cold, 50 samples | at most 3 mV | (new row) | | 1.96 mV (0.9 V) |
-| offset sigma at ff_hot, 50 samples | at most 3 mV | (new row) | | 1.81 mV (0.9 V) |
-| trip point with no mismatch | -1 to 1 mV | -0.245 mV, ss_cold, 0.9 V | -0.099 mV | -0.264 mV, ss_cold, 0.9 V |
-| OUT during supply ramps and EN edges | at most 0.81 V | **0.913 V, ff_hot: missed** | 0.278 V | **0.912 V, ff_hot: missed, pending** |
+| 10 mV delay at typical (the proof it works) | at most 6 ns | 1.80 ns (tt) | 1.94 ns | (typical only) |
+| 10 mV delay in observe mode, 2 pF on ATP/ATN | at most 6 ns | 2.37 ns, ss_hot, 0.9 V | 2.30 ns | 2.64 ns, ss_hot, 0.9 V |
+| offset sigma at ss_cold, 50 samples | at most 3 mV | (new row) | | 2.10 mV (0.9 V) |
+| offset sigma at ff_hot, 50 samples | at most 3 mV | (new row) | | 2.02 mV (0.9 V) |
+| trip point with no mismatch | -1 to 1 mV | -0.245 mV, ss_cold, 0.9 V | -0.113 mV | -0.279 mV, ss_cold, 0.9 V |
+| OUT during supply ramps and EN edges | at most 0.81 V | **0.913 V, ff_hot: missed** | 0.278 V | **0.917 V, ff_hot: missed, pending** |
 | trips right after every start | 1 | 1 at every corner | 1 | 1 at every corner |
-| start-up branch current when running | at most 1 uA | 0.0125 uA, ss_hot | 0.0011 uA | 0.0125 uA, ss_hot |
-| headroom, least Vds - Vdsat | at least 50 mV | 147.7 mV, ss_cold, 1.2 V | 184.5 mV | 132.1 mV, ss_cold, 1.2 V |
+| start-up branch current when running | at most 1 uA | 0.0125 uA, ss_hot | 0.0024 uA | 0.0050 uA, ff_cold |
+| headroom, least Vds - Vdsat | at least 50 mV | 147.7 mV, ss_cold, 1.2 V | 290.8 mV | 132.1 mV, ss_cold, 1.2 V |
 | input TG on-resistance, 0.9 to 1.2 V | at most 250 ohm | 219.9 ohm, ss_cold | 75.5 ohm | 219.9 ohm, ss_cold |
 | output buffer's own current (crowbar) | at most 2 uA | 0.86 uA, ff_hot, 0.9 V | 0.10 uA | 0.82 uA, ff_hot, 1.2 V |
-| gate real part, gates driven in phase | at least 0 ohm | 13.10 ohm, ss_hot, 1.2 V | 11.89 ohm | 11.71 ohm, ss_hot, 1.2 V |
-| at ff, 1.62 V, 125 C, low resistors: headroom / gain / bandwidth / 10 mV delay | 50 mV / 20 dB / 250 MHz / 6 ns | 177.8 mV / 23.87 dB / 373.3 MHz / 1.82 ns | | 179.1 mV / 23.96 dB / 321.2 MHz / 2.01 ns |
+| gate real part, gates driven in phase | at least 0 ohm | 13.10 ohm, ss_hot, 1.2 V | 23.14 ohm | 18.72 ohm, ss_hot, 1.2 V |
+| gate shunt margin (review FC-5) | at least 3 | (new row) | 6.41 | 4.17, ss_cold, 0.9 V |
+| at ff, 1.62 V, 125 C, low resistors: headroom / gain / bandwidth / 10 mV delay | 50 mV / 20 dB / 250 MHz / 6 ns | 177.8 mV / 23.87 dB / 373.3 MHz / 1.82 ns | | 179.1 mV / 23.21 dB / 339.9 MHz / 1.95 ns |
+| model's trip error on a 0.1 mV/ns ramp (second review, case 3) | within 15% | (new row) | 5.53% | 6.79%, ss_hot |
+| model's own bench: every mode, wake-up, offset draws | 0 failures | (new row) | 0 of 24 | (no corners) |
+| model's noise at 10 ps and 500 ps input updates (FC-7) | within 5% | (new row) | 0.008% | (no corners) |
+| zt_ctrl RTL bench, all 8 vectors / the gate netlist's | 0 failures | (new rows) | 0 / 0 | (no corners) |
+| zt_ctrl routed: setup / hold slack, slow and fast Liberty | at least 0 ns | (new rows) | 2.213 / 0.219 ns | (no corners) |
+| zt_ctrl: unconstrained outputs, router DRC, Magic DRC, LVS mismatches | 0 each | (new rows) | 0, 0, 0, 0 | (no corners) |
 
-What the extraction changed, read from S2's decks and logs:
+What changed since S2, read from S4's decks and logs:
 
-- **Bandwidth and delay.** The extracted core carries 40 fF on each of O1P and O1N (the
-  schematic marked 20 fF) and 216 fF on each stage-1 source node (10 fF marked; most of it is the
-  bottom plates of the bridge capacitors and the tails' drains), so the stages lose some of
-  their pole-zero cancellation: bandwidth falls from 352.5 to 294.5 MHz at ss_hot, still 18%
-  above the limit, and the 10 mV delay rises by 0.19 ns at tt and 0.25 ns at ss_hot.
-- **Input pole (review FC-4).** `preamp_ac.fin_mhz` on the extracted core is 342.4 MHz at
-  ss_hot (1.05 V) to 404.2 MHz at ff_cold (0.9 V), against 365 to 430 MHz on the schematic (S1,
-  as review FC-4 quotes it).
-  GP and GN carry 18.6 and 19.1 fF of wiring inside the core (K1's extraction), balanced within
-  3%; about 5.6 fF of each couples to its own device's drain and source (the generator's
-  metal1 strips beside the gate fingers), 4.4 fF is GP to GN (their tracks run 1.5 um apart). The marked 10 fF outside the core
-  (the route from the test mux, `spice/zt_comp.spice`) adds to it.
-- **Gate stability (review FC-5).** With the four gate shunts taken out of the extracted core
-  (a scratch run at ff_cold, `zin` printing conductance; "Design failures", "Gate shunts on the
-  extracted core"), the worst gate conductance is -0.57 uS, differential, at 97 MHz; single gates
-  and common mode stay positive. The stage-1 shunt is 96.4 uS there: a margin of 169. Stage 2
-  has no negative conductance (Rd1 loads its gates). No resize.
-- **Headroom.** The least margin is still the d2s input pair, 132.1 mV at ss_cold (147.7 on the
-  schematic): O2 sits about 11 mV higher (3% of I·Rd2). The likely cause, not measured apart:
-  stage 2's tails are drawn as six 6.25 um fingers in one diffusion (for A/B interdigitation)
-  where the first cut had three of 12.5 um.
+- **The shunts (review FC-5).** S3 found the margin 1.41 to 3.12 once zt_ctrl came from the flow:
+  the stage-1 gates' common-mode conductance without the shunts goes to -62 uS near 250 MHz,
+  which the hand-written zt_ctrl's weak outputs had hidden. RSH1A and RSH1B went from 0.69 x 25
+  to 0.69 x 8: the margin is 4.17 to 10.1 in S4 (row `shunt_margin`), for about 0.8 dB of gain at
+  the input divider (least 22.41 dB, ss_cold) and a higher input pole (`fin_mhz` 366.7 to
+  438.2 MHz, against 342.4 to 404.2 MHz in S2). The full
+  story is in "Design failures".
+- **Noise.** The `noise` bench stopped at 446.7 MHz; it now integrates to 500 MHz: the worst
+  figure went from 170.4 uV (S2) to 186.5 uV (S3, the whole band) and 198.0 uV (S4, the
+  stronger shunts), all at ss_hot, 0.9 V.
+- **Offset.** The flow's zt_ctrl has more devices, so the fixed-seed mismatch draws fall on the
+  analog devices in another order: sigma 2.00 mV at tt (1.85 in S2), 2.10 and 2.02 mV at the
+  temperature ends; not a design change.
+- **Model.** The model's 10 mV delay is within 4.6% of the transistors' at every corner and
+  its 0.1 mV/ns ramp within 6.8%, both points never fitted on (the parameters of M2).
+- **Logic.** zt_ctrl: 15 cells on sky130hd (die 60.26 x 62.56 um), 2.213 ns of setup slack
+  against 5 ns pin to pin; its own LVS (Magic, netgen) and both DRCs clean. The slow and fast
+  Liberty are the kit's nearest views (ss 100 C 1.60 V, ff -40 C 1.95 V): the kit has no view at
+  125 C or 1.98 V, and one SPEF serves both corners.
+- **The stages:** the datasheet gives each stage's gain and bandwidth (`gain1_db`, `bw1_mhz`,
+  `gain2_db`, `bw2_mhz`) and the input pole at every corner. GP and GN carry 18.6 and 19.1 fF of wiring
+  inside the core (K1), plus the marked 10 fF outside it.
+- **Headroom.** The least margin is still the d2s input pair, 132.1 mV at ss_cold: O2 sits about
+  11 mV higher than on the schematic (stage 2's tails drawn as six 6.25 um fingers; not measured
+  apart).
 
-The drawn core alone (K1): `core_bw`, the bandwidth of O2P-O2N over GP-GN driven from ideal
-sources at vcm, VBN from an ideal 20 uA into the bias's 7.5/0.5 unit, is at least 694.9 MHz
-(ss_hot, 0.9 V; locked limit 250 MHz) with 20.8 to 26.4 dB of gain; area 27,506 um2
-(`zt_preamp.area_um2`), most of it the MIM capacitors (11.1 pF in all).
+The drawn core alone (K2): `core_bw` at least 694.9 MHz (ss_hot, 0.9 V; locked limit 250 MHz),
+area 27,506 um2 (`zt_preamp.area_um2`), 871 fF of wiring.
 
 ### Corners beyond the sign-off (`make corners`, run C1 of 2026-12-24)
 
@@ -201,8 +223,8 @@ pending list; CI accepts it and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 ## Documents
 
 - `doc/review.md`: the project's review table (findings DR-1 to DR-7, the second review's cases,
-  FC-1 to FC-6 of the review of the first cut and PL-1, PL-3, PL-6 of the plan of the drawn
-  core), each with the bench, row or planted fault that shows it and its latest result.
+  FC-1 to FC-8 of the review of the first cut and PL-1 to PL-7 of the plan of the drawn core and
+  the model), each with the bench, row or planted fault that shows it and its latest result.
 - `doc/failures.md`: design failures met, with their cause and fix.
 - `doc/zt_preamp_sch.png`, `doc/zt_preamp_layout.png`: the `zt_preamp` sheet and the drawn
   core, generated by `make pictures`.

@@ -155,7 +155,9 @@ the old GP, GN and CM1 routes; `make core` passes). Extracted, at ss_cold and ff
 `signoff sim ... zin` on the working tree): margin 4.17 to 5.76 and 4.68 to 4.85; the gate real
 part at least 5.55 ohm. The schematic at ss_cold: preamp gain 22.48 dB (was 23.19 extracted),
 bandwidth 408 to 413 MHz. A row `shunt_margin` (at least 3, every corner and Vcm) now holds it,
-and the `no_mid_bypass` fault is still caught (gate real part -890 ohm at ss_cold, 0.9 V).
+and the `no_mid_bypass` fault is still caught (gate real part -890 ohm at ss_cold, 0.9 V, on
+a scratch copy; S4 caught it too). S4: margin 4.17 (ss_cold, 0.9 V) to 10.1, gain at least
+22.41 dB.
 
 ## Noise integrated to 446.7 MHz, not 500 MHz
 Seen: reading the `noise` bench's spectrum for the datasheet's plot: its last point was
@@ -190,3 +192,5 @@ came out 14% to 22% long at tt, ff_cold and ff_hot (M1's transistor figures, fit
 Fix: the fit adds a 0.05 mV/ns ramp (the check's 0.1 mV/ns ramp is still never fitted on). On
 M1's figures the fitted equations give the 10 mV step within 3% and the 0.1 mV/ns ramp within 5%
 at all five corners; the sign-off's `model` bench judges the committed parameters in Icarus.
+After the shunt resize the model was refitted (M2); in S4 the model's 10 mV delay is within
+4.57% and its 0.1 mV/ns ramp within 6.79% at every corner.
