@@ -81,7 +81,7 @@ pictures: $(GDS)
 
 # The model's fit: the transistors at the five corners (steps at 2, 5, 20 and 50 mV, ramps at 1
 # and 0.05 mV/ns, ATEST, wake-up; noise; offset sigma from 50 fixed-seed samples), then
-# scripts/model_fit.tcl rewrites model/params/CORNER.svh (generated, committed), then the check:
+# model/fit.tcl rewrites model/params/CORNER.svh (generated, committed), then the check:
 # the sign-off's model bench at tt, whose err10_pct judges the parameters just written.
 model: netlist $(GDS)
 	@$(TCLSH) scripts/check_arg.tcl seed "$(SEED)"
@@ -89,7 +89,7 @@ model: netlist $(GDS)
 	  test $${PIPESTATUS[0]} -eq 0
 	signoff sim $(FIT) offset --samples 50 --seed $(SEED) -j $(JOBS) --out build/signoff/model_mc | tee build/model_mc.log; \
 	  test $${PIPESTATUS[0]} -eq 0
-	$(TCLSH) scripts/model_fit.tcl build/signoff/model_fit build/signoff/model_mc model/params
+	$(TCLSH) model/fit.tcl build/signoff/model_fit build/signoff/model_mc model/params
 	signoff sim $(CONFIG) model model_modes --corner tt --samples 0 -j $(JOBS) --out build/signoff/model | tee build/model.log; \
 	  status=$${PIPESTATUS[0]}; grep -E '^model tt: ' build/model.log | tr ',' '\n' | grep -E 'err10_pct|ramp_err_pct' && exit $$status
 

@@ -20,9 +20,10 @@ rtp tps tp 500
 rtn tns tn 500
 xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 out zt_comp
 xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
+.save v(out) v(vr)
 .control
 set num_threads=1
-tran 10n 84u
+tran 10n 84u 0 100n
 meas tran tup when v(out)=$&vhalf rise=1
 meas tran tdn when v(out)=$&vhalf fall=1
 meas tran vup find v(vr) at=tup

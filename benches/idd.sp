@@ -23,7 +23,9 @@ xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
 + @m.xdut.xbuf.xmp3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbuf.xmp4.msky130_fd_pr__pfet_01v8[id]
 .control
 set num_threads=1
-tran 1n 4u
+* TMAX stays at 1 ns: with 2 and 10 ns steps ibuf_ua read 0.67 and 10.6 uA at ff_hot (0.82 uA at
+* 1 ns), so the buffer's settled current depends on the step
+tran 1n 4u 0 1n
 let ib = abs(@m.xdut.xbuf.xmp1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbuf.xmp2.msky130_fd_pr__pfet_01v8[id])
 + + abs(@m.xdut.xbuf.xmp3.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbuf.xmp4.msky130_fd_pr__pfet_01v8[id])
 let isup = -i(vdd)

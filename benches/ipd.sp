@@ -17,15 +17,16 @@ vtp tp 0 {vcm}
 vtn tn 0 {vcm}
 xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 out zt_comp
 xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
+.save i(vdd)
 .control
 set num_threads=1
-tran 2n 4u
+tran 2n 4u 0 20n
 let isup = -i(vdd)
 meas tran i1 avg isup from=3.5u to=4u
 set s_i1 = "$&i1"
 alterparam enfirst=1
 reset
-tran 2n 4u
+tran 2n 4u 0 20n
 let isup = -i(vdd)
 meas tran i2 avg isup from=3.5u to=4u
 let ipd_start_ua = $s_i1*1e6

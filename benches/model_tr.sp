@@ -1,15 +1,15 @@
-* model_tr: the transistors' side of the model bench (scripts/model_bench.tcl puts the corner's
+* model_tr: the transistors' side of the model bench (model/bench.tcl puts the corner's
 * models, the cells, the kit's standard cells, spice/zt_ctrl.spice and spice/zt_comp.spice ahead of
 * this text; it is not run on its own).
 * Vcm 1.05 V, normal mode, each input behind 500 ohm, OUT loaded by a sky130_fd_sc_hd__buf_2.
-* 1. Trip point from a DC sweep, coarse then fine (as the tpd bench).
+* 1. Trip point from one operating point with a servo from OUT to vd (as the tpd bench).
 * 2. Steps of 100 mV, 200 ps edges, ending 2, 5, 10, 20 and 50 mV past the trip point, rising
 *    and falling: one 60 ns segment each. Delay from vd crossing the trip point to OUT at VDD/2.
 * 3. A ramp of 0.1 mV/ns from 10 mV below the trip point to 10 mV above it, then back down
 *    (second review, case 3): the trip error is vd past the trip point when OUT crosses VDD/2.
 * 4. The same at 1 mV/ns, then at 0.05 mV/ns from 5 mV below to 5 mV above (the model's fit uses
 *    these two ramps; the check judges the 0.1 mV/ns one).
-.param vcm=1.05 vtrip=0
+.param vcm=1.05 vtrip=0 servo=1
 .csparam vhalf={vdd/2}
 vdd  vdd  0 {vdd}
 vbuf vddb 0 {vdd}
@@ -18,7 +18,7 @@ vtm1 tm1  0 0
 vtm0 tm0  0 0
 * steps: segment k starts at 60k ns, settles 10 ns 100 mV below the end point, steps up, holds
 * 20 ns, steps 100 mV above the falling end point, holds 10 ns, steps down, holds 20 ns
-vd vdn 0 dc 0 pwl(0 {vtrip-0.098} 10n {vtrip-0.098} 10.2n {vtrip+0.002} 30n {vtrip+0.002}
+vd vdp 0 pwl(0 {vtrip-0.098} 10n {vtrip-0.098} 10.2n {vtrip+0.002} 30n {vtrip+0.002}
 + 30.2n {vtrip+0.098} 40n {vtrip+0.098} 40.2n {vtrip-0.002} 60n {vtrip-0.002}
 + 60.2n {vtrip-0.095} 70n {vtrip-0.095} 70.2n {vtrip+0.005} 90n {vtrip+0.005}
 + 90.2n {vtrip+0.095} 100n {vtrip+0.095} 100.2n {vtrip-0.005} 120n {vtrip-0.005}
@@ -32,6 +32,7 @@ vd vdn 0 dc 0 pwl(0 {vtrip-0.098} 10n {vtrip-0.098} 10.2n {vtrip+0.002} 30n {vtr
 + 760n {vtrip-0.01} 780n {vtrip+0.01} 800n {vtrip+0.01} 820n {vtrip-0.01} 840n {vtrip-0.01}
 + 850n {vtrip-0.005} 860n {vtrip-0.005} 1060n {vtrip+0.005} 1080n {vtrip+0.005} 1280n {vtrip-0.005}
 + 1300n {vtrip-0.005})
+bvd vdn 0 v = servo*({vdd/2} - v(out)) + (1 - servo)*v(vdp)
 bp sp 0 v = {vcm} + v(vdn)/2
 bn sn 0 v = {vcm} - v(vdn)/2
 rsp sp inp 500
@@ -43,18 +44,15 @@ xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
 .save v(out) v(vdn)
 .control
 set num_threads=1
-dc vd -0.03 0.03 0.001
-meas dc vt0 when v(out)=$&vhalf cross=1
-let lo = vt0 - 0.0012
-let hi = vt0 + 0.0012
-dc vd $&lo $&hi 0.00003
-meas dc vta when v(out)=$&vhalf cross=1
+op
+let vta = v(vdn)
 let trip_mv = vta*1000
 print trip_mv
 set vts = "$&vta"
 alterparam vtrip=$vts
+alterparam servo=0
 reset
-tran 10p 1300n
+tran 10p 1300n 0 20p
 * the five steps: k = 0..4 for 2, 5, 10, 20, 50 mV
 let k = 0
 foreach vod 2 5 10 20 50

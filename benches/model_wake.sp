@@ -1,4 +1,4 @@
-* model_wake: the transistors' side of the model bench, second part (scripts/model_bench.tcl puts
+* model_wake: the transistors' side of the model bench, second part (model/bench.tcl puts
 * the corner's models, the cells, the kit's standard cells, spice/zt_ctrl.spice and
 * spice/zt_comp.spice ahead of this text; it is not run on its own).
 * 1. ATEST in gain test (TM=10), TP-TN swept by DC with TN at vcm, ATP and ATN read by 1 Mohm:
@@ -52,7 +52,7 @@ echo "atest gain_db=$gds cm_v=$cms max_v=$&atest_max_v"
 alterparam tm1v=0
 alterparam en0=0
 reset
-tran 20p 1.5u
+tran 20p 1.5u 0 100p
 let tw = 0
 meas tran tw when v(out)=$&vhalf rise=1 from=20n
 let wake_ns = (tw - 20.1n)*1e9

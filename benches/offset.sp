@@ -1,6 +1,7 @@
-* offset: trip point of the whole comparator, signed, from a DC sweep of vd (normal mode)
-* vd sweeps coarse (1 mV steps over +-30 mV), then fine (30 uV over +-1.2 mV) around the first
-* crossing; vos_mv is vd where OUT crosses VDD/2. Under mismatch each run is one sample.
+* offset: trip point of the whole comparator, signed, normal mode
+* A servo in the bench closes the loop from OUT back to vd (1 V/V), so one operating point lands
+* on the trip point: vd where OUT sits at VDD/2. A DC sweep fell back on gmin stepping at every
+* point and took about 140 points a sample.
 .include spice/zt_ctrl.spice
 .include spice/zt_comp.spice
 .param vcm=1.05
@@ -10,7 +11,7 @@ vbuf vddb 0 {vdd}
 ven  en   0 {vdd}
 vtm1 tm1  0 0
 vtm0 tm0  0 0
-vd vdn 0 dc 0
+bvd vdn 0 v = {vdd/2} - v(out)
 bp sp 0 v = {vcm} + v(vdn)/2
 bn sn 0 v = {vcm} - v(vdn)/2
 rsp sp inp 500
@@ -19,15 +20,16 @@ vtp tp 0 {vcm}
 vtn tn 0 {vcm}
 xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 out zt_comp
 xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
+.save v(out) v(vdn)
 .control
 set num_threads=1
-dc vd -0.03 0.03 0.001
-meas dc vt0 when v(out)=$&vhalf cross=1
-let lo = vt0 - 0.0012
-let hi = vt0 + 0.0012
-dc vd $&lo $&hi 0.00003
-meas dc vt1 when v(out)=$&vhalf cross=1
-let vos_mv = vt1*1000
-print vos_mv
+op
+let vos_mv = v(vdn)*1000
+let out_err_mv = (v(out) - $&vhalf)*1000
+* OUT more than 20 mV from VDD/2 means the loop did not close: the run is void
+if abs(out_err_mv) gt 20
+echo "Error: servo did not hold OUT at VDD/2"
+end
+print vos_mv out_err_mv
 .endc
 .end

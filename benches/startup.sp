@@ -51,7 +51,9 @@ alterparam edges=0
 reset
 let tstop = $tr + 3u
 let tend = $tr + 1u - 5n
-tran 2n $&tstop
+* TMAX stays at 2 ns: with 4 and 10 ns steps istart_ua read 0.008 and 0.23 uA at ff_hot (0.0002 uA
+* at 2 ns), and the settled OUT levels moved by 10 to 20 mV
+tran 2n $&tstop 0 2n
 meas tran om max v(out) from=0 to=$&tend
 let tchk1 = $tr + 2u
 let tchk2 = $tr + 3u - 2n
@@ -73,7 +75,7 @@ alterparam tramp=1n
 alterparam vlo=$vl
 alterparam edges=1
 reset
-tran 2n 10u
+tran 2n 10u 0 2n
 meas tran oma max v(out) from=0 to=2u
 meas tran omb max v(out) from=4.55u to=7.5u
 meas tran oh1 find v(out) at=3u

@@ -1,11 +1,12 @@
 * tpd: propagation delay of zt_comp at 10 and 5 mV overdrive, and at 10 mV in observe mode
 * Inputs INP = vcm + vd/2, INN = vcm - vd/2, each through 500 ohm, 200 ps edges; OUT drives a
-* sky130_fd_sc_hd__buf_2 on its own supply. The trip point comes from a DC sweep first; each step
-* is 100 mV and ends 10 (or 5) mV past it; delay from vd crossing the trip point to OUT at VDD/2.
+* sky130_fd_sc_hd__buf_2 on its own supply. The trip point comes first, from one operating point
+* with a servo from OUT back to vd (servo=1, as in the offset bench); each step is 100 mV and ends
+* 10 (or 5) mV past it; delay from vd crossing the trip point to OUT at VDD/2.
 * Observe mode (TM=11) carries 2 pF on ATP and ATN.
 .include spice/zt_ctrl.spice
 .include spice/zt_comp.spice
-.param vcm=1.05 vtrip=0 tm=0
+.param vcm=1.05 vtrip=0 tm=0 servo=1
 .csparam vhalf={vdd/2}
 vdd  vdd  0 {vdd}
 vbuf vddb 0 {vdd}
@@ -13,10 +14,11 @@ ven  en   0 {vdd}
 vtm1 tm1  0 {tm*vdd}
 vtm0 tm0  0 {tm*vdd}
 * vd: a 100 mV step each 25 ns, 200 ps edges, around the trip point
-vd vdn 0 dc 0 pwl(0 {vtrip-0.09} 10n {vtrip-0.09} 10.2n {vtrip+0.01} 30n {vtrip+0.01}
+vd vdp 0 pwl(0 {vtrip-0.09} 10n {vtrip-0.09} 10.2n {vtrip+0.01} 30n {vtrip+0.01}
 + 30.2n {vtrip+0.09} 40n {vtrip+0.09} 40.2n {vtrip-0.01} 60n {vtrip-0.01}
 + 60.2n {vtrip-0.095} 70n {vtrip-0.095} 70.2n {vtrip+0.005} 90n {vtrip+0.005}
 + 90.2n {vtrip+0.095} 100n {vtrip+0.095} 100.2n {vtrip-0.005} 120n {vtrip-0.005})
+bvd vdn 0 v = servo*({vdd/2} - v(out)) + (1 - servo)*v(vdp)
 bp sp 0 v = {vcm} + v(vdn)/2
 bn sn 0 v = {vcm} - v(vdn)/2
 rsp sp inp 500
@@ -27,21 +29,19 @@ catp atp 0 2p
 catn atn 0 2p
 xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 out zt_comp
 xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
+.save v(out) v(vdn)
 .control
 set num_threads=1
-* normal mode: trip point, coarse then fine
-dc vd -0.03 0.03 0.001
-meas dc vt0 when v(out)=$&vhalf cross=1
-let lo = vt0 - 0.0012
-let hi = vt0 + 0.0012
-dc vd $&lo $&hi 0.00003
-meas dc vta when v(out)=$&vhalf cross=1
+* normal mode: trip point
+op
+let vta = v(vdn)
 let trip_mv = vta*1000
 print trip_mv
 set vts = "$&vta"
 alterparam vtrip=$vts
+alterparam servo=0
 reset
-tran 10p 120n
+tran 10p 120n 0 20p
 meas tran tor1 when v(out)=$&vhalf rise=1 from=10n
 meas tran tir1 when v(vdn)=$vts rise=1 from=10n
 meas tran tof1 when v(out)=$&vhalf fall=1 from=40n
@@ -64,19 +64,17 @@ print td10_ns td5_ns
 * observe mode, 2 pF on each ATEST pin
 alterparam tm=1
 alterparam vtrip=0
+alterparam servo=1
 reset
-dc vd -0.03 0.03 0.001
-meas dc vo0 when v(out)=$&vhalf cross=1
-let lo = vo0 - 0.0012
-let hi = vo0 + 0.0012
-dc vd $&lo $&hi 0.00003
-meas dc vtb when v(out)=$&vhalf cross=1
+op
+let vtb = v(vdn)
 let trip_obs_mv = vtb*1000
 print trip_obs_mv
 set vto = "$&vtb"
 alterparam vtrip=$vto
+alterparam servo=0
 reset
-tran 10p 60n
+tran 10p 60n 0 20p
 meas tran toro when v(out)=$&vhalf rise=1 from=10n
 meas tran tiro when v(vdn)=$vto rise=1 from=10n
 meas tran tofo when v(out)=$&vhalf fall=1 from=40n

@@ -1,4 +1,4 @@
-// tb_zt_comp_check: the model's side of the model bench (scripts/model_bench.tcl). The same
+// tb_zt_comp_check: the model's side of the model bench (model/bench.tcl). The same
 // stimuli as the transistors' decks benches/model_tr.sp and benches/model_wake.sp, relative to
 // the model's own trip point, with the instance's offset and noise off (the transistor runs have
 // neither): 100 mV steps with 200 ps edges ending 2, 5, 10, 20 and 50 mV past the trip point,

@@ -1,30 +1,4 @@
-// zt_comp: real-number model of the zinc-trip comparator, for a chip's verification in place of
-// the transistors. Same pins as the transistor view; the analog pins are `real` volts, the mode
-// pins EN, TM1, TM0 are logic (the chip's logic drives them), OUT is logic.
-//
-// Compile a corner's parameters ahead of this file, e.g.
-//   iverilog -g2012 model/params/tt.svh model/zt_comp.sv ...
-// (model/params/CORNER.svh are written by `make model`; see model/README.md).
-//
-// Equations (voltages input-referred, in volts; times in ns):
-//   x        = vp - vn - VTRIP - vos                      selected input, trip point, offset
-//   y1      += (x - y1) * (1 - exp(-DT/TAU1))             the preamp: one pole, time constant TAU1
-//   yo       = y1 + vnoise                                its output, with the input-referred noise
-//   y2      += DT * (clamp(G2 * yo, SR2) - y2 / TAU2)     the d2s stage: a transconductor that
-//   y2       = clamp(y2, 1)                               slews at SR2 into a node of time constant
-//                                                         TAU2, whose swing is normalised to +-1
-//   D        = (y2 > 0)                                   the buffer's threshold
-//   OUT      = D, T0R later when rising, T0F later when falling; 0 in power-down and for TWAKE
-//              after EN rises; X when enabled below the operating range (VDD < 1.62 V)
-//   ATP, ATN = ATEST_CM +- clamp(A * yo, ATEST_MAX) / 2   in gain test and observe (A from dB)
-// Every update is at the fixed step DT, whatever the inputs do. A large step is set by the
-// preamp's pole and the d2s slewing: the delay falls about TAU1 * ln 10 a decade of overdrive
-// (review FC-8). On a slow ramp the d2s stage is linear, and its node's time constant adds to the
-// lag: the ramp needs no rule of its own (second review, case 3).
-// Noise: a Gaussian of VN_UVRMS drawn every TNOISE (half the period of the 500 MHz noise band)
-// and held between draws, never at input updates, so it does not depend on the simulator's step
-// (review FC-7). It is added at the preamp's output, input-referred, because VN_UVRMS is the
-// transistors' noise at that output over the band, referred back through the preamp's gain. Offset: one Gaussian draw of SIGMA_OS_MV per instance, from SEED.
+// Real-number model of the zinc-trip comparator; its parameters come from model/params/CORNER.svh.
 `timescale 1ns/1ps
 
 `ifndef ZT_TAU1_NS
@@ -113,11 +87,11 @@ module zt_comp #(
   // the preamp, the d2s stage and the threshold, at a fixed step; the bias is ready TWAKE after EN
   always #(DT_NS) if (on) begin
     if (!awake && ($realtime - t_on >= TWAKE_NS)) awake = 1'b1;
-    x  = vdiff() - VTRIP - vos;
-    y1 = y1 + (x - y1) * ALPHA;
-    yo = y1 + vnoise;
-    y2 = clamp(y2 + DT_NS * (clamp(G2 * yo, SR2) - y2 / TAU2_NS), 1.0);
-    d  = (y2 > 0.0);
+    x  = vdiff() - VTRIP - vos;                                       // input past the trip point
+    y1 = y1 + (x - y1) * ALPHA;                                       // preamp pole, TAU1
+    yo = y1 + vnoise;                                                 // noise, input-referred
+    y2 = clamp(y2 + DT_NS * (clamp(G2 * yo, SR2) - y2 / TAU2_NS), 1.0); // d2s slews into TAU2
+    d  = (y2 > 0.0);                                                  // buffer threshold
   end
 
   // the fixed delay of the buffer and OUT's load, per edge

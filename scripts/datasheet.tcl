@@ -1,9 +1,11 @@
 #!/usr/bin/env tclsh
 # datasheet.tcl [OPTIONS] RUN_DIR CORE_RUN_DIR OUT_DIR "RUN NAME"
 #
-# Writes OUT_DIR/datasheet.md and its plots OUT_DIR/datasheet_*.png from the output folder of
-# `signoff run signoff/zt_comp.toml` (RUN_DIR) and of `signoff run signoff/zt_preamp.toml`
-# (CORE_RUN_DIR). doc/datasheet.md is this script's output: regenerate it, don't edit it.
+# Writes OUT_DIR/datasheet.md, its plots OUT_DIR/datasheet_*.png and (outside doc/) a copy of the
+# core's two pictures, from the output folder of `signoff run signoff/zt_comp.toml` (RUN_DIR) and
+# of `signoff run signoff/zt_preamp.toml` (CORE_RUN_DIR). The sheet names the runs by RUN NAME and
+# --core-name, never by their folders. doc/datasheet.md is this script's output: regenerate it,
+# don't edit it.
 #
 # What it reads, and nothing else:
 #   the configuration (signoff/zt_comp.toml and the locked limits file it includes): each row's
@@ -14,9 +16,9 @@
 #   RUN_DIR/spec/BENCH/WHERE/run.log: the figures that are no rows (fin_mhz, the stages' gain and
 #     bandwidth, the shunt's margin) and the curves that the benches echo as
 #     'curve NAME KEY=NUMBER ...'; RUN_DIR/spec/BENCH/*/cells.spice: whether the core was extracted
-#   RUN_DIR/spec/model/CORNER/command.log: the model bench's delays against overdrive (tr_tdN_ns for
-#     the transistors, md_tdN_ns for the model); --no-model prints that plot and row as
-#     "not in this run" instead
+#   RUN_DIR/spec/model/CORNER/command.log: the model's delays against overdrive (md_tdN_ns), plotted
+#     with the transistors' 5 and 10 mV delays of the rows delay_5mv and delay_10mv; --no-model
+#     prints that plot and row as "not in this run" instead
 #   CORE_RUN_DIR/report.json (zt_preamp.area_um2) and CORE_RUN_DIR/netlists/zt_preamp.spice,
 #     RUN_DIR/netlists/CELL.schematic.spice, the zt_ctrl subcircuit in a run's deck and the kit's
 #     LEF (cell sizes): the area estimate
@@ -46,6 +48,8 @@ namespace eval ds {
     variable overdrives {2 5 10 20 50}
     # Fixed colours for the corners in every plot (gnuplot's palette is set by these alone).
     variable colours {#000000 #d62728 #1f77b4 #2ca02c #ff7f0e #9467bd #8c564b}
+    # The core's pictures in doc/, made by make pictures.
+    variable pictures {zt_preamp_layout.png "Layout of zt_preamp" zt_preamp_sch.png "Schematic of zt_preamp"}
 }
 
 proc ds::fail {message} {
@@ -592,6 +596,7 @@ proc ds::colour {index} {
 
 proc ds::main {argv} {
     variable root
+    variable pictures
     variable typ_corner
     variable typ_vcm
     variable overdrives
@@ -768,7 +773,9 @@ proc ds::main {argv} {
         }
     }
 
-    # -- the model bench: delay against overdrive, transistors and model, at each corner
+    # -- delay against overdrive at each corner, Vcm typ_vcm: the model at every overdrive (model
+    # bench), the transistors at 5 and 10 mV (rows delay_5mv and delay_10mv, bench tpd); the model
+    # bench's check simulates the transistors at 10 mV only
     set delays {}
     if {!$nomodel} {
         foreach corner $corners {
@@ -778,8 +785,24 @@ proc ds::main {argv} {
             }
             set log [parse_log $path]
             foreach od $overdrives {
-                dict set delays $corner tr $od [log_figure $log $path tr_td${od}_ns]
                 dict set delays $corner md $od [log_figure $log $path md_td${od}_ns]
+            }
+            foreach {od rowname} {5 delay_5mv 10 delay_10mv} {
+                if {![dict exists $rows $rowname]} {
+                    if {$od == 10} {fail "missing row: delay_10mv"}
+                    continue
+                }
+                set found {}
+                foreach record [dict get $rows $rowname records] {
+                    if {[dict get $record corner] eq $corner && [dict exists $record params vcm]
+                            && [dict get $record params vcm] == $typ_vcm} {
+                        lappend found [dict get $record value]
+                    }
+                }
+                if {[llength $found] != 1} {
+                    fail "row $rowname: [llength $found] figures at $corner, Vcm $typ_vcm V (one expected)"
+                }
+                dict set delays $corner tr $od [lindex $found 0]
             }
         }
     }
@@ -802,8 +825,15 @@ proc ds::main {argv} {
     lappend blocks [list zt_ctrl $ctrl_cells "$ctrl_count kit cells at their LEF size"]
 
     # -- the sheet's text first: nothing is written until every figure has been read and checked
+    # The sheet names the runs and the command, never the folders read: they are one machine's.
+    set config_file [file normalize $config_path]
+    if {[string first $root/ $config_file] == 0} {
+        set config_file [string range $config_file [string length $root/] end]
+    } else {
+        set config_file [file tail $config_file]
+    }
     set md [sheet $config $rows $verdict $sources $extra $extra_records $margins $unbounded \
-                $margin_detail $nomodel $corners $vcms $run $core $out $name $core_name \
+                $margin_detail $nomodel $corners $vcms $config_file $out $name $core_name \
                 $core_area $core_devices $factor $blocks $schematic_cells $drawn]
     file mkdir $out
     set pngs {}
@@ -816,6 +846,14 @@ proc ds::main {argv} {
         file delete $delay_png
     } else {
         lappend pngs [plot_delay $out $delays $corners $name]
+    }
+    # Copy the core's pictures beside a sheet written outside doc/: a link that climbed out of
+    # OUT to reach them would name the folders of this machine.
+    if {[file normalize $out] ne [file join $root doc]} {
+        foreach {file -} $pictures {
+            file copy -force [file join $root doc $file] $out
+            lappend pngs $file
+        }
     }
     set tmp [file join $out .datasheet.md.tmp]
     set stream [open $tmp w]
@@ -902,12 +940,13 @@ proc ds::plot_delay {out delays corners name} {
     set plots {}
     set i 0
     foreach corner $corners {
-        set points [lmap od $overdrives {
-            dict create od $od tr [dict get $delays $corner tr $od] md [dict get $delays $corner md $od]
+        set model [lmap od $overdrives {dict create od $od md [dict get $delays $corner md $od]}]
+        set transistors [lmap od [lsort -integer [dict keys [dict get $delays $corner tr]]] {
+            dict create od $od tr [dict get $delays $corner tr $od]
         }]
-        append script [block d$i $points {od tr md}] \n
-        lappend plots "\$d$i using 1:2 with linespoints lw 2 pt 7 lc rgb '[colour $i]' title '$corner, transistors'"
-        lappend plots "\$d$i using 1:3 with points pt 6 ps 1.5 lc rgb '[colour $i]' title '$corner, model'"
+        append script [block m$i $model {od md}] \n [block t$i $transistors {od tr}] \n
+        lappend plots "\$m$i using 1:2 with lines lw 2 lc rgb '[colour $i]' title '$corner, model'"
+        lappend plots "\$t$i using 1:2 with points pt 7 ps 1.5 lc rgb '[colour $i]' title '$corner, transistors'"
         incr i
     }
     append script "plot [join $plots {, }]\n"
@@ -915,22 +954,13 @@ proc ds::plot_delay {out delays corners name} {
     return $png
 }
 
-# A path from folder FROM to file TO, for a link in the sheet.
-proc ds::relative {from to} {
-    set a [file split [file normalize $from]]
-    set b [file split [file normalize $to]]
-    set i 0
-    while {$i < [llength $a] && $i < [llength $b] && [lindex $a $i] eq [lindex $b $i]} {incr i}
-    set up [lrepeat [expr {[llength $a] - $i}] ..]
-    return [join [concat $up [lrange $b $i end]] /]
-}
-
 # ---- the text ----
 
 proc ds::sheet {config rows verdict sources extra extra_records margins unbounded margin_detail
-                nomodel corners vcms run core out name core_name core_area core_devices factor
+                nomodel corners vcms config_file out name core_name core_area core_devices factor
                 blocks schematic_cells drawn} {
     variable root
+    variable pictures
     variable typ_corner
     variable typ_vcm
     set L {}
@@ -945,7 +975,7 @@ proc ds::sheet {config rows verdict sources extra extra_records margins unbounde
     set vcm_hi [lindex $vcms end]
 
     lappend L "# zinc-trip: datasheet" ""
-    lappend L "Generated by `scripts/datasheet.tcl` from the sign-off run **$name** (`signoff run signoff/zt_comp.toml`, output folder `$run`, verdict SIGNOFF [string toupper $verdict]) and the core's sign-off **$core_name** (`$core`). Do not edit: regenerate it from a run."
+    lappend L "Generated by `scripts/datasheet.tcl` from the sign-off run **$name** (`signoff run $config_file`, verdict SIGNOFF [string toupper $verdict]) and the core's sign-off **$core_name** (`signoff run signoff/zt_preamp.toml`). Do not edit: regenerate it from the two runs with `make datasheet`."
     if {$nomodel} {
         lappend L "" "Generated with `--no-model`: the real-number model's bench is not in this run, so its row and its plot read \"not in this run\"."
     }
@@ -1100,7 +1130,7 @@ proc ds::sheet {config rows verdict sources extra extra_records margins unbounde
     # -- plots
     lappend L "" "## Plots" ""
     lappend L "Each corner at Vcm $typ_vcm V, run **$name**, core extracted, other blocks schematics; made from the curves the benches echo into their logs."
-    lappend L "" "Delay against overdrive, transistors and model (bench `model`):" ""
+    lappend L "" "Delay against overdrive at Vcm $typ_vcm V: the model (bench `model`) and the transistors at 5 and 10 mV (bench `tpd`):" ""
     if {$nomodel} {
         lappend L "Not in this run: the model bench has not run."
     } else {
@@ -1114,10 +1144,10 @@ proc ds::sheet {config rows verdict sources extra extra_records margins unbounde
     lappend L "!\[gate real part\](datasheet_zin.png)"
 
     lappend L "" "## The drawn core" "" "Pictures made by `make pictures` (from the layout script's GDS and from the xschem sheet), not by this script:" ""
-    foreach {file text} {zt_preamp_layout.png "Layout of zt_preamp" zt_preamp_sch.png "Schematic of zt_preamp"} {
+    foreach {file text} $pictures {
         set path [file join $root doc $file]
         if {![file exists $path]} {fail "missing file: $path"}
-        lappend L "!\[$text\]([relative $out $path])" ""
+        lappend L "!\[$text\]($file)" ""
     }
     lappend L ""
     return [join $L \n]

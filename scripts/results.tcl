@@ -1,26 +1,9 @@
 #!/usr/bin/env tclsh
-# results.tcl LOGFILE
-#
-# Reads what `signoff sim` printed (make typ, make corners) and prints one table:
-# a row for each bench at each corner and set of parameters, a column for each
-# figure that matters. A cell holds the figure as signoff printed it, 'fail' where
-# the run failed, 'missing' where the bench should print the figure and did not,
-# 'none' where signoff found no number, and '-' where the bench has no such figure.
-# Exit 0 only when every line was read, at least one run was there, and every
-# run gave every figure its bench owes. Missed limits are listed, not judged here:
-# signoff's own exit status carries them (see the Makefile).
-#
 # ate_readout.tcl sources this file for its line reader.
 
 namespace eval results {
-    # The columns, in this order; a figure outside this list is not shown.
-    variable columns {
-        td10_ns td5_ns td10_obs_ns gain_db bw_mhz peak_db fin_mhz vn_uvrms
-        vn_src_uvrms vos_mv re_min_ohm re_cm_ohm idd_ua ibuf_ua ipd_ua out_max_v
-        start_ok t_wake_ns istart_ua margin_mv ron_ohm trip_mv
-    }
-    # What each bench owes (architecture, "Benches"). A bench not named here
-    # shows what it printed and is owed nothing.
+    # The figures each bench owes: a run that lacks one is 'missing' and fails. A bench not
+    # named here owes nothing and shows every figure it printed.
     variable owed {
         tpd        {td10_ns td5_ns td10_obs_ns}
         preamp_ac  {gain_db bw_mhz peak_db fin_mhz}
@@ -34,6 +17,14 @@ namespace eval results {
         tg         {ron_ohm}
         ate_offset {trip_mv}
         ate_gain   {gain_db}
+    }
+    # Shown after the owed figures when printed, owed by no run.
+    variable shown {
+        tpd {trip_mv}
+    }
+    # A figure's unit from its suffix; flags and counts have none.
+    variable units {
+        _ns ns _mv mV _db dB _mhz MHz _uvrms {uV rms} _ohm ohm _ua uA _v V _pct %
     }
 }
 
@@ -55,7 +46,8 @@ proc results::is_value {text} {
 }
 
 # One line of the log as a dict with its kind:
-#   run    bench, where, figures (name -> text) or fault
+#   run    bench, where (corner, params as name value, mismatch 0|1), figures (name -> text)
+#          or fault
 #   row    name, status
 #   banner (the closing 'Not a sign-off.' line), blank
 #   bad    why (a line this script can't read, or signoff's own error)
@@ -75,7 +67,13 @@ proc results::parse_line {line} {
         return [list kind bad why "not a line of signoff sim: $line"]
     }
     set where [string trim "$corner$params$mismatch"]
-    set run [list kind run bench $bench where $where]
+    set pairs {}
+    foreach item [regexp -all -inline {\S+} $params] {
+        regexp {^([\w.]+)=(.*)$} $item -> name value
+        lappend pairs $name $value
+    }
+    set run [list kind run bench $bench where $where corner $corner params $pairs \
+                 mismatch [expr {$mismatch ne ""}]]
     # signoff cuts a long list short with ' and N more'.
     set more ""
     regexp {^(.*) and (\d+) more$} $summary -> summary more
@@ -83,6 +81,9 @@ proc results::parse_line {line} {
     set figures {}
     foreach item $items {
         if {![regexp {^([A-Za-z_]\w*)=(.*)$} $item -> name value]} {
+            if {[llength $figures]} {
+                return [list kind bad why "a list of figures broken at '$item': $line"]
+            }
             # Not a list of figures: the run failed, and this is why.
             if {$more ne ""} {append summary " and $more more"}
             return [dict merge $run [list fault $summary]]
@@ -101,6 +102,7 @@ proc results::read_log {path} {
     set runs {}
     set problems {}
     set notes {}
+    set seen {}
     set stream [open $path r]
     set number 0
     while {[gets $stream line] >= 0} {
@@ -118,6 +120,10 @@ proc results::read_log {path} {
             }
             run {
                 set label "[dict get $record bench] [dict get $record where]"
+                if {[dict exists $seen $label]} {
+                    lappend problems "line $number: $label again (first on line [dict get $seen $label])"
+                }
+                dict set seen $label $number
                 if {[dict exists $record fault]} {
                     lappend problems "fail: $label: [dict get $record fault]"
                 } else {
@@ -143,55 +149,117 @@ proc results::read_log {path} {
     return [list $runs $problems $notes]
 }
 
-# The table as text: bench, where, then each column that some run fills.
-proc results::table {runs} {
-    variable columns
+proc results::unit {figure} {
+    variable units
+    foreach {suffix unit} $units {
+        if {[string match *$suffix $figure]} {return $unit}
+    }
+    return ""
+}
+
+# Parameters as {name value ...}: by name, then by value (numbers as numbers).
+proc results::compare_params {a b} {
+    foreach {name_a value_a} $a {name_b value_b} $b {
+        if {$name_a eq "" || $name_b eq ""} {return [expr {($name_a ne "") - ($name_b ne "")}]}
+        if {$name_a ne $name_b} {return [string compare $name_a $name_b]}
+        if {[is_number $value_a] && [is_number $value_b]} {
+            if {$value_a != $value_b} {return [expr {$value_a < $value_b ? -1 : 1}]}
+        } elseif {$value_a ne $value_b} {
+            return [string compare $value_a $value_b]
+        }
+    }
+    return 0
+}
+
+proc results::compare_runs {a b} {
+    set order [compare_params [dict get $a params] [dict get $b params]]
+    if {$order != 0} {return $order}
+    return [expr {[dict get $a mismatch] - [dict get $b mismatch]}]
+}
+
+# Corners keep the order of the log, which is the configuration's; the parameters within a
+# corner are sorted, because runs of later rows come after those of earlier ones.
+proc results::order {runs} {
+    set corners {}
+    foreach run $runs {dict lappend corners [dict get $run corner] $run}
+    set ordered {}
+    dict for {corner group} $corners {
+        lappend ordered {*}[lsort -command results::compare_runs $group]
+    }
+    return $ordered
+}
+
+# One bench's table: a row for each run, a column for each figure with its unit below.
+proc results::table {bench runs} {
     variable owed
-    set rows {}
-    set used {}
-    foreach run $runs {
-        set bench [dict get $run bench]
-        set want [expr {[dict exists $owed $bench] ? [dict get $owed $bench] : {}}]
-        set cells [dict create]
+    variable shown
+    set want [expr {[dict exists $owed $bench] ? [dict get $owed $bench] : {}}]
+
+    # columns
+    if {[dict exists $owed $bench]} {
+        set candidates [concat $want [expr {[dict exists $shown $bench] ? [dict get $shown $bench] : {}}]]
+    } else {
+        set candidates {}
+        foreach run $runs {
+            if {![dict exists $run figures]} continue
+            foreach name [dict keys [dict get $run figures]] {
+                if {$name ni $candidates} {lappend candidates $name}
+            }
+        }
+    }
+    set columns {}
+    foreach name $candidates {
+        set printed 0
+        foreach run $runs {
+            if {[dict exists $run figures $name]} {set printed 1}
+        }
+        if {($printed || $name in $want) && $name ni $columns} {lappend columns $name}
+    }
+    # A bench that printed no figure still shows each run's 'fail'.
+    if {![llength $columns]} {set columns {figures}}
+
+    # cells
+    set lines [list [list run {*}$columns]]
+    set units [lmap name $columns {unit $name}]
+    if {[string trim [join $units ""]] ne ""} {lappend lines [list "" {*}$units]}
+    foreach run [order $runs] {
+        set cells [list [dict get $run where]]
         foreach name $columns {
             if {[dict exists $run fault]} {
-                set cell [expr {$name in $want ? "fail" : "-"}]
+                lappend cells fail
             } elseif {[dict exists $run figures $name]} {
-                set cell [dict get $run figures $name]
+                lappend cells [dict get $run figures $name]
             } else {
-                set cell [expr {$name in $want ? "missing" : "-"}]
+                lappend cells [expr {$name in $want ? "missing" : "-"}]
             }
-            if {$cell ne "-"} {dict set used $name 1}
-            dict set cells $name $cell
         }
-        lappend rows [list $bench [dict get $run where] $cells]
+        lappend lines $cells
     }
-    set shown {}
-    foreach name $columns {
-        if {[dict exists $used $name]} {lappend shown $name}
-    }
-    set lines [list [list bench where {*}$shown]]
-    foreach row $rows {
-        lassign $row bench where cells
-        lappend lines [list $bench $where {*}[lmap name $shown {dict get $cells $name}]]
-    }
-    # Pad every column to its widest cell.
-    set widths {}
+
+    # padding
+    set widths [lrepeat [llength [lindex $lines 0]] 0]
     foreach line $lines {
         set i 0
         foreach cell $line {
-            set w [string length $cell]
-            if {$i >= [llength $widths]} {lappend widths $w} elseif {$w > [lindex $widths $i]} {lset widths $i $w}
+            if {[string length $cell] > [lindex $widths $i]} {lset widths $i [string length $cell]}
             incr i
         }
     }
-    set out {}
+    set out [list $bench]
     foreach line $lines {
-        set padded {}
-        foreach cell $line width $widths {lappend padded [format %-*s $width $cell]}
-        lappend out [string trimright [join $padded "  "]]
+        set padded [lmap cell $line width $widths {format %-*s $width $cell}]
+        lappend out [string trimright "  [join $padded "  "]"]
     }
     return [join $out \n]
+}
+
+# Every bench's table, the benches in the order of the log.
+proc results::tables {runs} {
+    set benches {}
+    foreach run $runs {dict lappend benches [dict get $run bench] $run}
+    set out {}
+    dict for {bench group} $benches {lappend out [table $bench $group]}
+    return [join $out \n\n]
 }
 
 proc results::main {argv} {
@@ -205,7 +273,9 @@ proc results::main {argv} {
         return 1
     }
     lassign [read_log $path] runs problems notes
-    if {[llength $runs]} {puts [table $runs]}
+    if {[llength $runs]} {puts [tables $runs]\n}
+
+    # Missed rows are noted, not failed: signoff's own exit status carries them in the Makefile.
     foreach note $notes {puts "note: $note"}
     foreach problem $problems {puts $problem}
     set failed [llength [lsearch -all $problems "fail: *"]]

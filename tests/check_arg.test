@@ -2,7 +2,6 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-set data [file join $root tests data]
 
 # Runs a script of scripts/ in a new tclsh: {exit status, stdout and stderr}.
 proc run {script args} {

@@ -86,11 +86,18 @@ test corners-2.1 {the same library, drawn cells and deck benches as the sign-off
           && [of $sweep bench] eq [decks $signoff] && [decks $sweep] eq [of $sweep bench]}
 } 1
 
-test corners-3.1 {one row for each figure that results.tcl owes, bar the tester's benches, and tpd's trip_mv} {
-    set want {tpd.trip_mv}
-    dict for {bench figures} $results::owed {
-        if {![string match ate_* $bench]} {foreach f $figures {lappend want $bench.$f}}
+# The figures that results.tcl tabulates for the swept benches: owed and shown.
+proc tabulated {} {
+    set figures {}
+    foreach table [list $results::owed $results::shown] {
+        dict for {bench names} $table {
+            if {![string match ate_* $bench]} {foreach name $names {lappend figures $bench.$name}}
+        }
     }
+    return $figures
+}
+
+test corners-3.1 {one row for each figure of the swept benches, none twice} {
     set have [lmap row [of $sweep spec] {dict get $row figure}]
     list [lsort $have] [expr {[llength $have] == [llength [lsort -unique $have]]}]
 } [list [lsort {tpd.trip_mv tpd.td10_ns tpd.td5_ns tpd.td10_obs_ns preamp_ac.gain_db preamp_ac.bw_mhz
@@ -98,13 +105,9 @@ test corners-3.1 {one row for each figure that results.tcl owes, bar the tester'
     zin.re_cm_ohm idd.idd_ua idd.ibuf_ua ipd.ipd_ua startup.out_max_v startup.start_ok startup.t_wake_ns
     startup.istart_ua headroom.margin_mv tg.ron_ohm}] 1]
 
-test corners-3.2 {results.tcl owes exactly those figures of the swept benches} {
-    set owed {tpd.trip_mv}
-    dict for {bench figures} $results::owed {
-        if {![string match ate_* $bench]} {foreach f $figures {lappend owed $bench.$f}}
-    }
+test corners-3.2 {results.tcl tabulates exactly those figures of the swept benches} {
     set have [lmap row [of $sweep spec] {dict get $row figure}]
-    expr {[lsort $owed] eq [lsort $have]}
+    expr {[lsort [tabulated]] eq [lsort $have]}
 } 1
 
 test corners-3.3 {every row reports only: bounds -1e6 and 1e6, no samples, says so in about} {

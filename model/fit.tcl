@@ -1,0 +1,97 @@
+#!/usr/bin/env tclsh
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root model lib.tcl]
+
+set corners {tt ss_hot ss_cold ff_cold ff_hot}
+
+proc fail {msg} {
+    puts stderr "model_fit: $msg"
+    exit 1
+}
+
+# the offset samples of a corner: vos_mv of each spec/offset/CORNER_vcm_1.05_sample_K/run.log
+proc offset_samples {mcrun corner} {
+    set logs [glob -nocomplain -directory [file join $mcrun spec offset] -- "${corner}_vcm_1.05_sample_*"]
+    if {[llength $logs] < 2} {error "fewer than two offset samples at $corner in $mcrun"}
+    set values {}
+    foreach d [lsort -dictionary $logs] {
+        set text [zt_model::slurp [file join $d run.log]]
+        zt_model::check_ngspice $text "offset [file tail $d]"
+        lappend values [zt_model::print_value $text vos_mv]
+    }
+    return $values
+}
+
+proc stdev {values} {
+    set n [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($n)}]
+    set s 0.0
+    foreach v $values {set s [expr {$s + ($v - $mean) ** 2}]}
+    return [expr {sqrt($s / ($n - 1))}]
+}
+
+if {[llength $argv] != 3} {
+    puts stderr "usage: tclsh model/fit.tcl FITRUN MCRUN PARAMSDIR"
+    exit 2
+}
+lassign $argv fitrun mcrun paramsdir
+if {![file isdirectory $paramsdir]} {fail "no folder $paramsdir"}
+
+set out {}
+foreach corner $corners {
+    if {[catch {
+        set log [zt_model::slurp [file join $fitrun spec model_fit $corner command.log]]
+        set tr [dict create]
+        foreach v $zt_model::vods {
+            foreach edge {rise fall} {dict set tr $edge,$v [zt_model::print_value $log tr_td${v}_${edge}_ns]}
+        }
+        foreach edge {rise fall} {
+            dict set tr fastramp_${edge}_mv [zt_model::print_value $log tr_fastramp_${edge}_mv]
+            dict set tr slowramp_${edge}_mv [zt_model::print_value $log tr_slowramp_${edge}_mv]
+            dict set tr ramp_${edge}_mv [zt_model::print_value $log tr_ramp_${edge}_mv]
+        }
+        lassign [zt_model::fit_delay $tr] tau1 g2 sr2 tau2 t0r t0f rms
+        if {$t0r <= 0 || $t0f <= 0} {error "the fit gives a fixed delay of zero or less (t0 $t0r, $t0f ns)"}
+        set p [dict create TAU1_NS $tau1 G2_PER_V_NS $g2 SR2_PER_NS $sr2 TAU2_NS $tau2 T0R_NS $t0r T0F_NS $t0f]
+        dict set p VTRIP_MV      [zt_model::print_value $log tr_trip_mv]
+        dict set p TWAKE_NS      [zt_model::print_value $log tr_twake_ns]
+        dict set p ATEST_GAIN_DB [zt_model::print_value $log atest_gain_db]
+        dict set p ATEST_CM_V    [zt_model::print_value $log atest_cm_v]
+        dict set p ATEST_MAX_V   [zt_model::print_value $log atest_max_v]
+        set ntext [zt_model::slurp [file join $fitrun spec noise $corner run.log]]
+        zt_model::check_ngspice $ntext "noise $corner"
+        dict set p VN_UVRMS [zt_model::print_value $ntext vn_uvrms]
+        set samples [offset_samples $mcrun $corner]
+        dict set p SIGMA_OS_MV [stdev $samples]
+        set source "signoff sim of signoff/model_fit.toml at $corner, the core extracted:\n// steps at 2, 5, 20 and 50 mV, ramps at 1 and 0.05 mV/ns, the noise bench, and the offset\n// sigma of [llength $samples] fixed-seed samples"
+        set text [zt_model::params_text $corner $p $source]
+        # the fitted equations' 10 mV delay and 0.1 mV/ns ramp error, per edge, against the
+        # transistors' (points not fitted on)
+        set pp [list $tau1 $g2 $sr2 $tau2]
+        set d10 [zt_model::step_delay $pp 0.01]
+        set dr [zt_model::ramp_delay $pp 1e-4]
+        set pred {}
+        foreach edge {rise fall} t0 [list $t0r $t0f] {
+            lappend pred [expr {$t0 + $d10}] [dict get $tr $edge,10] \
+                [expr {($t0 + $dr) * 0.1}] [dict get $tr ramp_${edge}_mv]
+        }
+        lappend out [list $corner $text $p $rms $pred]
+    } err]} {fail "$corner: $err"}
+}
+
+foreach item $out {
+    lassign $item corner text p rms pred
+    set f [open [file join $paramsdir $corner.svh] w]
+    puts -nonewline $f $text
+    close $f
+    lassign $pred pr trr rr trrr pf trf rf trrf
+    puts [format "%-8s tau1 %.3f ns g2 %.4g sr2 %.3f tau2 %.3f ns t0 %.3f/%.3f ns, fit rms %.1f ps" \
+        $corner [dict get $p TAU1_NS] [dict get $p G2_PER_V_NS] [dict get $p SR2_PER_NS] \
+        [dict get $p TAU2_NS] [dict get $p T0R_NS] [dict get $p T0F_NS] [expr {$rms * 1000}]]
+    puts [format "         not fitted on: 10 mV rise %.3f ns (transistors %.3f), fall %.3f (%.3f); 0.1 mV/ns ramp rise %.3f mV (%.3f), fall %.3f (%.3f)" \
+        $pr $trr $pf $trf $rr $trrr $rf $trrf]
+    puts [format "         vtrip %.3f mV, sigma %.3f mV, noise %.1f uV, wake %.1f ns, ATEST %.2f dB" \
+        [dict get $p VTRIP_MV] [dict get $p SIGMA_OS_MV] [dict get $p VN_UVRMS] [dict get $p TWAKE_NS] [dict get $p ATEST_GAIN_DB]]
+}
+puts "model_fit: wrote [llength $out] parameter files in $paramsdir"

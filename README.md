@@ -60,7 +60,7 @@ The runs, all of 2026-12-24:
   on 8 cores): `SIGNOFF OPEN`, every fault caught. It found the shunt margin under 3 ("Design
   failures", "Gate shunt margin under 3 with the flow's zt_ctrl").
 - **M2**: `signoff sim signoff/model_fit.toml model_fit noise` at the five corners on the resized
-  shunts, then `scripts/model_fit.tcl` with M1's offset samples (the shunts carry no DC current):
+  shunts, then `model/fit.tcl` with M1's offset samples (the shunts carry no DC current):
   the committed `model/params/`.
 - **S4**: `.ci/run` on a clean clone of commit 1114914 (the shunts resized, the model refitted):
   80 min on 8 cores, `SIGNOFF OPEN` (only `startup_out` open), all five planted faults caught; **K2**: `make core` in it, `SIGNOFF PASS`. The datasheet is
@@ -196,7 +196,7 @@ its flow scripts under `FLOW_HOME`, netgen, `signoff`). CI (`.ci/run`) runs the 
 | `make ate MODE=offset` | the tester's offset ramp in offset-test mode; prints the trip point |
 | `make ate MODE=gain` | the tester's gain read-out in gain-test mode; prints the gain |
 | `make core` | the drawn core and its own sign-off, `signoff run signoff/zt_preamp.toml`: DRC with the kit's KLayout deck and Magic's full rules, netgen LVS against `build/netlist/zt_preamp.spice`, C-only extraction, and the row `core_bw` (bench `core_ac`) at the five corners |
-| `make model` | the model's fit: `signoff sim signoff/model_fit.toml` at the five corners (the transistors' steps at 2, 5, 20 and 50 mV, ramps at 1 and 0.05 mV/ns, ATEST, wake-up; the noise bench; 50 offset samples from SEED), `scripts/model_fit.tcl` rewrites `model/params/CORNER.svh` (generated), then the check at tt prints `err10_pct` and `ramp_err_pct` (see `model/README.md`) |
+| `make model` | the model's fit: `signoff sim signoff/model_fit.toml` at the five corners (the transistors' steps at 2, 5, 20 and 50 mV, ramps at 1 and 0.05 mV/ns, ATEST, wake-up; the noise bench; 50 offset samples from SEED), `model/fit.tcl` rewrites `model/params/CORNER.svh` (generated), then the check at tt prints `err10_pct` and `ramp_err_pct` (see `model/README.md`) |
 | `make logic-check` | the logic: the exhaustive bench on `rtl/zt_ctrl.sv` (Icarus), then the OpenROAD flow in `build/flow` (`flow/run.sh`: timing at the slow and fast Liberty against a 10 ns virtual clock, the router's and Magic's DRC, Magic extraction and netgen LVS, the bench on the gate netlist) and `build/flow/zt_ctrl.spice` |
 | `make logic` | the same, and rewrites `spice/zt_ctrl.spice` (generated) |
 | `make datasheet RUN_NAME=S3` | `doc/datasheet.md` and its plots (generated) by `scripts/datasheet.tcl` from a sign-off run's folder (`RUN`, default `build/signoff/zt_comp`) and the core's (`CORE_RUN`); fails on any missing row, figure or curve |

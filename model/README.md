@@ -61,8 +61,8 @@ Voltages input-referred, in volts; every update at the fixed step DT, whatever t
 `make model` runs `signoff sim signoff/model_fit.toml` at the five corners: the transistors'
 steps (100 mV, 200 ps edges, ending 2, 5, 10, 20 and 50 mV past the trip point), ramps at 0.1, 1
 and 0.05 mV/ns, the trip point, ATEST in gain test and the wake-up (`benches/model_tr.sp`,
-`benches/model_wake.sp` through `scripts/model_bench.tcl fit`), the noise bench, and 50
-fixed-seed offset samples (SEED, 7 by default). `scripts/model_fit.tcl` fits the delay
+`benches/model_wake.sp` through `model/bench.tcl fit`), the noise bench, and 50
+fixed-seed offset samples (SEED, 7 by default). `model/fit.tcl` fits the delay
 parameters by least squares on the steps at 2, 5, 20 and 50 mV and the ramps at 1 and
 0.05 mV/ns (the model's equations stepped in Tcl; Nelder-Mead, 400 iterations from a fixed
 start), takes the rest as measured, and rewrites `model/params/CORNER.svh`. Then it runs the check
