@@ -18,7 +18,7 @@ vd vdp 0 pwl(0 {vtrip+0.095} 10n {vtrip+0.095} 10.2n {vtrip-0.005} 30n {vtrip-0.
 + 60.2n {vtrip+0.09} 70n {vtrip+0.09} 70.2n {vtrip-0.01} 90n {vtrip-0.01}
 + 90.2n {vtrip+0.05} 120n {vtrip+0.05} 120.2n {vtrip-0.05} 140n {vtrip-0.05}
 + 140.2n {vtrip-0.01} 160n {vtrip-0.01} 360n {vtrip+0.01} 380n {vtrip+0.01} 580n {vtrip-0.01})
-bvd vdn 0 v = servo*({vdd/2} - v(out)) + (1 - servo)*v(vdp)
+bvd vdn 0 v = servo*(0.01*tanh((v(vdd)/2 - v(out))/0.01)) + (1 - servo)*v(vdp)
 bp sp 0 v = {vcm} + v(vdn)/2
 bn sn 0 v = {vcm} - v(vdn)/2
 rsp sp inp 500

@@ -32,7 +32,7 @@ vd vdp 0 pwl(0 {vtrip-0.098} 10n {vtrip-0.098} 10.2n {vtrip+0.002} 30n {vtrip+0.
 + 760n {vtrip-0.01} 780n {vtrip+0.01} 800n {vtrip+0.01} 820n {vtrip-0.01} 840n {vtrip-0.01}
 + 850n {vtrip-0.005} 860n {vtrip-0.005} 1060n {vtrip+0.005} 1080n {vtrip+0.005} 1280n {vtrip-0.005}
 + 1300n {vtrip-0.005})
-bvd vdn 0 v = servo*({vdd/2} - v(out)) + (1 - servo)*v(vdp)
+bvd vdn 0 v = servo*(0.01*tanh((v(vdd)/2 - v(out))/0.01)) + (1 - servo)*v(vdp)
 bp sp 0 v = {vcm} + v(vdn)/2
 bn sn 0 v = {vcm} - v(vdn)/2
 rsp sp inp 500

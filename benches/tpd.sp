@@ -18,7 +18,7 @@ vd vdp 0 pwl(0 {vtrip-0.09} 10n {vtrip-0.09} 10.2n {vtrip+0.01} 30n {vtrip+0.01}
 + 30.2n {vtrip+0.09} 40n {vtrip+0.09} 40.2n {vtrip-0.01} 60n {vtrip-0.01}
 + 60.2n {vtrip-0.095} 70n {vtrip-0.095} 70.2n {vtrip+0.005} 90n {vtrip+0.005}
 + 90.2n {vtrip+0.095} 100n {vtrip+0.095} 100.2n {vtrip-0.005} 120n {vtrip-0.005})
-bvd vdn 0 v = servo*({vdd/2} - v(out)) + (1 - servo)*v(vdp)
+bvd vdn 0 v = servo*(0.01*tanh((v(vdd)/2 - v(out))/0.01)) + (1 - servo)*v(vdp)
 bp sp 0 v = {vcm} + v(vdn)/2
 bn sn 0 v = {vcm} - v(vdn)/2
 rsp sp inp 500

@@ -12,9 +12,26 @@ Cause: `nfet_01v8_lvt` fingers of 5.0 to 5.05 um at L = 0.25 um sit on an edge o
 model where Newton does not converge (a single such device with a resistor load and a current
 sink reproduces it); a start-up sense node parked a few millivolts above VSS did the same.
 Fix: 6 um fingers in both pairs; the start-up is now driven by the RDY replica node, with no
-separate sense node. At tt the sweeps converge directly (30 offset samples in 24 s of wall time).
-Still open: at ss_hot and ss_cold the sweeps still fall back on gmin stepping (the replica in
-deep triode); this costs time only.
+separate sense node. At tt the sweeps converged directly then (30 offset samples in 24 s of wall
+time).
+Seen again once zt_ctrl came from the OpenROAD flow: most sweep points at every corner fell back
+(68 of the 142 points of one offset run at tt; 465 sweeps and about 15,700 s of runs in CI run
+B0). The note above blamed the RDY replica in deep triode; it is not the cause. In a scratch copy
+of a tt offset run (the extracted core, the sign-off's deck and start-up file), a 61-point sweep
+fell back 38 times as it stands, 40 times with the replica switched off and 61 times with a
+replica resistor ten times smaller. With ideal sources on the six zt_ctrl outputs it fell back
+only at its first point. Any one of PD, PDB, TSEL or TSELB driven by a kit cell (an inv_1 on PD
+did it too) made every point fall back, and a 1 kohm resistor on PD did not. It happens only in
+ngspice's HSPICE compatibility mode (`ngbehavior=hsa`, which the sign-off sets for sky130): the
+same deck without it fell back once. No single device was found.
+Fix (in the benches): the trip point no longer comes from a sweep. `offset`, `tpd` and the model
+bench close a servo in the bench from OUT back to vd (vd = VDD/2 - OUT, a B-source), so one
+operating point lands on the trip point, with OUT within 0.3 mV of VDD/2. The first operating
+point may still fall back (source stepping at ss_cold); no later point exists. The servo's trip
+point agrees with the sweep's within the sweep's resolution (-0.1111 against -0.1132 mV at tt,
+-0.2056 against -0.2129 mV at ss_hot); the offset sigma over the sign-off's 50 samples at tt is
+1.999 mV against 2.00 mV in S4 (`signoff sim ... offset --corner tt --samples 50`). The sweep's
+linear interpolation between 30 uV points had carried up to 7 uV of error into every trip point.
 
 ## Stage-1 gates: negative real part in common mode
 Seen: with a plain bridge and split tails, the stage-1 gate conductance without shunts reached
@@ -72,6 +89,15 @@ Open (pending): RDY needs a supply qualification (a level below the 1.62 V minim
 chain is known to work) or the controller's EN must be low until the supply is good.
 
 ## Bench faults met
+The model bench's 10 mV rising delay depends on what came before it: in `benches/model_tr.sp` the
+step follows 20 ns at -5 mV and 10 ns at -90 mV, and reads 1.817 ns at tt; from a settled -90 mV
+it reads 1.935 ns. The d2s does not settle in a 10 ns hold. The check's deck
+(`benches/model_check.sp`) keeps the 30 ns of input ahead of each judged step and ramp, and reads
+1.8175 and 1.9417 ns with model_tr's 10 ps steps (1.8174 and 1.9416 ns in B0). Its TMAX is 20 ps:
+at 50 ps the falling delay read 6 ps short.
+TMAX above the print step moved two transient figures: `idd.ibuf_ua` read 0.67 and 10.6 uA at
+ff_hot with 2 and 10 ns steps (0.82 uA at 1 ns), and `startup.istart_ua` 0.008 and 0.23 uA with 4
+and 10 ns steps (0.0002 uA at 2 ns). Both benches keep their print step as TMAX.
 ngspice's control language reads `>` in a `let` as a redirection (use `gt`), takes `all` as a
 keyword, and keeps measure results in the plot of their analysis (copy them with `set`); braces
 in a B-source expression returned a wrong value (write parameters bare). A failed measure must be
