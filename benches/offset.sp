@@ -1,7 +1,7 @@
 * offset: trip point of the whole comparator, signed, normal mode
-* A servo in the bench closes the loop from OUT back to vd (1 V/V), so one operating point lands
-* on the trip point: vd where OUT sits at VDD/2. A DC sweep fell back on gmin stepping at every
-* point and took about 140 points a sample.
+* A servo in the bench closes the loop from OUT back to vd (slope 1, limited to +-10 mV by a tanh),
+* so one operating point lands on the trip point: vd where OUT sits at VDD/2, within a few
+* microvolts. The comparator's own gain keeps OUT within a few millivolts of VDD/2.
 .include spice/zt_ctrl.spice
 .include spice/zt_comp.spice
 .param vcm=1.05

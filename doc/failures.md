@@ -25,13 +25,19 @@ did it too) made every point fall back, and a 1 kohm resistor on PD did not. It 
 ngspice's HSPICE compatibility mode (`ngbehavior=hsa`, which the sign-off sets for sky130): the
 same deck without it fell back once. No single device was found.
 Fix (in the benches): the trip point no longer comes from a sweep. `offset`, `tpd` and the model
-bench close a servo in the bench from OUT back to vd (vd = VDD/2 - OUT, a B-source), so one
-operating point lands on the trip point, with OUT within 0.3 mV of VDD/2. The first operating
-point may still fall back (source stepping at ss_cold); no later point exists. The servo's trip
-point agrees with the sweep's within the sweep's resolution (-0.1111 against -0.1132 mV at tt,
--0.2056 against -0.2129 mV at ss_hot); the offset sigma over the sign-off's 50 samples at tt is
-1.999 mV against 2.00 mV in S4 (`signoff sim ... offset --corner tt --samples 50`). The sweep's
-linear interpolation between 30 uV points had carried up to 7 uV of error into every trip point.
+bench close a servo in the bench from OUT back to vd, so one operating point lands on the trip
+point. The servo is vd = 10 mV tanh((VDD/2 - OUT)/10 mV), a B-source: slope 1 near the trip point,
+bounded so that Newton never drives the inputs far outside the range (with an unbounded servo,
+six of the 150 ss_cold samples ended in a transient operating point that never settled, one at
+vd = -0.83 V), and referred to the VDD node so that source stepping carries the loop with it.
+`offset` also gives a `.nodeset` from a nominal ss_cold run: with it every ss_cold and tt sample
+converged at its first Newton attempt, and ff_hot needed dynamic gmin stepping at most once, at
+the only operating point. The servo's trip point agrees with the sweep's within the sweep's
+resolution (-0.1111 against -0.1132 mV at tt, -0.2056 against -0.2129 mV at ss_hot), and the
+offset sigma over the sign-off's 50 samples with it: 1.999, 2.101 and 2.017 mV at tt, ss_cold and
+ff_hot against 2.00, 2.10 and 2.02 mV in S4 (`signoff sim ... offset --samples 50`, one corner
+at a time). The sweep's linear interpolation between 30 uV points had carried up to 7 uV of
+error into every trip point.
 
 ## Stage-1 gates: negative real part in common mode
 Seen: with a plain bridge and split tails, the stage-1 gate conductance without shunts reached

@@ -2,7 +2,10 @@
 
 `model/zt_comp.sv` is the comparator's real-number SystemVerilog model, for a chip's verification
 in place of the transistors. `model/params/CORNER.svh` holds its parameters at each of the
-sign-off's five corners; `make model` writes them (generated files: do not edit).
+sign-off's five corners; `make model` writes them (generated files: do not edit). This folder
+holds all of the model: the model, its parameters, its fit (`fit.tcl`, with the procedures of
+`lib.tcl`), its bench against the transistors (`bench.tcl` with `tb_zt_comp_check.sv`) and its
+own bench (`modes.tcl` with `tb_zt_comp_modes.sv`).
 
 ## Pins and modes
 
@@ -60,7 +63,8 @@ Voltages input-referred, in volts; every update at the fixed step DT, whatever t
 
 `make model` runs `signoff sim signoff/model_fit.toml` at the five corners: the transistors'
 steps (100 mV, 200 ps edges, ending 2, 5, 10, 20 and 50 mV past the trip point), ramps at 0.1, 1
-and 0.05 mV/ns, the trip point, ATEST in gain test and the wake-up (`benches/model_tr.sp`,
+and 0.05 mV/ns, the trip point (one operating point with a servo from OUT to the input, as in the
+`offset` bench), ATEST in gain test and the wake-up (`benches/model_tr.sp`,
 `benches/model_wake.sp` through `model/bench.tcl fit`), the noise bench, and 50
 fixed-seed offset samples (SEED, 7 by default). `model/fit.tcl` fits the delay
 parameters by least squares on the steps at 2, 5, 20 and 50 mV and the ramps at 1 and
@@ -71,14 +75,21 @@ at tt and prints `err10_pct` and `ramp_err_pct`.
 ## The checks
 
 - **`model` bench** (sign-off, every corner; review PL-2: its `cell` lists the five leaf blocks,
-  so the drawn core stays extracted): the transistors on the same stimuli, then the model with
+  so the drawn core stays extracted): the transistors' 10 mV steps and 0.1 mV/ns ramp, nothing
+  else (`benches/model_check.sp`: each after the 30 ns of input that `benches/model_tr.sp` gives
+  it, because the d2s does not settle in a 10 ns hold and the delay depends on what came before),
+  then the model on the stimuli of `model_tr.sp` with
   the **committed** parameters of that corner (review PL-4: never a fit made in the same run) in
   Icarus (`model/tb_zt_comp_check.sv`). `err10_pct` is the locked row `model_delay` (within 15%,
   the worse edge); `ramp_err_pct`, the same for the trip error on the 0.1 mV/ns ramp, is the
-  project row `model_ramp` (second review, case 3). The planted fault
-  `tests/faults/model_param.patch` perturbs one committed parameter and must fail `model_delay`.
+  project row `model_ramp` (second review, case 3). Two planted faults must fail `model_delay`:
+  `tests/faults/model_param.patch` perturbs one committed parameter, and
+  `tests/faults/d2s_tail_one_unit.patch` draws the d2s tail as one unit of the bias mirror in
+  place of 2.5 (review LR-8), so that the transistors slow down and the committed model no
+  longer agrees with them.
 - **`model_modes` bench** (sign-off, no corners; `model/tb_zt_comp_modes.sv`): every mode of the
   table, the wake-up, X below the operating range, the sigma of 200 instances' offsets, and the
   noise at ATEST with inputs updated every 10 ps and every 500 ps (FC-7): rows `model_modes`
   (failures) and `model_noise_rate` (the difference, at most 5%).
-- `tests/model.test`: the fit script's readers, equations, fit and parameter files.
+- `tests/model.test`: the readers of both benches' logs, the equations, the fit and the parameter
+  files.
