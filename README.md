@@ -63,39 +63,51 @@ The runs, all of 2026-12-24:
   shunts, then `model/fit.tcl` with M1's offset samples (the shunts carry no DC current):
   the committed `model/params/`.
 - **S4**: `.ci/run` on a clean clone of commit 1114914 (the shunts resized, the model refitted):
-  80 min on 8 cores, `SIGNOFF OPEN` (only `startup_out` open), all five planted faults caught; **K2**: `make core` in it, `SIGNOFF PASS`. The datasheet is
-  generated from S4 and K2.
+  80 min on 8 cores, `SIGNOFF OPEN` (only `startup_out` open), all five planted faults caught;
+  **K2**: `make core` in it, `SIGNOFF PASS`.
+- **S5**: `.ci/run` on a clean clone of commit 42ec639 (S4's commit with its docs, before the CI
+  work) beside `../shared`, empty HOME: 71 min on 8 cores, `SIGNOFF OPEN` (only `startup_out`),
+  all five faults caught. Other simulations shared the machine for part of it, so its times are
+  upper bounds.
+- **M3**: `make model` run whole on a clean clone of commit d1cada1 with an empty HOME, after
+  `scripts/setup.sh`: 5.5 min on 8 cores, exit 0. It wrote the committed `model/params/`.
+- **S6**: `.ci/run` on a clean clone of commit 84620a3 (the trip point from a servo, the model
+  bench's short check, M3's parameters) beside `../shared`, empty HOME: 10.6 min on 8 cores,
+  `SIGNOFF OPEN` (only `startup_out`), all six planted faults caught; **K3**: `make core` in it,
+  `SIGNOFF PASS`. The datasheet is generated from S6 and K3.
+- **T1**: `bash scripts/setup.sh && make typ`, then `make ate MODE=offset`, on a clean clone of
+  84620a3 with an empty HOME.
 
 The sign-off prints every zt_comp row "on the schematic" because four analog blocks are still
 schematics; each deck's `cells.spice` holds "zt_preamp, extracted by Magic". Each figure is the
 worst over the three common modes 0.9, 1.05 and 1.2 V (Vcm in brackets where it matters).
 Corners: tt (1.8 V, 27 C), ss_hot and ss_cold (1.62 V, 125 and -40 C, resistors and capacitors
 high), ff_cold and ff_hot (1.98 V, -40 and 125 C, low). The noise figures of S1 and S2 were
-integrated to 446.7 MHz only (about 9% low); S4's cover 1 kHz to 500 MHz.
+integrated to 446.7 MHz only (about 9% low); S4's and S6's cover 1 kHz to 500 MHz.
 
-| row (the specification's) | limit | schematic, worst (S1) | extracted core, tt (S4) | extracted core, worst (S4) | model, worst (S4) |
+| row (the specification's) | limit | schematic, worst (S1) | extracted core, tt (S6) | extracted core, worst (S6) | model, worst (S6) |
 |---|---|---|---|---|---|
-| propagation delay, 10 mV overdrive | at most 6 ns | 2.05 ns, ss_hot, 0.9 V | 1.94 ns | 2.25 ns, ss_hot, 0.9 V | 2.14 ns, ss_hot (Vcm 1.05 V) |
+| propagation delay, 10 mV overdrive | at most 6 ns | 2.05 ns, ss_hot, 0.9 V | 1.94 ns | 2.25 ns, ss_hot, 0.9 V | 2.19 ns, ss_hot (Vcm 1.05 V) |
 | preamp gain, 1 MHz | at least 20 dB | 23.59 dB, ss_cold, 0.9 V | 23.73 dB | 22.41 dB, ss_cold, 0.9 V | ATEST gain, a parameter |
 | preamp bandwidth | at least 250 MHz | 352.5 MHz, ss_hot, 1.05 V | 343.2 MHz | 306.2 MHz, ss_hot, 0.9 V | a pole of 0.31 to 0.39 ns |
 | input-referred noise, 1 kHz to 500 MHz (estimate) | at most 500 uV rms | 166.3 uV, ss_hot, 0.9 V (to 446.7 MHz) | 149.1 uV | 198.0 uV, ss_hot, 0.9 V | the parameter (1.05 V) |
-| offset sigma, 50 samples, tt | at most 3 mV | 1.81 mV | 2.00 mV (1.05 V) | (typical only) | 1.70 mV (M1, seed 7) |
+| offset sigma, 50 samples, tt | at most 3 mV | 1.81 mV | 2.00 mV (0.9 V) | (typical only) | 1.83 mV (M3, seed 7) |
 | real part at each preamp gate, 1 MHz to 5 GHz | at least 0 ohm | 5.91 ohm, ff_cold, 1.05 V | 8.73 ohm | 5.55 ohm, ff_cold, 1.05 V | not modelled |
 | supply current | at most 1100 uA | 843.0 uA (tt) | 825.5 uA | (typical only) | not modelled |
 | power-down current | at most 2 uA | 0.84 uA, ff_hot | (not run at tt) | 0.87 uA, ff_hot | not modelled |
-| model's 10 mV delay against the transistors | within 15% | not built | 3.38% | 4.57%, ss_hot | (this row) |
-| delay at 5 mV (stretch) | at most 6 ns | 2.26 ns, ss_hot, 0.9 V | 2.16 ns | 2.49 ns, ss_hot, 0.9 V | 2.40 ns, ss_hot (1.05 V) |
+| model's 10 mV delay against the transistors | within 15% | not built | 3.35% | 3.51%, ss_cold | (this row) |
+| delay at 5 mV (stretch) | at most 6 ns | 2.26 ns, ss_hot, 0.9 V | 2.16 ns | 2.49 ns, ss_hot, 0.9 V | 2.45 ns, ss_hot (1.05 V) |
 | integrated noise (stretch) | at most 300 uV rms | 166.3 uV, ss_hot, 0.9 V (to 446.7 MHz) | 149.1 uV | 198.0 uV, ss_hot, 0.9 V | the parameter |
 
 The project's own rows:
 
-| row | limit | schematic, worst (S1) | extracted core, tt (S4) | extracted core, worst (S4) |
+| row | limit | schematic, worst (S1) | extracted core, tt (S6) | extracted core, worst (S6) |
 |---|---|---|---|---|
 | 10 mV delay at typical (the proof it works) | at most 6 ns | 1.80 ns (tt) | 1.94 ns | (typical only) |
 | 10 mV delay in observe mode, 2 pF on ATP/ATN | at most 6 ns | 2.37 ns, ss_hot, 0.9 V | 2.30 ns | 2.64 ns, ss_hot, 0.9 V |
 | offset sigma at ss_cold, 50 samples | at most 3 mV | (new row) | | 2.10 mV (0.9 V) |
 | offset sigma at ff_hot, 50 samples | at most 3 mV | (new row) | | 2.02 mV (0.9 V) |
-| trip point with no mismatch | -1 to 1 mV | -0.245 mV, ss_cold, 0.9 V | -0.113 mV | -0.279 mV, ss_cold, 0.9 V |
+| trip point with no mismatch | -1 to 1 mV | -0.245 mV, ss_cold, 0.9 V | -0.113 mV | -0.286 mV, ss_cold, 0.9 V |
 | OUT during supply ramps and EN edges | at most 0.81 V | **0.913 V, ff_hot: missed** | 0.278 V | **0.917 V, ff_hot: missed, pending** |
 | trips right after every start | 1 | 1 at every corner | 1 | 1 at every corner |
 | start-up branch current when running | at most 1 uA | 0.0125 uA, ss_hot | 0.0024 uA | 0.0050 uA, ff_cold |
@@ -105,14 +117,82 @@ The project's own rows:
 | gate real part, gates driven in phase | at least 0 ohm | 13.10 ohm, ss_hot, 1.2 V | 23.14 ohm | 18.72 ohm, ss_hot, 1.2 V |
 | gate shunt margin (review FC-5) | at least 3 | (new row) | 6.41 | 4.17, ss_cold, 0.9 V |
 | at ff, 1.62 V, 125 C, low resistors: headroom / gain / bandwidth / 10 mV delay | 50 mV / 20 dB / 250 MHz / 6 ns | 177.8 mV / 23.87 dB / 373.3 MHz / 1.82 ns | | 179.1 mV / 23.21 dB / 339.9 MHz / 1.95 ns |
-| model's trip error on a 0.1 mV/ns ramp (second review, case 3) | within 15% | (new row) | 5.53% | 6.79%, ss_hot |
+| model's trip error on a 0.1 mV/ns ramp (second review, case 3) | within 15% | (new row) | 5.37% | 5.37%, tt |
 | model's own bench: every mode, wake-up, offset draws | 0 failures | (new row) | 0 of 24 | (no corners) |
 | model's noise at 10 ps and 500 ps input updates (FC-7) | within 5% | (new row) | 0.008% | (no corners) |
 | zt_ctrl RTL bench, all 8 vectors / the gate netlist's | 0 failures | (new rows) | 0 / 0 | (no corners) |
 | zt_ctrl routed: setup / hold slack, slow and fast Liberty | at least 0 ns | (new rows) | 2.213 / 0.219 ns | (no corners) |
 | zt_ctrl: unconstrained outputs, router DRC, Magic DRC, LVS mismatches | 0 each | (new rows) | 0, 0, 0, 0 | (no corners) |
 
-What changed since S2, read from S4's decks and logs:
+What changed from S5 to S6 (this issue's CI work; no circuit changed):
+
+- **The trip point.** `offset`, `tpd` and the model bench no longer sweep vd (61 coarse and 81 fine
+  DC points, most of which fell back on gmin stepping). A servo in the bench holds OUT at VDD/2
+  and one operating point gives the trip point ("Design failures", "DC sweeps fell back on gmin
+  stepping at every point"). No offset run of S6 falls back past its only operating point, and a
+  sample takes one DC point. The offset sigmas are those of S5 within 2 uV (2.00, 2.10 and
+  2.02 mV at tt, ss_cold and ff_hot, the same seeds, samples and common modes); the trip points
+  with no mismatch moved by at most 7 uV, the sweep's interpolation error.
+- **The transients** give TMAX: 20 ps in `tpd` and the model bench (their print step is 10 ps;
+  at 50 ps the falling delay read 6 ps short), 20 ns in `ipd`, 100 ps and 100 ns in the fit's
+  wake-up and the tester's ramp. `idd` and `startup` keep TMAX at their print step, because
+  longer steps moved their settled currents. Each saves only what it measures.
+- **The model bench's check** simulates the 10 mV steps and the 0.1 mV/ns ramp only
+  (`benches/model_check.sp`, 580 ns in place of 1300 ns); the fit's steps, ramps, ATEST and
+  wake-up stay in `make model`. With M2's parameters (`.ci/run` on a clean clone of commit
+  5f89548, which stopped on six ss_cold offset samples that the first servo did not converge)
+  `model_delay` read 4.57% at worst (4.57% in S5), but `model_ramp` 5.35% (6.79% in S5): the ramp
+  error is measured from the trip point, which the sweep put up to 7 uV off. Referred to S5's
+  trip points, that run's ramp errors equal S5's within 0.1 uV at all five corners. With M3's
+  parameters (S6) the two rows read 3.51% and 5.37% at worst.
+- **The model's fit** ran whole from a clean clone (M3, 5.5 minutes) and its parameters are
+  committed: every delay parameter within 6% of M2's, the trip points now the servo's
+  and the offset sigmas 1.81 to 1.87 mV (M2's 1.69 to 1.73 mV came from samples drawn before the
+  gate shunts were resized).
+- **A sixth planted fault** (review LR-8): `tests/faults/d2s_tail_one_unit.patch` draws the d2s
+  tail as one unit of the bias mirror (7.5/0.5) in place of 2.5. The transistors slow down and
+  `model_delay` fails at every corner (16.3% to 22.2% in S6). The faults that rerun the model
+  bench now take 4 minutes each in place of 28.
+
+### CI time
+
+Each bench's runs and their time, from the run folders of S5 (before) and S6 (after), by
+`tclsh scripts/bench_time.tcl build/signoff/zt_comp`. A run's time is the span from its command
+file to its log's last write; a run uses one core, so the seconds of all runs are the bench's CPU
+time.
+
+| bench | runs | S5: seconds, all runs | S5: longest run, s | S6: seconds, all runs | S6: longest run, s |
+|---|---:|---:|---:|---:|---:|
+| `offset` | 465 | 15,715 | 150 | 437 | 2 |
+| `model` | 5 | 1,752 | 454 | 252 | 56 |
+| `tpd` | 18 | 1,722 | 217 | 384 | 28 |
+| `startup` | 5 | 215 | 46 | 214 | 47 |
+| `idd` | 15 | 104 | 9 | 120 | 10 |
+| `model_modes` | 1 | 79 | 79 | 83 | 83 |
+| `logic_flow` | 1 | 61 | 61 | 65 | 65 |
+| `zin` | 15 | 46 | 7 | 70 | 11 |
+| `preamp_ac` | 18 | 27 | 2 | 26 | 3 |
+| `headroom` | 18 | 18 | 2 | 19 | 2 |
+| `noise` | 15 | 17 | 2 | 23 | 3 |
+| `ipd` | 1 | 6 | 6 | 2 | 2 |
+| `tg` | 5 | 3 | 1 | 1 | 1 |
+| `logic_rtl` | 1 | 0 | 0 | 0 | 0 |
+| all benches | | 19,765 | | 1,696 | |
+
+| planted fault | bench it reruns | runs | S5: seconds, all runs | S6: seconds, all runs | S6: fault from patch to verdict, s |
+|---|---|---:|---:|---:|---:|
+| `model_param` | `model` | 5 | 2,986 | 451 | 253 |
+| `d2s_tail_one_unit` | `model` | 5 | (new) | 438 | 246 |
+| `no_startup` | `startup` | 5 | 309 | 353 | 198 |
+| `no_mid_bypass` | `zin` | 15 | 102 | 116 | 66 |
+| `v2spice_vnb` | `logic_flow` | 1 | 55 | 68 | 69 |
+| `ctrl_aen_mode` | `logic_rtl` | 1 | 0 | 0 | 1 |
+
+The whole `.ci/run`: 71 min in S5 (the sign-off's spec check 2,510 s, its faults 1,657 s, the rest
+about 90 s) and 10.6 min in S6 (275 s, 255 s and about 110 s). The faults run side by side, so
+their wall time is the longest one's. Each bench gives `minutes`, its time-out a run.
+
+What changed from S2 to S4, read from S4's decks and logs:
 
 - **The shunts (review FC-5).** S3 found the margin 1.41 to 3.12 once zt_ctrl came from the flow:
   the stage-1 gates' common-mode conductance without the shunts goes to -62 uS near 250 MHz,
@@ -140,7 +220,7 @@ What changed since S2, read from S4's decks and logs:
   11 mV higher than on the schematic (stage 2's tails drawn as six 6.25 um fingers; not measured
   apart).
 
-The drawn core alone (K2): `core_bw` at least 694.9 MHz (ss_hot, 0.9 V; locked limit 250 MHz),
+The drawn core alone (K2, and K3 the same): `core_bw` at least 694.9 MHz (ss_hot, 0.9 V; locked limit 250 MHz),
 area 27,506 um2 (`zt_preamp.area_um2`), 871 fF of wiring.
 
 ### Corners beyond the sign-off (`make corners`, run C1 of 2026-12-24)
@@ -183,23 +263,45 @@ On a fresh machine of this kind (Debian with the EDA tools, the kit under `PDK_R
 time, gnuplot) and checks the rest (xschem, ngspice, Magic, Icarus Verilog, Yosys, OpenROAD and
 its flow scripts under `FLOW_HOME`, netgen, `signoff`). CI (`.ci/run`) runs the second command on a clean clone with an empty HOME.
 
+On a clean clone of commit 84620a3 with an empty HOME and 8 cores, the first command took 1.0 min
+(run T1: 33 runs, none failed) and the second, inside `.ci/run`, 10.6 min (run S6). `make typ`
+prints each bench's figures under that bench, with units; its first two tables in T1:
+
+```
+tpd
+  run                   td10_ns  td5_ns  td10_obs_ns  trip_mv
+                        ns       ns      ns           mV
+  tt vcm=0.9            1.9165   2.1325  2.27         -0.1129
+  tt vcm=0.9 vdd=1.62   2.0269   2.267   2.4081       -0.21895
+  tt vcm=1.05           1.9412   2.1643  2.2962       -0.11107
+  tt vcm=1.05 vdd=1.62  2.0198   2.2564  2.3836       -0.2138
+  tt vcm=1.2            1.9373   2.1563  2.28         -0.10926
+  tt vcm=1.2 vdd=1.62   2.0038   2.2353  2.3518       -0.20983
+
+preamp_ac
+  run                   gain_db  bw_mhz  peak_db  fin_mhz
+                        dB       MHz     dB       MHz
+  tt vcm=0.9            23.587   350.57  1e-05    410.86
+  ...
+```
+
 ## Make targets
 
 | target | what it does |
 |---|---|
 | `make netlist` | the leaf netlists from the xschem schematics, into `build/netlist/` |
 | `make build/gds/zt_preamp.gds` | the drawn core: runs `layout/zt_preamp.tcl` in Magic (in `build/gds/run/`), which places the kit's device generators and wires them; every target that simulates needs it and builds it first |
-| `make typ` | every bench at tt (mismatch off), then a table of the figures |
+| `make typ` | every bench at tt (mismatch off), then each bench's figures as a table of its own (`scripts/results.tcl`) |
 | `make corners` | the designers' sweep, `signoff/corners.toml`: tt, ss, ff, sf, fs at 1.62 and 1.98 V, -40 and 125 C, as a table (not a sign-off); the core extracted, as in the sign-off (run C1 predates that) |
 | `make pictures` | the two PNGs in `doc/` (generated): the `zt_preamp` sheet printed by xschem under Xvfb, the drawn core by `scripts/layout_png.py` in KLayout; needs `xvfb-run` and ImageMagick's `convert`, which CI does not install |
 | `make mc SEED=7` | offset under mismatch from that seed (SAMPLES=50): each sample and their sigma |
 | `make ate MODE=offset` | the tester's offset ramp in offset-test mode; prints the trip point |
 | `make ate MODE=gain` | the tester's gain read-out in gain-test mode; prints the gain |
 | `make core` | the drawn core and its own sign-off, `signoff run signoff/zt_preamp.toml`: DRC with the kit's KLayout deck and Magic's full rules, netgen LVS against `build/netlist/zt_preamp.spice`, C-only extraction, and the row `core_bw` (bench `core_ac`) at the five corners |
-| `make model` | the model's fit: `signoff sim signoff/model_fit.toml` at the five corners (the transistors' steps at 2, 5, 20 and 50 mV, ramps at 1 and 0.05 mV/ns, ATEST, wake-up; the noise bench; 50 offset samples from SEED), `model/fit.tcl` rewrites `model/params/CORNER.svh` (generated), then the check at tt prints `err10_pct` and `ramp_err_pct` (see `model/README.md`) |
+| `make model` | the model's fit: `signoff sim signoff/model_fit.toml` at the five corners (the transistors' steps at 2, 5, 20 and 50 mV, ramps at 1 and 0.05 mV/ns, ATEST, wake-up; the noise bench; 50 offset samples from SEED), `model/fit.tcl` rewrites `model/params/CORNER.svh` (generated), then the check at tt prints `err10_pct` and `ramp_err_pct` (see `model/README.md`). Run M3: 5.5 min from a clean clone; it printed 3.35% and 5.37% |
 | `make logic-check` | the logic: the exhaustive bench on `rtl/zt_ctrl.sv` (Icarus), then the OpenROAD flow in `build/flow` (`flow/run.sh`: timing at the slow and fast Liberty against a 10 ns virtual clock, the router's and Magic's DRC, Magic extraction and netgen LVS, the bench on the gate netlist) and `build/flow/zt_ctrl.spice` |
 | `make logic` | the same, and rewrites `spice/zt_ctrl.spice` (generated) |
-| `make datasheet RUN_NAME=S3` | `doc/datasheet.md` and its plots (generated) by `scripts/datasheet.tcl` from a sign-off run's folder (`RUN`, default `build/signoff/zt_comp`) and the core's (`CORE_RUN`); fails on any missing row, figure or curve |
+| `make datasheet RUN_NAME=S6 CORE_NAME=K3` | `doc/datasheet.md` and its plots (generated) by `scripts/datasheet.tcl` from a sign-off run's folder (`RUN`, default `build/signoff/zt_comp`) and the core's (`CORE_RUN`); fails on any missing row, figure or curve |
 | `make test` | what CI runs: `tclsh tests/all.tcl`, `make core`, `make logic-check`, `signoff run signoff/zt_comp.toml`, then the datasheet's generator on that run into `build/datasheet` |
 
 A bad `MODE` or `SEED` stops with a one-line error naming what is allowed. On the first cut
@@ -207,7 +309,8 @@ A bad `MODE` or `SEED` stops with a one-line error naming what is allowed. On th
 each common mode (mean 0.12 mV); `make ate` at tt gave a trip point of -0.099 mV
 (`MODE=offset`) and 24.30 dB (`MODE=gain`). On the drawn core
 (a clean clone with an empty HOME, 2026-12-24): `make mc SEED=7` gave 1.70 to 1.71 mV over the
-three common modes (mean -0.55 mV), `make ate` -0.100 mV (`MODE=offset`) and 24.21 dB
+three common modes (mean -0.55 mV), `make ate` -0.100 mV (`MODE=offset`; -0.1001 mV in T1, in
+4 s) and 24.21 dB
 (`MODE=gain`; 24.37 dB at O2 itself), and `make typ` 33 runs with none failed.
 
 ## Sign-off
@@ -223,8 +326,9 @@ pending list; CI accepts it and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 ## Documents
 
 - `doc/review.md`: the project's review table (findings DR-1 to DR-7, the second review's cases,
-  FC-1 to FC-8 of the review of the first cut and PL-1 to PL-7 of the plan of the drawn core and
-  the model), each with the bench, row or planted fault that shows it and its latest result.
+  FC-1 to FC-8 of the review of the first cut, PL-1 to PL-7 of the plan of the drawn core and
+  the model, and LR-1 to LR-8 of the review of the landed IP), each with the bench, row or planted
+  fault that shows it and its latest result.
 - `doc/failures.md`: design failures met, with their cause and fix.
 - `doc/zt_preamp_sch.png`, `doc/zt_preamp_layout.png`: the `zt_preamp` sheet and the drawn
   core, generated by `make pictures`.
@@ -232,3 +336,6 @@ pending list; CI accepts it and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 - `doc/datasheet.md` with `doc/datasheet_*.png`: the datasheet, generated by
   `scripts/datasheet.tcl` from a sign-off run (it names the run).
 - `model/README.md`: the real-number model: pins, equations, parameters, the fit and its checks.
+- `tests/`: the Tcl tests (`tclsh tests/all.tcl`), the inputs that the project wrote for them in
+  `tests/cases/`, those taken from elsewhere (an excerpt of the kit's LEF) in `tests/fixtures/`, and
+  the planted faults in `tests/faults/`.

@@ -2,11 +2,13 @@
 
 The findings of "zinc-trip: design review of the architecture" (DR-1 to DR-7), of the second
 review of the plan (cases 1 to 3), of the review of the first cut (FC-1 to FC-8) and of the
-review of the plan for the drawn core and the model (PL-1 to PL-7), each with what shows it in
-this project and its latest result. Runs, all of 2026-12-24 and named as in the README
+review of the plan for the drawn core and the model (PL-1 to PL-7) and of the review of the
+landed IP (LR-1 to LR-8), each with what shows it in this project and its latest result. Runs, all of 2026-12-24 and named as in the README
 ("Results"): S1 the first cut's sign-off (schematics), S2 the sign-off with the core extracted
 (in CI on a clean clone of commit 2030ae3), K1 `make core` in that CI run, C1 `make corners`,
-D1, M1, M2, S3 and S4 (the sign-off with the model, the logic flow and the resized shunts). The DR rows and the second review's cases give S1's figures where they say
+D1, M1, M2, S3 and S4 (the sign-off with the model, the logic flow and the resized shunts), S5
+(CI on a clean clone of commit 42ec639), M3 (`make model` on a clean clone), S6 (CI on a clean
+clone of commit 84620a3, with its `make core` K3) and T1 (`make typ` on a clean clone). The DR rows and the second review's cases give S1's figures where they say
 "met", unless a line names another run; S2's are in the README beside them.
 
 | finding | shown by | latest result |
@@ -20,7 +22,7 @@ D1, M1, M2, S3 and S4 (the sign-off with the model, the logic flow and the resiz
 | DR-7 an ATEST pad collapses stage 2 in observe mode | `tpd` bench, row `delay_10mv_obs` (2 pF on ATP and ATN); `ate_gain` against `preamp_ac` | met: at most 2.37 ns (ss_hot). `make ate MODE=gain` at tt gave 24.30 dB through ATEST against 24.47 dB at O2 itself (`signoff sim ... ate_gain --corner tt`, 2026-12-24); `preamp_ac` gives 24.52 dB at 1 MHz at the same common mode (1.05 V) |
 | second review, case 1: fast NMOS at 1.62 V is the worst O1 headroom | rows `headroom_ff_lv`, `preamp_gain_ff_lv`, `preamp_bw_ff_lv`, `delay_10mv_ff_lv` at ff_hot with VDD 1.62 V (low resistors) | met: 177.8 mV, 23.87 dB, 373.3 MHz, 1.82 ns |
 | second review, case 2: zin never drove a pair in common mode | `zin` now drives both gates in phase and counts it in `re_min_ohm`; row `gate_re_cm` | held in the first cut (-0.71 mS at 5 GHz without shunts, ff_cold, scratch run); fixed with the centre-tapped bridge: met, at least 13.10 ohm |
-| second review, case 3: the model's delay formula fails on a ramp | the model's equations (a preamp pole, then a d2s stage that slews into a node of its own time constant; "zt_comp real-number model", "Equations") give the ramp with no rule of their own; bench `model`, row `model_ramp`: the model's trip error on a 0.1 mV/ns ramp against the transistors', every corner, the ramp never fitted on | built and met (S4): the model's trip error within 6.79% of the transistors' at every corner (ss_hot worst; 5.53% at tt); the transistors trip 0.17 to 0.35 mV past the trip point on the ramp |
+| second review, case 3: the model's delay formula fails on a ramp | the model's equations (a preamp pole, then a d2s stage that slews into a node of its own time constant; "zt_comp real-number model", "Equations") give the ramp with no rule of their own; bench `model`, row `model_ramp`: the model's trip error on a 0.1 mV/ns ramp against the transistors', every corner, the ramp never fitted on | built and met (S6, M3's parameters): the model's trip error within 5.37% of the transistors' at every corner (tt worst); the transistors trip 0.17 to 0.35 mV past the trip point on the ramp |
 | FC-1 the leaf schematics were columns of labelled devices | the five sheets redrawn (pairs side by side, loads above, tails below, wires between pins); each new netlist matched against the first cut's with netgen, once | all five "Circuits match uniquely", and the netlists came out identical line for line; `zt_preamp.sch` then changed for the drawn core (wire loads out, CS1/CS2 split into antiparallel halves, CC1 as three units, RS1 L 0.51, tails' finger counts as drawn), each change with its reason beside the device; picture `doc/zt_preamp_sch.png` |
 | FC-2 `headroom` read devices that a drawn block renumbers | `headroom` reads the core through replicas biased from its labelled nets (S1A, S1B, S2A, S2B labelled in the layout too) | a figure at every corner on the extracted core (S2): least 132.1 mV, ss_cold, 1.2 V, on the d2s pair |
 | FC-3 the planted faults patched schematics that the simulation no longer used | `tests/faults/no_mid_bypass.patch` leaves CM1 out of `layout/zt_preamp.tcl`, its build remakes the GDS; must fail `gate_re` | caught (S2): -360.5 ohm at ss_cold, 0.9 V; the start-up fault still patches `zt_bias.sch` and is caught (start_ok 0) |
@@ -28,11 +30,19 @@ D1, M1, M2, S3 and S4 (the sign-off with the model, the logic flow and the resiz
 | FC-5 `gate_re` says little of the shunts' margin | bench `zin` subtracts a replica of the shunt network from each gate's admittance (differential and common mode) and prints `shunt_margin`; row `shunt_margin` (at least 3) at every corner and Vcm; checked against copies with the shunts deleted | S3: 1.41 to 3.12 with the flow's zt_ctrl (the first measure's 169 was at ff_hot, hand-written zt_ctrl; D1 29.9 to 167.6): resized, RSH1 0.69 x 25 -> 0.69 x 8; S4: 4.17 (ss_cold, 0.9 V) to 10.1, met |
 | FC-6 two documents folders | one folder, `doc/` | done |
 | FC-7 the model's noise would follow the simulator's step | the noise is drawn every 1 ns on the model's own clock and held; bench `model_modes` reads ATEST noise with inputs updated every 10 ps and every 500 ps, row `model_noise_rate` (at most 5%) | met (S4): 149.75 and 149.76 uV rms at ATEST (input-referred), 0.008% apart, against the parameter's 149.1 uV; the noise is drawn every 1 ns whatever the inputs do |
-| FC-8 `t0 + k/Vod` does not describe this comparator | the model's delay is the solution of its equations (pole, slewing d2s stage, fixed delay), fitted on 2, 5, 20 and 50 mV and two ramps; bench `model` prints both sides at 2 to 50 mV; row `model_delay` at the 10 mV point, never fitted on; the datasheet's delay plot | met (S4): `model_delay` at most 4.57% (ss_hot); at 2, 5, 20 and 50 mV the model follows the transistors in the datasheet's plot (`doc/datasheet_delay.png`); the transistors' delay falls 0.7 to 0.9 ns a decade |
+| FC-8 `t0 + k/Vod` does not describe this comparator | the model's delay is the solution of its equations (pole, slewing d2s stage, fixed delay), fitted on 2, 5, 20 and 50 mV and two ramps; bench `model` prints both sides at 2 to 50 mV; row `model_delay` at the 10 mV point, never fitted on; the datasheet's delay plot | met (S6): `model_delay` at most 3.51% (ss_cold); the datasheet's plot (`doc/datasheet_delay.png`) shows the model from 2 to 50 mV with the transistors at 5 and 10 mV (`tpd`); the model bench's check simulates the transistors at 10 mV only, the fit's other points run in `make model` (M3); the transistors' delay falls 0.7 to 0.9 ns a decade |
 | PL-1 the core's sign-off needs its locked limits | `signoff/zt_preamp.limits.toml` copied from the lock as it is; `make core` | lock check passed (2 of 2 items) and `SIGNOFF PASS` (K1); CI runs `make core` |
 | PL-2 a model bench on `zt_comp` hides the drawn core | bench `model` lists the five leaf blocks in `cell` and includes `spice/zt_comp.spice` itself | every sign-off row stays on the extracted core (S4): the model bench's `cells.spice` holds "zt_preamp, extracted by Magic", as every deck's does |
 | PL-3 `make typ`, `mc` and `ate` need the GDS on a clean clone | the GDS is a file target of the Makefile and a prerequisite of `typ`, `corners`, `mc`, `ate` and `test` | each run once from a clean clone with an empty HOME (2026-12-24), `build/` removed before each: `make typ` (33 runs, 0 failed), `make mc SEED=7` (sigma 1.71 mV), `make ate MODE=offset` (-0.100 mV) and `MODE=gain` (24.21 dB); each built the GDS first |
-| PL-4 a fit checked in the same run judges nothing | bench `model` reads the committed `model/params/CORNER.svh` (written by `make model`, never by the sign-off); the fit leaves out the 10 mV step and the 0.1 mV/ns ramp; planted fault `tests/faults/model_param.patch` (0.5 ns more falling delay at tt) must fail `model_delay` | the fault is caught (S4); `model_delay` met with the committed parameters of M2 (at most 4.57%) |
+| PL-4 a fit checked in the same run judges nothing | bench `model` reads the committed `model/params/CORNER.svh` (written by `make model`, never by the sign-off); the fit leaves out the 10 mV step and the 0.1 mV/ns ramp; planted fault `tests/faults/model_param.patch` (0.5 ns more falling delay at tt) must fail `model_delay` | the fault is caught (S6: 22.4% at tt); `model_delay` met with the committed parameters of M3 (at most 3.51%) |
 | PL-5 datasheet extremes over two common modes | `scripts/datasheet.tcl` takes min, typ and max over the five corners and all three common modes, naming the corner and common mode of each extreme | the datasheet (from S4) names corner and Vcm of each extreme; e.g. the gate real part's least, 5.55 ohm, is at ff_cold, 1.05 V |
 | PL-6 the wiring outside the core | marked wire loads in `spice/zt_comp.spice`: 10 fF on GP and GN (the route from the test mux), 20 fF on O2P and O2N (to the d2s and the ATEST resistors) | in every run since S2 |
 | PL-7 a combinational block's slack and the flow's LVS | `flow/constraint.sdc`: a 10 ns virtual clock with 2.5 ns input and output delays (5 ns pin to pin) at the slow and fast Liberty; `flow/run.sh` extracts the flow's GDS in Magic and runs netgen itself; rows `logic_setup_slack`, `logic_hold_slack`, `logic_unconstrained`, `logic_lvs`, `logic_magic_drc`, `logic_route_drc`; planted faults `ctrl_aen_mode.patch` (fails `logic_failures`) and `v2spice_vnb.patch` (fails `logic_lvs`) | met (S4): setup slack 2.213 ns (slow), hold 0.219 ns (fast), 0 unconstrained, 0 DRC (router and Magic), 0 LVS mismatches; clock-tree synthesis only warns (CTS-0083) and is not skipped; both faults caught |
+| LR-1 the datasheet named machine folders | `scripts/datasheet.tcl` names the runs and the commands, never a folder it read; it copies the core's pictures beside a sheet written outside `doc/`; test `datasheet-3.15` fails if the sheet or its plots hold an input folder's path | `doc/datasheet.md` (from S6 and K3) opens with the run names and `signoff run ...` only; the test passes |
+| LR-2 the model's file opened with thirty lines of equations | `model/zt_comp.sv` opens with one sentence; the equations are in `model/README.md` ("Equations") and as short labels beside the lines that carry them | done |
+| LR-3 `make model` had never run whole from a clean clone | run M3: `bash scripts/setup.sh && make model` on a clean clone of commit d1cada1 with an empty HOME | 5.5 min on 8 cores, exit 0; its parameters are committed (trip points from the servo, offset sigmas 1.81 to 1.87 mV in place of 1.69 to 1.73, delay parameters within 6%); its check printed `err10_pct` 3.35% and `ramp_err_pct` 5.37% at tt |
+| LR-4 test inputs in `tests/data/` | inputs written by the project in `tests/cases/`, the kit's LEF excerpt in `tests/fixtures/`; `tests/data/` is gone and the tests read the new paths | `tclsh tests/all.tcl`: 186 tests passed (S6) |
+| LR-5 the model's scripts sat in `scripts/` | `model/bench.tcl`, `model/fit.tcl`, `model/lib.tcl` and `model/modes.tcl` beside the model, its parameters and benches | the sign-off's `model` and `model_modes` benches and `make model` run them from there (S6, M3) |
+| LR-7 `make typ` printed one table of 33 runs by 23 columns | `scripts/results.tcl` prints each bench's figures under that bench, headed with their units; `tests/results.test` | T1: 10 small tables, one a bench, 33 runs, none failed (the first two in the README, "Set-up and the two commands") |
+| LR-8 one planted fault in a circuit | `tests/faults/d2s_tail_one_unit.patch`: the d2s tail drawn as one unit of the bias mirror in place of 2.5; must fail `model_delay` because the committed model no longer agrees with the slower transistors | caught (S6): `model_delay` 16.3% to 22.2% over the five corners |
+| CI time (review of the landed IP): the offset sweeps took two thirds of CI | the trip point from one servo operating point in `offset`, `tpd` and the model bench; TMAX and saved nodes in the transients; the model bench's check on its judged points only; `minutes` on every bench; `scripts/bench_time.tcl` | S5 71 min, S6 10.6 min on 8 cores, the same verdict; no offset run of S6 falls back on gmin stepping past its only operating point; the README's "CI time" table gives each bench before and after |
