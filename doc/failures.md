@@ -15,8 +15,8 @@ Fix: 6 um fingers in both pairs; the start-up is now driven by the RDY replica n
 separate sense node. At tt the sweeps converged directly then (30 offset samples in 24 s of wall
 time).
 Seen again once zt_ctrl came from the OpenROAD flow: most sweep points at every corner fell back
-(68 of the 142 points of one offset run at tt; 465 sweeps and about 15,700 s of runs in CI run
-B0). The note above blamed the RDY replica in deep triode; it is not the cause. In a scratch copy
+(68 of the 142 points of a `signoff sim` offset run at tt of the old deck; 465 sweeps and about 15,700 s of runs in run
+S5). The note above blamed the RDY replica in deep triode; it is not the cause. In a scratch copy
 of a tt offset run (the extracted core, the sign-off's deck and start-up file), a 61-point sweep
 fell back 38 times as it stands, 40 times with the replica switched off and 61 times with a
 replica resistor ten times smaller. With ideal sources on the six zt_ctrl outputs it fell back
@@ -99,7 +99,7 @@ The model bench's 10 mV rising delay depends on what came before it: in `benches
 step follows 20 ns at -5 mV and 10 ns at -90 mV, and reads 1.817 ns at tt; from a settled -90 mV
 it reads 1.935 ns. The d2s does not settle in a 10 ns hold. The check's deck
 (`benches/model_check.sp`) keeps the 30 ns of input ahead of each judged step and ramp, and reads
-1.8175 and 1.9417 ns with model_tr's 10 ps steps (1.8174 and 1.9416 ns in B0). Its TMAX is 20 ps:
+1.8175 and 1.9417 ns with model_tr's 10 ps steps (1.8174 and 1.9416 ns in S5). Its TMAX is 20 ps:
 at 50 ps the falling delay read 6 ps short.
 TMAX above the print step moved two transient figures: `idd.ibuf_ua` read 0.67 and 10.6 uA at
 ff_hot with 2 and 10 ns steps (0.82 uA at 1 ns), and `startup.istart_ua` 0.008 and 0.23 uA with 4
