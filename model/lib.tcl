@@ -112,11 +112,13 @@ proc zt_model::read_model {text} {
 
 # The steps' delays and the ramps' errors that both sides print, on lines that start with LEAD
 # ("" for the transistors, "md " for the model): rise,VOD and fall,VOD (ns, between 0 and 20) and
-# KEY_rise_mv, KEY_fall_mv for the ramps (mV, between 0 and 10). WHO and WHY name a failure.
-proc zt_model::read_steps_ramps {text lead who why} {
+# KEY_rise_mv, KEY_fall_mv for the ramps (mV, between 0 and 10). WHO and WHY name a failure;
+# STEPS (every overdrive by default) and RAMPS say which lines to read.
+proc zt_model::read_steps_ramps {text lead who why {steps ""} {ramps {ramp fastramp slowramp}}} {
     variable vods
+    if {$steps eq ""} {set steps $vods}
     set r {}
-    foreach v $vods {
+    foreach v $steps {
         set f [line_fields $text "${lead}step vod_mv=$v "]
         foreach edge {rise fall} {
             set t [dict get $f ${edge}_ns]
@@ -124,7 +126,7 @@ proc zt_model::read_steps_ramps {text lead who why} {
             dict set r $edge,$v $t
         }
     }
-    foreach key {ramp fastramp slowramp} {
+    foreach key $ramps {
         set f [line_fields $text "$lead$key "]
         foreach edge {rise fall} {
             set e [dict get $f ${edge}_mv]
@@ -146,19 +148,7 @@ proc zt_model::pct {a b} {
 proc zt_model::read_check {text} {
     check_ngspice $text "model_check"
     set r [dict create trip_mv [print_value $text trip_mv]]
-    set f [line_fields $text "step vod_mv=10 "]
-    foreach edge {rise fall} {
-        set t [dict get $f ${edge}_ns]
-        if {$t <= 0 || $t >= 20} {error "transistors: $edge delay at 10 mV is $t ns (failed measure)"}
-        dict set r $edge,10 $t
-    }
-    set f [line_fields $text "ramp "]
-    foreach edge {rise fall} {
-        set e [dict get $f ${edge}_mv]
-        if {$e <= 0 || $e >= 10} {error "transistors: ramp $edge error $e mV (failed measure)"}
-        dict set r ramp_${edge}_mv $e
-    }
-    return $r
+    return [dict merge $r [read_steps_ramps $text "" transistors "failed measure" 10 ramp]]
 }
 
 # The check's figures from the transistors' dict (read_check) and the model's (read_model), as an

@@ -46,3 +46,9 @@ clone of commit 84620a3, with its `make core` K3) and T1 (`make typ` on a clean 
 | LR-7 `make typ` printed one table of 33 runs by 23 columns | `scripts/results.tcl` prints each bench's figures under that bench, headed with their units; `tests/results.test` | T1: 10 small tables, one a bench, 33 runs, none failed (the first two in the README, "Set-up and the two commands") |
 | LR-8 one planted fault in a circuit | `tests/faults/d2s_tail_one_unit.patch`: the d2s tail drawn as one unit of the bias mirror in place of 2.5; must fail `model_delay` because the committed model no longer agrees with the slower transistors | caught (S6): `model_delay` 16.3% to 22.2% over the five corners |
 | CI time (review of the landed IP): the offset sweeps took two thirds of CI | the trip point from one servo operating point in `offset`, `tpd` and the model bench; TMAX and saved nodes in the transients; the model bench's check on its judged points only; `minutes` on every bench; `scripts/bench_time.tcl` | S5 71 min, S6 10.6 min on 8 cores, the same verdict; no offset run of S6 falls back on gmin stepping past its only operating point; the README's "CI time" table gives each bench before and after |
+| LR-6 OUT rises to 1.22 V at ss_cold after a dip of VDD to 1.0 V | not built yet: `zt_uvlo` and the brown-out case of the `startup` bench come with the supply qualification (the next issue) | open; the related row `startup_out` stands in `signoff/pending` |
+| P2-1 enabling the OC channel by its tails' gates stops the ZCD | not built yet: the ENOC row of `zt_dual` and its planted fault come with the overcurrent twin | open (no OC channel exists) |
+| P2-2 OCOUT low while not ready reports "no overcurrent" | not built yet: the start-up row of `zt_dual` | open (no OC channel exists) |
+| P2-3 VOK may stay high below the lowest working supply | not built yet: row `uvlo_margin_mv` with `zt_uvlo` | open |
+| P2-4 a 1 ms transient ramp would break the CI budget | every bench states `minutes` and gives TMAX (this issue); the UVLO thresholds will come from DC sweeps of VDD | S6: no transient longer than the existing 10 us ramps; CI 10.6 min |
+| P2-5 hysteresis steered from D chatters | not built yet: the chatter row and its planted fault come with the programmable hysteresis | open |
