@@ -1,9 +1,10 @@
 # Review table
 
 The findings of "zinc-trip: design review of the architecture" (DR-1 to DR-7), of the second
-review of the plan (cases 1 to 3), of the review of the first cut (FC-1 to FC-8) and of the
-review of the plan for the drawn core and the model (PL-1 to PL-7) and of the review of the
-landed IP (LR-1 to LR-8), each with what shows it in this project and its latest result. Runs, all of 2026-12-24 and named as in the README
+review of the plan (cases 1 to 3), of the review of the first cut (FC-1 to FC-8), of the review
+of the plan for the drawn core and the model (PL-1 to PL-7), of the review of the landed IP (LR-1
+to LR-8) and of the review of the plan beyond the specification (P2-1 to P2-5), each with what
+shows it in this project and its latest result. Runs, all of 2026-12-24 and named as in the README
 ("Results"): S1 the first cut's sign-off (schematics), S2 the sign-off with the core extracted
 (in CI on a clean clone of commit 2030ae3), K1 `make core` in that CI run, C1 `make corners`,
 D1, M1, M2, S3 and S4 (the sign-off with the model, the logic flow and the resized shunts), S5
