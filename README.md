@@ -77,6 +77,10 @@ The runs, all of 2026-12-24:
   `SIGNOFF PASS`. The datasheet is generated from S6 and K3.
 - **T1**: `bash scripts/setup.sh && make typ`, then `make ate MODE=offset`, on a clean clone of
   84620a3 with an empty HOME.
+- **S8**: `.ci/run` on a clean clone of commit d83eef3 (this issue's last code and docs change)
+  beside a copy of `../shared`, empty HOME: 10.6 min on 8 cores, `SIGNOFF OPEN` (only
+  `startup_out`), all six faults caught; in that clone `make typ` took 57 s (33 runs, none
+  failed) and `make ate MODE=offset` 5 s (-0.1001 mV). Its figures equal S6's.
 
 The sign-off prints every zt_comp row "on the schematic" because four analog blocks are still
 schematics; each deck's `cells.spice` holds "zt_preamp, extracted by Magic". Each figure is the
@@ -156,40 +160,42 @@ What changed from S5 to S6 (this issue's CI work; no circuit changed):
 
 ### CI time
 
-Each bench's runs and their time, from the run folders of S5 (before) and S6 (after), by
+Each bench's runs and their time, from the run folders of S5 (before), S6 (after) and S8 (the
+last commit), by
 `tclsh scripts/bench_time.tcl build/signoff/zt_comp`. A run's time is the span from its command
 file to its log's last write; a run uses one core, so the seconds of all runs are the bench's CPU
 time.
 
-| bench | runs | S5: seconds, all runs | S5: longest run, s | S6: seconds, all runs | S6: longest run, s |
-|---|---:|---:|---:|---:|---:|
-| `offset` | 465 | 15,715 | 150 | 437 | 2 |
-| `model` | 5 | 1,752 | 454 | 252 | 56 |
-| `tpd` | 18 | 1,722 | 217 | 384 | 28 |
-| `startup` | 5 | 215 | 46 | 214 | 47 |
-| `idd` | 15 | 104 | 9 | 120 | 10 |
-| `model_modes` | 1 | 79 | 79 | 83 | 83 |
-| `logic_flow` | 1 | 61 | 61 | 65 | 65 |
-| `zin` | 15 | 46 | 7 | 70 | 11 |
-| `preamp_ac` | 18 | 27 | 2 | 26 | 3 |
-| `headroom` | 18 | 18 | 2 | 19 | 2 |
-| `noise` | 15 | 17 | 2 | 23 | 3 |
-| `ipd` | 1 | 6 | 6 | 2 | 2 |
-| `tg` | 5 | 3 | 1 | 1 | 1 |
-| `logic_rtl` | 1 | 0 | 0 | 0 | 0 |
-| all benches | | 19,765 | | 1,696 | |
+| bench | runs | S5: seconds, all runs | S5: longest run, s | S6: seconds, all runs | S6: longest run, s | S8: seconds, all runs |
+|---|---:|---:|---:|---:|---:|---:|
+| `offset` | 465 | 15,715 | 150 | 437 | 2 | 447 |
+| `model` | 5 | 1,752 | 454 | 252 | 56 | 248 |
+| `tpd` | 18 | 1,722 | 217 | 384 | 28 | 311 |
+| `startup` | 5 | 215 | 46 | 214 | 47 | 237 |
+| `idd` | 15 | 104 | 9 | 120 | 10 | 128 |
+| `model_modes` | 1 | 79 | 79 | 83 | 83 | 90 |
+| `logic_flow` | 1 | 61 | 61 | 65 | 65 | 67 |
+| `zin` | 15 | 46 | 7 | 70 | 11 | 58 |
+| `preamp_ac` | 18 | 27 | 2 | 26 | 3 | 25 |
+| `headroom` | 18 | 18 | 2 | 19 | 2 | 21 |
+| `noise` | 15 | 17 | 2 | 23 | 3 | 21 |
+| `ipd` | 1 | 6 | 6 | 2 | 2 | 2 |
+| `tg` | 5 | 3 | 1 | 1 | 1 | 3 |
+| `logic_rtl` | 1 | 0 | 0 | 0 | 0 | 0 |
+| all benches | | 19,765 | | 1,696 | | 1,658 |
 
-| planted fault | bench it reruns | runs | S5: seconds, all runs | S6: seconds, all runs | S6: fault from patch to verdict, s |
-|---|---|---:|---:|---:|---:|
-| `model_param` | `model` | 5 | 2,986 | 451 | 253 |
-| `d2s_tail_one_unit` | `model` | 5 | (new) | 438 | 246 |
-| `no_startup` | `startup` | 5 | 309 | 353 | 198 |
-| `no_mid_bypass` | `zin` | 15 | 102 | 116 | 66 |
-| `v2spice_vnb` | `logic_flow` | 1 | 55 | 68 | 69 |
-| `ctrl_aen_mode` | `logic_rtl` | 1 | 0 | 0 | 1 |
+| planted fault | bench it reruns | runs | S5: seconds, all runs | S6: seconds, all runs | S6: fault from patch to verdict, s | S8: seconds, all runs |
+|---|---|---:|---:|---:|---:|---:|
+| `model_param` | `model` | 5 | 2,986 | 451 | 253 | 473 |
+| `d2s_tail_one_unit` | `model` | 5 | (new) | 438 | 246 | 475 |
+| `no_startup` | `startup` | 5 | 309 | 353 | 198 | 389 |
+| `no_mid_bypass` | `zin` | 15 | 102 | 116 | 66 | 130 |
+| `v2spice_vnb` | `logic_flow` | 1 | 55 | 68 | 69 | 71 |
+| `ctrl_aen_mode` | `logic_rtl` | 1 | 0 | 0 | 1 | 0 |
 
 The whole `.ci/run`: 71 min in S5 (the sign-off's spec check 2,510 s, its faults 1,657 s, the rest
-about 90 s) and 10.6 min in S6 (275 s, 255 s and about 110 s). The faults run side by side, so
+about 90 s), 10.6 min in S6 (275 s, 255 s and about 110 s) and 10.6 min in S8 (276 s, 266 s,
+and `make core`'s own checks 14 s, from the two `report.json` files). The faults run side by side, so
 their wall time is the longest one's. Each bench gives `minutes`, its time-out a run.
 
 What changed from S2 to S4, read from S4's decks and logs:
