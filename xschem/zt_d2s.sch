@@ -69,8 +69,8 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 -80 0 1 {name=M1 W=8 L=0.3 nf=2 mult=1 ad
 C {devices/lab_pin.sym} 700 -80 0 1 {name=l1 sig_type=std_logic lab=O2P}
 C {devices/lab_pin.sym} 580 -80 0 0 {name=l2 sig_type=std_logic lab=VSS}
 T {M1: 8/0.3 nf=2} 720 -170 0 0 0.25 0.25 {}
-T {input pair, 25 uA each: lvt for
-headroom under O2 near VDD-0.3 V;
+T {input pair, 25 uA each: lvt keeps
+T up for the tail when O2 is low (hot);
 2.4 um2 for offset} 720 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 -80 0 0 {name=M2 W=8 L=0.3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 260 -80 0 0 {name=l3 sig_type=std_logic lab=O2N}
@@ -82,34 +82,37 @@ C {devices/lab_pin.sym} 400 40 0 0 {name=l5 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 520 40 0 1 {name=l6 sig_type=std_logic lab=VSS}
 T {MT: 18.75/0.5 nf=5} 590 20 0 0 0.25 0.25 {}
 T {tail, 50 uA (2.5 units)} 590 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -260 0 1 {name=M3 W=6 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -260 0 1 {name=M3 W=8 L=0.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 -260 0 0 {name=l7 sig_type=std_logic lab=VDD}
-T {M3: 6/0.5 nf=1} 690 -330 0 0 0.25 0.25 {}
-T {diode load; O2P and O2N see the same
-low, Miller-free load} 690 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -260 0 0 {name=M4 W=6 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {M3: 8/0.4 nf=2} 690 -330 0 0 0.25 0.25 {}
+T {diode load: O2P, O2N see the same low,
+Miller-free load. 8/0.4: |Vgs| 0.76 V at sf,
+-40 C (slow PMOS), pair 119 mV above Vdsat} 690 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -260 0 0 {name=M4 W=8 L=0.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 -260 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {M4: 6/0.5 nf=1} 380 -215 0 0 0.25 0.25 {}
+T {M4: 8/0.4 nf=2} 380 -215 0 0 0.25 0.25 {}
 T {matches M3} 380 -195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -260 0 0 {name=M5 W=12 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -260 0 0 {name=M5 W=16 L=0.4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -260 0 1 {name=l9 sig_type=std_logic lab=VDD}
-T {M5: 12/0.5 nf=2} 1080 -290 0 0 0.25 0.25 {}
+T {M5: 16/0.4 nf=4} 1080 -290 0 0 0.25 0.25 {}
 T {mirror 1:2 of M3: sources up to
 50 uA into D} 1080 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -260 0 1 {name=M6 W=12 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -260 0 1 {name=M6 W=16 L=0.4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -60 -260 0 0 {name=l10 sig_type=std_logic lab=VDD}
-T {M6: 12/0.5 nf=2} -330 -290 0 0 0.25 0.25 {}
+T {M6: 16/0.4 nf=4} -330 -290 0 0 0.25 0.25 {}
 T {mirror 1:2 of M4,
 to the NMOS mirror} -330 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 180 0 1 {name=M7 W=3 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 180 0 1 {name=M7 W=6 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -60 180 0 0 {name=l11 sig_type=std_logic lab=VSS}
-T {M7: 3/0.5 nf=1} -330 150 0 0 0.25 0.25 {}
+T {M7: 6/0.5 nf=2} -330 150 0 0 0.25 0.25 {}
 T {NMOS mirror diode, 50 uA} -330 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 180 0 0 {name=M8 W=3 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 180 0 0 {name=M8 W=6 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 180 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {M8: 3/0.5 nf=1} 1010 80 0 0 0.25 0.25 {}
+T {M8: 6/0.5 nf=2} 1010 80 0 0 0.25 0.25 {}
 T {NMOS mirror: sinks up to 50 uA
-from D; D swings rail to rail} 1010 100 0 0 0.2 0.2 {}
+from D; D swings rail to rail.
+6 um, not 3: in a slow VDD ramp D
+rises less against the L 0.4 PMOS} 1010 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 -410 0 0 {name=MPS W=20 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -410 0 1 {name=l13 sig_type=std_logic lab=VDD}
 T {MPS: 20/0.15 nf=4} 600 -450 0 0 0.25 0.25 {}
