@@ -3,13 +3,13 @@ SHELL      := /bin/bash
 CONFIG     := signoff/zt_comp.toml
 SWEEP      := signoff/corners.toml
 FIT        := signoff/model_fit.toml
-CELLS      := zt_bias zt_preamp zt_d2s zt_outbuf zt_testmux
+CELLS      := zt_bias zt_preamp zt_d2s zt_outbuf zt_testmux zt_uvlo
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS        := build/gds/zt_preamp.gds
 JOBS       ?= $(shell nproc)
-BENCHES    := tpd preamp_ac noise offset zin idd ipd startup headroom tg
+BENCHES    := tpd preamp_ac noise offset zin idd ipd startup uvlo chain headroom tg
 SEED       ?= 7
 SAMPLES    ?= 50
 MODE       ?=
@@ -80,12 +80,13 @@ pictures: $(GDS)
 	klayout -zz -rd gds=$(GDS) -rd png=doc/zt_preamp_layout.png -r scripts/layout_png.py
 
 # The model's fit: the transistors at the five corners (steps at 2, 5, 20 and 50 mV, ramps at 1
-# and 0.05 mV/ns, ATEST, wake-up; noise; offset sigma from 50 fixed-seed samples), then
+# and 0.05 mV/ns, ATEST, wake-up; noise; zt_uvlo's thresholds; offset sigma from 50 fixed-seed
+# samples), then
 # model/fit.tcl rewrites model/params/CORNER.svh (generated, committed), then the check:
 # the sign-off's model bench at tt, whose err10_pct judges the parameters just written.
 model: netlist $(GDS)
 	@$(TCLSH) scripts/check_arg.tcl seed "$(SEED)"
-	signoff sim $(FIT) model_fit noise --samples 0 -j $(JOBS) --out build/signoff/model_fit | tee build/model_fit.log; \
+	signoff sim $(FIT) model_fit noise uvlo --samples 0 -j $(JOBS) --out build/signoff/model_fit | tee build/model_fit.log; \
 	  test $${PIPESTATUS[0]} -eq 0
 	signoff sim $(FIT) offset --samples 50 --seed $(SEED) -j $(JOBS) --out build/signoff/model_mc | tee build/model_mc.log; \
 	  test $${PIPESTATUS[0]} -eq 0

@@ -32,8 +32,10 @@ dc vv -0.03 0.03 0.001
 meas dc vg0 when v(out)=$&vhalf cross=1
 * values kept as strings: a vector of one dc plot is not seen from the next
 set vgs = "$&vg0"
+* each sweep stops half a step past its last point: a stop exactly on it was dropped by rounding
+* at ff_cold (one point where two were read)
 let lo = vg0 - 0.002
-let hi = vg0 + 0.002
+let hi = vg0 + 0.003
 dc vv $&lo $&hi 0.002
 let a = v(atp) - v(atn)
 let c = (v(atp) + v(atn))/2
@@ -42,7 +44,7 @@ let atest_cm_v = c[1]
 set gds = "$&atest_gain_db"
 set cms = "$&atest_cm_v"
 let lo = $vgs - 0.1
-let hi = $vgs + 0.1
+let hi = $vgs + 0.2
 dc vv $&lo $&hi 0.2
 let a = abs(v(atp) - v(atn))
 * the smaller of the two limits, at 100 mV each side of the trip point

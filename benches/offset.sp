@@ -21,12 +21,7 @@ vtn tn 0 {vcm}
 xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 out zt_comp
 xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
 .save v(out) v(vdn)
-* starting point for the operating point, from a nominal run at ss_cold (1.05 V): without it the
-* loop's first operating point needed source stepping at ss_cold, or failed
-.nodeset v(xdut.vbn)=0.74 v(xdut.xbias.vpg)=0.63 v(xdut.xbias.nr)=0.05 v(xdut.xbias.rx)=0.37
-+ v(xdut.rdy)={vdd} v(xdut.d)=0.72 v(xdut.o2p)=1.335 v(xdut.o2n)=1.335 v(xdut.xpre.o1p)=1.38
-+ v(xdut.xpre.o1n)=1.38 v(xdut.xd2s.t)=0.6 v(xdut.xd2s.a)=0.79 v(xdut.xd2s.b)=0.79
-+ v(xdut.xd2s.c)=0.87 v(out)={vdd/2} v(vdn)=0
+.include benches/servo_start.spice
 .control
 set num_threads=1
 op

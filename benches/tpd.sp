@@ -30,6 +30,7 @@ catn atn 0 2p
 xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 out zt_comp
 xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
 .save v(out) v(vdn)
+.include benches/servo_start.spice
 .control
 set num_threads=1
 * normal mode: trip point

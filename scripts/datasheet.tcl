@@ -981,7 +981,7 @@ proc ds::sheet {config rows verdict sources extra extra_records margins unbounde
     }
     lappend L "" "## What it is" ""
     lappend L "zinc-trip is a continuous-time comparator for the zero-current detector of a synchronous buck converter. It watches the converter's level-shifted current sense and raises OUT when the inductor current crosses zero, so that the controller turns the low-side switch off before the current reverses. A production tester reaches its offset and gain through static test-mode pins; there is no clock."
-    lappend L "" "Inside: an RC-degenerated two-stage preamp (`nfet_01v8_lvt` pairs, `res_high_po` loads, split tails bridged by 2Rs in parallel with Cs/2, gate shunts to a bypassed mid node), a differential-to-single-ended stage (current-mirror OTA), a CMOS output buffer (OUT = D and PDB and RDY), a constant-gm bias with start-up, and a transmission-gate test mux. The preamp core `[join $drawn {, }]` is drawn; [names_are $schematic_cells] still schematics, and `zt_ctrl` is kit cells."
+    lappend L "" "Inside: an RC-degenerated two-stage preamp (`nfet_01v8_lvt` pairs, `res_high_po` loads, split tails bridged by 2Rs in parallel with Cs/2, gate shunts to a bypassed mid node), a differential-to-single-ended stage (current-mirror OTA), a CMOS output buffer (OUT = D and PDB and RDY and VOK), a constant-gm bias with start-up, a supply qualification (`zt_uvlo`: VOK high above its threshold V_on, low again below V_off, from device thresholds and a resistor current, no reference), and a transmission-gate test mux. The preamp core `[join $drawn {, }]` is drawn; [names_are $schematic_cells] still schematics, and `zt_ctrl` is kit cells."
     lappend L "" "## Pins" ""
     lappend L "| pin | direction | function |" "|---|---|---|"
     foreach {pin dir text} {
@@ -996,7 +996,7 @@ proc ds::sheet {config rows verdict sources extra extra_records margins unbounde
         EN input "enable, CMOS level: low is power-down"
         TM1 input "test mode, static, CMOS level"
         TM0 input "test mode, static, CMOS level"
-        OUT output "high when the selected P input is above N by more than the trip point; low in power-down and until the bias is ready"
+        OUT output "high when the selected P input is above N by more than the trip point; low in power-down, until the bias is ready, and while VDD is below V_on (rising) or V_off (falling)"
     } {
         lappend L "| $pin | $dir | [subst $text] |"
     }
@@ -1028,7 +1028,7 @@ proc ds::sheet {config rows verdict sources extra extra_records margins unbounde
         }
     }
     set also [expr {[llength $other_vdd] ? " (and some rows at [join $other_vdd {, }])" : ""}]
-    lappend L "" "- Supply: $vdd_lo to $vdd_hi V at the corners above$also; ramps from 0 V in 100 ns and in 10 us, and EN edges with VDD steady (start-up bench)."
+    lappend L "" "- Supply: $vdd_lo to $vdd_hi V at the corners above$also; ramps from 0 V in 100 ns and in 10 us, a dip to 1.0 V for 2 us with 100 ns edges, and EN edges with VDD steady (start-up bench); DC sweeps of VDD from 1.0 to 1.7 V (zt_uvlo alone) and from the corner's supply down to 0.7 V (the whole comparator)."
     lappend L "- Temperature: $t_lo to $t_hi C."
     lappend L "- Inputs: common mode $vcm_lo, [lindex $vcms 1] and $vcm_hi V, each input through 500 ohm; differential steps of 100 mV with 200 ps edges ending 10 or 5 mV past the trip point, DC sweeps within +-30 mV, and -100 to +10 mV during start-up; TP and TN at the common mode."
     lappend L "- Loads: OUT drives a `sky130_fd_sc_hd__buf_2`; ATP and ATN carry 2 pF in the observe-mode delay row."

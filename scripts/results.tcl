@@ -13,6 +13,8 @@ namespace eval results {
         idd        {idd_ua ibuf_ua}
         ipd        {ipd_ua}
         startup    {out_max_v start_ok t_wake_ns istart_ua}
+        uvlo       {uvlo_on_v uvlo_off_v uvlo_hys_mv iuvlo_ua iuvlo_pd_ua}
+        chain      {uvlo_off_v chain_min_v uvlo_margin_mv}
         headroom   {margin_mv}
         tg         {ron_ohm}
         ate_offset {trip_mv}

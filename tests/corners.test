@@ -103,7 +103,8 @@ test corners-3.1 {one row for each figure of the swept benches, none twice} {
 } [list [lsort {tpd.trip_mv tpd.td10_ns tpd.td5_ns tpd.td10_obs_ns preamp_ac.gain_db preamp_ac.bw_mhz
     preamp_ac.peak_db preamp_ac.fin_mhz noise.vn_uvrms noise.vn_src_uvrms offset.vos_mv zin.re_min_ohm
     zin.re_cm_ohm idd.idd_ua idd.ibuf_ua ipd.ipd_ua startup.out_max_v startup.start_ok startup.t_wake_ns
-    startup.istart_ua headroom.margin_mv tg.ron_ohm}] 1]
+    startup.istart_ua uvlo.uvlo_on_v uvlo.uvlo_off_v uvlo.uvlo_hys_mv uvlo.iuvlo_ua uvlo.iuvlo_pd_ua
+    chain.uvlo_off_v chain.chain_min_v chain.uvlo_margin_mv headroom.margin_mv tg.ron_ohm}] 1]
 
 test corners-3.2 {results.tcl tabulates exactly those figures of the swept benches} {
     set have [lmap row [of $sweep spec] {dict get $row figure}]
@@ -126,7 +127,7 @@ test corners-3.4 {rows at vcm 0.9, 1.05 and 1.2 exactly where the bench takes vc
     set wrong {}
     foreach row [of $sweep spec] {
         set bench [lindex [split [dict get $row figure] .] 0]
-        set uses [expr {$bench ni {ipd startup tg}}]
+        set uses [expr {$bench ni {ipd startup uvlo tg}}]
         set at [expr {[dict exists $row at] ? [dict get $row at] : ""}]
         if {$at ne [expr {$uses ? "{vcm = \[0.9, 1.05, 1.2\]}" : ""}]} {lappend wrong [dict get $row name]}
     }

@@ -91,8 +91,54 @@ Cause: at ff_hot the bias runs, and RDY rises, from VDD of about 0.8 V, where th
 drive D: D sits mid-rail and the NAND3 reads it as high. RDY's threshold current,
 (VDD - Vinv)/R, falls with VDD, so it does not stop this.
 Attempt 3: a 2 uA sink on D from VBN. OUT still reached 0.900 V; removed.
-Open (pending): RDY needs a supply qualification (a level below the 1.62 V minimum where the
-chain is known to work) or the controller's EN must be low until the supply is good.
+Attempt 4 (kept): a supply qualification, `zt_uvlo`. Its VOK is the fourth input of the output
+NAND and is low until VDD passes V_on (1.30 to 1.49 V over the five corners, from the `uvlo`
+bench's DC sweeps) and has stayed above it for 110 to 360 ns, so D has settled before OUT is
+released. The threshold is the gate-source voltage of MNS at the current of RL against a
+resistive tap of VDD (no reference exists on the IP). With it the highest OUT in the `startup`
+bench is 0.25 V at ff_hot and at most 0.34 V (ss_cold) anywhere (`signoff sim ... startup` on
+the working tree, 2026-12-25; S9 in the README). The 0.34 V is the 100 ns ramp below 0.7 V,
+where no gate is on yet; it was there before (0.336 V).
+
+## OUT rose after a brown-out dip at ss_cold (review LR-6)
+Seen (the review's run): VDD dipping from 1.62 V to 1.0 V for 2 us with 100 ns edges, vd at
+-10 mV: OUT at 1.22 V for a moment on the way back up, near VDD = 1.1 V.
+Cause: at 1.0 V the bias keeps running and RDY stays high (1.02 V at VDD = 1.03 V), while the
+d2s cannot hold D low (0.77 V); on the way up D settles only near VDD = 1.13 V, and the NAND3
+passed it through.
+Fix: VOK falls once VDD drops below V_off (1.40 V at ss_cold) and rises only after VDD has been
+back above V_on for its delay, long after D has settled. The dip is now a case of the
+`startup` bench at every corner: OUT stays below 0.1 mV through it at ss_cold.
+
+## A DC sweep does not follow a hysteresis loop here
+Seen: the first `uvlo` bench read V_off 91 mV above V_on at tt, and its points jumped between
+the two states inside the band.
+Cause: under HSPICE compatibility (`ngbehavior=hsa`, which the sign-off sets for sky130) ngspice
+runs a whole operating-point search at every point of a DC sweep, from fresh junction voltages,
+so a point does not start from the one before. A .nodeset of the decision held the branch at
+four corners, but at ff_cold gmin stepping lost it (hysteresis read 0).
+Fix (in the bench): the loop is opened at OKB by a bench source that holds one state, and the
+decision OK crosses VDD/2 at V_on (OKB high) and at V_off (OKB low). At tt this gives 1.4073
+and 1.3177 V, where plain ngspice (no compatibility mode) following the loop with 0.5 mV
+steps gives 1.4058 and 1.3178 V.
+
+## Servo operating points failed once zt_uvlo was in the chain
+Seen: `tpd` and the model fit's `model_tr` at tt: gmin and source stepping both failed on the
+servo's operating point, which then became a transient one and put the trip point at the servo's
+-10 mV bound; one `tpd` run did not finish in 5 minutes.
+Then `make model`'s offset samples: 3 of 50 at ff_cold failed the same way and did not finish.
+Cause: not found in full. Holding zt_uvlo's delay node Z at VDD with a source cured every case
+tried. A .nodeset of zt_uvlo's nodes alone did not cure tt, and the starting point that `offset`
+already had did not cure those three samples; the two together cured both.
+Fix (in the benches): the `offset` bench's .nodeset (a nominal ss_cold run) moved into
+`benches/servo_start.spice` with zt_uvlo's supply-good state (VOK, OK, OKB, Z, ZB) added, and
+`offset`, `tpd`, `model_tr` and `model_check` include it.
+
+## The model's ATEST limit read one sweep point at ff_cold
+Seen: `make model` stopped at ff_cold in `benches/model_wake.sp` ("indexing a scalar"): the
+sweep from 100 mV below the trip point to 100 mV above it, in one 200 mV step, gave one point.
+Cause: the sweep's stop sat exactly on its last point, and rounding dropped that point.
+Fix: both sweeps of that deck stop past their last point.
 
 ## Bench faults met
 The model bench's 10 mV rising delay depends on what came before it: in `benches/model_tr.sp` the
@@ -157,11 +203,23 @@ loads):
   the case of "OUT rises during a slow supply ramp at ff_hot" above (pending), at every hot
   corner.
 - headroom 20.3 mV at sf, 1.62 V, -40 C (project row: at least 50 mV), on the d2s input pair
-  (M1 and M2 of zt_d2s). Cause: slow NMOS at -40 C give the pair a large Vgs, so its common
-  source T sits low, while the fast PMOS diodes (lvt) hold their drains only |Vgs,p| below VDD;
-  with O2 at its highest (low I·Rd2 when cold) the pair keeps 20 mV of Vds above Vdsat. It is
-  still saturated and the comparator works there (10 mV delay at most 1.81 ns). Not fixed in this issue
-  (the d2s is not drawn yet); the fix is a longer, narrower PMOS diode or a lower O2 common mode.
+  (M1 and M2 of zt_d2s). The cause given here at first (slow NMOS under fast PMOS) had the
+  kit's corner the wrong way round; the next note has the true one and the fix.
+
+## Headroom 17.4 mV on the d2s pair at sf, 1.62 V, -40 C
+Seen: d2s M1 and M2 17.4 to 17.9 mV over Vdsat against the bound of 50 mV, with the core
+extracted (`signoff sim signoff/corners.toml headroom --corner sf_1v62_m40` on the working tree,
+2026-12-25; 20.3 mV in C1 on schematics).
+Cause: the kit's sf corner is fast NMOS and slow PMOS (pfet_01v8_lvt threshold 149 mV up,
+mobility 10% down). The 6/0.5 lvt PMOS diodes dropped 0.864 V at 17 uA and the fast pair only
+0.689 V, so under O2 at 1.333 V the pair had 86 mV of Vds for 68 mV of Vdsat. The tail node T
+sits higher at sf than at fs (0.644 against 0.566 V), not lower.
+Fix: M3 and M4 8/0.4, M5 and M6 16/0.4 (the 1:2 mirror kept), |Vgs| 0.759 V: 118.6 mV. M7 and
+M8 6/0.5, so that D rises less in a slow supply ramp against the stronger PMOS mirror. Cost:
+power-down current 1.04 uA at ff_hot (was 0.87 uA: VDDD floats lower, so MPS leaks more) and
+10 uA more supply current at tt. Tried and not kept: PMOS 12/0.5 (75 mV), 18/0.5 (104 mV, 10 mV
+delay 2.67 ns at ss_hot), 10/0.45 and 8/0.45 (93 and 81 mV), a longer pair (4.5 mV), M7 and M8
+left at 3/0.5 (the pair's offset to -0.41 mV at ss_cold) or at 9/0.5 (slower).
 
 ## Gate shunts on the extracted core (review FC-5)
 First measure (S2 time, a scratch copy of the extracted core with the four gate shunts taken out,
