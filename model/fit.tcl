@@ -62,9 +62,13 @@ foreach corner $corners {
         set ntext [zt_model::slurp [file join $fitrun spec noise $corner run.log]]
         zt_model::check_ngspice $ntext "noise $corner"
         dict set p VN_UVRMS [zt_model::print_value $ntext vn_uvrms]
+        set utext [zt_model::slurp [file join $fitrun spec uvlo $corner run.log]]
+        zt_model::check_ngspice $utext "uvlo $corner"
+        dict set p VON_V  [zt_model::print_value $utext uvlo_on_v]
+        dict set p VOFF_V [zt_model::print_value $utext uvlo_off_v]
         set samples [offset_samples $mcrun $corner]
         dict set p SIGMA_OS_MV [stdev $samples]
-        set source "signoff sim of signoff/model_fit.toml at $corner, the core extracted:\n// steps at 2, 5, 20 and 50 mV, ramps at 1 and 0.05 mV/ns, the noise bench, and the offset\n// sigma of [llength $samples] fixed-seed samples"
+        set source "signoff sim of signoff/model_fit.toml at $corner, the core extracted:\n// steps at 2, 5, 20 and 50 mV, ramps at 1 and 0.05 mV/ns, the noise and uvlo benches, and\n// the offset sigma of [llength $samples] fixed-seed samples"
         set text [zt_model::params_text $corner $p $source]
         # the fitted equations' 10 mV delay and 0.1 mV/ns ramp error, per edge, against the
         # transistors' (points not fitted on)
@@ -91,7 +95,8 @@ foreach item $out {
         [dict get $p TAU2_NS] [dict get $p T0R_NS] [dict get $p T0F_NS] [expr {$rms * 1000}]]
     puts [format "         not fitted on: 10 mV rise %.3f ns (transistors %.3f), fall %.3f (%.3f); 0.1 mV/ns ramp rise %.3f mV (%.3f), fall %.3f (%.3f)" \
         $pr $trr $pf $trf $rr $trrr $rf $trrf]
-    puts [format "         vtrip %.3f mV, sigma %.3f mV, noise %.1f uV, wake %.1f ns, ATEST %.2f dB" \
-        [dict get $p VTRIP_MV] [dict get $p SIGMA_OS_MV] [dict get $p VN_UVRMS] [dict get $p TWAKE_NS] [dict get $p ATEST_GAIN_DB]]
+    puts [format "         vtrip %.3f mV, sigma %.3f mV, noise %.1f uV, wake %.1f ns, ATEST %.2f dB, VOK %.3f/%.3f V" \
+        [dict get $p VTRIP_MV] [dict get $p SIGMA_OS_MV] [dict get $p VN_UVRMS] [dict get $p TWAKE_NS] \
+        [dict get $p ATEST_GAIN_DB] [dict get $p VON_V] [dict get $p VOFF_V]]
 }
 puts "model_fit: wrote [llength $out] parameter files in $paramsdir"

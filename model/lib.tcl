@@ -25,6 +25,8 @@ namespace eval zt_model {
         ATEST_GAIN_DB "ATEST gain in gain test (dB)"
         ATEST_CM_V    "ATEST common mode at the trip point (V)"
         ATEST_MAX_V   "largest ATP-ATN, 100 mV overdrive (V)"
+        VON_V         "supply qualification: VOK rises above (V)"
+        VOFF_V        "supply qualification: VOK falls below (V)"
     }
 }
 

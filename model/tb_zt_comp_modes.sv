@@ -136,6 +136,15 @@ module tb_zt_comp_modes;
     // enabled below the operating range: OUT unknown
     vdd = 1.5; en = 1'b1; #SETTLE;
     check("VDD 1.5 V enabled: OUT is X", out === 1'bx, $sformatf("OUT = %b", out));
+    // the supply qualification: OUT low below V_off, and on the way up until V_on
+    vdd = `ZT_VOFF_V - 0.05; #SETTLE;
+    check("VDD below V_off: OUT low", out === 1'b0, $sformatf("OUT = %b", out));
+    vdd = (`ZT_VON_V + `ZT_VOFF_V) / 2.0; #SETTLE;
+    check("VDD rising between V_off and V_on: OUT low", out === 1'b0, $sformatf("OUT = %b", out));
+    vdd = `ZT_VON_V + 0.01; #SETTLE;
+    check("VDD just above V_on: OUT is X", out === 1'bx, $sformatf("OUT = %b", out));
+    vdd = (`ZT_VON_V + `ZT_VOFF_V) / 2.0; #SETTLE;
+    check("VDD falling between V_on and V_off: OUT is X", out === 1'bx, $sformatf("OUT = %b", out));
     vdd = 1.8; en = 1'b0;
 
     // offsets of the 200 instances

@@ -33,19 +33,22 @@ module zt_comp #(
   localparam real ATEST_A     = 10.0 ** (`ZT_ATEST_GAIN_DB / 20.0);
   localparam real ATEST_CM    = `ZT_ATEST_CM_V;
   localparam real ATEST_MAX   = `ZT_ATEST_MAX_V;
+  localparam real VON         = `ZT_VON_V;    // zt_uvlo's thresholds
+  localparam real VOFF        = `ZT_VOFF_V;
   localparam real VDD_MIN     = 1.62;        // operating range (specification)
   localparam real VDD_MAX     = 1.98;
   localparam real ALPHA       = 1.0 - $exp(-DT_NS / TAU1_NS);
 
   // modes (architecture, "Top level"): TSEL = TM1 ^ TM0 picks TP/TN, AEN = TM1 opens ATEST.
-  // Enabled below the operating range the model does not know the answer: OUT is X.
+  // Enabled below the operating range the model does not know the answer: OUT is X, except
+  // where zt_uvlo holds it low (below V_on on a rising supply, below V_off on a falling one).
   wire vdd_ok = (VDD - VSS >= VDD_MIN);
   wire on     = (EN === 1'b1) && vdd_ok;
   wire tsel   = (TM1 ^ TM0) === 1'b1;
   wire aen    = on && (TM1 === 1'b1);
 
   real vos, vnoise, y1, yo, y2, x, t_on;
-  logic awake, d, out_q;
+  logic awake, d, out_q, vok;
   integer seed_os, seed_vn;
 
   initial begin
@@ -58,6 +61,7 @@ module zt_comp #(
     y2      = -1.0;
     t_on    = 0.0;
     awake   = 1'b0;
+    vok     = 1'b0;
     d       = 1'b0;
     out_q   = 1'b0;
   end
@@ -98,7 +102,13 @@ module zt_comp #(
   always @(posedge d) out_q <= #(T0R_NS) 1'b1;
   always @(negedge d) out_q <= #(T0F_NS) 1'b0;
 
-  assign OUT = (EN === 1'b0) ? 1'b0 : (on ? (awake && out_q) : 1'bx);
+  // supply qualification: VOK's own rising delay is inside TWAKE
+  always @(VDD, VSS) begin
+    if (VDD - VSS >= VON) vok = 1'b1;
+    else if (VDD - VSS < VOFF) vok = 1'b0;
+  end
+
+  assign OUT = (EN === 1'b0 || !vok) ? 1'b0 : (on ? (awake && out_q) : 1'bx);
 
   // ATEST: the stage-2 output through the test mux, limited to the preamp's swing
   real atd;

@@ -189,7 +189,7 @@ test fit-3 {a missing fit point fails} -body {
 
 set values {TAU1_NS 0.371 G2_PER_V_NS 2827 SR2_PER_NS 2.31 TAU2_NS 1.35 T0R_NS 0.696 T0F_NS 0.786
     VTRIP_MV -0.0967 SIGMA_OS_MV 1.85 VN_UVRMS 138.8 TWAKE_NS 115.8 ATEST_GAIN_DB 24.22
-    ATEST_CM_V 1.38 ATEST_MAX_V 0.748}
+    ATEST_CM_V 1.38 ATEST_MAX_V 0.748 VON_V 1.407 VOFF_V 1.318}
 
 test params-1 {a parameter file says it is generated and reads back} -body {
     set text [zt_model::params_text tt $values "a test"]

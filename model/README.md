@@ -23,8 +23,10 @@ architecture's ("Top level"):
 | 1 | 1 1 | observe | INP - INN | stage-2 output | compares |
 
 OUT is 0 for `TWAKE` after EN rises (the bias's wake-up), and X when enabled with VDD below the
-operating range (1.62 V): the model does not know the answer there. A real net has no high
-impedance, so an open ATEST pin reads 0.0.
+operating range (1.62 V): the model does not know the answer there. The exception is the supply
+qualification: below `VON` on a rising supply and below `VOFF` on a falling one, `zt_uvlo`
+holds OUT low, and so does the model. A real net has no high impedance, so an open ATEST pin
+reads 0.0.
 
 Use: compile the corner's parameters ahead of the model, for example
 `iverilog -g2012 -I model model/params/tt.svh model/zt_comp.sv your_bench.sv`. Instance
@@ -57,7 +59,11 @@ Voltages input-referred, in volts; every update at the fixed step DT, whatever t
   specification's 500 MHz noise band) and held between draws, on its own clock: never at input
   updates, so the noise does not depend on the simulator's step. It is added at the preamp's
   output because `VN_UVRMS` is the transistors' noise there, referred back through the gain.
-- **Wake-up.** `TWAKE_NS`, from EN's rise to OUT at VDD/2 with 10 mV of overdrive.
+- **Wake-up.** `TWAKE_NS`, from EN's rise to OUT at VDD/2 with 10 mV of overdrive. It holds the
+  slower of RDY and VOK's rising delay, whichever the corner has.
+- **Supply qualification.** `VON_V` and `VOFF_V`, zt_uvlo's thresholds from the `uvlo` bench's
+  DC sweeps. VOK's own rising delay is not modelled apart: between `VON` and 1.62 V OUT is X
+  anyway.
 
 ## Parameters and the fit (`make model`)
 
@@ -65,7 +71,7 @@ Voltages input-referred, in volts; every update at the fixed step DT, whatever t
 steps (100 mV, 200 ps edges, ending 2, 5, 10, 20 and 50 mV past the trip point), ramps at 0.1, 1
 and 0.05 mV/ns, the trip point (one operating point with a servo from OUT to the input, as in the
 `offset` bench), ATEST in gain test and the wake-up (`benches/model_tr.sp`,
-`benches/model_wake.sp` through `model/bench.tcl fit`), the noise bench, and 50
+`benches/model_wake.sp` through `model/bench.tcl fit`), the noise bench, the `uvlo` bench, and 50
 fixed-seed offset samples (SEED, 7 by default). `model/fit.tcl` fits the delay
 parameters by least squares on the steps at 2, 5, 20 and 50 mV and the ramps at 1 and
 0.05 mV/ns (the model's equations stepped in Tcl; Nelder-Mead, 400 iterations from a fixed
@@ -88,7 +94,8 @@ at tt and prints `err10_pct` and `ramp_err_pct`.
   place of 2.5 (review LR-8), so that the transistors slow down and the committed model no
   longer agrees with them.
 - **`model_modes` bench** (sign-off, no corners; `model/tb_zt_comp_modes.sv`): every mode of the
-  table, the wake-up, X below the operating range, the sigma of 200 instances' offsets, and the
+  table, the wake-up, X below the operating range and OUT low below the supply qualification's
+  thresholds, the sigma of 200 instances' offsets, and the
   noise at ATEST with inputs updated every 10 ps and every 500 ps (FC-7): rows `model_modes`
   (failures) and `model_noise_rate` (the difference, at most 5%).
 - `tests/model.test`: the readers of both benches' logs, the equations, the fit and the parameter
