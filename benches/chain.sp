@@ -6,8 +6,8 @@
 * zt_outbuf with VOK held at VDD, fed from the comparator's D, PDB and RDY through ideal
 * voltage copies: OUT itself is held low by VOK below V_off, and the margin is about what the
 * chain does there. A point is right when that copy is above 0.9 VDD at +10 mV and below
-* 0.1 VDD at -10 mV. chain_min_v is the last right point of the worse polarity (0.7 V if a
-* polarity never goes wrong).
+* 0.1 VDD at -10 mV. chain_min_v is the last right point of the worse polarity (the sweep's last
+* point, 0.7 to 0.75 V, if a polarity never goes wrong).
 * V_off comes from a zt_uvlo on a supply of its own in the same deck, its loop opened at OKB
 * as in the uvlo bench (OKB held low: OK, RH in series), swept while the comparator's supply
 * is held at 0 V, which keeps each point short: 10 mV steps from 0.9 V, then 1 mV steps around
@@ -63,7 +63,6 @@ set s_min = 0
 foreach vdiff 0.01 -0.01
 alterparam vd=$vdiff
 reset
-let vmin = 0.7
 dc vdd $&vtop 0.7 -0.05
 let vv = v(vdd)
 let wrong = (v(cout) lt 0.9*vv)
@@ -82,8 +81,13 @@ end
 if first eq 0
 echo "Error: the comparator answers wrong at the corner's own supply (vd $vdiff)"
 end
+* a let vector lives in its sweep's plot: the answer is kept as a variable across sweeps
+let vmin = vv[n-1]
 if first lt n
 let vmin = vv[first-1]
+end
+set s_v = "$&vmin"
+if first lt n
 let hi = vmin - 0.005
 let lo = vv[first] + 0.005
 dc vdd $&hi $&lo -0.005
@@ -103,11 +107,13 @@ let i = i - 1
 end
 if first gt 0
 let vmin = vv[first-1]
+set s_v = "$&vmin"
 end
 end
-echo "vd $vdiff: last right point $&vmin V"
+echo "vd $vdiff: last right point $s_v V"
+let vmin = $s_v
 if vmin gt $s_min
-set s_min = "$&vmin"
+set s_min = "$s_v"
 end
 end
 
