@@ -147,6 +147,11 @@ it reads 1.935 ns. The d2s does not settle in a 10 ns hold. The check's deck
 (`benches/model_check.sp`) keeps the 30 ns of input ahead of each judged step and ramp, and reads
 1.8175 and 1.9417 ns with model_tr's 10 ps steps (1.8174 and 1.9416 ns in S5). Its TMAX is 20 ps:
 at 50 ps the falling delay read 6 ps short.
+The first `chain` bench lost its answer at ss_hot and ff_hot (run S9, `.ci/run` on a clean
+clone of commit 4010b51: SIGNOFF FAIL, `uvlo_margin_mv` with no value in 6 of 15 runs): a vector
+made by `let` belongs to the plot of the sweep before it, and at +10 mV those corners never go
+wrong down to 0.7 V, so no later line set the answer again. The deck now keeps it as a
+variable.
 TMAX above the print step moved two transient figures: `idd.ibuf_ua` read 0.67 and 10.6 uA at
 ff_hot with 2 and 10 ns steps (0.82 uA at 1 ns), and `startup.istart_ua` 0.008 and 0.23 uA with 4
 and 10 ns steps (0.0002 uA at 2 ns). Both benches keep their print step as TMAX.
