@@ -14,8 +14,12 @@ T {MNI: 0.42/0.15 nf=1} -470 -390 0 0 0.25 0.25 {}
 T {local PD inverter, pull-down} -470 -372 0 0 0.2 0.2 {}
 T {MPS: 1/0.15 nf=1} -290 -560 0 0 0.25 0.25 {}
 T {opens the divider in power-down, Ron about 8k} -290 -542 0 0 0.2 0.2 {}
-T {RT: res_high_po 0.35 x 260} -190 -370 0 0 0.25 0.25 {}
-T {divider top, 13 units of 20 um} -190 -352 0 0 0.2 0.2 {}
+T {RT: res_high_po 0.35 x 260} -10 -400 0 0 0.25 0.25 {}
+T {divider top, 13 units of 20 um} -10 -382 0 0 0.2 0.2 {}
+T {CT: MIM 7 x 7} -10 -350 0 0 0.25 0.25 {}
+T {about 0.1 pF across RT: X follows a fast
+VDD drop at the tap ratio, so VOK falls
+within 4 to 18 ns of V_off at 10 mV/ns} -60 -332 0 0 0.2 0.2 {}
 T {RB: res_high_po 0.35 x 400} -190 -190 0 0 0.25 0.25 {}
 T {divider bottom, X at 0.606 VDD while not OK} -190 -172 0 0 0.2 0.2 {}
 T {RH: res_high_po 0.35 x 60} -550 20 0 0 0.25 0.25 {}
@@ -66,8 +70,14 @@ N -580 -530 -580 -460 {lab=PD}
 N -580 -460 -340 -460 {lab=PD}
 N -300 -640 -300 -490 {lab=VDD}
 N -300 -490 -300 -460 {lab=VDD}
-N -300 -430 -300 -370 {lab=VT}
-N -300 -310 -300 -240 {lab=X}
+N -300 -430 -300 -390 {lab=VT}
+N -300 -390 -300 -370 {lab=VT}
+N -300 -390 -110 -390 {lab=VT}
+N -110 -390 -110 -370 {lab=VT}
+N -300 -310 -300 -290 {lab=X}
+N -300 -290 -300 -240 {lab=X}
+N -300 -290 -110 -290 {lab=X}
+N -110 -290 -110 -310 {lab=X}
 N -300 -240 120 -240 {lab=X}
 N -300 -130 -300 -80 {lab=H}
 N -300 -80 -20 -80 {lab=H}
@@ -169,6 +179,7 @@ C {sky130_fd_pr/nfet_01v8.sym} -600 -360 0 0 {name=MNI W=0.42 L=0.15 nf=1 mult=1
 C {devices/lab_wire.sym} -440 -460 0 0 {name=l1 sig_type=std_logic lab=PD}
 C {sky130_fd_pr/pfet_01v8.sym} -320 -460 0 0 {name=MPS W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} -300 -340 0 0 {name=RT W=0.35 L=260 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -110 -340 0 0 {name=CT W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} -300 -160 0 0 {name=RB W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} -300 40 0 0 {name=RH W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_wire.sym} -300 -400 0 0 {name=l2 sig_type=std_logic lab=VT}

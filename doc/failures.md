@@ -126,13 +126,30 @@ steps gives 1.4058 and 1.3178 V.
 Seen: `tpd` and the model fit's `model_tr` at tt: gmin and source stepping both failed on the
 servo's operating point, which then became a transient one and put the trip point at the servo's
 -10 mV bound; one `tpd` run did not finish in 5 minutes.
-Then `make model`'s offset samples: 3 of 50 at ff_cold failed the same way and did not finish.
-Cause: not found in full. Holding zt_uvlo's delay node Z at VDD with a source cured every case
-tried. A .nodeset of zt_uvlo's nodes alone did not cure tt, and the starting point that `offset`
-already had did not cure those three samples; the two together cured both.
-Fix (in the benches): the `offset` bench's .nodeset (a nominal ss_cold run) moved into
-`benches/servo_start.spice` with zt_uvlo's supply-good state (VOK, OK, OKB, Z, ZB) added, and
-`offset`, `tpd`, `model_tr` and `model_check` include it.
+Then `make model`'s offset samples: 3 of 50 at ff_cold failed the same way and did not finish,
+and in `make corners` (run C2) every `tpd` and `offset` run at fs, 1.98 V, -40 C, though a
+.nodeset of zt_uvlo's supply-good state had cured the first two cases.
+Cause: zt_uvlo's hysteresis folds the path that source stepping follows: as the sources ramp,
+VOK jumps at V_on and OUT with it, so the servo's loop cannot be carried up. Holding zt_uvlo's
+delay node Z at VDD with a source cured every case tried; keepers and .nodesets did not.
+Fix (in the benches): `benches/servo_start.spice`, which `offset`, `tpd`, `model_tr` and
+`model_check` include, holds Z at VDD (its settled value at a steady supply above V_on, where the
+source carries no current) beside the `offset` bench's old .nodeset. In S10's corners the
+figures are the same to the last digit with and without the hold, and fs, 1.98 V, -40 C
+converges.
+
+## OUT rose to 0.80 V in the brown-out dip at sf, 1.98 V, -40 C
+Seen: `make corners` (run C2): `startup` out_max 0.804 V at sf_1v98_m40 (limit 0.81 V at the
+sign-off's corners), on the dip's falling edge.
+Cause: from 1.98 V the dip falls at 9.8 mV/ns, and VOK fell 26 ns after VDD passed V_off
+(1.335 V), at about 1.08 V. At that corner (fast NMOS, slow PMOS, cold) the chain stops holding
+D low near 1.14 V (`chain`: 1.135 V), so D rose while VOK was still high. The delay was the
+divider tap X, which lags VDD through the divider's resistance and MNS's gate, and the sense
+node that follows it.
+Fix: CT, 0.1 pF of MIM across RT, so that X follows a fast drop at the tap ratio. VOK now falls
+4 to 18 ns after V_off at 10 mV/ns over eleven corners (a scratch ramp of the block alone on
+the working tree; 26 ns at sf_1v98_m40 and 36 ns at ss_cold before), and OUT stays below
+0.1 mV in that dip. Tried: RL halved with MNS doubled (23 ns, 9 uA), a wider MR (1 ns less).
 
 ## The model's ATEST limit read one sweep point at ff_cold
 Seen: `make model` stopped at ff_cold in `benches/model_wake.sp` ("indexing a scalar"): the
