@@ -11,7 +11,7 @@
 `define ZT_T0R_NS        0.5622       // fixed delay, OUT rising (ns)
 `define ZT_T0F_NS        0.63015      // fixed delay, OUT falling (ns)
 `define ZT_VTRIP_MV      0.0120051    // trip point, no mismatch (mV)
-`define ZT_SIGMA_OS_MV   1.85857      // offset sigma under mismatch (mV)
+`define ZT_SIGMA_OS_MV   1.85465      // offset sigma under mismatch (mV)
 `define ZT_VN_UVRMS      115.38       // input-referred noise, 1 kHz to 500 MHz (uV rms)
 `define ZT_TWAKE_NS      111.884      // wake-up from power-down (ns)
 `define ZT_ATEST_GAIN_DB 23.6181      // ATEST gain in gain test (dB)
