@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {zt_uvlo: supply qualifier with hysteresis and a delayed rise} -780 -860 0 0 0.5 0.5 {}
-T {VOK rises 110 to 360 ns after VDD passes V_on (about 1.40 V at tt) and falls at once below V_off, about 90 mV lower.} -780 -800 0 0 0.25 0.25 {}
+T {VOK rises 120 to 350 ns after VDD passes V_on (about 1.40 V at tt) and falls at once below V_off, about 90 mV lower.} -780 -800 0 0 0.25 0.25 {}
 T {The trip is the Vgs of MNS at the RL current against the divider tap X, so no reference voltage is needed.} -780 -782 0 0 0.25 0.25 {}
 T {In power-down (PDB low) MPS opens the divider, VOK is low and no static current flows.} -780 -764 0 0 0.25 0.25 {}
 T {MPI: 0.42/0.15 nf=1} -470 -590 0 0 0.25 0.25 {}

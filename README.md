@@ -4,7 +4,9 @@ A continuous-time comparator IP on SKY130 for the zero-current detector of a syn
 converter. It watches the converter's level-shifted current sense (common mode 0.9 to 1.2 V,
 behind 500 ohm) and raises OUT when the inductor current crosses zero, so that the controller
 turns the low-side switch off before the current reverses. A tester reaches its offset and gain
-through static test-mode pins. VDD 1.62 to 1.98 V, -40 to 125 C.
+through static test-mode pins. VDD 1.62 to 1.98 V, -40 to 125 C. A supply qualification
+(`zt_uvlo`) holds OUT low while VDD is below its threshold (1.30 to 1.49 V over the corners) and
+through a brown-out.
 
 Every block is in transistors (xschem leaf schematics, hand-written SPICE above them), and the
 preamp core `zt_preamp` is drawn (`layout/zt_preamp.tcl`, Magic with the kit's generators) and
@@ -24,10 +26,11 @@ area, the curves).
                                  │
  INP ─┐   zt_testmux             ▼
  INN ─┼─► input TGs ─► GP,GN ─► zt_preamp ─► O2P,O2N ─► zt_d2s ─► D ─► zt_outbuf ─► OUT
- TP  ─┤   (lvt TGs)             stage 1 ─ O1P,O1N ─ stage 2   (PD: D low)  (OUT = D·PDB·RDY)
- TN  ─┘                           ▲ VBN            ▲ VBN  │                 ▲ RDY
-                       zt_bias ───┴── VBN ─────────┴──────┤                 │
-                       (constant gm, start-up) ── RDY ────┼─────────────────┘
+ TP  ─┤   (lvt TGs)             stage 1 ─ O1P,O1N ─ stage 2   (PD: D low)  (OUT = D·PDB·RDY·VOK)
+ TN  ─┘                           ▲ VBN            ▲ VBN  │              ▲ RDY ▲ VOK  └─► NB
+                       zt_bias ───┴── VBN ─────────┴──────┤              │     │
+                       (constant gm, start-up) ── RDY ────┼──────────────┘     │
+                       zt_uvlo (V_on, V_off, delayed rise) ── VOK ─────────────┘
                          zt_testmux ATEST: 20 kohm, TG (AEN) ─► ATP, ATN
 ```
 
@@ -36,10 +39,23 @@ area, the curves).
 | `zt_bias` | `xschem/zt_bias.sch` | no | beta multiplier (Rb of `res_high_po`, so gm·Rd tracks), start-up from the RDY replica, RDY about 100 ns after the replica passes half its current, power-down of every branch |
 | `zt_preamp` | `xschem/zt_preamp.sch` | yes: `layout/zt_preamp.tcl` | two RC-degenerated stages: `nfet_01v8_lvt` pairs, `res_high_po` loads, split tails, a centre-tapped bridge 2Rs ‖ Cs/2 (two antiparallel MIM halves) with its tap bypassed, gate shunts to a bypassed mid node |
 | `zt_d2s` | `xschem/zt_d2s.sch` | no | current-mirror OTA, D rail to rail; power-down switch on the mirrors and a clamp on D |
-| `zt_outbuf` | `xschem/zt_outbuf.sch` | no | NAND3 and inverter: OUT = D·PDB·RDY |
+| `zt_outbuf` | `xschem/zt_outbuf.sch` | no | NAND4 and inverter: OUT = D·PDB·RDY·VOK; the NAND4's output is the port NB (for the hysteresis to come; nothing uses it yet) |
+| `zt_uvlo` | `xschem/zt_uvlo.sch` | no | supply qualification: VOK high once VDD passes V_on and has stayed above it for 120 to 350 ns, low at once below V_off; the threshold is MNS's Vgs at the current of a `res_high_po` load against a resistive tap of VDD, no reference; off in power-down |
 | `zt_testmux` | `xschem/zt_testmux.sch` | no | lvt input TGs (INP/INN or TP/TN), ATEST through 20 kohm and a TG |
 | `zt_ctrl` | `rtl/zt_ctrl.sv`; `spice/zt_ctrl.spice` generated from the flow's netlist by `flow/v2spice.tcl` | yes: OpenROAD flow `flow/run.sh` (sky130hd, 15 cells) | mode decode (PD, PDB, TSEL, TSELB, AEN, AENB from EN, TM1, TM0), combinational |
 | `zt_comp` | `spice/zt_comp.spice` | no (marked wire loads on GP, GN, O2P, O2N) | the top level |
+
+The leaf blocks' ports, in the order of their subcircuits:
+
+| block | ports |
+|---|---|
+| `zt_bias` | VDD VSS PD PDB VBN RDY |
+| `zt_preamp` | VDD VSS GP GN VBN O2P O2N |
+| `zt_d2s` | VDD VSS O2P O2N VBN PD D |
+| `zt_outbuf` | VDD VSS D PDB RDY VOK OUT NB (NB: the NAND4's output, high when OUT is low) |
+| `zt_uvlo` | VDD VSS PDB VOK |
+| `zt_testmux` | VDD VSS INP INN TP TN GP GN O2P O2N ATP ATN TSEL TSELB AEN AENB |
+| `zt_ctrl` | VDD VSS EN TM1 TM0 PD PDB TSEL TSELB AEN AENB |
 
 ## Results
 
@@ -82,121 +98,183 @@ The runs, all of 2026-12-24:
   `startup_out`), all six faults caught; in that clone `make typ` took 57 s (33 runs, none
   failed) and `make ate MODE=offset` 5 s (-0.1001 mV). Its figures equal S6's.
 
+The runs of 2026-12-25 (the supply qualification and the d2s mended at sf):
+
+- **M4**: `make model` on the working tree with the new circuits (zt_uvlo, the NAND4 output
+  buffer, the mended d2s): exit 0, the committed `model/params/` (now with zt_uvlo's thresholds).
+- **S9**: `.ci/run` on a clean clone of commit 4010b51 beside a copy of `../shared`, empty HOME:
+  11.6 min, `SIGNOFF FAIL`: the `chain` bench lost its answer at ss_hot and ff_hot ("Design
+  failures", "Bench faults met"). Every other row met and all seven faults caught.
+- **S10**: `.ci/run` on a clean clone of commit 41ebe9d beside a copy of `../shared`, empty
+  HOME: 11.4 min on 8 cores, **`SIGNOFF PASS`** (42 of 42 rows, the pending list empty), all
+  seven planted faults caught; **K4**: `make core` in it, `SIGNOFF PASS`.
+- **T2**: in S10's clone, `make typ` (58 s, 37 runs, none failed; it flagged the buffer's 1 nA
+  as a missing unit prefix, fixed in the next commit by `as_printed`) and `make ate
+  MODE=offset` (4 s, -0.0108 mV).
+- **C2**: `make corners` run whole on a clean clone of commit 3df64dc, the core extracted: 588
+  runs, 6 failed (the servo's operating point at fs, 1.98 V, -40 C), and OUT at 0.80 V in the
+  brown-out dip at sf, 1.98 V, -40 C ("Design failures"). Both were mended: CT in zt_uvlo, and
+  the servo benches' hold of zt_uvlo's delay node.
+- **M5**: `make model` on the working tree with CT: exit 0 in 5.5 min; the committed
+  `model/params/` (only TWAKE and the offset sigmas moved).
+- **S11**: `.ci/run` on a clean clone of commit 4933c9c beside a copy of `../shared`, empty
+  HOME: 10.8 min on 8 cores, **`SIGNOFF PASS`** (42 of 42 rows, the pending list empty), all
+  seven planted faults caught; **K5**: `make core` in it, `SIGNOFF PASS`. The tables below and
+  the datasheet are generated from S11 and K5.
+- **T3**: in S11's clone, `make typ` (53 s, 37 runs, none failed, no problem) and `make ate
+  MODE=offset` (5 s, -0.0108 mV).
+- **C3**: `make corners` run whole on a clean clone of commit 4933c9c, the core extracted
+  ("Corners beyond the sign-off" below).
+
 The sign-off prints every zt_comp row "on the schematic" because four analog blocks are still
 schematics; each deck's `cells.spice` holds "zt_preamp, extracted by Magic". Each figure is the
 worst over the three common modes 0.9, 1.05 and 1.2 V (Vcm in brackets where it matters).
 Corners: tt (1.8 V, 27 C), ss_hot and ss_cold (1.62 V, 125 and -40 C, resistors and capacitors
 high), ff_cold and ff_hot (1.98 V, -40 and 125 C, low). The noise figures of S1 and S2 were
-integrated to 446.7 MHz only (about 9% low); S4's and S6's cover 1 kHz to 500 MHz.
+integrated to 446.7 MHz only (about 9% low); later runs cover 1 kHz to 500 MHz. The tt column
+gives Vcm 1.05 V where a row has a common mode.
 
-| row (the specification's) | limit | schematic, worst (S1) | extracted core, tt (S6) | extracted core, worst (S6) | model, worst (S6) |
+| row (the specification's) | limit | schematic, worst (S1) | extracted core, tt (S11) | extracted core, worst (S11) | model, worst (S11) |
 |---|---|---|---|---|---|
-| propagation delay, 10 mV overdrive | at most 6 ns | 2.05 ns, ss_hot, 0.9 V | 1.94 ns | 2.25 ns, ss_hot, 0.9 V | 2.19 ns, ss_hot (Vcm 1.05 V) |
+| propagation delay, 10 mV overdrive | at most 6 ns | 2.05 ns, ss_hot, 0.9 V | 1.94 ns | 2.25 ns, ss_hot, 0.9 V | 2.17 ns, ss_hot (Vcm 1.05 V) |
 | preamp gain, 1 MHz | at least 20 dB | 23.59 dB, ss_cold, 0.9 V | 23.73 dB | 22.41 dB, ss_cold, 0.9 V | ATEST gain, a parameter |
-| preamp bandwidth | at least 250 MHz | 352.5 MHz, ss_hot, 1.05 V | 343.2 MHz | 306.2 MHz, ss_hot, 0.9 V | a pole of 0.31 to 0.39 ns |
+| preamp bandwidth | at least 250 MHz | 352.5 MHz, ss_hot, 1.05 V | 344.7 MHz | 307.6 MHz, ss_hot, 0.9 V | a pole of 0.34 to 0.37 ns |
 | input-referred noise, 1 kHz to 500 MHz (estimate) | at most 500 uV rms | 166.3 uV, ss_hot, 0.9 V (to 446.7 MHz) | 149.1 uV | 198.0 uV, ss_hot, 0.9 V | the parameter (1.05 V) |
-| offset sigma, 50 samples, tt | at most 3 mV | 1.81 mV | 2.00 mV (0.9 V) | (typical only) | 1.83 mV (M3, seed 7) |
+| offset sigma, 50 samples, tt | at most 3 mV | 1.81 mV | 2.00 mV (0.9 V) | (typical only) | 1.84 mV (M5, seed 7) |
 | real part at each preamp gate, 1 MHz to 5 GHz | at least 0 ohm | 5.91 ohm, ff_cold, 1.05 V | 8.73 ohm | 5.55 ohm, ff_cold, 1.05 V | not modelled |
-| supply current | at most 1100 uA | 843.0 uA (tt) | 825.5 uA | (typical only) | not modelled |
-| power-down current | at most 2 uA | 0.84 uA, ff_hot | (not run at tt) | 0.87 uA, ff_hot | not modelled |
-| model's 10 mV delay against the transistors | within 15% | not built | 3.35% | 3.51%, ss_cold | (this row) |
-| delay at 5 mV (stretch) | at most 6 ns | 2.26 ns, ss_hot, 0.9 V | 2.16 ns | 2.49 ns, ss_hot, 0.9 V | 2.45 ns, ss_hot (1.05 V) |
+| supply current | at most 1100 uA | 843.0 uA (tt) | 850.3 uA (1.2 V) | (typical only) | not modelled |
+| power-down current | at most 2 uA | 0.84 uA, ff_hot | (not run at tt) | 1.39 uA, ff_hot | not modelled |
+| model's 10 mV delay against the transistors | within 15% | not built | 2.99% | 4.21%, ss_cold | (this row) |
+| delay at 5 mV (stretch) | at most 6 ns | 2.26 ns, ss_hot, 0.9 V | 2.16 ns | 2.49 ns, ss_hot, 0.9 V | 2.42 ns, ss_hot (1.05 V) |
 | integrated noise (stretch) | at most 300 uV rms | 166.3 uV, ss_hot, 0.9 V (to 446.7 MHz) | 149.1 uV | 198.0 uV, ss_hot, 0.9 V | the parameter |
 
 The project's own rows:
 
-| row | limit | schematic, worst (S1) | extracted core, tt (S6) | extracted core, worst (S6) |
+| row | limit | schematic, worst (S1) | extracted core, tt (S11) | extracted core, worst (S11) |
 |---|---|---|---|---|
 | 10 mV delay at typical (the proof it works) | at most 6 ns | 1.80 ns (tt) | 1.94 ns | (typical only) |
-| 10 mV delay in observe mode, 2 pF on ATP/ATN | at most 6 ns | 2.37 ns, ss_hot, 0.9 V | 2.30 ns | 2.64 ns, ss_hot, 0.9 V |
+| 10 mV delay in observe mode, 2 pF on ATP/ATN | at most 6 ns | 2.37 ns, ss_hot, 0.9 V | 2.24 ns | 2.58 ns, ss_hot, 0.9 V |
 | offset sigma at ss_cold, 50 samples | at most 3 mV | (new row) | | 2.10 mV (0.9 V) |
 | offset sigma at ff_hot, 50 samples | at most 3 mV | (new row) | | 2.02 mV (0.9 V) |
-| trip point with no mismatch | -1 to 1 mV | -0.245 mV, ss_cold, 0.9 V | -0.113 mV | -0.286 mV, ss_cold, 0.9 V |
-| OUT during supply ramps and EN edges | at most 0.81 V | **0.913 V, ff_hot: missed** | 0.278 V | **0.917 V, ff_hot: missed, pending** |
+| trip point with no mismatch | -1 to 1 mV | -0.245 mV, ss_cold, 0.9 V | -0.043 mV | -0.286 mV, ss_cold, 0.9 V |
+| OUT during supply ramps, the brown-out dip and EN edges | at most 0.81 V | **0.913 V, ff_hot: missed** | 0.277 V | 0.337 V, ss_cold (0.251 V at ff_hot) |
 | trips right after every start | 1 | 1 at every corner | 1 | 1 at every corner |
-| start-up branch current when running | at most 1 uA | 0.0125 uA, ss_hot | 0.0024 uA | 0.0050 uA, ff_cold |
-| headroom, least Vds - Vdsat | at least 50 mV | 147.7 mV, ss_cold, 1.2 V | 290.8 mV | 132.1 mV, ss_cold, 1.2 V |
+| start-up branch current when running | at most 1 uA | 0.0125 uA, ss_hot | 0.0005 uA | 0.0049 uA, ss_cold |
+| zt_uvlo's rising threshold V_on | at most 1.58 V | (new row) | 1.407 V | 1.491 V, ss_cold (least 1.295 V, ff_hot) |
+| zt_uvlo's hysteresis V_on - V_off | 50 to 150 mV | (new row) | 89.6 mV | 86.7 mV (ff_cold) to 91.9 mV (ss_hot) |
+| zt_uvlo's own supply current | at most 10 uA, tt | (new row) | 5.00 uA | (typical only) |
+| V_off above the lowest working supply (P2-3) | at least 20 mV | (new row) | 457.7 mV | 245.1 mV, ff_hot, 1.2 V |
+| headroom, least Vds - Vdsat | at least 50 mV | 147.7 mV, ss_cold, 1.2 V | 312.5 mV | 162.3 mV, ss_hot, 0.9 V |
 | input TG on-resistance, 0.9 to 1.2 V | at most 250 ohm | 219.9 ohm, ss_cold | 75.5 ohm | 219.9 ohm, ss_cold |
-| output buffer's own current (crowbar) | at most 2 uA | 0.86 uA, ff_hot, 0.9 V | 0.10 uA | 0.82 uA, ff_hot, 1.2 V |
+| output buffer's own current (crowbar) | at most 2 uA | 0.86 uA, ff_hot, 0.9 V | 0.0013 uA | 0.88 uA, ff_hot, 1.2 V |
 | gate real part, gates driven in phase | at least 0 ohm | 13.10 ohm, ss_hot, 1.2 V | 23.14 ohm | 18.72 ohm, ss_hot, 1.2 V |
-| gate shunt margin (review FC-5) | at least 3 | (new row) | 6.41 | 4.17, ss_cold, 0.9 V |
-| at ff, 1.62 V, 125 C, low resistors: headroom / gain / bandwidth / 10 mV delay | 50 mV / 20 dB / 250 MHz / 6 ns | 177.8 mV / 23.87 dB / 373.3 MHz / 1.82 ns | | 179.1 mV / 23.21 dB / 339.9 MHz / 1.95 ns |
-| model's trip error on a 0.1 mV/ns ramp (second review, case 3) | within 15% | (new row) | 5.37% | 5.37%, tt |
-| model's own bench: every mode, wake-up, offset draws | 0 failures | (new row) | 0 of 24 | (no corners) |
+| gate shunt margin (review FC-5) | at least 3 | (new row) | 6.40 | 4.17, ss_cold, 0.9 V |
+| at ff, 1.62 V, 125 C, low resistors: headroom / gain / bandwidth / 10 mV delay | 50 mV / 20 dB / 250 MHz / 6 ns | 177.8 mV / 23.87 dB / 373.3 MHz / 1.82 ns | | 179.1 mV / 23.21 dB / 341.9 MHz / 1.91 ns |
+| model's trip error on a 0.1 mV/ns ramp (second review, case 3) | within 15% | (new row) | 4.89% | 4.89%, tt |
+| model's own bench: every mode, wake-up, offset draws, supply qualification | 0 failures | (new row) | 0 of 28 | (no corners) |
 | model's noise at 10 ps and 500 ps input updates (FC-7) | within 5% | (new row) | 0.008% | (no corners) |
 | zt_ctrl RTL bench, all 8 vectors / the gate netlist's | 0 failures | (new rows) | 0 / 0 | (no corners) |
 | zt_ctrl routed: setup / hold slack, slow and fast Liberty | at least 0 ns | (new rows) | 2.213 / 0.219 ns | (no corners) |
 | zt_ctrl: unconstrained outputs, router DRC, Magic DRC, LVS mismatches | 0 each | (new rows) | 0, 0, 0, 0 | (no corners) |
 
-What changed from S5 to S6 (this issue's CI work; no circuit changed):
+### The supply qualification (S11)
 
-- **The trip point.** `offset`, `tpd` and the model bench no longer sweep vd (61 coarse and 81 fine
-  DC points, most of which fell back on gmin stepping). A servo in the bench holds OUT at VDD/2
-  and one operating point gives the trip point ("Design failures", "DC sweeps fell back on gmin
-  stepping at every point"). No offset run of S6 falls back past its only operating point, and a
-  sample takes one DC point. The offset sigmas are those of S5 within 2 uV (2.00, 2.10 and
-  2.02 mV at tt, ss_cold and ff_hot, the same seeds, samples and common modes); the trip points
-  with no mismatch moved by at most 7 uV, the sweep's interpolation error.
-- **The transients** give TMAX: 20 ps in `tpd` and the model bench (their print step is 10 ps;
-  at 50 ps the falling delay read 6 ps short), 20 ns in `ipd`, 100 ps and 100 ns in the fit's
-  wake-up and the tester's ramp. `idd` and `startup` keep TMAX at their print step, because
-  longer steps moved their settled currents. Each saves only what it measures.
-- **The model bench's check** simulates the 10 mV steps and the 0.1 mV/ns ramp only
-  (`benches/model_check.sp`, 580 ns in place of 1300 ns); the fit's steps, ramps, ATEST and
-  wake-up stay in `make model`. With M2's parameters (`.ci/run` on a clean clone of commit
-  5f89548, which stopped on six ss_cold offset samples that the first servo did not converge)
-  `model_delay` read 4.57% at worst (4.57% in S5), but `model_ramp` 5.35% (6.79% in S5): the ramp
-  error is measured from the trip point, which the sweep put up to 7 uV off. Referred to S5's
-  trip points, that run's ramp errors equal S5's within 0.1 uV at all five corners. With M3's
-  parameters (S6) the two rows read 3.51% and 5.37% at worst.
-- **The model's fit** ran whole from a clean clone (M3, 5.5 minutes) and its parameters are
-  committed: every delay parameter within 6% of M2's, the trip points now the servo's
-  and the offset sigmas 1.81 to 1.87 mV (M2's 1.69 to 1.73 mV came from samples drawn before the
-  gate shunts were resized).
-- **A sixth planted fault** (review LR-8): `tests/faults/d2s_tail_one_unit.patch` draws the d2s
-  tail as one unit of the bias mirror (7.5/0.5) in place of 2.5. The transistors slow down and
-  `model_delay` fails at every corner (16.3% to 22.2% in S6). The faults that rerun the model
-  bench now take 4 minutes each in place of 28.
+`zt_uvlo` holds VOK low until VDD has passed V_on and stayed above it for its delay, and takes it
+low at once below V_off; VOK is the fourth input of the output NAND. We measure it at every
+corner:
+
+| corner | V_on | V_off | hysteresis | lowest working supply (chain_min_v), Vcm 0.9 / 1.05 / 1.2 V | zt_uvlo current | wake-up from EN |
+|---|---|---|---|---|---|---|
+| tt | 1.407 V | 1.318 V | 89.6 mV | 0.860 / 0.860 / 0.880 V | 5.00 uA | 179 ns |
+| ss_hot | 1.362 V | 1.270 V | 91.9 mV | 0.825 / 0.840 / 0.890 V | 3.69 uA | 331 ns |
+| ss_cold | 1.491 V | 1.399 V | 91.9 mV | 1.050 / 1.050 / 1.050 V | 4.14 uA | 343 ns |
+| ff_cold | 1.419 V | 1.332 V | 86.7 mV | 0.955 / 0.955 / 0.955 V | 6.57 uA | 112 ns |
+| ff_hot | 1.295 V | 1.205 V | 90.4 mV | 0.855 / 0.895 / 0.960 V | 5.91 uA | 109 ns |
+
+- The thresholds come from DC sweeps of VDD (bench `uvlo`, 1 mV steps, review P2-4), with the
+  hysteresis loop opened at OKB because the sign-off's ngspice mode solves every sweep point
+  afresh. V_on spreads 196 mV over the five corners (and falls about 0.8 mV/K at tt, from a
+  scratch sweep of the block at -40 and 125 C on the working tree); V_off always
+  sits 245 mV or more above the lowest supply at which the comparator still trips right at
+  +10 and -10 mV (bench `chain`), and above the 1.0 V of the brown-out dip, so a dip always
+  resets VOK.
+- VOK's rising delay (a slow charge of CZ) is 122 ns (ff_cold) to 346 ns (ss_cold) after VDD
+  comes back above V_on from a dip to 1.0 V (a scratch transient of the block alone on the
+  working tree). Once EN rises, the wake-up takes the slower of RDY and VOK: 343 ns at ss_cold
+  in S11, against 268 ns in a `startup` run of the tree before this work.
+- VOK falls 4 to 18 ns after VDD drops through V_off at 10 mV/ns, because CT keeps the divider's
+  tap at its ratio on a fast edge (26 to 36 ns without it, in the same scratch ramp).
+- The brown-out dip of the `startup` bench (VDD to 1.0 V for 2 us, 100 ns edges, vd at -10 mV)
+  keeps OUT below 0.5 mV at every corner (0.19 mV at ss_cold, 0.41 mV at ff_hot), and below
+  0.1 mV at sf, 1.98 V, -40 C in C3; the review's case (LR-6) had 1.22 V at ss_cold. With
+  VOK tied high (the planted fault `vok_not_gating`) OUT reaches 1.07 V in the dip at ss_cold
+  and 0.88 V in the slow ramp at ff_hot.
+- Power-down current at ff_hot is 1.39 uA (0.87 uA in S6): zt_uvlo leaks 0.35 uA there (`uvlo`
+  bench), and the mended d2s about 0.17 uA more (its `ipd` runs before and after the change).
+
+What changed from S8 to S11:
+
+- **The supply qualification** above, and `zt_outbuf` a NAND4 with its output NB brought out.
+  `startup_out`, pending since S1, is met at every corner, and the pending list is empty.
+- **The d2s at sf, 1.62 V, -40 C.** The kit's sf corner is fast NMOS and slow PMOS; the lvt PMOS
+  diodes' drop left the d2s pair 17.4 mV above saturation there. Wider, shorter PMOS mirrors and
+  a wider NMOS mirror give it 118.6 mV ("Design failures"). The least headroom at the sign-off's
+  corners is now stage 1's tail, 162.3 mV at ss_hot (132.1 mV on the d2s pair at ss_cold in S6),
+  and the trip point with no mismatch moved to -0.043 mV at tt (-0.113 mV).
+- **The servo benches** include `benches/servo_start.spice`: the old .nodeset and a bench source
+  that holds zt_uvlo's delay node at VDD, its settled value. Without it their operating points
+  failed once zt_uvlo was in the chain, because its hysteresis folds the source-stepping path
+  ("Design failures"); the hold changes no figure of S10.
+- **The model** holds OUT low below zt_uvlo's thresholds (`VON_V`, `VOFF_V`, fitted from the
+  `uvlo` bench); its parameters come from M5. `model_delay` is at most 4.21% and `model_ramp`
+  4.89%.
+- **A seventh planted fault**, `vok_not_gating`, ties the buffer's VOK input to VDD and must fail
+  `startup_out`; S11 caught it at ss_cold (1.07 V) and ff_hot.
 
 ### CI time
 
-Each bench's runs and their time, from the run folders of S5 (before), S6 (after) and S8 (the
-last commit), by
-`tclsh scripts/bench_time.tcl build/signoff/zt_comp`. A run's time is the span from its command
-file to its log's last write; a run uses one core, so the seconds of all runs are the bench's CPU
-time.
+Each bench's runs and their time, from the run folders of S5 (before the CI work), S6 (after it)
+and S11 (this issue), by `tclsh scripts/bench_time.tcl build/signoff/zt_comp`. A run's time is
+the span from its command file to its log's last write; a run uses one core, so the seconds of
+all runs are the bench's CPU time.
 
-| bench | runs | S5: seconds, all runs | S5: longest run, s | S6: seconds, all runs | S6: longest run, s | S8: seconds, all runs |
+| bench | runs (S11) | S5: seconds, all runs | S6: seconds, all runs | S11: seconds, all runs | S11: longest run, s | `minutes` |
 |---|---:|---:|---:|---:|---:|---:|
-| `offset` | 465 | 15,715 | 150 | 437 | 2 | 447 |
-| `model` | 5 | 1,752 | 454 | 252 | 56 | 248 |
-| `tpd` | 18 | 1,722 | 217 | 384 | 28 | 311 |
-| `startup` | 5 | 215 | 46 | 214 | 47 | 237 |
-| `idd` | 15 | 104 | 9 | 120 | 10 | 128 |
-| `model_modes` | 1 | 79 | 79 | 83 | 83 | 90 |
-| `logic_flow` | 1 | 61 | 61 | 65 | 65 | 67 |
-| `zin` | 15 | 46 | 7 | 70 | 11 | 58 |
-| `preamp_ac` | 18 | 27 | 2 | 26 | 3 | 25 |
-| `headroom` | 18 | 18 | 2 | 19 | 2 | 21 |
-| `noise` | 15 | 17 | 2 | 23 | 3 | 21 |
-| `ipd` | 1 | 6 | 6 | 2 | 2 | 2 |
-| `tg` | 5 | 3 | 1 | 1 | 1 | 3 |
-| `logic_rtl` | 1 | 0 | 0 | 0 | 0 | 0 |
-| all benches | | 19,765 | | 1,696 | | 1,658 |
+| `chain` | 15 | (new) | (new) | 574 | 103 | 5 |
+| `offset` | 465 | 15,715 | 437 | 408 | 3 | 2 |
+| `tpd` | 18 | 1,722 | 384 | 286 | 19 | 5 |
+| `model` | 5 | 1,752 | 252 | 249 | 53 | 5 |
+| `startup` | 5 | 215 | 214 | 243 | 52 | 4 |
+| `idd` | 15 | 104 | 120 | 102 | 8 | 2 |
+| `model_modes` | 1 | 79 | 83 | 78 | 78 | 5 |
+| `logic_flow` | 1 | 61 | 65 | 55 | 55 | 10 |
+| `zin` | 15 | 46 | 70 | 55 | 8 | 2 |
+| `uvlo` | 5 | (new) | (new) | 38 | 31 | 2 |
+| `preamp_ac` | 18 | 27 | 26 | 27 | 3 | 2 |
+| `headroom` | 18 | 18 | 19 | 18 | 2 | 2 |
+| `noise` | 15 | 17 | 23 | 18 | 3 | 2 |
+| `ipd` | 1 | 6 | 2 | 2 | 2 | 2 |
+| `tg` | 5 | 3 | 1 | 2 | 1 | 2 |
+| `logic_rtl` | 1 | 0 | 0 | 0 | 0 | 2 |
+| all benches | | 19,765 | 1,696 | 2,155 | | |
 
-| planted fault | bench it reruns | runs | S5: seconds, all runs | S6: seconds, all runs | S6: fault from patch to verdict, s | S8: seconds, all runs |
-|---|---|---:|---:|---:|---:|---:|
-| `model_param` | `model` | 5 | 2,986 | 451 | 253 | 473 |
-| `d2s_tail_one_unit` | `model` | 5 | (new) | 438 | 246 | 475 |
-| `no_startup` | `startup` | 5 | 309 | 353 | 198 | 389 |
-| `no_mid_bypass` | `zin` | 15 | 102 | 116 | 66 | 130 |
-| `v2spice_vnb` | `logic_flow` | 1 | 55 | 68 | 69 | 71 |
-| `ctrl_aen_mode` | `logic_rtl` | 1 | 0 | 0 | 1 | 0 |
+| planted fault | bench it reruns | runs | S6: seconds, all runs | S11: seconds, all runs | S11: from patch to verdict, s | S11: caught by |
+|---|---|---:|---:|---:|---:|---|
+| `vok_not_gating` | `startup` | 5 | (new) | 449 | 250 | `startup_out`, 1.07 V at ss_cold |
+| `d2s_tail_one_unit` | `model` | 5 | 438 | 444 | 247 | `model_delay`, 16.5% to 24.2% |
+| `model_param` | `model` | 5 | 451 | 433 | 239 | `model_delay`, 22.8% at tt |
+| `no_startup` | `startup` | 5 | 353 | 422 | 234 | `startup_ok`, 0 at every corner |
+| `no_mid_bypass` | `zin` | 15 | 116 | 108 | 59 | `gate_re`, -890 ohm at ss_cold |
+| `v2spice_vnb` | `logic_flow` | 1 | 68 | 59 | 59 | `logic_lvs`, 1 |
+| `ctrl_aen_mode` | `logic_rtl` | 1 | 0 | 0 | 0 | `logic_failures`, 2 |
 
-The whole `.ci/run`: 71 min in S5 (the sign-off's spec check 2,510 s, its faults 1,657 s, the rest
-about 90 s), 10.6 min in S6 (275 s, 255 s and about 110 s) and 10.6 min in S8 (276 s, 266 s,
-and `make core`'s own checks 14 s, from the two `report.json` files). The faults run side by side, so
-their wall time is the longest one's. Each bench gives `minutes`, its time-out a run.
+The whole `.ci/run`: 71 min in S5, 10.6 min in S6 and 10.8 min in S11 (the sign-off's spec check
+316 s, its faults 251 s, the rest about 80 s, from `report.json` and the CI log). The faults run
+side by side, so their wall time is the longest one's. Each bench gives `minutes`, its time-out a
+run. The new benches are short: `uvlo` takes 1 to 2 s a corner and 31 s at ff_cold (DC sweeps
+of the block alone, which fall back on gmin stepping there), and `chain` 20 to 103 s a run,
+because every point of a whole-comparator DC sweep is a full operating-point search under the
+sign-off's ngspice mode. No transient is longer than the existing 10 us ramps (review P2-4).
 
 What changed from S2 to S4, read from S4's decks and logs:
 
@@ -229,31 +307,36 @@ What changed from S2 to S4, read from S4's decks and logs:
 The drawn core alone (K2, and K3 the same): `core_bw` at least 694.9 MHz (ss_hot, 0.9 V; locked limit 250 MHz),
 area 27,506 um2 (`zt_preamp.area_um2`), 871 fF of wiring.
 
-### Corners beyond the sign-off (`make corners`, run C1 of 2026-12-24)
+### Corners beyond the sign-off (`make corners`, run C3 of 2026-12-25)
 
-`make corners` ran whole once (504 runs at 21 corners, 0 failed, schematics of the first cut with
-marked wire loads, before the core was drawn). Its worst figures at the corners the sign-off does
-not run:
+`make corners` ran whole once on a clean clone of commit 4933c9c: 588 runs at 21 corners, none
+failed, the core extracted, in 11.7 min on 8 cores. Its worst figures at the corners the
+sign-off does not run (in this kit, sf is fast NMOS with slow PMOS, and fs the reverse):
 
-| figure | sf (slow N, fast P) | fs (fast N, slow P) | ff at 1.62 V |
+| figure | sf | fs | ff at 1.62 V |
 |---|---|---|---|
-| 10 mV delay | 1.92 ns, 1.62 V 125 C | 1.95 ns, 1.62 V 125 C | 1.82 ns, 125 C |
-| 5 mV delay | 2.17 ns | 2.20 ns | 2.11 ns |
-| 10 mV delay, observe mode | 2.29 ns | 2.30 ns | 2.23 ns |
-| preamp gain | 22.99 dB, 1.62 V -40 C | 23.93 dB, 1.62 V -40 C | 23.29 dB, -40 C |
-| preamp bandwidth | 365.4 MHz, 1.62 V 125 C | 358.8 MHz, 1.62 V 125 C | 373.3 MHz, 125 C |
-| noise | 159.7 uV | 157.0 uV | 149.7 uV |
-| gate real part | 6.30 ohm, 1.98 V 125 C | 6.45 ohm, 1.98 V 125 C | 8.06 ohm, -40 C |
-| supply current | 1033 uA, 1.98 V 125 C | **1107 uA**, 1.98 V 125 C | **1169 uA**, 125 C |
-| power-down current | 0.13 uA | 0.56 uA | 0.54 uA |
-| OUT during supply ramps | **0.903 V**, 125 C | **0.934 V**, 125 C | **0.913 V**, 125 C |
-| headroom | **20.3 mV**, 1.62 V -40 C | 131.6 mV | 177.8 mV |
+| 10 mV delay | 2.07 ns, 1.62 V 125 C | 2.07 ns, 1.62 V 125 C | 1.91 ns, 125 C |
+| 5 mV delay | 2.32 ns | 2.33 ns | 2.18 ns |
+| 10 mV delay, observe mode | 2.43 ns | 2.46 ns | 2.32 ns |
+| preamp gain | 22.23 dB, 1.62 V -40 C | 22.77 dB, 1.62 V -40 C | 22.48 dB, -40 C |
+| preamp bandwidth | 327.7 MHz, 1.62 V 125 C | 317.9 MHz, 1.62 V 125 C | 341.9 MHz, 125 C |
+| noise | 188.8 uV | 187.3 uV | 178.0 uV |
+| gate real part | 5.81 ohm, 1.98 V 125 C | 5.96 ohm, 1.98 V 125 C | 7.51 ohm, -40 C |
+| supply current | 1060 uA, 1.98 V 125 C | **1120 uA**, 1.98 V 125 C | **1201 uA**, 125 C |
+| power-down current | 0.16 uA | 0.94 uA | 0.91 uA |
+| trip point with no mismatch | -0.360 mV, 1.62 V -40 C | -0.170 mV | -0.236 mV |
+| OUT during ramps, the dip and EN edges | 0.328 V, 1.62 V -40 C | 0.358 V, 1.98 V 125 C | 0.295 V, -40 C |
+| headroom | 118.6 mV, 1.62 V -40 C | 132.2 mV, 1.98 V 125 C | 179.1 mV, 125 C |
 | input TG on-resistance | 183.5 ohm | 96.5 ohm | 85.3 ohm |
+| zt_uvlo: V_on / hysteresis | 1.422 V / 85.1 mV, -40 C | 1.481 V / 91.9 mV, -40 C | 1.419 V / 86.7 mV, -40 C |
+| V_off above the lowest working supply | 196.6 mV, 1.62 V -40 C, 1.2 V (chain_min_v 1.14 V) | 280.4 mV | 245.1 mV |
 
-Bold: beyond a limit or a project bound there. Supply current is a row of the specification at
-typical only, and headroom and OUT during ramps are project rows, so none goes on the pending
-list as a row of its own; each has its note with its cause in "Design failures" (OUT during
-ramps is the pending `startup_out` case at every hot corner).
+Bold: beyond the specification's limit, which holds at typical only (supply current, a
+constant-gm bias at 125 C with fast devices; "Design failures"). Every project bound holds at
+every corner: the d2s headroom at sf, 1.62 V, -40 C is 118.6 mV (20.3 mV in C1), OUT stays
+below 0.36 V everywhere (0.93 V in C1, the slow ramp at 125 C), and the lowest V_off margin,
+196.6 mV, is at sf, 1.62 V, -40 C, where the chain needs 1.14 V. The earlier sweep C1 (first
+cut, schematics, 2026-12-24) is in "Design failures".
 
 What is not met or not built stands in `signoff/pending`, with its reason; CI prints it.
 
@@ -269,25 +352,25 @@ On a fresh machine of this kind (Debian with the EDA tools, the kit under `PDK_R
 time, gnuplot) and checks the rest (xschem, ngspice, Magic, Icarus Verilog, Yosys, OpenROAD and
 its flow scripts under `FLOW_HOME`, netgen, `signoff`). CI (`.ci/run`) runs the second command on a clean clone with an empty HOME.
 
-On a clean clone of commit 84620a3 with an empty HOME and 8 cores, the first command took 1.0 min
-(run T1: 33 runs, none failed) and the second, inside `.ci/run`, 10.6 min (run S6). `make typ`
-prints each bench's figures under that bench, with units; its first two tables in T1:
+On a clean clone of commit 4933c9c with an empty HOME and 8 cores, the first command took
+53 s (run T3: 37 runs, none failed) and the second, inside `.ci/run`, 10.8 min (run S11).
+`make typ` prints each bench's figures under that bench, with units; its first two tables in
+T2 (S10's clone; T3 printed the same):
 
 ```
 tpd
   run                   td10_ns  td5_ns  td10_obs_ns  trip_mv
                         ns       ns      ns           mV
-  tt vcm=0.9            1.9165   2.1325  2.27         -0.1129
-  tt vcm=0.9 vdd=1.62   2.0269   2.267   2.4081       -0.21895
-  tt vcm=1.05           1.9412   2.1643  2.2962       -0.11107
-  tt vcm=1.05 vdd=1.62  2.0198   2.2564  2.3836       -0.2138
-  tt vcm=1.2            1.9373   2.1563  2.28         -0.10926
-  tt vcm=1.2 vdd=1.62   2.0038   2.2353  2.3518       -0.20983
+  tt vcm=0.9            1.9172   2.13    2.2104       -0.043914
+  tt vcm=0.9 vdd=1.62   2.0365   2.2734  2.3554       -0.18069
+  tt vcm=1.05           1.9422   2.1614  2.2369       -0.043205
+  tt vcm=1.05 vdd=1.62  2.0296   2.2638  2.3322       -0.17644
+  tt vcm=1.2            1.938    2.1535  2.2214       -0.042506
+  tt vcm=1.2 vdd=1.62   2.0139   2.2428  2.2997       -0.17317
 
 preamp_ac
   run                   gain_db  bw_mhz  peak_db  fin_mhz
                         dB       MHz     dB       MHz
-  tt vcm=0.9            23.587   350.57  1e-05    410.86
   ...
 ```
 
@@ -298,16 +381,16 @@ preamp_ac
 | `make netlist` | the leaf netlists from the xschem schematics, into `build/netlist/` |
 | `make build/gds/zt_preamp.gds` | the drawn core: runs `layout/zt_preamp.tcl` in Magic (in `build/gds/run/`), which places the kit's device generators and wires them; every target that simulates needs it and builds it first |
 | `make typ` | every bench at tt (mismatch off), then each bench's figures as a table of its own (`scripts/results.tcl`) |
-| `make corners` | the designers' sweep, `signoff/corners.toml`: tt, ss, ff, sf, fs at 1.62 and 1.98 V, -40 and 125 C, as a table (not a sign-off); the core extracted, as in the sign-off (run C1 predates that) |
+| `make corners` | the designers' sweep, `signoff/corners.toml`: tt, ss, ff, sf, fs at 1.62 and 1.98 V, -40 and 125 C, as a table (not a sign-off); the core extracted, as in the sign-off (run C2) |
 | `make pictures` | the two PNGs in `doc/` (generated): the `zt_preamp` sheet printed by xschem under Xvfb, the drawn core by `scripts/layout_png.py` in KLayout; needs `xvfb-run` and ImageMagick's `convert`, which CI does not install |
 | `make mc SEED=7` | offset under mismatch from that seed (SAMPLES=50): each sample and their sigma |
 | `make ate MODE=offset` | the tester's offset ramp in offset-test mode; prints the trip point |
 | `make ate MODE=gain` | the tester's gain read-out in gain-test mode; prints the gain |
 | `make core` | the drawn core and its own sign-off, `signoff run signoff/zt_preamp.toml`: DRC with the kit's KLayout deck and Magic's full rules, netgen LVS against `build/netlist/zt_preamp.spice`, C-only extraction, and the row `core_bw` (bench `core_ac`) at the five corners |
-| `make model` | the model's fit: `signoff sim signoff/model_fit.toml` at the five corners (the transistors' steps at 2, 5, 20 and 50 mV, ramps at 1 and 0.05 mV/ns, ATEST, wake-up; the noise bench; 50 offset samples from SEED), `model/fit.tcl` rewrites `model/params/CORNER.svh` (generated), then the check at tt prints `err10_pct` and `ramp_err_pct` (see `model/README.md`). Run M3: 5.5 min from a clean clone; it printed 3.35% and 5.37% |
+| `make model` | the model's fit: `signoff sim signoff/model_fit.toml` at the five corners (the transistors' steps at 2, 5, 20 and 50 mV, ramps at 1 and 0.05 mV/ns, ATEST, wake-up; the noise bench; the `uvlo` bench; 50 offset samples from SEED), `model/fit.tcl` rewrites `model/params/CORNER.svh` (generated), then the check at tt prints `err10_pct` and `ramp_err_pct` (see `model/README.md`). Run M4, on the working tree: it printed 3.19% and 4.69% |
 | `make logic-check` | the logic: the exhaustive bench on `rtl/zt_ctrl.sv` (Icarus), then the OpenROAD flow in `build/flow` (`flow/run.sh`: timing at the slow and fast Liberty against a 10 ns virtual clock, the router's and Magic's DRC, Magic extraction and netgen LVS, the bench on the gate netlist) and `build/flow/zt_ctrl.spice` |
 | `make logic` | the same, and rewrites `spice/zt_ctrl.spice` (generated) |
-| `make datasheet RUN_NAME=S6 CORE_NAME=K3` | `doc/datasheet.md` and its plots (generated) by `scripts/datasheet.tcl` from a sign-off run's folder (`RUN`, default `build/signoff/zt_comp`) and the core's (`CORE_RUN`); fails on any missing row, figure or curve |
+| `make datasheet RUN_NAME=S11 CORE_NAME=K5` | `doc/datasheet.md` and its plots (generated) by `scripts/datasheet.tcl` from a sign-off run's folder (`RUN`, default `build/signoff/zt_comp`) and the core's (`CORE_RUN`); fails on any missing row, figure or curve |
 | `make test` | what CI runs: `tclsh tests/all.tcl`, `make core`, `make logic-check`, `signoff run signoff/zt_comp.toml`, then the datasheet's generator on that run into `build/datasheet` |
 
 A bad `MODE` or `SEED` stops with a one-line error naming what is allowed. On the first cut
@@ -317,7 +400,8 @@ each common mode (mean 0.12 mV); `make ate` at tt gave a trip point of -0.099 mV
 (a clean clone with an empty HOME, 2026-12-24): `make mc SEED=7` gave 1.70 to 1.71 mV over the
 three common modes (mean -0.55 mV), `make ate` -0.100 mV (`MODE=offset`; -0.1001 mV in T1, in
 4 s) and 24.21 dB
-(`MODE=gain`; 24.37 dB at O2 itself), and `make typ` 33 runs with none failed.
+(`MODE=gain`; 24.37 dB at O2 itself), and `make typ` 33 runs with none failed. With zt_uvlo and
+the mended d2s (T3), `make ate MODE=offset` gave -0.0108 mV in 5 s.
 
 ## Sign-off
 
@@ -333,7 +417,8 @@ pending list; CI accepts it and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 - `doc/review.md`: the project's review table (findings DR-1 to DR-7, the second review's cases,
   FC-1 to FC-8 of the review of the first cut, PL-1 to PL-7 of the plan of the drawn core and
-  the model, and LR-1 to LR-8 of the review of the landed IP), each with the bench, row or planted
+  the model, LR-1 to LR-8 of the review of the landed IP, P2-1 to P2-5 of the plan beyond the
+  specification and CL-1, CL-2 of the CI issue's landing), each with the bench, row or planted
   fault that shows it and its latest result.
 - `doc/failures.md`: design failures met, with their cause and fix.
 - `doc/zt_preamp_sch.png`, `doc/zt_preamp_layout.png`: the `zt_preamp` sheet and the drawn

@@ -93,11 +93,11 @@ drive D: D sits mid-rail and the NAND3 reads it as high. RDY's threshold current
 Attempt 3: a 2 uA sink on D from VBN. OUT still reached 0.900 V; removed.
 Attempt 4 (kept): a supply qualification, `zt_uvlo`. Its VOK is the fourth input of the output
 NAND and is low until VDD passes V_on (1.30 to 1.49 V over the five corners, from the `uvlo`
-bench's DC sweeps) and has stayed above it for 110 to 360 ns, so D has settled before OUT is
+bench's DC sweeps) and has stayed above it for 120 to 350 ns, so D has settled before OUT is
 released. The threshold is the gate-source voltage of MNS at the current of RL against a
 resistive tap of VDD (no reference exists on the IP). With it the highest OUT in the `startup`
 bench is 0.25 V at ff_hot and at most 0.34 V (ss_cold) anywhere (`signoff sim ... startup` on
-the working tree, 2026-12-25; S9 in the README). The 0.34 V is the 100 ns ramp below 0.7 V,
+the working tree, 2026-12-25, and S11 in the README). The 0.34 V is the 100 ns ramp below 0.7 V,
 where no gate is on yet; it was there before (0.336 V).
 
 ## OUT rose after a brown-out dip at ss_cold (review LR-6)
@@ -108,7 +108,7 @@ d2s cannot hold D low (0.77 V); on the way up D settles only near VDD = 1.13 V, 
 passed it through.
 Fix: VOK falls once VDD drops below V_off (1.40 V at ss_cold) and rises only after VDD has been
 back above V_on for its delay, long after D has settled. The dip is now a case of the
-`startup` bench at every corner: OUT stays below 0.1 mV through it at ss_cold.
+`startup` bench at every corner: OUT stays below 0.2 mV through it at ss_cold (S11).
 
 ## A DC sweep does not follow a hysteresis loop here
 Seen: the first `uvlo` bench read V_off 91 mV above V_on at tt, and its points jumped between

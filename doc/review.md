@@ -3,19 +3,20 @@
 The findings of "zinc-trip: design review of the architecture" (DR-1 to DR-7), of the second
 review of the plan (cases 1 to 3), of the review of the first cut (FC-1 to FC-8), of the review
 of the plan for the drawn core and the model (PL-1 to PL-7), of the review of the landed IP (LR-1
-to LR-8) and of the review of the plan beyond the specification (P2-1 to P2-5), each with what
-shows it in this project and its latest result. Runs, all of 2026-12-24 and named as in the README
-("Results"): S1 the first cut's sign-off (schematics), S2 the sign-off with the core extracted
+to LR-8) of the review of the plan beyond the specification (P2-1 to P2-5) and of the review of the CI
+issue's landing (CL-1, CL-2), each with what
+shows it in this project and its latest result. Runs, named as in the README ("Results"), of
+2026-12-24: S1 the first cut's sign-off (schematics), S2 the sign-off with the core extracted
 (in CI on a clean clone of commit 2030ae3), K1 `make core` in that CI run, C1 `make corners`,
 D1, M1, M2, S3 and S4 (the sign-off with the model, the logic flow and the resized shunts), S5
 (CI on a clean clone of commit 42ec639), M3 (`make model` on a clean clone), S6 (CI on a clean
-clone of commit 84620a3, with its `make core` K3) and T1 (`make typ` on a clean clone). The DR rows and the second review's cases give S1's figures where they say
+clone of commit 84620a3, with its `make core` K3), T1 (`make typ` on a clean clone), and of 2026-12-25 M5 (`make model` with CT), S11 (CI on a clean clone of commit 4933c9c, `SIGNOFF PASS`, with its `make core` K5) and C3 (`make corners` on a clean clone of that commit). The DR rows and the second review's cases give S1's figures where they say
 "met", unless a line names another run; S2's are in the README beside them.
 
 | finding | shown by | latest result |
 |---|---|---|
 | DR-1 the d2s output cannot drive the buffer | `idd` bench, row `buffer_crowbar` (idd.ibuf_ua at most 2 uA) at every corner; `tpd` rows at ff_cold and ff_hot | met: buffer current at most 0.86 uA (ff_hot, leakage); 10 mV delay 1.58 to 1.71 ns at ff_cold and ff_hot |
-| DR-2 OUT can rise while the comparator wakes or sleeps | `startup` bench: rows `startup_out` (at most 0.81 V), `startup_ok`, `startup_current`; planted fault `tests/faults/no_startup.patch` must fail `startup_ok` | `startup_ok` met at every corner; start-up current at most 0.0125 uA; the fault is caught; **`startup_out` missed at ff_hot: 0.913 V during a 10 us supply ramp with EN tied to VDD (pending)**, at most 0.336 V elsewhere |
+| DR-2 OUT can rise while the comparator wakes or sleeps | `startup` bench: rows `startup_out` (at most 0.81 V), `startup_ok`, `startup_current`; planted fault `tests/faults/no_startup.patch` must fail `startup_ok` | `startup_ok` met at every corner; start-up current at most 0.0125 uA; the fault is caught; `startup_out` missed at ff_hot in S1 to S8 (0.913 V during a 10 us supply ramp with EN tied to VDD), met since zt_uvlo gates OUT (S11): at most 0.337 V (ss_cold), 0.251 V at ff_hot |
 | DR-3 the input TGs nearly turn off mid-range | `tg` bench, row `tg_ron` (at most 250 ohm) at every corner; every locked row at Vcm 1.05 V | met: 219.9 ohm at ss_cold; locked rows met at 1.05 V |
 | DR-4 headroom checked at the wrong corner | `headroom` bench, row `headroom` (at least 50 mV) at every corner and Vcm; gain, bandwidth and delay rows at ss_hot and ss_cold | met: least 147.7 mV (ss_cold, 1.2 V); gain at least 23.59 dB, bandwidth at least 352.5 MHz, delay at most 2.05 ns |
 | DR-5 stage-1 gain-bandwidth at the budgeted current | locked rows `preamp_gain`, `preamp_bw`, `delay_10mv` at ss_hot (on the extracted core since S2); `preamp_ac` prints the input-pole frequency (fin_mhz) | met on schematics: 24.3 dB, 352.5 MHz, 2.05 ns at ss_hot; the input pole is at 365 MHz there (the TGs sized for DR-3 dominate it). Extracted core (S2): 23.19 dB (ss_cold), 294.5 MHz and 2.30 ns at ss_hot, input pole 342.4 MHz |
@@ -47,9 +48,11 @@ clone of commit 84620a3, with its `make core` K3) and T1 (`make typ` on a clean 
 | LR-7 `make typ` printed one table of 33 runs by 23 columns | `scripts/results.tcl` prints each bench's figures under that bench, headed with their units; `tests/results.test` | T1: 10 small tables, one a bench, 33 runs, none failed (the first two in the README, "Set-up and the two commands") |
 | LR-8 one planted fault in a circuit | `tests/faults/d2s_tail_one_unit.patch`: the d2s tail drawn as one unit of the bias mirror in place of 2.5; must fail `model_delay` because the committed model no longer agrees with the slower transistors | caught (S6): `model_delay` 16.3% to 22.2% over the five corners |
 | CI time (review of the landed IP): the offset sweeps took two thirds of CI | the trip point from one servo operating point in `offset`, `tpd` and the model bench; TMAX and saved nodes in the transients; the model bench's check on its judged points only; `minutes` on every bench; `scripts/bench_time.tcl` | S5 71 min, S6 10.6 min on 8 cores, the same verdict; no offset run of S6 falls back on gmin stepping past its only operating point; the README's "CI time" table gives each bench before and after |
-| LR-6 OUT rises to 1.22 V at ss_cold after a dip of VDD to 1.0 V | not built yet: `zt_uvlo` and the brown-out case of the `startup` bench come with the supply qualification (the next issue) | open; the related row `startup_out` stands in `signoff/pending` |
+| LR-6 OUT rises to 1.22 V at ss_cold after a dip of VDD to 1.0 V | `zt_uvlo`: VOK, the fourth input of the output NAND, falls below V_off and rises only after VDD has stayed above V_on for its delay; the `startup` bench's brown-out dip (VDD to 1.0 V for 2 us, 100 ns edges, vd at -10 mV) at every corner, row `startup_out`; planted fault `tests/faults/vok_not_gating.patch` must fail it | met (S11): OUT at most 0.41 mV through the dip at every corner (0.19 mV at ss_cold) and below 0.1 mV at sf, 1.98 V, -40 C (C3; 0.80 V in C2 before CT, "Design failures"); the fault is caught at 1.07 V in the dip at ss_cold |
 | P2-1 enabling the OC channel by its tails' gates stops the ZCD | not built yet: the ENOC row of `zt_dual` and its planted fault come with the overcurrent twin | open (no OC channel exists) |
 | P2-2 OCOUT low while not ready reports "no overcurrent" | not built yet: the start-up row of `zt_dual` | open (no OC channel exists) |
-| P2-3 VOK may stay high below the lowest working supply | not built yet: row `uvlo_margin_mv` with `zt_uvlo` | open |
-| P2-4 a 1 ms transient ramp would break the CI budget | every bench states `minutes` and gives TMAX (this issue); the UVLO thresholds will come from DC sweeps of VDD | S6: no transient longer than the existing 10 us ramps; CI 10.6 min |
+| P2-3 VOK may stay high below the lowest working supply | bench `chain`: the lowest VDD at which the whole comparator still trips right at +10 and -10 mV (a copy of the output buffer with VOK held high), against V_off; row `uvlo_margin_mv` (at least 20 mV) at every corner and Vcm; row `uvlo_hys_mv` bounds the hysteresis to 150 mV | met (S11): margin at least 245.1 mV (ff_hot, 1.2 V), chain_min_v at most 1.05 V (ss_cold), V_off 1.205 to 1.399 V, hysteresis 86.7 to 91.9 mV |
+| P2-4 a 1 ms transient ramp would break the CI budget | zt_uvlo's thresholds and chain_min_v from DC sweeps of VDD (benches `uvlo` and `chain`); no transient longer than the 10 us ramps; every bench states `minutes` and gives TMAX; the new benches' times in the README ("CI time") | met (S11): `uvlo` 38 s and `chain` 574 s of CPU over all runs, longest run 103 s; CI 10.8 min on 8 cores |
 | P2-5 hysteresis steered from D chatters | not built yet: the chatter row and its planted fault come with the programmable hysteresis | open |
+| CL-1 outside the input range OUT is undefined | not built yet: the datasheet's statement of the input range and a defined state come with the later work on more blocks drawn | open |
+| CL-2 the d2s remembers its past for more than 10 ns | not built yet: comes with the faster d2s; the `tpd` bench starts settled, the converter's case | open; this issue changed the d2s's mirrors for headroom at sf only, and the memory was not measured again |
