@@ -69,9 +69,9 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 -80 0 1 {name=M1 W=8 L=0.3 nf=2 mult=1 ad
 C {devices/lab_pin.sym} 700 -80 0 1 {name=l1 sig_type=std_logic lab=O2P}
 C {devices/lab_pin.sym} 580 -80 0 0 {name=l2 sig_type=std_logic lab=VSS}
 T {M1: 8/0.3 nf=2} 720 -170 0 0 0.25 0.25 {}
-T {input pair, 25 uA each: lvt keeps
-T up for the tail when O2 is low (hot);
-2.4 um2 for offset} 720 -150 0 0 0.2 0.2 {}
+T {input pair, 25 uA each, lvt so that T
+stays up for the tail when O2 is low
+(hot), 2.4 um2 for offset} 720 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 -80 0 0 {name=M2 W=8 L=0.3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 260 -80 0 0 {name=l3 sig_type=std_logic lab=O2N}
 C {devices/lab_pin.sym} 380 -80 0 1 {name=l4 sig_type=std_logic lab=VSS}
@@ -85,9 +85,9 @@ T {tail, 50 uA (2.5 units)} 590 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -260 0 1 {name=M3 W=8 L=0.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 -260 0 0 {name=l7 sig_type=std_logic lab=VDD}
 T {M3: 8/0.4 nf=2} 690 -330 0 0 0.25 0.25 {}
-T {diode load: O2P, O2N see the same low,
-Miller-free load. 8/0.4: |Vgs| 0.76 V at sf,
--40 C (slow PMOS), pair 119 mV above Vdsat} 690 -310 0 0 0.2 0.2 {}
+T {diode load, the same low Miller-free
+load on O2P and O2N. Short and wide for
+|Vgs| 0.76 V at sf, -40 C (slow PMOS)} 690 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -260 0 0 {name=M4 W=8 L=0.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 -260 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {M4: 8/0.4 nf=2} 380 -215 0 0 0.25 0.25 {}
@@ -109,10 +109,10 @@ T {NMOS mirror diode, 50 uA} -330 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 180 0 0 {name=M8 W=6 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 180 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {M8: 6/0.5 nf=2} 1010 80 0 0 0.25 0.25 {}
-T {NMOS mirror: sinks up to 50 uA
-from D; D swings rail to rail.
-6 um, not 3: in a slow VDD ramp D
-rises less against the L 0.4 PMOS} 1010 100 0 0 0.2 0.2 {}
+T {NMOS mirror, sinks up to 50 uA
+from D, D rail to rail. 6 um holds D
+low against the short PMOS mirror
+while the supply ramps} 1010 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 -410 0 0 {name=MPS W=20 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -410 0 1 {name=l13 sig_type=std_logic lab=VDD}
 T {MPS: 20/0.15 nf=4} 600 -450 0 0 0.25 0.25 {}
