@@ -125,6 +125,10 @@ The runs of 2026-12-25 (the supply qualification and the d2s mended at sf):
   MODE=offset` (5 s, -0.0108 mV).
 - **C3**: `make corners` run whole on a clean clone of commit 4933c9c, the core extracted
   ("Corners beyond the sign-off" below).
+- **S13**: `.ci/run` on a clean clone of commit 3a032a7 (the last: docs and schematic labels
+  since S11) beside a copy of `../shared`, empty HOME: 11.8 min on 8 cores, `SIGNOFF PASS`, all
+  seven faults caught; in that clone `make typ` took 58 s (37 runs, none failed) and `make ate
+  MODE=offset` 4 s (-0.0108 mV).
 
 The sign-off prints every zt_comp row "on the schematic" because four analog blocks are still
 schematics; each deck's `cells.spice` holds "zt_preamp, extracted by Magic". Each figure is the
@@ -238,25 +242,25 @@ and S11 (this issue), by `tclsh scripts/bench_time.tcl build/signoff/zt_comp`. A
 the span from its command file to its log's last write; a run uses one core, so the seconds of
 all runs are the bench's CPU time.
 
-| bench | runs (S11) | S5: seconds, all runs | S6: seconds, all runs | S11: seconds, all runs | S11: longest run, s | `minutes` |
-|---|---:|---:|---:|---:|---:|---:|
-| `chain` | 15 | (new) | (new) | 574 | 103 | 5 |
-| `offset` | 465 | 15,715 | 437 | 408 | 3 | 2 |
-| `tpd` | 18 | 1,722 | 384 | 286 | 19 | 5 |
-| `model` | 5 | 1,752 | 252 | 249 | 53 | 5 |
-| `startup` | 5 | 215 | 214 | 243 | 52 | 4 |
-| `idd` | 15 | 104 | 120 | 102 | 8 | 2 |
-| `model_modes` | 1 | 79 | 83 | 78 | 78 | 5 |
-| `logic_flow` | 1 | 61 | 65 | 55 | 55 | 10 |
-| `zin` | 15 | 46 | 70 | 55 | 8 | 2 |
-| `uvlo` | 5 | (new) | (new) | 38 | 31 | 2 |
-| `preamp_ac` | 18 | 27 | 26 | 27 | 3 | 2 |
-| `headroom` | 18 | 18 | 19 | 18 | 2 | 2 |
-| `noise` | 15 | 17 | 23 | 18 | 3 | 2 |
-| `ipd` | 1 | 6 | 2 | 2 | 2 | 2 |
-| `tg` | 5 | 3 | 1 | 2 | 1 | 2 |
-| `logic_rtl` | 1 | 0 | 0 | 0 | 0 | 2 |
-| all benches | | 19,765 | 1,696 | 2,155 | | |
+| bench | runs (S11) | S5: seconds, all runs | S6: seconds, all runs | S11: seconds, all runs | S11: longest run, s | S13: seconds, all runs | `minutes` |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| `chain` | 15 | (new) | (new) | 574 | 103 | 659 | 5 |
+| `offset` | 465 | 15,715 | 437 | 408 | 3 | 476 | 2 |
+| `tpd` | 18 | 1,722 | 384 | 286 | 19 | 343 | 5 |
+| `model` | 5 | 1,752 | 252 | 249 | 53 | 276 | 5 |
+| `startup` | 5 | 215 | 214 | 243 | 52 | 286 | 4 |
+| `idd` | 15 | 104 | 120 | 102 | 8 | 125 | 2 |
+| `model_modes` | 1 | 79 | 83 | 78 | 78 | 84 | 5 |
+| `logic_flow` | 1 | 61 | 65 | 55 | 55 | 64 | 10 |
+| `zin` | 15 | 46 | 70 | 55 | 8 | 62 | 2 |
+| `uvlo` | 5 | (new) | (new) | 38 | 31 | 42 | 2 |
+| `preamp_ac` | 18 | 27 | 26 | 27 | 3 | 29 | 2 |
+| `headroom` | 18 | 18 | 19 | 18 | 2 | 19 | 2 |
+| `noise` | 15 | 17 | 23 | 18 | 3 | 25 | 2 |
+| `ipd` | 1 | 6 | 2 | 2 | 2 | 3 | 2 |
+| `tg` | 5 | 3 | 1 | 2 | 1 | 1 | 2 |
+| `logic_rtl` | 1 | 0 | 0 | 0 | 0 | 0 | 2 |
+| all benches | | 19,765 | 1,696 | 2,155 | | 2,494 | |
 
 | planted fault | bench it reruns | runs | S6: seconds, all runs | S11: seconds, all runs | S11: from patch to verdict, s | S11: caught by |
 |---|---|---:|---:|---:|---:|---|
@@ -268,8 +272,9 @@ all runs are the bench's CPU time.
 | `v2spice_vnb` | `logic_flow` | 1 | 68 | 59 | 59 | `logic_lvs`, 1 |
 | `ctrl_aen_mode` | `logic_rtl` | 1 | 0 | 0 | 0 | `logic_failures`, 2 |
 
-The whole `.ci/run`: 71 min in S5, 10.6 min in S6 and 10.8 min in S11 (the sign-off's spec check
-316 s, its faults 251 s, the rest about 80 s, from `report.json` and the CI log). The faults run
+The whole `.ci/run`: 71 min in S5, 10.6 min in S6, 10.8 min in S11 (the sign-off's spec check
+316 s, its faults 251 s, the rest about 80 s, from `report.json` and the CI log) and 11.8 min in
+S13 (361 s and 245 s). The faults run
 side by side, so their wall time is the longest one's. Each bench gives `minutes`, its time-out a
 run. The new benches are short: `uvlo` takes 1 to 2 s a corner and 31 s at ff_cold (DC sweeps
 of the block alone, which fall back on gmin stepping there), and `chain` 20 to 103 s a run,
