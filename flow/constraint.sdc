@@ -1,5 +1,5 @@
 # zt_ctrl: constraints. The block is combinational and its pins are static (no clock in the
-# design), so a virtual clock times the paths from EN, TM1, TM0 to the six outputs (review PL-7).
+# design), so a virtual clock times every path from an input to an output (review PL-7).
 current_design zt_ctrl
 
 # Budget: 5 ns from any input pin to any output pin. Mode pins are static, so this is no speed
@@ -23,6 +23,8 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 #   PD:  the d2s power switch (pfet W 20 L 0.15), the bias and D clamps: 3.2 um2.
 #   PDB: the bias's start-up and PD switches, the output buffer's NAND3: 1 um2.
 #   AEN, AENB: the ATEST TGs (nfet W 1, pfet W 2): under 1.5 um2.
+#   HEN0, HEN1: a NOR input and two source switches in zt_hyst: about 1 um2.
 set_load 0.85  [get_ports {TSEL TSELB}]
 set_load 0.05  [get_ports {PD}]
 set_load 0.025 [get_ports {PDB AEN AENB}]
+set_load 0.02  [get_ports {HEN0 HEN1}]

@@ -13,7 +13,7 @@
 # a constant, a bus, a pin the kit's cell does not have, a cell the kit lacks) stops it with an
 # error and no output.
 
-set PORTS {VDD VSS EN TM1 TM0 PD PDB TSEL TSELB AEN AENB}
+set PORTS {VDD VSS EN TM1 TM0 HYS1 HYS0 PD PDB TSEL TSELB AEN AENB HEN0 HEN1}
 set TOP zt_ctrl
 set SUPPLY {VPWR VDD VPB VDD VGND VSS VNB VSS}
 
@@ -180,6 +180,7 @@ lappend out "* Equations (zinc-trip architecture, \"Top level\"):"
 lappend out "*   PD    = !EN                  PDB   = EN"
 lappend out "*   TSEL  = EN & (TM1 ^ TM0)     TSELB = !TSEL"
 lappend out "*   AEN   = EN & TM1             AENB  = !AEN"
+lappend out "*   HEN0  = EN & HYS0            HEN1  = EN & HYS1"
 lappend out "* Kit pins VPWR and VPB on VDD, VGND and VNB on VSS."
 set counts {}
 dict for {cell k} $used { lappend counts "$k $cell" }
