@@ -3,16 +3,17 @@ SHELL      := /bin/bash
 CONFIG     := signoff/zt_comp.toml
 SWEEP      := signoff/corners.toml
 FIT        := signoff/model_fit.toml
-CELLS      := zt_bias zt_preamp zt_d2s zt_outbuf zt_testmux zt_uvlo
+CELLS      := zt_bias zt_preamp zt_d2s zt_outbuf zt_testmux zt_uvlo zt_hyst
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS        := build/gds/zt_preamp.gds
 JOBS       ?= $(shell nproc)
-BENCHES    := tpd preamp_ac noise offset zin idd ipd startup uvlo chain headroom tg
+BENCHES    := tpd preamp_ac noise offset zin idd ipd startup uvlo chain headroom tg hyst tpd_hys chatter
 SEED       ?= 7
 SAMPLES    ?= 50
 MODE       ?=
+HYS        ?= 11
 TCLSH      ?= tclsh
 
 .PHONY: all netlist typ corners mc ate core pictures model logic logic-check datasheet test signoff clean
@@ -57,10 +58,13 @@ mc: netlist $(GDS)
 	signoff sim $(CONFIG) offset --corner tt --samples $(SAMPLES) --seed $(SEED) -j $(JOBS) --out build/signoff/mc | tee build/mc.log; \
 	  status=$${PIPESTATUS[0]}; $(TCLSH) scripts/mc_summary.tcl build/signoff/mc $(SAMPLES) && exit $$status
 
-# The tester's view: MODE=offset prints the trip point, MODE=gain the ATEST gain.
+# The tester's view: MODE=offset prints the trip point, MODE=gain the ATEST gain, MODE=hyst both
+# thresholds and their difference at the code HYS (HYS1 HYS0, default 11).
 ate: netlist $(GDS)
 	@$(TCLSH) scripts/check_arg.tcl mode "$(MODE)"
-	signoff sim $(CONFIG) ate_$(MODE) --corner tt --samples 0 -j $(JOBS) --out build/signoff/ate | tee build/ate.log; \
+	@$(TCLSH) scripts/check_arg.tcl hys "$(HYS)"
+	signoff sim $(CONFIG) ate_$(MODE) --corner tt --samples 0 -j $(JOBS) --out build/signoff/ate \
+	  $(if $(filter hyst,$(MODE)),--at hys1=$(firstword $(subst 0,0 ,$(subst 1,1 ,$(HYS)))) --at hys0=$(lastword $(subst 0,0 ,$(subst 1,1 ,$(HYS))))) | tee build/ate.log; \
 	  status=$${PIPESTATUS[0]}; $(TCLSH) scripts/ate_readout.tcl "$(MODE)" build/ate.log && exit $$status
 
 # The drawn core alone: the GDS, then its sign-off (DRC in KLayout and Magic, netgen LVS against
@@ -86,7 +90,7 @@ pictures: $(GDS)
 # the sign-off's model bench at tt, whose err10_pct judges the parameters just written.
 model: netlist $(GDS)
 	@$(TCLSH) scripts/check_arg.tcl seed "$(SEED)"
-	signoff sim $(FIT) model_fit noise uvlo --samples 0 -j $(JOBS) --out build/signoff/model_fit | tee build/model_fit.log; \
+	signoff sim $(FIT) model_fit noise uvlo hyst --samples 0 -j $(JOBS) --out build/signoff/model_fit | tee build/model_fit.log; \
 	  test $${PIPESTATUS[0]} -eq 0
 	signoff sim $(FIT) offset --samples 50 --seed $(SEED) -j $(JOBS) --out build/signoff/model_mc | tee build/model_mc.log; \
 	  test $${PIPESTATUS[0]} -eq 0

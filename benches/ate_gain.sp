@@ -11,6 +11,8 @@ vbuf vddb 0 {vdd}
 ven  en   0 {vdd}
 vtm1 tm1  0 {vdd}
 vtm0 tm0  0 0
+vhys1 hys1 0 0
+vhys0 hys0 0 0
 vinp inp 0 {vcm}
 vinn inn 0 {vcm}
 vv vv 0 0
@@ -22,7 +24,7 @@ ratp atp 0 1meg
 ratn atn 0 1meg
 catp atp 0 2p
 catn atn 0 2p
-xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 out zt_comp
+xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 hys1 hys0 out zt_comp
 xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1

@@ -11,6 +11,8 @@ vbuf vddb 0 {vdd}
 ven  en   0 {vdd}
 vtm1 tm1  0 0
 vtm0 tm0  0 {vdd}
+vhys1 hys1 0 0
+vhys0 hys0 0 0
 vinp inp 0 {vcm-0.025}
 vinn inn 0 {vcm+0.025}
 vramp vr 0 pwl(0 -0.02 2u -0.02 42u 0.02 44u 0.02 84u -0.02)
@@ -18,7 +20,7 @@ btps tps 0 v = {vcm} + v(vr)
 vtns tns 0 {vcm}
 rtp tps tp 500
 rtn tns tn 500
-xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 out zt_comp
+xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 hys1 hys0 out zt_comp
 xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
 .save v(out) v(vr)
 .control

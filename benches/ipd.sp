@@ -9,13 +9,15 @@ vbuf vddb 0 {vdd}
 ven  en   0 pwl(0 {enfirst*vdd} 1u {enfirst*vdd} 1.001u 0 4u 0)
 vtm1 tm1  0 0
 vtm0 tm0  0 0
+vhys1 hys1 0 0
+vhys0 hys0 0 0
 vsp sp 0 {vcm+0.005}
 vsn sn 0 {vcm-0.005}
 rsp sp inp 500
 rsn sn inn 500
 vtp tp 0 {vcm}
 vtn tn 0 {vcm}
-xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 out zt_comp
+xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 hys1 hys0 out zt_comp
 xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
 .save i(vdd)
 .control

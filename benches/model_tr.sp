@@ -16,6 +16,8 @@ vbuf vddb 0 {vdd}
 ven  en   0 {vdd}
 vtm1 tm1  0 0
 vtm0 tm0  0 0
+vhys1 hys1 0 0
+vhys0 hys0 0 0
 * steps: segment k starts at 60k ns, settles 10 ns 100 mV below the end point, steps up, holds
 * 20 ns, steps 100 mV above the falling end point, holds 10 ns, steps down, holds 20 ns
 vd vdp 0 pwl(0 {vtrip-0.098} 10n {vtrip-0.098} 10.2n {vtrip+0.002} 30n {vtrip+0.002}
@@ -39,7 +41,7 @@ rsp sp inp 500
 rsn sn inn 500
 vtp tp 0 {vcm}
 vtn tn 0 {vcm}
-xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 out zt_comp
+xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 hys1 hys0 out zt_comp
 xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
 .save v(out) v(vdn)
 .include benches/servo_start.spice

@@ -13,6 +13,8 @@ vbuf vddb 0 {vdd}
 ven  en   0 pwl(0 {en0} 20n {en0} 20.2n {vdd})
 vtm1 tm1  0 {tm1v}
 vtm0 tm0  0 0
+vhys1 hys1 0 0
+vhys0 hys0 0 0
 vv vv 0 {vwake}
 bp sp 0 v = {vcm} + v(vv)/2
 bn sn 0 v = {vcm} - v(vv)/2
@@ -22,7 +24,7 @@ rtp sp tp 500
 rtn sn tn 500
 ratp atp 0 1meg
 ratn atn 0 1meg
-xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 out zt_comp
+xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 hys1 hys0 out zt_comp
 xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
 .save v(out) v(atp) v(atn) v(vv) v(en)
 .control

@@ -11,6 +11,8 @@ vbuf vddb 0 {vdd}
 ven  en   0 {vdd}
 vtm1 tm1  0 0
 vtm0 tm0  0 0
+vhys1 hys1 0 0
+vhys0 hys0 0 0
 bvd vdn 0 v = 0.01*tanh((v(vdd)/2 - v(out))/0.01)
 bp sp 0 v = {vcm} + v(vdn)/2
 bn sn 0 v = {vcm} - v(vdn)/2
@@ -18,7 +20,7 @@ rsp sp inp 500
 rsn sn inn 500
 vtp tp 0 {vcm}
 vtn tn 0 {vcm}
-xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 out zt_comp
+xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 hys1 hys0 out zt_comp
 xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
 .save v(out) v(vdn)
 .include benches/servo_start.spice

@@ -28,6 +28,8 @@ vens ens 0 pwl(0 {1-edges} 0.5u {1-edges} 0.501u 1 4.5u 1 4.501u {1-edges} 6u {1
 ben en 0 v = v(vdd)*v(ens)
 vtm1 tm1  0 0
 vtm0 tm0  0 0
+vhys1 hys1 0 0
+vhys0 hys0 0 0
 * vd for the ramps and the dip (edges=0) and the EN edges (edges=1)
 vdr vdr 0 pwl(0 {vlo} {t1} {vlo} {t1+1n} 0.01 {t1+1u} 0.01 {t1+1u+1n} -0.01 {t1+2u} -0.01)
 vde vde 0 pwl(0 {vlo} 2u {vlo} 2.001u 0.01 3u 0.01 3.001u -0.01 4u -0.01 4.001u 0.01 5.5u 0.01
@@ -39,7 +41,7 @@ rsp sp inp 500
 rsn sn inn 500
 btp tp 0 v = {vcm}
 btn tn 0 v = {vcm}
-xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 out zt_comp
+xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 hys1 hys0 out zt_comp
 xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
 .save v(out) v(vdd) v(en) v(vdn) @m.xdut.xbias.xmss.msky130_fd_pr__nfet_01v8[id]
 .control

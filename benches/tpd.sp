@@ -13,6 +13,8 @@ vbuf vddb 0 {vdd}
 ven  en   0 {vdd}
 vtm1 tm1  0 {tm*vdd}
 vtm0 tm0  0 {tm*vdd}
+vhys1 hys1 0 0
+vhys0 hys0 0 0
 * vd: a 100 mV step each 25 ns, 200 ps edges, around the trip point
 vd vdp 0 pwl(0 {vtrip-0.09} 10n {vtrip-0.09} 10.2n {vtrip+0.01} 30n {vtrip+0.01}
 + 30.2n {vtrip+0.09} 40n {vtrip+0.09} 40.2n {vtrip-0.01} 60n {vtrip-0.01}
@@ -27,7 +29,7 @@ vtp tp 0 {vcm}
 vtn tn 0 {vcm}
 catp atp 0 2p
 catn atn 0 2p
-xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 out zt_comp
+xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 hys1 hys0 out zt_comp
 xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
 .save v(out) v(vdn)
 .include benches/servo_start.spice

@@ -31,6 +31,8 @@ vbuf vddb 0 {vdd}
 ven  en   0 {vdd}
 vtm1 tm1  0 0
 vtm0 tm0  0 0
+vhys1 hys1 0 0
+vhys0 hys0 0 0
 vcmv cm 0 {vcm}
 * drivers: 500 ohm (switched out by alter) and DC-feeding inductors
 rdp cm inp 500
@@ -50,7 +52,7 @@ vrn rn 0 dc {vcm} ac 0
 xrsa rm rp 0 sky130_fd_pr__res_high_po W=0.69 L=8 mult=1 m=1
 xrsb rm rn 0 sky130_fd_pr__res_high_po W=0.69 L=8 mult=1 m=1
 xcm rm 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
-xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 out zt_comp
+xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 hys1 hys0 out zt_comp
 xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1

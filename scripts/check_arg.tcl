@@ -9,7 +9,8 @@
 #   samples VALUE  make mc SAMPLES: a whole number from 2 to 10000 (signoff takes
 #                  0 or 2 and more; 0 would leave the mismatch row out, and past
 #                  10000 one seed's samples run into the next seed's).
-#   mode VALUE     make ate MODE: offset or gain.
+#   mode VALUE     make ate MODE: offset, gain or hyst.
+#   hys VALUE      make ate HYS: the hysteresis code HYS1 HYS0, one of 00 01 10 11.
 
 proc whole_in {value least most} {
     if {![regexp {^[0-9]{1,9}$} $value]} {return 0}
@@ -30,19 +31,24 @@ proc check {kind value} {
             }
         }
         mode {
-            if {$value ni {offset gain}} {
-                return "make ate: MODE must be offset or gain (got '$value')"
+            if {$value ni {offset gain hyst}} {
+                return "make ate: MODE must be offset, gain or hyst (got '$value')"
+            }
+        }
+        hys {
+            if {$value ni {00 01 10 11}} {
+                return "make ate: HYS must be one of 00 01 10 11 (HYS1 HYS0, got '$value')"
             }
         }
         default {
-            return "check_arg: no check '$kind'; there are seed, samples and mode"
+            return "check_arg: no check '$kind'; there are seed, samples, mode and hys"
         }
     }
     return ""
 }
 
 if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh scripts/check_arg.tcl seed|samples|mode VALUE"
+    puts stderr "usage: tclsh scripts/check_arg.tcl seed|samples|mode|hys VALUE"
     exit 2
 }
 set error [check {*}$argv]

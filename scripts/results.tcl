@@ -17,8 +17,12 @@ namespace eval results {
         chain      {uvlo_off_v chain_min_v uvlo_margin_mv}
         headroom   {margin_mv}
         tg         {ron_ohm}
+        hyst       {vh_mv vup_mv vdn_mv}
+        tpd_hys    {td10_hys_ns}
+        chatter    {vn_uvrms edges_up edges_down edges_off}
         ate_offset {trip_mv}
         ate_gain   {gain_db}
+        ate_hyst   {trip_up_mv trip_down_mv hys_mv}
     }
     # Shown after the owed figures when printed, owed by no run.
     variable shown {

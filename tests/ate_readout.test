@@ -22,6 +22,16 @@ test ate-1.1 {offset: the trip point from the ate_offset line} {
 test ate-1.2 {gain: the ATEST gain from the ate_gain line} {
     run ate_readout.tcl gain [file join $cases ate_gain.log]
 } {0 {ate_gain tt: gain_db = 24.301 dB}}
+test ate-1.3 {hyst: both thresholds and their difference from the ate_hyst line} {
+    run ate_readout.tcl hyst [file join $cases ate_hyst.log]
+} {0 {ate_hyst tt hys0=1.0 hys1=0.0: trip_up_mv = 0.93002 mV, trip_down_mv = -0.98194 mV, hys_mv = 1.912 mV}}
+test ate-1.4 {hyst: a line without the falling threshold is a problem, exit 1} {
+    lassign [run ate_readout.tcl hyst [file join $cases ate_hyst_part.log]] status out
+    list $status [regexp {printed no trip_down_mv} $out] [regexp {no trip_up_mv, trip_down_mv, hys_mv read} $out]
+} {1 1 1}
+test ate-1.5 {hyst asked of an offset log: absent, exit 1} {
+    lindex [run ate_readout.tcl hyst [file join $cases ate_offset.log]] 0
+} 1
 test ate-2.1 {offset asked of a gain log: absent, exit 1} {
     lassign [run ate_readout.tcl offset [file join $cases ate_gain.log]] status out
     list $status [regexp {no trip_mv read from a ate_offset line} $out]
@@ -53,7 +63,7 @@ test ate-2.8 {a log that is not there: exit 1} {
 test ate-3.1 {a bad mode: the make ate error, exit 1} {
     list [run ate_readout.tcl nokit [file join $cases ate_offset.log]] \
         [run ate_readout.tcl {} [file join $cases ate_offset.log]]
-} {{1 {make ate: MODE must be offset or gain (got 'nokit')}} {1 {make ate: MODE must be offset or gain (got '')}}}
+} {{1 {make ate: MODE must be offset, gain or hyst (got 'nokit')}} {1 {make ate: MODE must be offset, gain or hyst (got '')}}}
 test ate-3.2 {wrong number of arguments: usage, exit 2} {
     list [lindex [run ate_readout.tcl] 0] [lindex [run ate_readout.tcl offset] 0]
 } {2 2}

@@ -104,7 +104,9 @@ test corners-3.1 {one row for each figure of the swept benches, none twice} {
     preamp_ac.peak_db preamp_ac.fin_mhz noise.vn_uvrms noise.vn_src_uvrms offset.vos_mv zin.re_min_ohm
     zin.re_cm_ohm idd.idd_ua idd.ibuf_ua ipd.ipd_ua startup.out_max_v startup.start_ok startup.t_wake_ns
     startup.istart_ua uvlo.uvlo_on_v uvlo.uvlo_off_v uvlo.uvlo_hys_mv uvlo.iuvlo_ua uvlo.iuvlo_pd_ua
-    chain.uvlo_off_v chain.chain_min_v chain.uvlo_margin_mv headroom.margin_mv tg.ron_ohm}] 1]
+    chain.uvlo_off_v chain.chain_min_v chain.uvlo_margin_mv headroom.margin_mv tg.ron_ohm
+    hyst.vh_mv hyst.vup_mv hyst.vdn_mv tpd_hys.td10_hys_ns chatter.vn_uvrms chatter.edges_up
+    chatter.edges_down chatter.edges_off}] 1]
 
 test corners-3.2 {results.tcl tabulates exactly those figures of the swept benches} {
     set have [lmap row [of $sweep spec] {dict get $row figure}]
@@ -123,13 +125,22 @@ test corners-3.3 {every row reports only: bounds -1e6 and 1e6, no samples, says 
     set wrong
 } {}
 
+# The hysteresis benches take their code as well: hyst every code, tpd_hys code 11, and the
+# chatter bench runs at Vcm 1.05 V only, as its sign-off rows do.
 test corners-3.4 {rows at vcm 0.9, 1.05 and 1.2 exactly where the bench takes vcm} {
     set wrong {}
+    set vcm {vcm = [0.9, 1.05, 1.2]}
+    set special [dict create hyst "{hys1 = \[0, 1\], hys0 = \[0, 1\], $vcm}" \
+                     tpd_hys "{hys1 = 1, hys0 = 1, $vcm}" chatter {{vcm = 1.05}}]
     foreach row [of $sweep spec] {
         set bench [lindex [split [dict get $row figure] .] 0]
-        set uses [expr {$bench ni {ipd startup uvlo tg}}]
         set at [expr {[dict exists $row at] ? [dict get $row at] : ""}]
-        if {$at ne [expr {$uses ? "{vcm = \[0.9, 1.05, 1.2\]}" : ""}]} {lappend wrong [dict get $row name]}
+        if {[dict exists $special $bench]} {
+            set want [dict get $special $bench]
+        } else {
+            set want [expr {$bench ni {ipd startup uvlo tg} ? "{$vcm}" : ""}]
+        }
+        if {$at ne $want} {lappend wrong [dict get $row name]}
     }
     set wrong
 } {}

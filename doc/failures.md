@@ -306,3 +306,41 @@ M1's figures the fitted equations give the 10 mV step within 3% and the 0.1 mV/n
 at all five corners; the sign-off's `model` bench judges the committed parameters in Icarus.
 After the shunt resize the model was refitted (M2); in S4 the model's 10 mV delay is within
 4.57% and its 0.1 mV/ns ramp within 6.79% at every corner.
+
+## OUT glitched through mid-rail with the hysteresis on (review P2-5)
+Seen: the first chatter runs at code 01 (scratch decks of the chatter bench, the five sign-off
+corners and six of `make corners`, 2026-12-25, not kept): one edge each way everywhere but at
+fs, 1.62 V, -40 C, where the falling crossing gave three edges. OUT dipped to 0.81 V and back
+within 0.3 ns while zt_hyst's steering did not move.
+Cause: the output inverter and zt_hyst's gates read NB at different thresholds (0.83 V and about
+0.9 V there), and near the trip point the NAND4's gain from D is only about 6, so NB wanders
+by tenths of a volt with the noise. A second try, zt_hyst's NB inverter drawn like the output
+inverter and its NORs sized for a threshold at mid-rail, moved the miss to tt (five edges
+falling): NB excursions shorter than the loop's delay (NB, the steering, stage 2, the d2s, D)
+reach OUT before the hysteresis current can follow, whatever the thresholds.
+Fix: zt_outbuf's output stage is a Schmitt trigger on NB (six devices, NB thresholds 0.69 and
+1.15 V at tt), and zt_hyst keeps its first form. Every steering threshold then lies 0.1 to
+0.3 V inside the Schmitt's band at the five corners (slow NB ramps, scratch deck), so the
+current has switched before OUT moves in either direction. One edge each way at eight corners
+with a first sizing (feedback NMOS 0.5 um, whose rising threshold sat only 0.02 V above the
+steering's at fs, 1.98 V, 125 C), then at the five sign-off corners with the final 1 um. The 10 mV delay grew from 2.255 to 2.475 ns
+worst (ss_hot, 0.9 V) and power-down current from 1.39 to 1.59 uA (ff_hot).
+
+## The chatter bench's band collapsed under the planted P2-5 fault
+Seen: with NB held by a bench source (as in the `hyst` bench), the steering-from-D fault gave
+the same rising and falling threshold (-1.0 mV at tt), so the ramp never reached the real band
+and OUT made no edge: the fault was caught, but not by chatter.
+Cause: holding NB holds nothing when zt_hyst reads another node.
+Fix: the chatter bench holds zt_hyst's two switch gates instead, which finds the band whatever
+drives zt_hyst; the `hyst` bench keeps NB, so that its row covers zt_hyst's own gating.
+
+## The P2-5 slip with the kit's inverter was not caught
+Seen: the planted fault first used `sky130_fd_sc_hd__inv_1` on D; the chatter rows gave one edge
+each way at the five corners (scratch runs).
+Cause: inv_1's threshold on D lies 4 to 35 mV from the NAND4's (DC sweeps at the five corners),
+inside the 35 mV of D (tt) over which the Schmitt output holds, and not the 0.1 V of the
+review's case.
+Fix: the planted inverter is drawn like zt_hyst's own NB inverter (0.84/0.42), whose threshold
+lies 0.07 to 0.10 V of D above the NAND4's, the review's case; it fails `chatter_up` (three to
+seven edges at ss_hot, ff_cold and ff_hot in the scratch runs). The design does not depend on
+which inverter a slip would use: it steers from NB.
