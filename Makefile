@@ -96,7 +96,7 @@ model: netlist $(GDS)
 	  test $${PIPESTATUS[0]} -eq 0
 	$(TCLSH) model/fit.tcl build/signoff/model_fit build/signoff/model_mc model/params
 	signoff sim $(CONFIG) model model_modes --corner tt --samples 0 -j $(JOBS) --out build/signoff/model | tee build/model.log; \
-	  status=$${PIPESTATUS[0]}; grep -E '^model tt: ' build/model.log | tr ',' '\n' | grep -E 'err10_pct|ramp_err_pct' && exit $$status
+	  status=$${PIPESTATUS[0]}; grep -E '^model tt: ' build/model.log | tr ',' '\n' | grep -E 'err10_pct|ramp_err_pct|hyst_err_pct' && exit $$status
 
 # zt_ctrl: the exhaustive bench on the RTL, then the OpenROAD flow in build/flow (timing at the slow
 # and fast Liberty, DRC, Magic/netgen LVS, the bench on the gate netlist); build/flow/zt_ctrl.spice

@@ -9,6 +9,8 @@ vbuf vddb 0 {vdd}
 ven  en   0 {vdd}
 vtm1 tm1  0 0
 vtm0 tm0  0 0
+vhys1 hys1 0 0
+vhys0 hys0 0 0
 
 * the 10 mV steps and the 0.1 mV/ns ramp, each after the input that benches/model_tr.sp gives it
 * in the 30 ns before (the 5 mV step, the 50 mV step), because the d2s does not settle in a
@@ -25,7 +27,7 @@ rsp sp inp 500
 rsn sn inn 500
 vtp tp 0 {vcm}
 vtn tn 0 {vcm}
-xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 out zt_comp
+xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 hys1 hys0 out zt_comp
 xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
 .save v(out) v(vdn)
 .include benches/servo_start.spice

@@ -49,10 +49,22 @@ if {[catch {
     write_file [file join $dir kitcells.spice] [zt_model::kit_cells $kitfile {sky130_fd_sc_hd__buf_2} $ctrl]
 } err]} {fail $err}
 
-# ---- check: the transistors' 10 mV steps and 0.1 mV/ns ramp ----
+# ---- check: the transistors' 10 mV steps, 0.1 mV/ns ramp and hysteresis at code 11 ----
 if {$mode eq "check"} {
     set text [run_deck model_check [zt_model::slurp [file join $root benches model_check.sp]]]
     if {[catch {zt_model::read_check $text} tr]} {fail $tr}
+
+    # benches/hyst.sp's two operating points. Its includes of spice/ are dropped because run_deck
+    # writes them, and the code's parameters follow the deck's own, as in the sign-off's decks,
+    # because ngspice keeps the last .param of a name.
+    set deck [zt_model::slurp [file join $root benches hyst.sp]]
+    set n [regsub -all -line {^\.include spice/zt_(ctrl|comp)\.spice\s*$} $deck "" deck]
+    if {$n != 2} {fail "benches/hyst.sp: expected its two includes of spice/, found $n"}
+    set code ".param hys1=1 hys0=1 vcm=$zt_model::hyst_vcm\n.end"
+    if {[regsub -line {^\.end\s*$} $deck $code deck] != 1} {fail "benches/hyst.sp: no .end line"}
+    set text [run_deck model_hyst $deck]
+    if {[catch {zt_model::read_hyst $text "model_hyst"} vh]} {fail $vh}
+    dict set tr hyst_mv $vh
 }
 
 # ---- fit: the transistors' steps, ramps, ATEST and wake-up ----

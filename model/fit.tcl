@@ -42,6 +42,7 @@ set out {}
 foreach corner $corners {
     if {[catch {
         set log [zt_model::slurp [file join $fitrun spec model_fit $corner command.log]]
+        set widths [zt_model::hyst_widths $fitrun $corner]
         set tr [dict create]
         foreach v $zt_model::vods {
             foreach edge {rise fall} {dict set tr $edge,$v [zt_model::print_value $log tr_td${v}_${edge}_ns]}
@@ -66,9 +67,10 @@ foreach corner $corners {
         zt_model::check_ngspice $utext "uvlo $corner"
         dict set p VON_V  [zt_model::print_value $utext uvlo_on_v]
         dict set p VOFF_V [zt_model::print_value $utext uvlo_off_v]
+        set p [dict merge $p $widths]
         set samples [offset_samples $mcrun $corner]
         dict set p SIGMA_OS_MV [stdev $samples]
-        set source "signoff sim of signoff/model_fit.toml at $corner, the core extracted:\n// steps at 2, 5, 20 and 50 mV, ramps at 1 and 0.05 mV/ns, the noise and uvlo benches, and\n// the offset sigma of [llength $samples] fixed-seed samples"
+        set source "signoff sim of signoff/model_fit.toml at $corner, the core extracted:\n// steps at 2, 5, 20 and 50 mV, ramps at 1 and 0.05 mV/ns, the noise, uvlo and hyst benches,\n// and the offset sigma of [llength $samples] fixed-seed samples"
         set text [zt_model::params_text $corner $p $source]
         # the fitted equations' 10 mV delay and 0.1 mV/ns ramp error, per edge, against the
         # transistors' (points not fitted on)
@@ -98,5 +100,7 @@ foreach item $out {
     puts [format "         vtrip %.3f mV, sigma %.3f mV, noise %.1f uV, wake %.1f ns, ATEST %.2f dB, VOK %.3f/%.3f V" \
         [dict get $p VTRIP_MV] [dict get $p SIGMA_OS_MV] [dict get $p VN_UVRMS] [dict get $p TWAKE_NS] \
         [dict get $p ATEST_GAIN_DB] [dict get $p VON_V] [dict get $p VOFF_V]]
+    puts [format "         hysteresis %.3f/%.3f/%.3f mV at codes 01/10/11" \
+        [dict get $p VH01_MV] [dict get $p VH10_MV] [dict get $p VH11_MV]]
 }
 puts "model_fit: wrote [llength $out] parameter files in $paramsdir"

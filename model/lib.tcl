@@ -27,7 +27,13 @@ namespace eval zt_model {
         ATEST_MAX_V   "largest ATP-ATN, 100 mV overdrive (V)"
         VON_V         "supply qualification: VOK rises above (V)"
         VOFF_V        "supply qualification: VOK falls below (V)"
+        VH01_MV       "hysteresis at code 01, total width (mV)"
+        VH10_MV       "hysteresis at code 10, total width (mV)"
+        VH11_MV       "hysteresis at code 11, total width (mV)"
     }
+    # the hysteresis codes the fit reads, as {HYS1 HYS0}, at the hyst bench's Vcm (V)
+    variable hyst_codes {{0 1} {1 0} {1 1}}
+    variable hyst_vcm 1.05
 }
 
 proc zt_model::slurp {path} {
@@ -101,7 +107,8 @@ proc zt_model::read_transistors {trtext waketext} {
     return $r
 }
 
-# The model's figures from tb_zt_comp_check's output, in the same dict form.
+# The model's figures from tb_zt_comp_check's output, in the same dict form, and hyst_mv: the
+# width at code 11 on the slow ramp, less the lag (hyst_lag_mv) that the same ramp shows at code 00.
 proc zt_model::read_model {text} {
     if {[string first "md done" $text] < 0} {error "model: the bench did not finish ('md done' missing)"}
     set r [dict create trip_mv [dict get [line_fields $text "md trip_mv="] trip_mv]]
@@ -109,6 +116,10 @@ proc zt_model::read_model {text} {
     set w [dict get [line_fields $text "md wake "] ns]
     if {$w <= 0} {error "model: no wake-up"}
     dict set r wake_ns $w
+    set h00 [line_fields $text "md hyst code=00 "]
+    set h11 [line_fields $text "md hyst code=11 "]
+    dict set r hyst_lag_mv [expr {[dict get $h00 rise_mv] - [dict get $h00 fall_mv]}]
+    dict set r hyst_mv [expr {[dict get $h11 rise_mv] - [dict get $h11 fall_mv] - [dict get $r hyst_lag_mv]}]
     return $r
 }
 
@@ -139,6 +150,29 @@ proc zt_model::read_steps_ramps {text lead who why {steps ""} {ramps {ramp fastr
     return $r
 }
 
+# The total hysteresis width (mV) from a log of benches/hyst.sp. A width of zero or less at a
+# code that has hysteresis is a failed run.
+proc zt_model::read_hyst {text what} {
+    check_ngspice $text $what
+    set vh [print_value $text vh_mv]
+    if {$vh <= 0} {error "$what: hysteresis width $vh mV (failed run)"}
+    return $vh
+}
+
+# The widths of the fit's codes at CORNER from a signoff run folder, as a dict VH01_MV VH10_MV
+# VH11_MV, each from spec/hyst/CORNER_hys0_H0_hys1_H1_vcm_VCM/run.log.
+proc zt_model::hyst_widths {run corner} {
+    variable hyst_codes
+    variable hyst_vcm
+    set r {}
+    foreach code $hyst_codes {
+        lassign $code h1 h0
+        set log [file join $run spec hyst ${corner}_hys0_${h0}_hys1_${h1}_vcm_$hyst_vcm run.log]
+        dict set r VH$h1${h0}_MV [read_hyst [slurp $log] "hyst $corner code $h1$h0"]
+    }
+    return $r
+}
+
 # |a - b| / |b| in percent
 proc zt_model::pct {a b} {
     if {$b == 0} {error "percent of a zero reference"}
@@ -153,10 +187,11 @@ proc zt_model::read_check {text} {
     return [dict merge $r [read_steps_ramps $text "" transistors "failed measure" 10 ramp]]
 }
 
-# The check's figures from the transistors' dict (read_check) and the model's (read_model), as an
-# ordered list of name value: err10_pct (the worse edge at 10 mV), ramp_err_pct (the worse ramp
-# edge), the worse-edge 10 mV delay and ramp error of both, the model's delay at each overdrive,
-# the trip points and the model's wake-up.
+# The check's figures from the transistors' dict (read_check, with hyst_mv from read_hyst) and the
+# model's (read_model), as an ordered list of name value: err10_pct (the worse edge at 10 mV),
+# ramp_err_pct (the worse ramp edge), hyst_err_pct (the width at code 11), the widths of both, the
+# worse-edge 10 mV delay and ramp error of both, the model's delay at each overdrive, the trip
+# points, the model's wake-up and the lag taken off its width.
 proc zt_model::check_figures {tr md} {
     variable vods
     set out {}
@@ -166,6 +201,9 @@ proc zt_model::check_figures {tr md} {
     set er {}
     foreach edge {rise fall} {lappend er [pct [dict get $md ramp_${edge}_mv] [dict get $tr ramp_${edge}_mv]]}
     lappend out ramp_err_pct [tcl::mathfunc::max {*}$er]
+    lappend out hyst_err_pct [pct [dict get $md hyst_mv] [dict get $tr hyst_mv]]
+    lappend out hyst_model_mv [dict get $md hyst_mv]
+    lappend out hyst_transistor_mv [dict get $tr hyst_mv]
     lappend out tr_td10_ns [expr {max([dict get $tr rise,10], [dict get $tr fall,10])}]
     foreach v $vods {
         lappend out md_td${v}_ns [expr {max([dict get $md rise,$v], [dict get $md fall,$v])}]
@@ -175,6 +213,7 @@ proc zt_model::check_figures {tr md} {
         lappend out ${who}_trip_mv [dict get $d trip_mv]
     }
     lappend out md_wake_ns [dict get $md wake_ns]
+    lappend out md_hyst_lag_mv [dict get $md hyst_lag_mv]
     return $out
 }
 

@@ -3,19 +3,22 @@
 // the model's own trip point, with the instance's offset and noise off (the transistor runs have
 // neither): 100 mV steps with 200 ps edges ending 2, 5, 10, 20 and 50 mV past the trip point,
 // rising and falling; a 0.1 mV/ns ramp up and down through it, then 1 mV/ns and 0.05 mV/ns
-// ones; the wake-up from power-down.
+// ones; the wake-up from power-down; a 0.01 mV/ns ramp up and down through the band at code 00,
+// then 11.
 // The inputs are updated every UPDATE_NS, as a chip's real-number nets would be.
 // Prints "md ..." lines that the script reads, and "md done" last.
 `timescale 1ns/1ps
 module tb_zt_comp_check #(parameter real UPDATE_NS = 0.01);
   real vdd, inp, inn, tp, tn, atp, atn, vd;
-  logic en, tm1, tm0, out;
-  localparam real VCM   = 1.05;
-  localparam real VTRIP = `ZT_VTRIP_MV * 1e-3;
+  logic en, tm1, tm0, hys1, hys0, out;
+  localparam real VCM    = 1.05;
+  localparam real VTRIP  = `ZT_VTRIP_MV * 1e-3;
+  localparam real HSLOPE = 1e-5;                          // hysteresis ramp, V/ns
+  localparam real HSPAN  = `ZT_VH11_MV * 0.5e-3 + 1e-3;   // its ends, 1 mV past both thresholds
 
   zt_comp #(.MISMATCH(1'b0), .NOISE(1'b0)) dut (
     .VDD(vdd), .VSS(0.0), .INP(inp), .INN(inn), .TP(tp), .TN(tn), .ATP(atp), .ATN(atn),
-    .EN(en), .TM1(tm1), .TM0(tm0), .OUT(out));
+    .EN(en), .TM1(tm1), .TM0(tm0), .HYS1(hys1), .HYS0(hys0), .OUT(out));
 
   // the piecewise-linear vd of benches/model_tr.sp, relative to the trip point (ns, V)
   localparam int NP = 56;
@@ -64,12 +67,12 @@ module tb_zt_comp_check #(parameter real UPDATE_NS = 0.01);
     return -1.0;
   endfunction
 
-  real t, tw0, tr, tf;
+  real t, tw0, tr, tf, tup;
   int k;
   int vods[5] = '{2, 5, 10, 20, 50};
 
   initial begin
-    vdd = 1.8; en = 1'b1; tm1 = 1'b0; tm0 = 1'b0;
+    vdd = 1.8; en = 1'b1; tm1 = 1'b0; tm0 = 1'b0; hys1 = 1'b0; hys0 = 1'b0;
     tp = VCM; tn = VCM;
     // the model's trip point is its parameter (offset and noise off)
     $display("md trip_mv=%.6f", `ZT_VTRIP_MV);
@@ -109,6 +112,29 @@ module tb_zt_comp_check #(parameter real UPDATE_NS = 0.01);
     #2000.0;
     tr = first_rise_after(tw0);
     $display("md wake ns=%.6f", (tr < 0.0) ? -1.0 : tr - tw0);
+
+    // hysteresis: the input past the trip point at OUT's edges, code 00 then 11. The ramp's
+    // lag is the width that code 00 shows, and the script takes it off code 11's.
+    tup = 2.0 * HSPAN / HSLOPE;
+    for (k = 0; k < 2; k++) begin
+      {hys1, hys0} = (k == 0) ? 2'b00 : 2'b11;
+      vd = VTRIP - HSPAN; inp = VCM + vd / 2; inn = VCM - vd / 2;
+      #50.0;
+      tw0 = $realtime;
+      for (t = 0.0; t <= 2.0 * tup; t += UPDATE_NS) begin
+        vd  = VTRIP + ((t < tup) ? -HSPAN + HSLOPE * t : HSPAN - HSLOPE * (t - tup));
+        inp = VCM + vd / 2;
+        inn = VCM - vd / 2;
+        #(UPDATE_NS);
+      end
+      tr = first_rise_after(tw0);
+      tf = first_fall_after(tw0 + tup);
+      if (tr < 0.0 || tf < 0.0 || tr > tw0 + tup)
+        $display("md hyst code=%0d%0d rise_mv=none fall_mv=none", hys1, hys0);
+      else
+        $display("md hyst code=%0d%0d rise_mv=%.6f fall_mv=%.6f", hys1, hys0,
+                 (-HSPAN + HSLOPE * (tr - tw0)) * 1e3, (HSPAN - HSLOPE * (tf - tw0 - tup)) * 1e3);
+    end
     $display("md done");
     $finish;
   end

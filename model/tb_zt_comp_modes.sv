@@ -1,6 +1,7 @@
 // tb_zt_comp_modes: the model's own bench, through every mode of the mode table (architecture,
 // "Top level") and the wake-up, with the typical parameters (model/params/tt.svh compiled
-// first). Offset and noise off in dut; their draws are checked on other instances:
+// first), and the hysteresis at every code. Offset and noise off in dut; their draws are checked
+// on other instances:
 //   - offset: 200 instances with seeds 1 to 200, the sigma of their offsets against SIGMA_OS_MV;
 //   - noise (review FC-7): two instances with the same seed, one fed inputs updated every 10 ps,
 //     the other every 500 ps, in observe mode; the input-referred noise read at ATEST every
@@ -15,12 +16,12 @@ module tb_zt_comp_modes;
   localparam real SETTLE = 30.0;                      // ns after a change before reading OUT
 
   real vdd, inp, inn, tp, tn, atp, atn;
-  logic en, tm1, tm0, out;
+  logic en, tm1, tm0, hys1, hys0, out;
   int failures = 0, checks = 0;
 
   zt_comp #(.MISMATCH(1'b0), .NOISE(1'b0)) dut (
     .VDD(vdd), .VSS(0.0), .INP(inp), .INN(inn), .TP(tp), .TN(tn), .ATP(atp), .ATN(atn),
-    .EN(en), .TM1(tm1), .TM0(tm0), .OUT(out));
+    .EN(en), .TM1(tm1), .TM0(tm0), .HYS1(hys1), .HYS0(hys0), .OUT(out));
 
   task automatic check(input string name, input bit cond, input string why);
     checks++;
@@ -41,6 +42,23 @@ module tb_zt_comp_modes;
     tm1 = m1; tm0 = m0;
   endtask
 
+  // the band of a code of width W (V) on INP/INN, from below: OUT holds inside it at 0.4 W past
+  // the trip point each way and switches at 0.6 W, so the width is checked to within 20%
+  task automatic band(input logic h1, input logic h0, input real w);
+    string code;
+    code = $sformatf("hysteresis %b%b", h1, h0);
+    hys1 = h1; hys0 = h0;
+    drive(-w, 0.05); #SETTLE;
+    drive(0.4 * w, -0.05); #SETTLE;
+    check({code, ": OUT holds low inside the band"}, out === 1'b0, $sformatf("OUT = %b", out));
+    drive(0.6 * w, -0.05); #SETTLE;
+    check({code, ": OUT rises past the rising threshold"}, out === 1'b1, $sformatf("OUT = %b", out));
+    drive(-0.4 * w, 0.05); #SETTLE;
+    check({code, ": OUT holds high inside the band"}, out === 1'b1, $sformatf("OUT = %b", out));
+    drive(-0.6 * w, 0.05); #SETTLE;
+    check({code, ": OUT falls past the falling threshold"}, out === 1'b0, $sformatf("OUT = %b", out));
+  endtask
+
   // ---- offset draws: 200 instances ----
   localparam int NOS = 200;
   real vos_all[NOS];
@@ -50,7 +68,7 @@ module tb_zt_comp_modes;
       real o_atp, o_atn; logic o_out;
       zt_comp #(.SEED(g + 1), .MISMATCH(1'b1), .NOISE(1'b0)) u (
         .VDD(1.8), .VSS(0.0), .INP(VCM), .INN(VCM), .TP(VCM), .TN(VCM), .ATP(o_atp), .ATN(o_atn),
-        .EN(1'b0), .TM1(1'b0), .TM0(1'b0), .OUT(o_out));
+        .EN(1'b0), .TM1(1'b0), .TM0(1'b0), .HYS1(1'b0), .HYS0(1'b0), .OUT(o_out));
       initial #1 vos_all[g] = u.vos;
     end
   endgenerate
@@ -60,10 +78,10 @@ module tb_zt_comp_modes;
   logic nf_out, nc_out, n_en;
   zt_comp #(.SEED(11), .MISMATCH(1'b0), .NOISE(1'b1)) nfine (
     .VDD(1.8), .VSS(0.0), .INP(inf_p), .INN(inf_n), .TP(VCM), .TN(VCM), .ATP(nf_p), .ATN(nf_n),
-    .EN(n_en), .TM1(1'b1), .TM0(1'b1), .OUT(nf_out));
+    .EN(n_en), .TM1(1'b1), .TM0(1'b1), .HYS1(1'b0), .HYS0(1'b0), .OUT(nf_out));
   zt_comp #(.SEED(11), .MISMATCH(1'b0), .NOISE(1'b1)) ncoarse (
     .VDD(1.8), .VSS(0.0), .INP(inc_p), .INN(inc_n), .TP(VCM), .TN(VCM), .ATP(nc_p), .ATN(nc_n),
-    .EN(n_en), .TM1(1'b1), .TM0(1'b1), .OUT(nc_out));
+    .EN(n_en), .TM1(1'b1), .TM0(1'b1), .HYS1(1'b0), .HYS0(1'b0), .OUT(nc_out));
   // both inputs carry the same slow 1 MHz sine of 1 mV (far below the noise band), each
   // updated at its own rate
   localparam real PI = 3.14159265358979;
@@ -86,7 +104,7 @@ module tb_zt_comp_modes;
   int n;
 
   initial begin
-    vdd = 1.8; en = 1'b0; mode(1'b0, 1'b0); drive(0.05, 0.05);
+    vdd = 1.8; en = 1'b0; mode(1'b0, 1'b0); drive(0.05, 0.05); hys1 = 1'b0; hys0 = 1'b0;
     // power-down: OUT low, ATEST open, whatever the inputs and the mode pins
     #SETTLE;
     check("power-down OUT low, +50 mV", out === 1'b0, $sformatf("OUT = %b", out));
@@ -129,6 +147,34 @@ module tb_zt_comp_modes;
     check("observe: INP/INN +2 mV high", out === 1'b1, $sformatf("OUT = %b", out));
     check("observe: ATP-ATN = A x 2 mV", $abs((atp - atn) - A * 0.002) < 1e-3 * A * 0.002,
           $sformatf("ATP-ATN %f V", atp - atn));
+
+    // hysteresis: each code's band in normal mode, none at code 00
+    mode(1'b0, 1'b0);
+    band(1'b0, 1'b1, `ZT_VH01_MV * 1e-3);
+    band(1'b1, 1'b0, `ZT_VH10_MV * 1e-3);
+    band(1'b1, 1'b1, `ZT_VH11_MV * 1e-3);
+    hys1 = 1'b0; hys0 = 1'b0;
+    drive(0.4 * `ZT_VH01_MV * 1e-3, -0.05); #SETTLE;
+    check("hysteresis 00: OUT rises inside code 01's band", out === 1'b1, $sformatf("OUT = %b", out));
+    drive(-0.4 * `ZT_VH01_MV * 1e-3, 0.05); #SETTLE;
+    check("hysteresis 00: OUT falls inside code 01's band", out === 1'b0, $sformatf("OUT = %b", out));
+    // the same in offset test, on TP/TN
+    hys1 = 1'b1; hys0 = 1'b1; mode(1'b0, 1'b1);
+    drive(0.05, 0.6 * `ZT_VH11_MV * 1e-3); #SETTLE;
+    check("hysteresis 11, offset test: OUT rises past the rising threshold", out === 1'b1,
+          $sformatf("OUT = %b", out));
+    drive(-0.05, -0.4 * `ZT_VH11_MV * 1e-3); #SETTLE;
+    check("hysteresis 11, offset test: OUT holds high inside the band", out === 1'b1,
+          $sformatf("OUT = %b", out));
+    // EN low clears it: after the wake-up the threshold is the rising one again
+    mode(1'b0, 1'b0); drive(0.4 * `ZT_VH11_MV * 1e-3, 0.05); #SETTLE;
+    check("hysteresis 11: OUT holds high inside the band before power-down", out === 1'b1,
+          $sformatf("OUT = %b", out));
+    en = 1'b0; #SETTLE;
+    en = 1'b1; #(`ZT_TWAKE_NS + SETTLE);
+    check("hysteresis 11: OUT low inside the band after power-down and wake-up", out === 1'b0,
+          $sformatf("OUT = %b", out));
+    hys1 = 1'b0; hys0 = 1'b0;
     // back to power-down: OUT low at once, ATEST open
     en = 1'b0; #0.1;
     check("EN falls: OUT low", out === 1'b0, $sformatf("OUT = %b", out));

@@ -17,6 +17,7 @@ module zt_comp #(
   input  real  TP, TN,                       // tester's inputs (offset test, gain test)
   output real  ATP, ATN,                     // stage-2 output in gain test and observe
   input  logic EN, TM1, TM0,
+  input  logic HYS1, HYS0,                   // hysteresis code
   output logic OUT
 );
   // the corner's fitted parameters (model/params/CORNER.svh)
@@ -35,6 +36,9 @@ module zt_comp #(
   localparam real ATEST_MAX   = `ZT_ATEST_MAX_V;
   localparam real VON         = `ZT_VON_V;    // zt_uvlo's thresholds
   localparam real VOFF        = `ZT_VOFF_V;
+  localparam real VH01        = `ZT_VH01_MV * 1e-3; // hysteresis, total width per code
+  localparam real VH10        = `ZT_VH10_MV * 1e-3;
+  localparam real VH11        = `ZT_VH11_MV * 1e-3;
   localparam real VDD_MIN     = 1.62;        // operating range (specification)
   localparam real VDD_MAX     = 1.98;
   localparam real ALPHA       = 1.0 - $exp(-DT_NS / TAU1_NS);
@@ -74,6 +78,19 @@ module zt_comp #(
     return (v > lim) ? lim : ((v < -lim) ? -lim : v);
   endfunction
 
+  // hysteresis: zt_hyst is steered from NB, the NAND of D, RDY and VOK, so the threshold is the
+  // rising one (half the width up) whenever OUT is held low, the wake-up included
+  function automatic real vhys();
+    real vh;
+    case ({HYS1 === 1'b1, HYS0 === 1'b1})
+      2'b01:   vh = VH01;
+      2'b10:   vh = VH10;
+      2'b11:   vh = VH11;
+      default: vh = 0.0;
+    endcase
+    return (d && awake && vok) ? -vh / 2.0 : vh / 2.0;
+  endfunction
+
   // noise: drawn on its own clock, held between draws
   always #(TNOISE_NS) if (NOISE) vnoise = VN_RMS * $dist_normal(seed_vn, 0, 1000000) * 1e-6;
 
@@ -81,7 +98,7 @@ module zt_comp #(
   always @(posedge on) begin
     t_on  = $realtime;
     awake = 1'b0;
-    y1    = vdiff() - VTRIP - vos;
+    y1    = vdiff() - VTRIP - vos - vhys();
     yo    = y1 + vnoise;
     y2    = clamp(TAU2_NS * clamp(G2 * yo, SR2), 1.0);
     d     = (y2 > 0.0);
@@ -91,7 +108,7 @@ module zt_comp #(
   // the preamp, the d2s stage and the threshold, at a fixed step; the bias is ready TWAKE after EN
   always #(DT_NS) if (on) begin
     if (!awake && ($realtime - t_on >= TWAKE_NS)) awake = 1'b1;
-    x  = vdiff() - VTRIP - vos;                                       // input past the trip point
+    x  = vdiff() - VTRIP - vos - vhys();                              // input past the threshold
     y1 = y1 + (x - y1) * ALPHA;                                       // preamp pole, TAU1
     yo = y1 + vnoise;                                                 // noise, input-referred
     y2 = clamp(y2 + DT_NS * (clamp(G2 * yo, SR2) - y2 / TAU2_NS), 1.0); // d2s slews into TAU2

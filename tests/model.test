@@ -1,8 +1,9 @@
 # Tests of the model's scripts (model/lib.tcl, used by model/bench.tcl and
 # model/fit.tcl): the readers of the transistors' and the model's logs and their
-# failures, the check's figures, the model's equations as the fit steps them, the fit's recovery
-# of known parameters, the parameter files, and the copy of the kit's cells. The logs here are
-# made up in the tests (marked so); no simulator runs.
+# failures, the hysteresis logs, the check's figures, the model's equations as the fit steps
+# them, the fit's recovery of known parameters, the parameter files, the fit's failure on a
+# missing hysteresis log, and the copy of the kit's cells. The logs here are made up in the
+# tests (marked so); no simulator runs.
 package require tcltest 2.5
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -27,7 +28,8 @@ proc md_log {{tail "md done\n"}} {
         append t "md step vod_mv=$v rise_ns=$d fall_ns=[expr {$d + 0.1}]\n"
     }
     append t "md ramp rise_mv=0.21 fall_mv=0.22\nmd fastramp rise_mv=1.7 fall_mv=1.8\n"
-    append t "md slowramp rise_mv=0.15 fall_mv=0.16\nmd wake ns=115.0\n$tail"
+    append t "md slowramp rise_mv=0.15 fall_mv=0.16\nmd wake ns=115.0\n"
+    append t "md hyst code=00 rise_mv=0.021 fall_mv=-0.021\nmd hyst code=11 rise_mv=3.9 fall_mv=-3.9\n$tail"
     return $t
 }
 
@@ -81,7 +83,105 @@ test read-md-3 {OUT that never switched in the ramp fails} -body {
     zt_model::read_model [string map {"md ramp rise_mv=0.21" "md ramp rise_mv=-1.0"} [md_log]]
 } -returnCodes error -match glob -result {model: ramp rise error -1.0 mV*}
 
-# A made-up log of the check's transistor deck (not from a simulation).
+test read-md-4 {the model's width at code 11 is taken less the lag that code 00 shows} -body {
+    set r [zt_model::read_model [md_log]]
+    list [format %.3f [dict get $r hyst_mv]] [format %.3f [dict get $r hyst_lag_mv]]
+} -result {7.758 0.042}
+
+test read-md-5 {OUT that never switched on the hysteresis ramp fails} -body {
+    zt_model::read_model [string map {"rise_mv=3.9 fall_mv=-3.9" "rise_mv=none fall_mv=none"} [md_log]]
+} -returnCodes error -match glob -result {*rise_mv is not a number ('none')}
+
+test read-md-6 {a missing hysteresis ramp fails} -body {
+    zt_model::read_model [string map {"md hyst code=00 " "md hyst code=01 "} [md_log]]
+} -returnCodes error -match glob -result {no line 'md hyst code=00 *}
+
+# A made-up log of benches/hyst.sp (not from a simulation).
+proc hyst_log {{vh 7.7335} {extra ""}} {
+    return "made-up log\n${extra}vh_mv = $vh\nvup_mv = 3.8\nvdn_mv = -3.9\nvc_mv = -0.04\n"
+}
+
+test read-hyst-1 {the width is read} -body {
+    zt_model::read_hyst [hyst_log] "hyst tt code 11"
+} -result 7.7335
+
+test read-hyst-2 {a servo that did not close fails} -body {
+    zt_model::read_hyst [hyst_log 7.7 "Error: servo did not hold the copy at VDD/2 (NB low)\n"] "hyst tt code 11"
+} -returnCodes error -match glob -result {hyst tt code 11: ngspice: Error: servo did not hold*}
+
+test read-hyst-3 {a width of zero fails} -body {
+    zt_model::read_hyst [hyst_log 0.0] "hyst tt code 01"
+} -returnCodes error -result {hyst tt code 01: hysteresis width 0.0 mV (failed run)}
+
+test read-hyst-4 {a log without the width fails} -body {
+    zt_model::read_hyst "made-up log\nvup_mv = 3.8\n" "hyst tt code 11"
+} -returnCodes error -result {expected one line 'vh_mv = number', found 0}
+
+test read-hyst-5 {a width that is not a number fails} -body {
+    zt_model::read_hyst [hyst_log nan] "hyst tt code 11"
+} -returnCodes error -result {vh_mv is not a number ('nan')}
+
+# A made-up signoff run folder with the hyst logs of CODES at CORNER, each of WIDTH mV.
+proc hyst_run {name corner codes {width 2.0}} {
+    set run [file join [temporaryDirectory] $name-[pid]]
+    foreach code $codes {
+        lassign $code h1 h0
+        set d [file join $run spec hyst ${corner}_hys0_${h0}_hys1_${h1}_vcm_1.05]
+        file mkdir $d
+        set f [open [file join $d run.log] w]
+        puts -nonewline $f [hyst_log [expr {$width * (2 * $h1 + $h0)}]]
+        close $f
+    }
+    return $run
+}
+
+test hyst-run-1 {the three codes' widths are read from their folders} -setup {
+    set run [hyst_run hyst1 ss_cold {{0 1} {1 0} {1 1}} 1.5]
+} -body {
+    zt_model::hyst_widths $run ss_cold
+} -cleanup {
+    file delete -force $run
+} -result {VH01_MV 1.5 VH10_MV 3.0 VH11_MV 4.5}
+
+test hyst-run-2 {a missing code's log fails} -setup {
+    set run [hyst_run hyst2 tt {{0 1} {1 1}}]
+} -body {
+    zt_model::hyst_widths $run tt
+} -cleanup {
+    file delete -force $run
+} -returnCodes error -match glob -result {cannot read */spec/hyst/tt_hys0_0_hys1_1_vcm_1.05/run.log}
+
+test hyst-run-3 {a log cut off before its print fails} -setup {
+    set run [hyst_run hyst3 tt {{0 1} {1 0} {1 1}}]
+    close [open [file join $run spec hyst tt_hys0_1_hys1_1_vcm_1.05 run.log] w]
+} -body {
+    zt_model::hyst_widths $run tt
+} -cleanup {
+    file delete -force $run
+} -returnCodes error -result {expected one line 'vh_mv = number', found 0}
+
+test hyst-run-4 {a log of another corner is not taken} -setup {
+    set run [hyst_run hyst4 ss_hot {{0 1} {1 0} {1 1}}]
+} -body {
+    zt_model::hyst_widths $run tt
+} -cleanup {
+    file delete -force $run
+} -returnCodes error -match glob -result {cannot read */tt_hys0_1_hys1_0_vcm_1.05/run.log}
+
+test fit-run-1 {model/fit.tcl stops at a missing hyst log and writes no parameter file} -setup {
+    set run [file join [temporaryDirectory] fitrun-[pid]]
+    file mkdir [file join $run spec model_fit tt] [file join $run params]
+    close [open [file join $run spec model_fit tt command.log] w]
+} -body {
+    set code [catch {exec tclsh [file join $root model fit.tcl] $run $run [file join $run params]} msg]
+    list $code [string match "*model_fit: tt: cannot read */spec/hyst/tt_hys0_1_hys1_0_vcm_1.05/run.log*" $msg] \
+        [glob -nocomplain -directory [file join $run params] *]
+} -cleanup {
+    file delete -force $run
+} -result {1 1 {}}
+
+# A made-up log of the check's transistor deck (not from a simulation), and its dict with the
+# width at code 11 that model/bench.tcl adds from its hyst deck.
 proc check_log {{rise 1.87} {fall 1.99} {extra ""}} {
     return "made-up log\ntrip_mv = -9.67e-02\nstep vod_mv=10 rise_ns=$rise fall_ns=$fall\nramp rise_mv=0.2058 fall_mv=0.2181\n$extra"
 }
@@ -103,10 +203,14 @@ test read-check-4 {an ngspice error fails} -body {
     zt_model::read_check [check_log 1.87 1.99 "Error: unknown subckt: x1\n"]
 } -returnCodes error -match glob -result {model_check: ngspice: Error: unknown subckt*}
 
+proc check_tr {args} {
+    set tr [zt_model::read_check [check_log {*}$args]]
+    dict set tr hyst_mv 7.40
+    return $tr
+}
+
 test check-1 {err10_pct is the worse edge, ramp_err_pct the worse ramp edge} -body {
-    set tr [zt_model::read_check [check_log]]
-    set md [zt_model::read_model [md_log]]
-    set f [zt_model::check_figures $tr $md]
+    set f [zt_model::check_figures [check_tr] [zt_model::read_model [md_log]]]
     # rise 1.85 against 1.87 (1.07%), fall 1.95 against 1.99 (2.01%); ramp 0.21/0.2058, 0.22/0.2181
     list [format %.3f [dict get $f err10_pct]] [format %.3f [dict get $f ramp_err_pct]] \
         [dict get $f tr_td10_ns] [format %.3f [dict get $f md_td50_ns]] [dict get $f md_wake_ns]
@@ -114,10 +218,20 @@ test check-1 {err10_pct is the worse edge, ramp_err_pct the worse ramp edge} -bo
 
 test check-1b {the worse edge is taken whichever edge it is} -body {
     # rise 1.85 against 2.10 (11.9%), fall 1.95 against 1.96 (0.5%)
-    set tr [zt_model::read_check [check_log 2.10 1.96]]
-    set f [zt_model::check_figures $tr [zt_model::read_model [md_log]]]
+    set f [zt_model::check_figures [check_tr 2.10 1.96] [zt_model::read_model [md_log]]]
     list [format %.2f [dict get $f err10_pct]] [dict get $f tr_td10_ns]
 } -result {11.90 2.1}
+
+test check-3 {hyst_err_pct compares the widths at code 11} -body {
+    # the model's 7.8 less its lag of 0.042 against the transistors' 7.40 (4.84%)
+    set f [zt_model::check_figures [check_tr] [zt_model::read_model [md_log]]]
+    list [format %.2f [dict get $f hyst_err_pct]] [format %.3f [dict get $f hyst_model_mv]] \
+        [dict get $f hyst_transistor_mv] [lrange [dict keys $f] 0 2]
+} -result {4.84 7.758 7.40 {err10_pct ramp_err_pct hyst_err_pct}}
+
+test check-4 {the check without the transistors' width fails} -body {
+    zt_model::check_figures [zt_model::read_check [check_log]] [zt_model::read_model [md_log]]
+} -returnCodes error -match glob -result {key "hyst_mv" not known in dictionary}
 
 test check-2 {a zero reference fails} -body {
     zt_model::pct 1.0 0.0
@@ -189,7 +303,7 @@ test fit-3 {a missing fit point fails} -body {
 
 set values {TAU1_NS 0.371 G2_PER_V_NS 2827 SR2_PER_NS 2.31 TAU2_NS 1.35 T0R_NS 0.696 T0F_NS 0.786
     VTRIP_MV -0.0967 SIGMA_OS_MV 1.85 VN_UVRMS 138.8 TWAKE_NS 115.8 ATEST_GAIN_DB 24.22
-    ATEST_CM_V 1.38 ATEST_MAX_V 0.748 VON_V 1.407 VOFF_V 1.318}
+    ATEST_CM_V 1.38 ATEST_MAX_V 0.748 VON_V 1.407 VOFF_V 1.318 VH01_MV 1.95 VH10_MV 3.88 VH11_MV 7.73}
 
 test params-1 {a parameter file says it is generated and reads back} -body {
     set text [zt_model::params_text tt $values "a test"]
@@ -204,6 +318,15 @@ test params-2 {a missing parameter fails} -body {
 test params-3 {a file without a parameter fails to read} -body {
     zt_model::read_params [regsub -line {^`define ZT_SR2_PER_NS.*$} [zt_model::params_text tt $values x] ""]
 } -returnCodes error -result {params: no ZT_SR2_PER_NS}
+
+test params-3b {the widths are written and read back} -body {
+    set back [zt_model::read_params [zt_model::params_text tt $values "a test"]]
+    list [dict get $back VH01_MV] [dict get $back VH10_MV] [dict get $back VH11_MV]
+} -result {1.95 3.88 7.73}
+
+test params-3c {a missing width fails} -body {
+    zt_model::params_text tt [dict remove $values VH10_MV] "a test"
+} -returnCodes error -result {params: no value for VH10_MV}
 
 test params-4 {the committed parameter files are complete, one per sign-off corner} -body {
     set found {}

@@ -11,9 +11,11 @@ proc slurp {path} {
 }
 
 test noise_pwl-1.1 {benches/chatter_noise.spice is the generator's output, byte for byte} {
-    set out [file join [tcltest::temporaryDirectory] chatter_noise.spice]
+    close [file tempfile out chatter_noise.spice]
     exec [info nameofexecutable] [file join $root scripts noise_pwl.tcl] $out
-    expr {[slurp $out] eq [slurp [file join $root benches chatter_noise.spice]]}
+    set same [expr {[slurp $out] eq [slurp [file join $root benches chatter_noise.spice]]}]
+    file delete $out
+    set same
 } 1
 
 test noise_pwl-1.2 {2001 samples, 1 ns apart, of about unit rms and zero mean} {

@@ -9,10 +9,10 @@ own bench (`modes.tcl` with `tb_zt_comp_modes.sv`).
 
 ## Pins and modes
 
-The pins of `zt_comp`: `VDD VSS INP INN TP TN ATP ATN EN TM1 TM0 OUT`. The analog pins (`VDD`,
-`VSS`, `INP`, `INN`, `TP`, `TN` in, `ATP`, `ATN` out) are `real` volts; the mode pins `EN`, `TM1`,
-`TM0` are logic, as the chip's logic drives them; `OUT` is logic. The mode table is the
-architecture's ("Top level"):
+The pins of `zt_comp`: `VDD VSS INP INN TP TN ATP ATN EN TM1 TM0 HYS1 HYS0 OUT`. The analog pins
+(`VDD`, `VSS`, `INP`, `INN`, `TP`, `TN` in, `ATP`, `ATN` out) are `real` volts; the mode pins
+`EN`, `TM1`, `TM0` and the hysteresis code `HYS1 HYS0` are logic, as the chip's logic drives them;
+`OUT` is logic. The mode table is the architecture's ("Top level"):
 
 | EN | TM1 TM0 | mode | compared | ATP, ATN | OUT |
 |---|---|---|---|---|---|
@@ -21,6 +21,15 @@ architecture's ("Top level"):
 | 1 | 0 1 | offset test | TP - TN | open (0.0) | compares |
 | 1 | 1 0 | gain test | TP - TN | stage-2 output | compares |
 | 1 | 1 1 | observe | INP - INN | stage-2 output | compares |
+
+The hysteresis code sets the total width of the band in every mode while EN is high:
+
+| HYS1 HYS0 | width |
+|---|---|
+| 0 0 | none |
+| 0 1 | `VH01_MV` (about 2 mV at tt) |
+| 1 0 | `VH10_MV` (about 4 mV) |
+| 1 1 | `VH11_MV` (about 8 mV) |
 
 OUT is 0 for `TWAKE` after EN rises (the bias's wake-up), and X when enabled with VDD below the
 operating range (1.62 V): the model does not know the answer there. The exception is the supply
@@ -38,7 +47,8 @@ default; off, the model is the corner's nominal comparator), `DT_NS` (the update
 
 Voltages input-referred, in volts; every update at the fixed step DT, whatever the inputs do:
 
-    x   = (INP - INN or TP - TN) - VTRIP - vos        trip point and the instance's offset
+    x   = (INP - INN or TP - TN) - VTRIP - vos - h    trip point, the instance's offset and
+    h   = +VH/2 with OUT low, -VH/2 with OUT high     the hysteresis of the code
     y1 += (x - y1) * (1 - exp(-DT/TAU1))              preamp: one pole
     yo  = y1 + vnoise                                 its output, with the input-referred noise
     y2 += DT * (clamp(G2 * yo, SR2) - y2/TAU2)        d2s: a transconductor slewing at SR2 into a
@@ -55,6 +65,11 @@ Voltages input-referred, in volts; every update at the fixed step DT, whatever t
   depend on the simulator's step. The plan's integrating rule (accumulate `Vod * dt / k` after the
   crossing), written for `t0 + k/Vod`, is replaced by these equations.
 - **Offset.** One Gaussian draw of `SIGMA_OS_MV` per instance, from `SEED`.
+- **Hysteresis.** The threshold moves by half the code's width in the direction that holds OUT,
+  so the band stays centred on the trip point. The state is OUT before its fixed delay,
+  because zt_hyst is steered from NB (the NAND of D, RDY and VOK): while OUT is held low, during the
+  wake-up and below the supply qualification, the threshold is the rising one, and EN low
+  clears it. The shift is applied at the preamp's input, so ATEST carries it too.
 - **Noise (review FC-7).** A Gaussian of `VN_UVRMS` drawn every `TNOISE` (half the period of the
   specification's 500 MHz noise band) and held between draws, on its own clock: never at input
   updates, so the noise does not depend on the simulator's step. It is added at the preamp's
@@ -67,36 +82,40 @@ Voltages input-referred, in volts; every update at the fixed step DT, whatever t
 
 ## Parameters and the fit (`make model`)
 
-`make model` runs `signoff sim signoff/model_fit.toml` at the five corners: the transistors'
-steps (100 mV, 200 ps edges, ending 2, 5, 10, 20 and 50 mV past the trip point), ramps at 0.1, 1
-and 0.05 mV/ns, the trip point (one operating point with a servo from OUT to the input, as in the
-`offset` bench), ATEST in gain test and the wake-up (`benches/model_tr.sp`,
-`benches/model_wake.sp` through `model/bench.tcl fit`), the noise bench, the `uvlo` bench, and 50
-fixed-seed offset samples (SEED, 7 by default). `model/fit.tcl` fits the delay
-parameters by least squares on the steps at 2, 5, 20 and 50 mV and the ramps at 1 and
-0.05 mV/ns (the model's equations stepped in Tcl; Nelder-Mead, 400 iterations from a fixed
-start), takes the rest as measured, and rewrites `model/params/CORNER.svh`. Then it runs the check
-at tt and prints `err10_pct` and `ramp_err_pct`.
+`make model` runs `signoff sim signoff/model_fit.toml` at the five corners: the transistors' steps
+(100 mV, 200 ps edges, ending 2, 5, 10, 20 and 50 mV past the trip point), ramps at 0.1, 1 and
+0.05 mV/ns, the trip point (one operating point with a servo from OUT to the input, as in the `offset`
+bench), ATEST in gain test and the wake-up (`benches/model_tr.sp`, `benches/model_wake.sp` through
+`model/bench.tcl fit`), the noise bench, the `uvlo` bench, the `hyst` bench at codes 01, 10 and 11
+(Vcm 1.05 V), and 50 fixed-seed offset samples (SEED, 7 by default). `model/fit.tcl` fits the delay
+parameters by least squares on the steps at 2, 5, 20 and 50 mV and the ramps at 1 and 0.05 mV/ns
+(the model's equations stepped in Tcl; Nelder-Mead, 400 iterations from a fixed start), takes the
+rest as measured (the widths are the `hyst` bench's `vh_mv`), and rewrites
+`model/params/CORNER.svh`. Then it runs the check at tt and prints `err10_pct`, `ramp_err_pct` and
+`hyst_err_pct`.
 
 ## The checks
 
-- **`model` bench** (sign-off, every corner; review PL-2: its `cell` lists the five leaf blocks,
-  so the drawn core stays extracted): the transistors' 10 mV steps and 0.1 mV/ns ramp, nothing
-  else (`benches/model_check.sp`: each after the 30 ns of input that `benches/model_tr.sp` gives
-  it, because the d2s does not settle in a 10 ns hold and the delay depends on what came before),
-  then the model on the stimuli of `model_tr.sp` with
-  the **committed** parameters of that corner (review PL-4: never a fit made in the same run) in
-  Icarus (`model/tb_zt_comp_check.sv`). `err10_pct` is the locked row `model_delay` (within 15%,
-  the worse edge); `ramp_err_pct`, the same for the trip error on the 0.1 mV/ns ramp, is the
-  project row `model_ramp` (second review, case 3). Two planted faults must fail `model_delay`:
-  `tests/faults/model_param.patch` perturbs one committed parameter, and
-  `tests/faults/d2s_tail_one_unit.patch` draws the d2s tail as one unit of the bias mirror in
-  place of 2.5 (review LR-8), so that the transistors slow down and the committed model no
-  longer agrees with them.
+- **`model` bench** (sign-off, every corner; review PL-2: its `cell` lists the leaf blocks, so the
+  drawn core stays extracted): the transistors' 10 mV steps and 0.1 mV/ns ramp, nothing else
+  (`benches/model_check.sp`: each after the 30 ns of input that `benches/model_tr.sp` gives it,
+  because the d2s does not settle in a 10 ns hold and the delay depends on what came before), then
+  the model on the stimuli of `model_tr.sp` with the **committed** parameters of that corner (review
+  PL-4: never a fit made in the same run) in Icarus (`model/tb_zt_comp_check.sv`). `err10_pct` is
+  the locked row `model_delay` (within 15%, the worse edge); `ramp_err_pct`, the same for the trip
+  error on the 0.1 mV/ns ramp, is the project row `model_ramp` (second review, case 3). The bench
+  also compares the width at code 11: the transistors' from the two operating points of
+  `benches/hyst.sp`, the model's from a 0.01 mV/ns ramp up and down through the band, less the lag
+  that the same ramp shows at code 00. `hyst_err_pct` is the project row `model_hyst` (within 15%).
+  Two planted faults must fail `model_delay`: `tests/faults/model_param.patch` perturbs one
+  committed parameter, and `tests/faults/d2s_tail_one_unit.patch` draws the d2s tail as one unit of
+  the bias mirror in place of 2.5 (review LR-8), so that the transistors slow down and the committed
+  model no longer agrees with them.
 - **`model_modes` bench** (sign-off, no corners; `model/tb_zt_comp_modes.sv`): every mode of the
-  table, the wake-up, X below the operating range and OUT low below the supply qualification's
-  thresholds, the sigma of 200 instances' offsets, and the
-  noise at ATEST with inputs updated every 10 ps and every 500 ps (FC-7): rows `model_modes`
+  table, the wake-up, the band of every hysteresis code (OUT holds at 0.4 of the width past the trip
+  point and switches at 0.6), none at code 00, and EN low clearing it, X below the operating range
+  and OUT low below the supply qualification's thresholds, the sigma of 200 instances' offsets, and
+  the noise at ATEST with inputs updated every 10 ps and every 500 ps (FC-7): rows `model_modes`
   (failures) and `model_noise_rate` (the difference, at most 5%).
-- `tests/model.test`: the readers of both benches' logs, the equations, the fit and the parameter
-  files.
+- `tests/model.test`: the readers of both benches' logs and of the `hyst` logs, the equations, the
+  fit and the parameter files.
