@@ -15,7 +15,9 @@
 #     limit, unit and every figure (row, where, value); the three must name the same rows
 #   RUN_DIR/spec/BENCH/WHERE/run.log: the figures that are no rows (fin_mhz, the stages' gain and
 #     bandwidth, the shunt's margin) and the curves that the benches echo as
-#     'curve NAME KEY=NUMBER ...'; RUN_DIR/spec/BENCH/*/cells.spice: whether the core was extracted
+#     'curve NAME KEY=NUMBER ...'; the chatter bench's log at the typical point also gives the
+#     thresholds of each code and its edge counts; RUN_DIR/spec/BENCH/*/cells.spice: whether the
+#     core was extracted
 #   RUN_DIR/spec/model/CORNER/command.log: the model's delays against overdrive (md_tdN_ns), plotted
 #     with the transistors' 5 and 10 mV delays of the rows delay_5mv and delay_10mv; --no-model
 #     prints that plot and row as "not in this run" instead
@@ -193,17 +195,34 @@ proc ds::parse_where {where} {
     return [dict create corner $corner params $pairs note $note]
 }
 
-# Where a figure was taken, for a reader: 'ss_hot, 0.9 V', 'ff_hot, 0.9 V, VDD 1.62 V'.
-proc ds::place {record} {
+# Where a figure was taken, for a reader: 'ss_hot, 0.9 V', 'ff_hot, 0.9 V, VDD 1.62 V',
+# 'tt, code 01, 1.05 V' (HYS1 HYS0). NOCODE leaves the code out where the table names it.
+proc ds::place {record {nocode 0}} {
     set words [list [dict get $record corner]]
+    set code [code_of $record]
+    if {$code ne "" && !$nocode} {lappend words "code $code"}
     dict for {key value} [dict get $record params] {
         switch -- $key {
             vcm     {lappend words "$value V"}
             vdd     {lappend words "VDD $value V"}
+            hys0 - hys1 {if {$code eq ""} {lappend words "$key $value"}}
             default {lappend words "$key $value"}
         }
     }
     return [join $words ", "]
+}
+
+# The hysteresis code HYS1 HYS0 of a record ('01'), or "" when it has no hys1 and hys0.
+proc ds::code_of {record} {
+    set params [dict get $record params]
+    if {![dict exists $params hys1] || ![dict exists $params hys0]} {return ""}
+    set code ""
+    foreach key {hys1 hys0} {
+        set value [dict get $params $key]
+        if {$value != 0 && $value != 1} {return ""}
+        append code [expr {$value != 0}]
+    }
+    return $code
 }
 
 proc ds::read_values {path corners} {
@@ -331,14 +350,16 @@ proc ds::read_rows {config run} {
 
 # ---- the run logs ----
 
-# One run.log as {figures {name value} curves {name {point ...}} notes {text ...}}: a figure is
-# a line 'name = value' (the last one counts, as signoff reads it; a value that is no number
-# is kept as text and fails where it is used), a curve point a line 'curve NAME KEY=NUMBER ...'.
+# One run.log as {figures {name value} curves {name {point ...}} notes {text ...} bands {code
+# {rising falling}}}: a figure is a line 'name = value' (the last one counts, as signoff reads
+# it; a value that is no number is kept as text and fails where it is used), a curve point a line
+# 'curve NAME KEY=NUMBER ...', a band the chatter bench's line 'code 01: band RISING to FALLING V'.
 # A curve line of another form, or an ngspice error, fails.
 proc ds::parse_log {path} {
     set figures {}
     set curves {}
     set notes {}
+    set bands {}
     set number 0
     foreach line [split [slurp $path "run log"] \n] {
         incr number
@@ -363,9 +384,14 @@ proc ds::parse_log {path} {
             dict set figures [string tolower $name] $value
         } elseif {[regexp {^shunt (.+)$} $line -> note]} {
             lappend notes "shunt $note"
+        } elseif {[regexp {^code (\d+): band (\S+) to (\S+) V\M} $line -> code rising falling]} {
+            if {![is_number $rising] || ![is_number $falling]} {
+                fail "$path line $number: a threshold is no number in '$line'"
+            }
+            dict set bands $code [list $rising $falling]
         }
     }
-    return [dict create figures $figures curves $curves notes $notes]
+    return [dict create figures $figures curves $curves notes $notes bands $bands]
 }
 
 proc ds::log_path {run bench where} {
@@ -421,8 +447,9 @@ proc ds::extremes {records} {
         if {$greatest eq "" || $value > [dict get $greatest value]} {set greatest $record}
         if {[dict get $record corner] eq $typ_corner} {lappend tt $record}
     }
+    # a row at one hysteresis code carries it in every record: the code does not move the typical
     foreach record $tt {
-        set params [dict get $record params]
+        set params [dict remove [dict get $record params] hys1 hys0]
         if {[dict exists $params vcm] && [dict get $params vcm] == $typ_vcm && [dict size $params] == 1} {
             set typical $record
         }
@@ -440,8 +467,76 @@ proc ds::names_are {names} {
     return "[join [lrange $names 0 end-1] {, }] and [lindex $names end] are"
 }
 
-proc ds::cell {record} {
-    return "[fmt [dict get $record value]] ([place $record])"
+proc ds::cell {record {nocode 0}} {
+    return "[fmt [dict get $record value]] ([place $record $nocode])"
+}
+
+# ---- the hysteresis ----
+
+# The rows of the hysteresis section, found by their figures: {widths {CODE {name row e}} delay
+# {name row e} up {...} down {...} off {...}}. Each width row holds one code at every corner and
+# common mode; the delay row code 11 likewise; the chatter rows every corner at the typical
+# common mode. A row, code or point missing fails.
+proc ds::hysteresis {rows corners vcms} {
+    variable typ_vcm
+    set widths {}
+    set found {}
+    dict for {rowname row} $rows {
+        set figure [dict get $row figure]
+        if {$figure eq "hyst.vh_mv"} {
+            set codes [lsort -unique [lmap record [dict get $row records] {code_of $record}]]
+            if {[llength $codes] != 1 || $codes eq ""} {
+                fail "hysteresis: row $rowname has figures at codes '[join $codes {, }]' (one code HYS1 HYS0 expected)"
+            }
+            if {[dict exists $widths $codes]} {
+                fail "hysteresis: rows [dict get $widths $codes name] and $rowname are both at code $codes"
+            }
+            dict set widths $codes [hysteresis_row $rowname $row $corners $vcms]
+            continue
+        }
+        foreach {key name} {delay tpd_hys.td10_hys_ns up chatter.edges_up down chatter.edges_down off chatter.edges_off} {
+            if {$figure ne $name} continue
+            if {[dict exists $found $key]} {
+                fail "hysteresis: rows [dict get $found $key name] and $rowname are both on $figure"
+            }
+            set points [expr {$key eq "delay" ? $vcms : [list $typ_vcm]}]
+            dict set found $key [hysteresis_row $rowname $row $corners $points]
+        }
+    }
+    foreach code {00 01 10 11} {
+        if {![dict exists $widths $code]} {fail "missing row: no row on hyst.vh_mv at code $code (HYS1 HYS0)"}
+    }
+    foreach {key name} {delay tpd_hys.td10_hys_ns up chatter.edges_up down chatter.edges_down off chatter.edges_off} {
+        if {![dict exists $found $key]} {fail "missing row: no row on $name"}
+    }
+    set code [lsort -unique [lmap record [dict get $found delay row records] {code_of $record}]]
+    if {$code ne "11"} {
+        fail "hysteresis: row [dict get $found delay name] is at code '[join $code {, }]', not 11"
+    }
+    return [dict merge $found [dict create widths $widths]]
+}
+
+# One row of the hysteresis section: a figure at each corner and common mode of VCMS, and its
+# typical one.
+proc ds::hysteresis_row {rowname row corners vcms} {
+    variable typ_corner
+    set records [dict get $row records]
+    if {![llength $records]} {fail "hysteresis: row $rowname has no figure in this run"}
+    foreach corner $corners {
+        foreach vcm $vcms {
+            set count 0
+            foreach record $records {
+                if {[dict get $record corner] eq $corner && [dict exists $record params vcm]
+                        && [dict get $record params vcm] == $vcm} {
+                    incr count
+                }
+            }
+            if {$count != 1} {fail "hysteresis: row $rowname has $count figures at $corner, $vcm V (one expected)"}
+        }
+    }
+    set e [extremes $records]
+    if {[dict get $e typical] eq ""} {fail "hysteresis: row $rowname has no typical figure at $typ_corner"}
+    return [dict create name $rowname row $row e $e]
 }
 
 # ---- the area ----
@@ -807,6 +902,27 @@ proc ds::main {argv} {
         }
     }
 
+    # -- the hysteresis rows, and the chatter bench's curves at the typical point
+    set hyst [hysteresis $rows $corners $vcms]
+    set path [log_path $run chatter $typ_where]
+    set log [parse_log $path]
+    foreach {figure key} {edges_up up edges_down down edges_off off} {
+        set value [log_figure $log $path $figure]
+        set typical [dict get $hyst $key e typical value]
+        if {$value != $typical} {
+            fail "$path: $figure is $value but row [dict get $hyst $key name] is $typical at $typ_corner (a log of another run?)"
+        }
+    }
+    set chatter {}
+    foreach {code up down} {01 edges_up edges_down 00 edges_off_up edges_off_down} {
+        set points [log_curve $log $path chatter$code {t_ns vd_mv out_v}]
+        if {![dict exists $log bands $code]} {
+            fail "missing figure: $path has no line 'code $code: band RISING to FALLING V'"
+        }
+        dict set chatter $code [dict create points $points band [dict get $log bands $code] \
+            edges [list [log_figure $log $path $up] [log_figure $log $path $down]]]
+    }
+
     # -- the area
     set core_report [read_report_figures [file join $core report.json]]
     set area_key "zt_preamp.area_um2"
@@ -834,12 +950,13 @@ proc ds::main {argv} {
     }
     set md [sheet $config $rows $verdict $sources $extra $extra_records $margins $unbounded \
                 $margin_detail $nomodel $corners $vcms $config_file $out $name $core_name \
-                $core_area $core_devices $factor $blocks $schematic_cells $drawn]
+                $core_area $core_devices $factor $blocks $schematic_cells $drawn $hyst]
     file mkdir $out
     set pngs {}
     lappend pngs [plot_preamp $out $curves $corners $typ_corner $typ_vcm $name]
     lappend pngs [plot_noise $out $curves $corners $typ_vcm $name]
     lappend pngs [plot_zin $out $curves $corners $typ_vcm $name]
+    lappend pngs [plot_chatter $out $chatter $typ_corner $typ_vcm $name]
     set delay_png [file join $out datasheet_delay.png]
     if {$nomodel} {
         # a plot of an earlier run must not stand beside this sheet
@@ -954,11 +1071,55 @@ proc ds::plot_delay {out delays corners name} {
     return $png
 }
 
+# Two panels stacked, code 01 above code 00: the input (mV, left) and OUT (V, right) against time,
+# with the rising and the falling threshold that the bench found at that code.
+proc ds::plot_chatter {out chatter typ_corner typ_vcm name} {
+    set png [file join $out datasheet_chatter.png]
+    set lines [list \
+        "set terminal png notruecolor size 640,640 medium" \
+        "set output '$png'" \
+        "set termoption noenhanced" \
+        "set multiplot layout 2,1 title \"Slow noisy crossing at $typ_corner, Vcm $typ_vcm V, run $name\"" \
+        "set xlabel \"time (ns)\"" \
+        "set ylabel \"input (mV)\"" \
+        "set y2label \"OUT (V)\"" \
+        "set grid" \
+        "set key inside left top Left reverse opaque box" \
+        "set border 11" \
+        "set tics nomirror" \
+        "set y2tics" \
+        "set y2range \[-0.1:1.9\]" \
+        "set autoscale xfixmin" \
+        "set autoscale xfixmax"]
+    foreach code {01 00} {
+        set panel [dict get $chatter $code]
+        lassign [dict get $panel edges] up down
+        lassign [dict get $panel band] rising falling
+        lappend lines [block c$code [dict get $panel points] {t_ns vd_mv out_v}]
+        set title "HYS1 HYS0 = $code: [edges $up] up, [edges $down] down"
+        # the key once, in the upper panel's empty corner: the lower one has the same colours
+        if {$code eq "00"} {lappend lines "unset key"}
+        lappend lines "set title \"$title\"" "plot [join [list \
+            "\$c$code using 1:2 axes x1y1 with lines lw 1 lc rgb '[colour 2]' title 'input'" \
+            "[expr {1e3 * $rising}] axes x1y1 with lines lw 1 lc rgb '[colour 1]' title 'rising threshold'" \
+            "[expr {1e3 * $falling}] axes x1y1 with lines lw 1 lc rgb '[colour 4]' title 'falling threshold'" \
+            "\$c$code using 1:3 axes x1y2 with lines lw 2 lc rgb '[colour 0]' title 'OUT'"] {, }]"
+    }
+    lappend lines "unset multiplot"
+    gnuplot [join $lines \n] $png
+    return $png
+}
+
+proc ds::edges {count} {
+    set count [expr {round($count)}]
+    return [expr {$count == 1 ? "1 edge" : "$count edges"}]
+}
+
 # ---- the text ----
 
 proc ds::sheet {config rows verdict sources extra extra_records margins unbounded margin_detail
                 nomodel corners vcms config_file out name core_name core_area core_devices factor
-                blocks schematic_cells drawn} {
+                blocks schematic_cells drawn hyst} {
     variable root
     variable pictures
     variable typ_corner
@@ -981,7 +1142,7 @@ proc ds::sheet {config rows verdict sources extra extra_records margins unbounde
     }
     lappend L "" "## What it is" ""
     lappend L "zinc-trip is a continuous-time comparator for the zero-current detector of a synchronous buck converter. It watches the converter's level-shifted current sense and raises OUT when the inductor current crosses zero, so that the controller turns the low-side switch off before the current reverses. A production tester reaches its offset and gain through static test-mode pins; there is no clock."
-    lappend L "" "Inside: an RC-degenerated two-stage preamp (`nfet_01v8_lvt` pairs, `res_high_po` loads, split tails bridged by 2Rs in parallel with Cs/2, gate shunts to a bypassed mid node), a differential-to-single-ended stage (current-mirror OTA), a CMOS output buffer (OUT = D and PDB and RDY and VOK), a constant-gm bias with start-up, a supply qualification (`zt_uvlo`: VOK high above its threshold V_on, low again below V_off, from device thresholds and a resistor current, no reference), and a transmission-gate test mux. The preamp core `[join $drawn {, }]` is drawn; [names_are $schematic_cells] still schematics, and `zt_ctrl` is kit cells."
+    lappend L "" "Inside: an RC-degenerated two-stage preamp (`nfet_01v8_lvt` pairs, `res_high_po` loads, split tails bridged by 2Rs in parallel with Cs/2, gate shunts to a bypassed mid node), a differential-to-single-ended stage (current-mirror OTA), a CMOS output buffer (a NAND4 of D, PDB, RDY and VOK into a Schmitt trigger that drives OUT), a programmable hysteresis (`zt_hyst`: 1, 2 or 4 units of current mirrored from the bias's VBN and steered by the buffer's NAND4 node NB into the stage-2 loads, as positive feedback), a constant-gm bias with start-up, a supply qualification (`zt_uvlo`: VOK high above its threshold V_on, low again below V_off, from device thresholds and a resistor current, no reference), and a transmission-gate test mux. The preamp core `[join $drawn {, }]` is drawn; [names_are $schematic_cells] still schematics, and `zt_ctrl` is kit cells."
     lappend L "" "## Pins" ""
     lappend L "| pin | direction | function |" "|---|---|---|"
     foreach {pin dir text} {
@@ -996,6 +1157,8 @@ proc ds::sheet {config rows verdict sources extra extra_records margins unbounde
         EN input "enable, CMOS level: low is power-down"
         TM1 input "test mode, static, CMOS level"
         TM0 input "test mode, static, CMOS level"
+        HYS1 input "hysteresis code, static, CMOS level"
+        HYS0 input "hysteresis code, static, CMOS level"
         OUT output "high when the selected P input is above N by more than the trip point; low in power-down, until the bias is ready, and while VDD is below V_on (rising) or V_off (falling)"
     } {
         lappend L "| $pin | $dir | [subst $text] |"
@@ -1007,6 +1170,11 @@ proc ds::sheet {config rows verdict sources extra extra_records margins unbounde
     lappend L "| 1 | 0 1 | offset test | TP, TN | open | compares |"
     lappend L "| 1 | 1 0 | gain test | TP, TN | stage-2 output | compares |"
     lappend L "| 1 | 1 1 | observe | INP, INN | stage-2 output | compares |"
+    lappend L "" "HYS1 HYS0 select the hysteresis, which applies in every mode while EN is high (`zt_ctrl` decodes HEN0 = EN & HYS0 and HEN1 = EN & HYS1). The width is the total width between the rising and the falling threshold, and the band is centred on the trip point. Because the output stage is a Schmitt trigger on NB, the hysteresis current switches before OUT moves." ""
+    lappend L "| HYS1 HYS0 | hysteresis | typical width at $typ_corner (mV) |" "|---|---|---|"
+    foreach {code text} {00 off 01 "2 mV" 10 "4 mV" 11 "8 mV"} {
+        lappend L "| [string index $code 0] [string index $code 1] | $text | [width [dict get $hyst widths $code e typical]] |"
+    }
 
     lappend L "" "## Operating conditions" ""
     lappend L "VDD $vdd_lo to $vdd_hi V, $t_lo to $t_hi C, input common mode $vcm_lo to $vcm_hi V with each input behind 500 ohm. The sign-off runs these corners, each at Vcm [join $vcms {, }] V where a row has a common mode:" ""
@@ -1032,6 +1200,7 @@ proc ds::sheet {config rows verdict sources extra extra_records margins unbounde
     lappend L "- Temperature: $t_lo to $t_hi C."
     lappend L "- Inputs: common mode $vcm_lo, [lindex $vcms 1] and $vcm_hi V, each input through 500 ohm; differential steps of 100 mV with 200 ps edges ending 10 or 5 mV past the trip point, DC sweeps within +-30 mV, and -100 to +10 mV during start-up; TP and TN at the common mode."
     lappend L "- Loads: OUT drives a `sky130_fd_sc_hd__buf_2`; ATP and ATN carry 2 pF in the observe-mode delay row."
+    lappend L "- Hysteresis: code 00 in every bench but `hyst` (each code), `tpd_hys` (code 11) and `chatter` (codes 01 and 00). The chatter bench ramps the input at 0.01 mV/ns from five times the comparator's own input-referred noise (its `.noise` rms) below the falling threshold to as far above the rising one and back, with white noise of that rms added (one sample a nanosecond, fixed seed)."
 
     # -- the electrical table
     lappend L "" "## Electrical characteristics" ""
@@ -1050,6 +1219,39 @@ proc ds::sheet {config rows verdict sources extra extra_records margins unbounde
         lappend L "" "Rows missed or not measured, with their reason:" ""
         foreach note $notes {lappend L "- $note"}
     }
+
+    # -- the hysteresis
+    set hyst_rows [concat [lmap code {00 01 10 11} {dict get $hyst widths $code name}] \
+        [lmap key {delay up down off} {dict get $hyst $key name}]]
+    set hyst_sources [lsort -unique [lmap rowname $hyst_rows {dict get $sources $rowname}]]
+    lappend L "" "## Hysteresis" ""
+    lappend L "The total width at each code over the [llength $corners] corners and the [llength $vcms] common modes, with the corner and common mode of the least and the greatest, and the typical width ($typ_corner at Vcm $typ_vcm V); run **$name**, source [join $hyst_sources {; }]. Every other row of this sheet is measured at code 00." ""
+    lappend L "| HYS1 HYS0 | row | limit (mV) | min (mV) | typ (mV) | max (mV) | result |" "|---|---|---|---|---|---|---|"
+    foreach code {00 01 10 11} {
+        set entry [dict get $hyst widths $code]
+        set e [dict get $entry e]
+        set row [dict get $entry row]
+        set cells [list "[string index $code 0] [string index $code 1]" "`[dict get $entry name]`" [dict get $row limit]]
+        lappend cells "[width [dict get $e least]] ([place [dict get $e least] 1])" [width [dict get $e typical]]
+        lappend cells "[width [dict get $e greatest]] ([place [dict get $e greatest] 1])" [hyst_result $row]
+        lappend L "| [join $cells { | }] |"
+    }
+    lappend L "" "The delay at code 11 counts each overdrive past the threshold of its own direction. The chatter rows count OUT's edges on the slow noisy crossing at Vcm $typ_vcm V: each way at code 01, and at code 00 the more of the two directions, which is printed and gates nothing because OUT chatters without hysteresis." ""
+    lappend L "| figure | row | limit | min | typ | max | unit | result |" "|---|---|---|---|---|---|---|---|"
+    foreach {key about} {
+        delay "10 mV delay at code 11"
+        up    "OUT's edges on the rising crossing, code 01"
+        down  "OUT's edges on the falling crossing, code 01"
+        off   "OUT's edges at code 00, the more of the two directions"
+    } {
+        set entry [dict get $hyst $key]
+        set e [dict get $entry e]
+        set row [dict get $entry row]
+        set unit [expr {[dict get $row unit] eq "" ? "-" : [dict get $row unit]}]
+        lappend L "| $about | `[dict get $entry name]` | [dict get $row limit] | [cell [dict get $e least] 1] | [fmt [dict get $e typical value]] | [cell [dict get $e greatest] 1] | $unit | [hyst_result $row] |"
+    }
+    lappend L "" "The input and OUT on the crossing at $typ_corner, Vcm $typ_vcm V, at code 01 (above) and at code 00 (below), with the thresholds that the bench found at each code (bench `chatter`):" ""
+    lappend L "!\[slow noisy crossing\](datasheet_chatter.png)"
 
     # -- offset over temperature
     lappend L "" "## Offset over temperature" ""
@@ -1103,7 +1305,7 @@ proc ds::sheet {config rows verdict sources extra extra_records margins unbounde
         set lw "[dict get $least corner]_vcm_[dict get $least params vcm]"
         lassign [dict get $margin_detail $lw] gsh gneg fneg
         set typ [dict get $e typical]
-        set typtext [expr {$typ eq "" ? "no negative conductance at $typ_corner, $typ_vcm V" : [fmt [dict get $typ value]]}]
+        if {$typ eq ""} {set typtext "no negative conductance at $typ_corner, $typ_vcm V"} else {set typtext [fmt [dict get $typ value]]}
         lappend L "" "| figure | min | typ | max |" "|---|---|---|---|"
         lappend L "| shunt margin | [cell $least] | $typtext | [cell [dict get $e greatest]] |"
         lappend L "" "The least margin: a shunt of [fmt $gsh] uS against [fmt $gneg] uS of negative conductance at [fmt $fneg] MHz ([place $least])."
@@ -1153,6 +1355,19 @@ proc ds::sheet {config rows verdict sources extra extra_records margins unbounde
     return [join $L \n]
 }
 
+# A width in mV to 10 uV, as a datasheet gives it.
+proc ds::width {record} {
+    set text [format %.2f [dict get $record value]]
+    if {$text eq "-0.00"} {return 0.00}
+    return $text
+}
+
+proc ds::hyst_result {row} {
+    if {[dict get $row stretch]} {return "printed (stretch, gates nothing)"}
+    if {[dict get $row status] eq "missed"} {return "**missed**"}
+    return [dict get $row status]
+}
+
 proc ds::offset_source {rows sources} {
     dict for {rowname row} $rows {
         if {[dict get $row figure] eq "offset.vos_mv" && [llength [dict get $row records]]} {
@@ -1186,13 +1401,17 @@ proc ds::row_line {rowname row source nomodel name notesVar} {
     }
     set e [extremes $records]
     set typ [dict get $e typical]
-    set typtext [expr {$typ eq "" ? "no $::ds::typ_corner point" : [fmt [dict get $typ value]]}]
+    # not expr's ?: here, which would turn a figure like 1.790e-08 into 1.79e-8
+    if {$typ eq ""} {set typtext "no $::ds::typ_corner point"} else {set typtext [fmt [dict get $typ value]]}
     set status [dict get $row status]
     if {$status eq "missed"} {
         set worst [worst_of $row $e]
         set result "**missed: [cell $worst]**"
         set reason [dict get $row pending]
-        lappend notes "`$rowname` missed in run $name: [fmt [dict get $worst value]] [dict get $row unit] at [place $worst], against a limit of [dict get $row limit] [dict get $row unit][expr {$reason ne "" ? "; on the pending list: $reason" : ""}]"
+        set spaced [expr {[dict get $row unit] eq "" ? "" : " [dict get $row unit]"}]
+        set why [expr {$reason ne "" ? "; on the pending list: $reason" : ""}]
+        if {[dict get $row stretch]} {append why "; a stretch row, which gates nothing"}
+        lappend notes "`$rowname` missed in run $name: [fmt [dict get $worst value]]$spaced at [place $worst], against a limit of [dict get $row limit]$spaced$why"
     } else {
         set result "met"
     }
