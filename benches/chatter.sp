@@ -2,8 +2,10 @@
 * Normal mode, inputs behind 500 ohm (noiseless), OUT into a buf_2. First .noise gives the
 * comparator's input-referred noise vn (1 kHz to 500 MHz, as the noise bench). Then, at each
 * code, the band: zt_hyst's two switch gates are held (1 ohm) in one state and then the other,
-* and a servo on a copy of zt_outbuf finds the rising and the falling threshold, as in the hyst
-* bench. Holding the gates and not NB keeps the band right whatever drives zt_hyst.
+* and a servo that holds the NB of a copy of zt_outbuf on D at VDD/2 finds the rising and the
+* falling threshold (as in tpd_hys). Holding the gates and not NB keeps the band right whatever drives zt_hyst. At code 00
+* the band is the trip point (the gates held with no current made the operating point fail at
+* fs, 1.98 V, -40 C).
 * The transient frees the gates (1 Tohm) and ramps vd at 0.01 mV/ns from 5 vn below the falling
 * threshold to 5 vn above the rising one and back, with white noise added from
 * benches/chatter_noise.spice (unit sigma, one sample a nanosecond, fixed seed). The PWL
@@ -25,7 +27,7 @@ vtm0 tm0  0 0
 vhys1 hys1 0 0
 vhys0 hys0 0 {hys0*vdd}
 vd vdp 0 dc 0 ac 1 pwl(0 {v0} 5n {v0} {t1} {v1} {t2} {v0})
-bvd vdn 0 v = servo*0.02*tanh((v(vdd)/2 - v(cout))/0.02) + (1 - servo)*(v(vdp) + {sig}*v(nz))
+bvd vdn 0 v = servo*0.02*tanh((v(cnb) - v(vdd)/2)/0.02) + (1 - servo)*(v(vdp) + {sig}*v(nz))
 bp sp 0 v = {vcm} + v(vdn)/2
 bn sn 0 v = {vcm} - v(vdn)/2
 rsp sp inp 500 noisy=0
@@ -42,8 +44,10 @@ rgp gph xdut.xhyst.gp {rhold}
 rgn gnh xdut.xhyst.gn {rhold}
 ecd cd 0 xdut.d 0 1
 xcopy vdd 0 cd vdd vdd vdd cout cnb zt_outbuf
+* the copy's OUT held low: its Schmitt is bistable inside its band, and only its NB is read
+vcout cout 0 0
 .include benches/servo_start.spice
-.nodeset v(cout)={vdd/2}
+.nodeset v(cnb)={vdd/2}
 .control
 set num_threads=1
 
@@ -61,20 +65,28 @@ print vn_uvrms
 save v(out) v(vdn)
 
 foreach code 1 0
-  * band: rising threshold with GP held high, falling with GN held high
+  * band: rising threshold with GP held high, falling with GN held high; at code 00 no current
+  * flows and the band is the trip point, from one operating point with the gates free
   alterparam hys0=$code
   alterparam servo=1
   alterparam rhold=1
   alterparam gpon=1
+  if $code eq 0
+    alterparam rhold=1e12
+  end
   reset
   op
   let vu = v(vdn)
   set s_up = "$&vu"
-  alterparam gpon=0
-  reset
-  op
-  let vw = v(vdn)
-  set s_dw = "$&vw"
+  set s_dw = "$&vu"
+  if $code eq 1
+    alterparam gpon=0
+    reset
+    op
+    let vw = v(vdn)
+    set s_dw = "$&vw"
+  end
+  let vw = $s_dw
   let lo = vw - 5*$s_vn
   let hi = $s_up + 5*$s_vn
   let tr = 5e-9 + (hi - lo)/1e4

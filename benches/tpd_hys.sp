@@ -1,7 +1,9 @@
 * tpd_hys: 10 mV delay of zt_comp with the hysteresis on, each overdrive counted past the
 * threshold of its own direction
 * Normal mode, HYS1 HYS0 from the row. The thresholds come first, as in the hyst bench: NB held
-* high, then low, through 1 ohm, a servo on a copy of zt_outbuf. The transient then frees NB
+* high, then low, through 1 ohm, and a servo that holds the NB of a copy of zt_outbuf on D at
+* VDD/2, inside the output Schmitt's band (the copy's OUT, a Schmitt trigger, would hold the
+* servo on its unstable branch, which failed at ff, 1.62 V, -40 C). The transient then frees NB
 * (1 Tohm): vd steps by 100 mV to 10 mV above the rising threshold, then from 90 mV above the
 * falling threshold to 10 mV below it, 200 ps edges, inputs behind 500 ohm, OUT into a buf_2.
 * Delay from vd crossing the threshold of that direction to OUT at VDD/2.
@@ -18,7 +20,7 @@ vhys1 hys1 0 {hys1*vdd}
 vhys0 hys0 0 {hys0*vdd}
 vd vdp 0 pwl(0 {vup-0.09} 10n {vup-0.09} 10.2n {vup+0.01} 30n {vup+0.01}
 + 30.2n {vdw+0.09} 40n {vdw+0.09} 40.2n {vdw-0.01} 60n {vdw-0.01})
-bvd vdn 0 v = servo*(0.02*tanh((v(vdd)/2 - v(cout))/0.02)) + (1 - servo)*v(vdp)
+bvd vdn 0 v = servo*(0.02*tanh((v(cnb) - v(vdd)/2)/0.02)) + (1 - servo)*v(vdp)
 bp sp 0 v = {vcm} + v(vdn)/2
 bn sn 0 v = {vcm} - v(vdn)/2
 rsp sp inp 500
@@ -31,8 +33,10 @@ bnbf nbf 0 v = {nbhi}*v(vdd)
 rnb nbf xdut.nb {rnb}
 ecd cd 0 xdut.d 0 1
 xcopy vdd 0 cd vdd vdd vdd cout cnb zt_outbuf
+* the copy's OUT held low: its Schmitt is bistable inside its band, and only its NB is read
+vcout cout 0 0
 .include benches/servo_start.spice
-.nodeset v(cout)={vdd/2}
+.nodeset v(cnb)={vdd/2} v(out)={(1-nbhi)*vdd}
 .save v(out) v(vdn)
 .control
 set num_threads=1
