@@ -6,7 +6,8 @@ behind 500 ohm) and raises OUT when the inductor current crosses zero, so that t
 turns the low-side switch off before the current reverses. A tester reaches its offset and gain
 through static test-mode pins. VDD 1.62 to 1.98 V, -40 to 125 C. A supply qualification
 (`zt_uvlo`) holds OUT low while VDD is below its threshold (1.30 to 1.49 V over the corners) and
-through a brown-out.
+through a brown-out. Two static pins HYS1 HYS0 select a hysteresis of 2, 4 or 8 mV (typical), so
+that a slow crossing inside the comparator's own noise gives OUT a single edge.
 
 Every block is in transistors (xschem leaf schematics, hand-written SPICE above them), and the
 preamp core `zt_preamp` is drawn (`layout/zt_preamp.tcl`, Magic with the kit's generators) and
@@ -22,7 +23,7 @@ area, the curves).
 ## Block diagram
 
 ```
- EN TM1 TM0 ──► zt_ctrl ──► PD PDB TSEL TSELB AEN AENB (static)
+ EN TM1 TM0 HYS1 HYS0 ──► zt_ctrl ──► PD PDB TSEL TSELB AEN AENB HEN0 HEN1 (static)
                                  │
  INP ─┐   zt_testmux             ▼
  INN ─┼─► input TGs ─► GP,GN ─► zt_preamp ─► O2P,O2N ─► zt_d2s ─► D ─► zt_outbuf ─► OUT
@@ -32,6 +33,7 @@ area, the curves).
                        (constant gm, start-up) ── RDY ────┼──────────────┘     │
                        zt_uvlo (V_on, V_off, delayed rise) ── VOK ─────────────┘
                          zt_testmux ATEST: 20 kohm, TG (AEN) ─► ATP, ATN
+                       zt_hyst (HEN0 HEN1, VBN): 1, 2 or 4 units steered by NB into O2N or O2P
 ```
 
 | block | source | drawn | what it is |
@@ -39,10 +41,11 @@ area, the curves).
 | `zt_bias` | `xschem/zt_bias.sch` | no | beta multiplier (Rb of `res_high_po`, so gm·Rd tracks), start-up from the RDY replica, RDY about 100 ns after the replica passes half its current, power-down of every branch |
 | `zt_preamp` | `xschem/zt_preamp.sch` | yes: `layout/zt_preamp.tcl` | two RC-degenerated stages: `nfet_01v8_lvt` pairs, `res_high_po` loads, split tails, a centre-tapped bridge 2Rs ‖ Cs/2 (two antiparallel MIM halves) with its tap bypassed, gate shunts to a bypassed mid node |
 | `zt_d2s` | `xschem/zt_d2s.sch` | no | current-mirror OTA, D rail to rail; power-down switch on the mirrors and a clamp on D |
-| `zt_outbuf` | `xschem/zt_outbuf.sch` | no | NAND4 and inverter: OUT = D·PDB·RDY·VOK; the NAND4's output is the port NB (for the hysteresis to come; nothing uses it yet) |
+| `zt_outbuf` | `xschem/zt_outbuf.sch` | no | NAND4 and a Schmitt trigger: OUT = D·PDB·RDY·VOK; the NAND4's output is the port NB, which steers zt_hyst; the Schmitt moves OUT only once NB is 0.1 to 0.3 V past the steering's threshold |
+| `zt_hyst` | `xschem/zt_hyst.sch` | no | programmable hysteresis: a current of 1, 2 or 4 units (codes 01, 10, 11) mirrored from VBN, switched at its sources, steered by NB into O2N while OUT is high and into O2P while OUT is low; both switches off at code 00 and in power-down |
 | `zt_uvlo` | `xschem/zt_uvlo.sch` | no | supply qualification: VOK high once VDD passes V_on and has stayed above it for 120 to 350 ns, low at once below V_off; the threshold is MNS's Vgs at the current of a `res_high_po` load against a resistive tap of VDD, no reference; off in power-down |
 | `zt_testmux` | `xschem/zt_testmux.sch` | no | lvt input TGs (INP/INN or TP/TN), ATEST through 20 kohm and a TG |
-| `zt_ctrl` | `rtl/zt_ctrl.sv`; `spice/zt_ctrl.spice` generated from the flow's netlist by `flow/v2spice.tcl` | yes: OpenROAD flow `flow/run.sh` (sky130hd, 15 cells) | mode decode (PD, PDB, TSEL, TSELB, AEN, AENB from EN, TM1, TM0), combinational |
+| `zt_ctrl` | `rtl/zt_ctrl.sv`; `spice/zt_ctrl.spice` generated from the flow's netlist by `flow/v2spice.tcl` | yes: OpenROAD flow `flow/run.sh` (sky130hd, 21 cells) | mode decode (PD, PDB, TSEL, TSELB, AEN, AENB from EN, TM1, TM0; HEN0 = EN·HYS0, HEN1 = EN·HYS1), combinational |
 | `zt_comp` | `spice/zt_comp.spice` | no (marked wire loads on GP, GN, O2P, O2N) | the top level |
 
 The leaf blocks' ports, in the order of their subcircuits:
@@ -53,9 +56,11 @@ The leaf blocks' ports, in the order of their subcircuits:
 | `zt_preamp` | VDD VSS GP GN VBN O2P O2N |
 | `zt_d2s` | VDD VSS O2P O2N VBN PD D |
 | `zt_outbuf` | VDD VSS D PDB RDY VOK OUT NB (NB: the NAND4's output, high when OUT is low) |
+| `zt_hyst` | VDD VSS VBN NB HEN0 HEN1 O2P O2N |
 | `zt_uvlo` | VDD VSS PDB VOK |
 | `zt_testmux` | VDD VSS INP INN TP TN GP GN O2P O2N ATP ATN TSEL TSELB AEN AENB |
-| `zt_ctrl` | VDD VSS EN TM1 TM0 PD PDB TSEL TSELB AEN AENB |
+| `zt_ctrl` | VDD VSS EN TM1 TM0 HYS1 HYS0 PD PDB TSEL TSELB AEN AENB HEN0 HEN1 |
+| `zt_comp` | VDD VSS INP INN TP TN ATP ATN EN TM1 TM0 HYS1 HYS0 OUT |
 
 ## Results
 
@@ -391,6 +396,7 @@ preamp_ac
 | `make mc SEED=7` | offset under mismatch from that seed (SAMPLES=50): each sample and their sigma |
 | `make ate MODE=offset` | the tester's offset ramp in offset-test mode; prints the trip point |
 | `make ate MODE=gain` | the tester's gain read-out in gain-test mode; prints the gain |
+| `make ate MODE=hyst HYS=01` | the tester's ramp of TP against TN up and down in offset-test mode at the code HYS (HYS1 HYS0, default 11); prints both thresholds and their difference |
 | `make core` | the drawn core and its own sign-off, `signoff run signoff/zt_preamp.toml`: DRC with the kit's KLayout deck and Magic's full rules, netgen LVS against `build/netlist/zt_preamp.spice`, C-only extraction, and the row `core_bw` (bench `core_ac`) at the five corners |
 | `make model` | the model's fit: `signoff sim signoff/model_fit.toml` at the five corners (the transistors' steps at 2, 5, 20 and 50 mV, ramps at 1 and 0.05 mV/ns, ATEST, wake-up; the noise bench; the `uvlo` bench; 50 offset samples from SEED), `model/fit.tcl` rewrites `model/params/CORNER.svh` (generated), then the check at tt prints `err10_pct` and `ramp_err_pct` (see `model/README.md`). Run M4, on the working tree: it printed 3.19% and 4.69% |
 | `make logic-check` | the logic: the exhaustive bench on `rtl/zt_ctrl.sv` (Icarus), then the OpenROAD flow in `build/flow` (`flow/run.sh`: timing at the slow and fast Liberty against a 10 ns virtual clock, the router's and Magic's DRC, Magic extraction and netgen LVS, the bench on the gate netlist) and `build/flow/zt_ctrl.spice` |
@@ -398,7 +404,7 @@ preamp_ac
 | `make datasheet RUN_NAME=S11 CORE_NAME=K5` | `doc/datasheet.md` and its plots (generated) by `scripts/datasheet.tcl` from a sign-off run's folder (`RUN`, default `build/signoff/zt_comp`) and the core's (`CORE_RUN`); fails on any missing row, figure or curve |
 | `make test` | what CI runs: `tclsh tests/all.tcl`, `make core`, `make logic-check`, `signoff run signoff/zt_comp.toml`, then the datasheet's generator on that run into `build/datasheet` |
 
-A bad `MODE` or `SEED` stops with a one-line error naming what is allowed. On the first cut
+A bad `MODE`, `HYS` or `SEED` stops with a one-line error naming what is allowed. On the first cut
 (schematics), `make mc SEED=7`, run on 2026-12-24, gave a sigma of 1.90 mV over 50 samples at
 each common mode (mean 0.12 mV); `make ate` at tt gave a trip point of -0.099 mV
 (`MODE=offset`) and 24.30 dB (`MODE=gain`). On the drawn core

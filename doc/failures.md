@@ -344,3 +344,22 @@ Fix: the planted inverter is drawn like zt_hyst's own NB inverter (0.84/0.42), w
 lies 0.07 to 0.10 V of D above the NAND4's, the review's case; it fails `chatter_up` (three to
 seven edges at ss_hot, ff_cold and ff_hot in the scratch runs). The design does not depend on
 which inverter a slip would use: it steers from NB.
+
+## Servos on a Schmitt output (hyst bench, make corners)
+Seen: the first `hyst` bench held a copy of zt_outbuf's OUT at VDD/2 with its servo. It met
+every row at the five sign-off corners, but in a sweep of the hysteresis benches over the 21
+corners of `make corners` (scratch run, 2026-12-25) 4 of 252 runs at ff, 1.62 V, -40 C never
+finished: every way of finding the operating point failed, and ngspice's transient fallback ran
+until the time-out. It also gave 0 mV at code 00, while a slow transient ramp of TP (`ate_hyst`
+at tt) gave 0.08 mV.
+Cause: the copy's OUT is a Schmitt trigger, bistable over its band; held at VDD/2 it sits on the
+unstable branch, and the operating point has three solutions near it. And a threshold read at
+VDD/2 of that branch misses the Schmitt's own band, about 0.06 mV at the input.
+Fix: the servo holds the copy's NB (the NAND4's output, single-valued in D) at the Schmitt's
+threshold of the direction, read from a 1 us transient of a spare zt_outbuf; the copy's OUT is
+held low; the node set starts NB, OUT and the copy's NB where the solution lies. `tpd_hys` and
+`chatter` hold the copy's NB at VDD/2, inside the Schmitt's band at every corner. In a second
+sweep of the 21 corners (scratch run, 6.4 min on 8 cores) every `tpd_hys` and `chatter` run
+finished, and 250 of 252 `hyst` runs: the operating point still fails at code 01 at sf,
+1.62 V, -40 C (0.9 V) and at code 00 at tt, 1.62 V, -40 C (1.2 V), two corners the sign-off
+does not run. Those two stay open for the next work on the benches.
