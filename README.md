@@ -135,7 +135,30 @@ The runs of 2026-12-25 (the supply qualification and the d2s mended at sf):
   seven faults caught; in that clone `make typ` took 58 s (37 runs, none failed) and `make ate
   MODE=offset` 4 s (-0.0108 mV).
 
-The sign-off prints every zt_comp row "on the schematic" because four analog blocks are still
+The runs of 2026-12-25, second session (the programmable hysteresis):
+
+- **M6**: `make model JOBS=4` on the working tree with zt_hyst and the Schmitt output: exit 0;
+  the delay parameters refitted for the Schmitt output.
+- **S14**: `.ci/run` on a clean clone of commit 6c0420e beside a copy of `../shared`, empty HOME:
+  15.5 min on 8 cores shared with scratch simulations for part of the time, `SIGNOFF PASS` (50
+  of 50 rows), all eight planted faults caught. Its hysteresis benches read the thresholds on
+  the copy's Schmitt output, since mended ("Design failures", "Servos on a Schmitt output").
+- **M7**: `make model JOBS=8` on the working tree with the mended `hyst` bench: 5.9 min, exit 0;
+  only the three widths moved. The committed `model/params/`.
+- **C5**: `signoff sim signoff/corners.toml hyst tpd_hys chatter` at the 21 corners of `make
+  corners` with the benches of commit 00a731d (the circuits as in S15): 6.4 min on 8 cores ("The
+  programmable hysteresis" below).
+- **S15**: `.ci/run` on a clean clone of commit 92ccda2 beside a copy of `../shared`, empty
+  HOME, the machine otherwise idle: 13.2 min on 8 cores, **`SIGNOFF PASS`** (50 of 50 rows),
+  all eight planted faults caught; **K6**: `make core` in it, `SIGNOFF PASS`. The tables below,
+  where they name S15, and the datasheet are generated from S15 and K6.
+- **T4**: in S15's clone, `make typ` (93 s, 53 runs, none failed, no problem; `chatter_off`
+  printed as missed, a stretch row), `make ate MODE=hyst HYS=01` (18 s: 0.930 and -0.982 mV, a
+  width of 1.912 mV), `make ate MODE=hyst` (code 11, 16 s: 3.82 and -3.87 mV, 7.69 mV), `make
+  ate MODE=hyst HYS=2` (the one-line error) and `make ate MODE=offset` (0.00003 mV: the offset
+  ramp reads OUT on a 100 ns grid, 0.1 mV of TP).
+
+The sign-off prints every zt_comp row "on the schematic" because six analog blocks are still
 schematics; each deck's `cells.spice` holds "zt_preamp, extracted by Magic". Each figure is the
 worst over the three common modes 0.9, 1.05 and 1.2 V (Vcm in brackets where it matters).
 Corners: tt (1.8 V, 27 C), ss_hot and ss_cold (1.62 V, 125 and -40 C, resistors and capacitors
@@ -143,48 +166,89 @@ high), ff_cold and ff_hot (1.98 V, -40 and 125 C, low). The noise figures of S1 
 integrated to 446.7 MHz only (about 9% low); later runs cover 1 kHz to 500 MHz. The tt column
 gives Vcm 1.05 V where a row has a common mode.
 
-| row (the specification's) | limit | schematic, worst (S1) | extracted core, tt (S11) | extracted core, worst (S11) | model, worst (S11) |
+| row (the specification's) | limit | schematic, worst (S1) | extracted core, tt (S15) | extracted core, worst (S15) | model, worst (S15) |
 |---|---|---|---|---|---|
-| propagation delay, 10 mV overdrive | at most 6 ns | 2.05 ns, ss_hot, 0.9 V | 1.94 ns | 2.25 ns, ss_hot, 0.9 V | 2.17 ns, ss_hot (Vcm 1.05 V) |
+| propagation delay, 10 mV overdrive | at most 6 ns | 2.05 ns, ss_hot, 0.9 V | 2.11 ns | 2.47 ns, ss_hot, 0.9 V | 2.42 ns, ss_hot (Vcm 1.05 V) |
 | preamp gain, 1 MHz | at least 20 dB | 23.59 dB, ss_cold, 0.9 V | 23.73 dB | 22.41 dB, ss_cold, 0.9 V | ATEST gain, a parameter |
-| preamp bandwidth | at least 250 MHz | 352.5 MHz, ss_hot, 1.05 V | 344.7 MHz | 307.6 MHz, ss_hot, 0.9 V | a pole of 0.34 to 0.37 ns |
-| input-referred noise, 1 kHz to 500 MHz (estimate) | at most 500 uV rms | 166.3 uV, ss_hot, 0.9 V (to 446.7 MHz) | 149.1 uV | 198.0 uV, ss_hot, 0.9 V | the parameter (1.05 V) |
-| offset sigma, 50 samples, tt | at most 3 mV | 1.81 mV | 2.00 mV (0.9 V) | (typical only) | 1.84 mV (M5, seed 7) |
+| preamp bandwidth | at least 250 MHz | 352.5 MHz, ss_hot, 1.05 V | 343.8 MHz | 306.6 MHz, ss_hot, 0.9 V | a pole of 0.34 to 0.37 ns |
+| input-referred noise, 1 kHz to 500 MHz (estimate) | at most 500 uV rms | 166.3 uV, ss_hot, 0.9 V (to 446.7 MHz) | 149.1 uV | 198.1 uV, ss_hot, 0.9 V | the parameter (1.05 V) |
+| offset sigma, 50 samples, tt | at most 3 mV | 1.81 mV | 2.12 mV (1.05 V) | (typical only) | 1.82 mV (M7, seed 7) |
 | real part at each preamp gate, 1 MHz to 5 GHz | at least 0 ohm | 5.91 ohm, ff_cold, 1.05 V | 8.73 ohm | 5.55 ohm, ff_cold, 1.05 V | not modelled |
 | supply current | at most 1100 uA | 843.0 uA (tt) | 850.3 uA (1.2 V) | (typical only) | not modelled |
-| power-down current | at most 2 uA | 0.84 uA, ff_hot | (not run at tt) | 1.39 uA, ff_hot | not modelled |
-| model's 10 mV delay against the transistors | within 15% | not built | 2.99% | 4.21%, ss_cold | (this row) |
-| delay at 5 mV (stretch) | at most 6 ns | 2.26 ns, ss_hot, 0.9 V | 2.16 ns | 2.49 ns, ss_hot, 0.9 V | 2.42 ns, ss_hot (1.05 V) |
-| integrated noise (stretch) | at most 300 uV rms | 166.3 uV, ss_hot, 0.9 V (to 446.7 MHz) | 149.1 uV | 198.0 uV, ss_hot, 0.9 V | the parameter |
+| power-down current | at most 2 uA | 0.84 uA, ff_hot | (not run at tt) | 1.59 uA, ff_hot | not modelled |
+| model's 10 mV delay against the transistors | within 15% | not built | 1.86% | 4.83%, ss_cold | (this row) |
+| delay at 5 mV (stretch) | at most 6 ns | 2.26 ns, ss_hot, 0.9 V | 2.34 ns | 2.72 ns, ss_hot, 0.9 V | 2.68 ns, ss_hot (1.05 V) |
+| integrated noise (stretch) | at most 300 uV rms | 166.3 uV, ss_hot, 0.9 V (to 446.7 MHz) | 149.1 uV | 198.1 uV, ss_hot, 0.9 V | the parameter |
 
 The project's own rows:
 
-| row | limit | schematic, worst (S1) | extracted core, tt (S11) | extracted core, worst (S11) |
+| row | limit | schematic, worst (S1) | extracted core, tt (S15) | extracted core, worst (S15) |
 |---|---|---|---|---|
-| 10 mV delay at typical (the proof it works) | at most 6 ns | 1.80 ns (tt) | 1.94 ns | (typical only) |
-| 10 mV delay in observe mode, 2 pF on ATP/ATN | at most 6 ns | 2.37 ns, ss_hot, 0.9 V | 2.24 ns | 2.58 ns, ss_hot, 0.9 V |
-| offset sigma at ss_cold, 50 samples | at most 3 mV | (new row) | | 2.10 mV (0.9 V) |
-| offset sigma at ff_hot, 50 samples | at most 3 mV | (new row) | | 2.02 mV (0.9 V) |
-| trip point with no mismatch | -1 to 1 mV | -0.245 mV, ss_cold, 0.9 V | -0.043 mV | -0.286 mV, ss_cold, 0.9 V |
-| OUT during supply ramps, the brown-out dip and EN edges | at most 0.81 V | **0.913 V, ff_hot: missed** | 0.277 V | 0.337 V, ss_cold (0.251 V at ff_hot) |
+| 10 mV delay at typical (the proof it works) | at most 6 ns | 1.80 ns (tt) | 2.11 ns | (typical only) |
+| 10 mV delay in observe mode, 2 pF on ATP/ATN | at most 6 ns | 2.37 ns, ss_hot, 0.9 V | 2.38 ns | 2.77 ns, ss_hot, 0.9 V |
+| offset sigma at ss_cold, 50 samples | at most 3 mV | (new row) | | 2.20 mV (0.9 V) |
+| offset sigma at ff_hot, 50 samples | at most 3 mV | (new row) | | 2.14 mV (1.2 V) |
+| trip point with no mismatch | -1 to 1 mV | -0.245 mV, ss_cold, 0.9 V | -0.042 mV | -0.287 mV, ss_cold, 0.9 V |
+| OUT during supply ramps, the brown-out dip and EN edges | at most 0.81 V | **0.913 V, ff_hot: missed** | 0.358 V | 0.448 V, ss_cold (0.283 V at ff_hot) |
 | trips right after every start | 1 | 1 at every corner | 1 | 1 at every corner |
-| start-up branch current when running | at most 1 uA | 0.0125 uA, ss_hot | 0.0005 uA | 0.0049 uA, ss_cold |
+| start-up branch current when running | at most 1 uA | 0.0125 uA, ss_hot | 0.0003 uA | 0.0044 uA, ss_cold |
 | zt_uvlo's rising threshold V_on | at most 1.58 V | (new row) | 1.407 V | 1.491 V, ss_cold (least 1.295 V, ff_hot) |
 | zt_uvlo's hysteresis V_on - V_off | 50 to 150 mV | (new row) | 89.6 mV | 86.7 mV (ff_cold) to 91.9 mV (ss_hot) |
 | zt_uvlo's own supply current | at most 10 uA, tt | (new row) | 5.00 uA | (typical only) |
-| V_off above the lowest working supply (P2-3) | at least 20 mV | (new row) | 457.7 mV | 245.1 mV, ff_hot, 1.2 V |
+| V_off above the lowest working supply (P2-3) | at least 20 mV | (new row) | 452.7 mV | 245.1 mV, ff_hot, 1.2 V |
 | headroom, least Vds - Vdsat | at least 50 mV | 147.7 mV, ss_cold, 1.2 V | 312.5 mV | 162.3 mV, ss_hot, 0.9 V |
 | input TG on-resistance, 0.9 to 1.2 V | at most 250 ohm | 219.9 ohm, ss_cold | 75.5 ohm | 219.9 ohm, ss_cold |
 | output buffer's own current (crowbar) | at most 2 uA | 0.86 uA, ff_hot, 0.9 V | 0.0013 uA | 0.88 uA, ff_hot, 1.2 V |
-| gate real part, gates driven in phase | at least 0 ohm | 13.10 ohm, ss_hot, 1.2 V | 23.14 ohm | 18.72 ohm, ss_hot, 1.2 V |
+| gate real part, gates driven in phase | at least 0 ohm | 13.10 ohm, ss_hot, 1.2 V | 23.14 ohm | 18.71 ohm, ss_hot, 1.2 V |
 | gate shunt margin (review FC-5) | at least 3 | (new row) | 6.40 | 4.17, ss_cold, 0.9 V |
-| at ff, 1.62 V, 125 C, low resistors: headroom / gain / bandwidth / 10 mV delay | 50 mV / 20 dB / 250 MHz / 6 ns | 177.8 mV / 23.87 dB / 373.3 MHz / 1.82 ns | | 179.1 mV / 23.21 dB / 341.9 MHz / 1.91 ns |
-| model's trip error on a 0.1 mV/ns ramp (second review, case 3) | within 15% | (new row) | 4.89% | 4.89%, tt |
-| model's own bench: every mode, wake-up, offset draws, supply qualification | 0 failures | (new row) | 0 of 28 | (no corners) |
-| model's noise at 10 ps and 500 ps input updates (FC-7) | within 5% | (new row) | 0.008% | (no corners) |
-| zt_ctrl RTL bench, all 8 vectors / the gate netlist's | 0 failures | (new rows) | 0 / 0 | (no corners) |
-| zt_ctrl routed: setup / hold slack, slow and fast Liberty | at least 0 ns | (new rows) | 2.213 / 0.219 ns | (no corners) |
+| at ff, 1.62 V, 125 C, low resistors: headroom / gain / bandwidth / 10 mV delay | 50 mV / 20 dB / 250 MHz / 6 ns | 177.8 mV / 23.87 dB / 373.3 MHz / 1.82 ns | | 179.1 mV / 23.21 dB / 341.0 MHz / 2.09 ns |
+| hysteresis width, code 00 | -0.5 to 0.5 mV | (new row) | 0.058 mV | 0.044 (ss_hot) to 0.086 mV (ss_cold) |
+| hysteresis width, code 01 | 1 to 3 mV | (new row) | 2.01 mV | 1.51 (ss_cold, 1.2 V) to 2.86 mV (ff_hot, 0.9 V) |
+| hysteresis width, code 10 | 2 to 6 mV | (new row) | 3.94 mV | 3.01 (ss_cold, 1.2 V) to 5.56 mV (ff_hot, 0.9 V) |
+| hysteresis width, code 11 | 4 to 12 mV | (new row) | 7.79 mV | 5.84 (ss_cold, 1.2 V) to 11.12 mV (ff_hot, 0.9 V) |
+| 10 mV delay at code 11, past each direction's threshold | at most 6 ns | (new row) | 2.15 ns | 2.50 ns, ss_cold, 1.05 V |
+| OUT's edges on a 0.01 mV/ns noisy crossing, code 01, up / down (P2-5) | exactly 1 | (new rows) | 1 / 1 | 1 / 1 at every corner (Vcm 1.05 V) |
+| the same at code 00, the more of the two (stretch) | (gates nothing) | (new row) | 7 | 1 (ss_cold) to 9 (ff_hot) |
+| model's trip error on a 0.1 mV/ns ramp (second review, case 3) | within 15% | (new row) | 6.60% | 13.49%, ff_hot |
+| model's hysteresis width at code 11 against the transistors' | within 15% | (new row) | 0.0002% | 0.0011%, ss_hot |
+| model's own bench: every mode and code, wake-up, offset draws, supply qualification | 0 failures | (new row) | 0 of 46 | (no corners) |
+| model's noise at 10 ps and 500 ps input updates (FC-7) | within 5% | (new row) | 0.005% | (no corners) |
+| zt_ctrl RTL bench, all 32 vectors / the gate netlist's | 0 failures | (new rows) | 0 / 0 | (no corners) |
+| zt_ctrl routed: setup / hold slack, slow and fast Liberty | at least 0 ns | (new rows) | 2.238 / 0.231 ns | (no corners) |
 | zt_ctrl: unconstrained outputs, router DRC, Magic DRC, LVS mismatches | 0 each | (new rows) | 0, 0, 0, 0 | (no corners) |
+
+### The programmable hysteresis (S15, C5)
+
+HYS1 HYS0 turn on zt_hyst, whose current (1, 2 or 4 units mirrored from VBN, a unit 2/0.5 um
+against a stage-2 tail's 37.5/0.5 um) is steered by NB into stage 2's loads. The width at each code, total, from the `hyst` bench:
+
+| code | bound | tt, 1.05 V (S15) | sign-off corners and Vcm (S15) | the 21 corners of `make corners` (C5) |
+|---|---|---|---|---|
+| 00 | -0.5 to 0.5 mV | 0.058 mV | 0.044 to 0.086 mV | 0.036 to 0.110 mV |
+| 01 | 1 to 3 mV | 2.01 mV | 1.51 to 2.86 mV | 1.48 to 2.90 mV |
+| 10 | 2 to 6 mV | 3.94 mV | 3.01 to 5.56 mV | 2.97 to 5.62 mV |
+| 11 | 4 to 12 mV | 7.79 mV | 5.84 to 11.12 mV | 5.79 to 11.23 mV |
+
+- The width follows the mirrored current times Rd2, so it grows with temperature: least at
+  -40 C, most at 125 C with low resistors (ff_hot, or ff at 1.62 V in C5, 2.90 mV at code 01
+  against its bound of 3 mV). Code 00 is the output Schmitt's own band referred to the input.
+- On the slow noisy crossing (bench `chatter`: 0.01 mV/ns up and back, white noise of the
+  comparator's own `.noise` rms, 115 to 198 uV, from a seeded PWL) OUT makes exactly one edge
+  each way at code 01 at every sign-off corner, and at all 21 corners in C5; at code 00 it
+  makes up to 9 (S15, ff_hot), which is why the codes exist. The datasheet plots both at tt.
+- The 10 mV delay at code 11, each overdrive counted past the threshold of its own direction,
+  is at most 2.50 ns (ss_cold, S15; 2.50 ns at all 21 corners in C5).
+- The planted fault `hyst_from_d` (review P2-5) steers zt_hyst from an inverter of its own on D:
+  S15 caught it on `chatter_up`, 7 edges at ff_hot (3 of the five corners outside).
+- `make ate MODE=hyst` ramps TP against TN in offset-test mode: at tt, code 01 it gave
+  0.930 / -0.982 mV, a width of 1.912 mV (scratch run on the working tree before the `hyst`
+  bench took in the Schmitt's band, whose DC figure was then 1.950 mV).
+- The output stage became a Schmitt trigger for this ("Design failures", "OUT glitched through
+  mid-rail"): the 10 mV delay at code 00 grew from 2.25 to 2.47 ns worst, power-down current
+  from 1.39 to 1.59 uA (ff_hot), and the offset sigma at tt reads 2.12 mV (2.00 in S11), the
+  fixed-seed draws falling on a netlist with more devices.
+- Two of C5's 252 `hyst` runs did not converge (sf and tt at 1.62 V, -40 C), corners the
+  sign-off does not run; they stand in `signoff/pending`.
 
 ### The supply qualification (S11)
 
@@ -243,48 +307,55 @@ What changed from S8 to S11:
 ### CI time
 
 Each bench's runs and their time, from the run folders of S5 (before the CI work), S6 (after it)
-and S11 (this issue), by `tclsh scripts/bench_time.tcl build/signoff/zt_comp`. A run's time is
+S11, S13 and S15, by `tclsh scripts/bench_time.tcl build/signoff/zt_comp`. A run's time is
 the span from its command file to its log's last write; a run uses one core, so the seconds of
 all runs are the bench's CPU time.
 
-| bench | runs (S11) | S5: seconds, all runs | S6: seconds, all runs | S11: seconds, all runs | S11: longest run, s | S13: seconds, all runs | `minutes` |
-|---|---:|---:|---:|---:|---:|---:|---:|
-| `chain` | 15 | (new) | (new) | 574 | 103 | 659 | 5 |
-| `offset` | 465 | 15,715 | 437 | 408 | 3 | 476 | 2 |
-| `tpd` | 18 | 1,722 | 384 | 286 | 19 | 343 | 5 |
-| `model` | 5 | 1,752 | 252 | 249 | 53 | 276 | 5 |
-| `startup` | 5 | 215 | 214 | 243 | 52 | 286 | 4 |
-| `idd` | 15 | 104 | 120 | 102 | 8 | 125 | 2 |
-| `model_modes` | 1 | 79 | 83 | 78 | 78 | 84 | 5 |
-| `logic_flow` | 1 | 61 | 65 | 55 | 55 | 64 | 10 |
-| `zin` | 15 | 46 | 70 | 55 | 8 | 62 | 2 |
-| `uvlo` | 5 | (new) | (new) | 38 | 31 | 42 | 2 |
-| `preamp_ac` | 18 | 27 | 26 | 27 | 3 | 29 | 2 |
-| `headroom` | 18 | 18 | 19 | 18 | 2 | 19 | 2 |
-| `noise` | 15 | 17 | 23 | 18 | 3 | 25 | 2 |
-| `ipd` | 1 | 6 | 2 | 2 | 2 | 3 | 2 |
-| `tg` | 5 | 3 | 1 | 2 | 1 | 1 | 2 |
-| `logic_rtl` | 1 | 0 | 0 | 0 | 0 | 0 | 2 |
-| all benches | | 19,765 | 1,696 | 2,155 | | 2,494 | |
+| bench | runs (S15) | S5: seconds, all runs | S6: seconds, all runs | S11: seconds, all runs | S13: seconds, all runs | S15: seconds, all runs | S15: longest run, s | `minutes` |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| `chain` | 15 | (new) | (new) | 574 | 659 | 739 | 126 | 5 |
+| `offset` | 465 | 15,715 | 437 | 408 | 476 | 433 | 2 | 2 |
+| `tpd` | 18 | 1,722 | 384 | 286 | 343 | 320 | 21 | 5 |
+| `model` | 5 | 1,752 | 252 | 249 | 276 | 287 | 60 | 5 |
+| `hyst` | 60 | (new) | (new) | (new) | (new) | 272 | 6 | 2 |
+| `startup` | 5 | 215 | 214 | 243 | 286 | 262 | 57 | 4 |
+| `chatter` | 5 | (new) | (new) | (new) | (new) | 246 | 59 | 5 |
+| `idd` | 15 | 104 | 120 | 102 | 125 | 125 | 11 | 2 |
+| `tpd_hys` | 15 | (new) | (new) | (new) | (new) | 118 | 12 | 3 |
+| `model_modes` | 1 | 79 | 83 | 78 | 84 | 82 | 82 | 5 |
+| `zin` | 15 | 46 | 70 | 55 | 62 | 67 | 9 | 2 |
+| `logic_flow` | 1 | 61 | 65 | 55 | 64 | 51 | 51 | 10 |
+| `uvlo` | 5 | (new) | (new) | 38 | 42 | 44 | 32 | 2 |
+| `preamp_ac` | 18 | 27 | 26 | 27 | 29 | 27 | 3 | 2 |
+| `noise` | 15 | 17 | 23 | 18 | 25 | 22 | 3 | 2 |
+| `headroom` | 18 | 18 | 19 | 18 | 19 | 20 | 2 | 2 |
+| `ipd` | 1 | 6 | 2 | 2 | 3 | 2 | 2 | 2 |
+| `logic_rtl` | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 2 |
+| `tg` | 5 | 3 | 1 | 2 | 1 | 0 | 0 | 2 |
+| all benches | | 19,765 | 1,696 | 2,155 | 2,494 | 3,117 | | |
 
-| planted fault | bench it reruns | runs | S6: seconds, all runs | S11: seconds, all runs | S11: from patch to verdict, s | S11: caught by |
-|---|---|---:|---:|---:|---:|---|
-| `vok_not_gating` | `startup` | 5 | (new) | 449 | 250 | `startup_out`, 1.07 V at ss_cold |
-| `d2s_tail_one_unit` | `model` | 5 | 438 | 444 | 247 | `model_delay`, 16.5% to 24.2% |
-| `model_param` | `model` | 5 | 451 | 433 | 239 | `model_delay`, 22.8% at tt |
-| `no_startup` | `startup` | 5 | 353 | 422 | 234 | `startup_ok`, 0 at every corner |
-| `no_mid_bypass` | `zin` | 15 | 116 | 108 | 59 | `gate_re`, -890 ohm at ss_cold |
-| `v2spice_vnb` | `logic_flow` | 1 | 68 | 59 | 59 | `logic_lvs`, 1 |
-| `ctrl_aen_mode` | `logic_rtl` | 1 | 0 | 0 | 0 | `logic_failures`, 2 |
+| planted fault | bench it reruns | runs | S6: seconds, all runs | S11: seconds, all runs | S15: seconds, all runs | S15: from patch to verdict, s | S15: caught by |
+|---|---|---:|---:|---:|---:|---:|---|
+| `vok_not_gating` | `startup` | 5 | (new) | 449 | 465 | 259 | `startup_out`, 1.17 V at ss_cold |
+| `d2s_tail_one_unit` | `model` | 5 | 438 | 444 | 512 | 285 | `model_delay`, 15.3% to 22.6% |
+| `model_param` | `model` | 5 | 451 | 433 | 506 | 282 | `model_delay`, 22.4% at tt |
+| `hyst_from_d` | `chatter` | 5 | (new) | (new) | 418 | 238 | `chatter_up`, 7 edges at ff_hot |
+| `no_startup` | `startup` | 5 | 353 | 422 | 433 | 243 | `startup_ok`, 0 at every corner |
+| `no_mid_bypass` | `zin` | 15 | 116 | 108 | 126 | 67 | `gate_re`, -890 ohm at ss_cold |
+| `v2spice_vnb` | `logic_flow` | 1 | 68 | 59 | 57 | 57 | `logic_lvs`, 3 |
+| `ctrl_aen_mode` | `logic_rtl` | 1 | 0 | 0 | 0 | 0 | `logic_failures`, 8 |
 
 The whole `.ci/run`: 71 min in S5, 10.6 min in S6, 10.8 min in S11 (the sign-off's spec check
-316 s, its faults 251 s, the rest about 80 s, from `report.json` and the CI log) and 11.8 min in
-S13 (361 s and 245 s). The faults run
+316 s, its faults 251 s, the rest about 80 s, from `report.json` and the CI log), 11.8 min in
+S13 (361 s and 245 s) and 13.2 min in S15 (430 s and 287 s; S14 took 15.5 min with scratch runs
+beside it). The faults run
 side by side, so their wall time is the longest one's. Each bench gives `minutes`, its time-out a
 run. The new benches are short: `uvlo` takes 1 to 2 s a corner and 31 s at ff_cold (DC sweeps
 of the block alone, which fall back on gmin stepping there), and `chain` 20 to 103 s a run,
 because every point of a whole-comparator DC sweep is a full operating-point search under the
 sign-off's ngspice mode. No transient is longer than the existing 10 us ramps (review P2-4).
+The hysteresis benches: `hyst` at most 6 s a run (a 1 us transient and two operating points),
+`tpd_hys` 12 s, and `chatter` 59 s (a `.noise`, then about 0.7 and 0.3 us of noisy ramp).
 
 What changed from S2 to S4, read from S4's decks and logs:
 
@@ -320,7 +391,9 @@ area 27,506 um2 (`zt_preamp.area_um2`), 871 fF of wiring.
 ### Corners beyond the sign-off (`make corners`, run C3 of 2026-12-25)
 
 `make corners` ran whole once on a clean clone of commit 4933c9c: 588 runs at 21 corners, none
-failed, the core extracted, in 11.7 min on 8 cores. Its worst figures at the corners the
+failed, the core extracted, in 11.7 min on 8 cores. That was before zt_hyst and the Schmitt output; since
+then only the hysteresis benches were swept (C5, "The programmable hysteresis" above), and the
+other figures below are C3's. Its worst figures at the corners the
 sign-off does not run (in this kit, sf is fast NMOS with slow PMOS, and fs the reverse):
 
 | figure | sf | fs | ff at 1.62 V |
@@ -362,8 +435,8 @@ On a fresh machine of this kind (Debian with the EDA tools, the kit under `PDK_R
 time, gnuplot) and checks the rest (xschem, ngspice, Magic, Icarus Verilog, Yosys, OpenROAD and
 its flow scripts under `FLOW_HOME`, netgen, `signoff`). CI (`.ci/run`) runs the second command on a clean clone with an empty HOME.
 
-On a clean clone of commit 4933c9c with an empty HOME and 8 cores, the first command took
-53 s (run T3: 37 runs, none failed) and the second, inside `.ci/run`, 10.8 min (run S11).
+On a clean clone of commit 92ccda2 with an empty HOME and 8 cores, the first command took
+93 s (run T4: 53 runs, none failed) and the second, inside `.ci/run`, 13.2 min (run S15).
 `make typ` prints each bench's figures under that bench, with units; its first two tables in
 T2 (S10's clone; T3 printed the same):
 
@@ -398,7 +471,7 @@ preamp_ac
 | `make ate MODE=gain` | the tester's gain read-out in gain-test mode; prints the gain |
 | `make ate MODE=hyst HYS=01` | the tester's ramp of TP against TN up and down in offset-test mode at the code HYS (HYS1 HYS0, default 11); prints both thresholds and their difference |
 | `make core` | the drawn core and its own sign-off, `signoff run signoff/zt_preamp.toml`: DRC with the kit's KLayout deck and Magic's full rules, netgen LVS against `build/netlist/zt_preamp.spice`, C-only extraction, and the row `core_bw` (bench `core_ac`) at the five corners |
-| `make model` | the model's fit: `signoff sim signoff/model_fit.toml` at the five corners (the transistors' steps at 2, 5, 20 and 50 mV, ramps at 1 and 0.05 mV/ns, ATEST, wake-up; the noise bench; the `uvlo` bench; 50 offset samples from SEED), `model/fit.tcl` rewrites `model/params/CORNER.svh` (generated), then the check at tt prints `err10_pct` and `ramp_err_pct` (see `model/README.md`). Run M4, on the working tree: it printed 3.19% and 4.69% |
+| `make model` | the model's fit: `signoff sim signoff/model_fit.toml` at the five corners (the transistors' steps at 2, 5, 20 and 50 mV, ramps at 1 and 0.05 mV/ns, ATEST, wake-up; the noise bench; the `uvlo` bench; the `hyst` bench at codes 01, 10, 11; 50 offset samples from SEED), `model/fit.tcl` rewrites `model/params/CORNER.svh` (generated), then the check at tt prints `err10_pct`, `ramp_err_pct` and `hyst_err_pct` (see `model/README.md`). Run M7, on the working tree: it printed 1.86%, 6.60% and 0.0002% |
 | `make logic-check` | the logic: the exhaustive bench on `rtl/zt_ctrl.sv` (Icarus), then the OpenROAD flow in `build/flow` (`flow/run.sh`: timing at the slow and fast Liberty against a 10 ns virtual clock, the router's and Magic's DRC, Magic extraction and netgen LVS, the bench on the gate netlist) and `build/flow/zt_ctrl.spice` |
 | `make logic` | the same, and rewrites `spice/zt_ctrl.spice` (generated) |
 | `make datasheet RUN_NAME=S11 CORE_NAME=K5` | `doc/datasheet.md` and its plots (generated) by `scripts/datasheet.tcl` from a sign-off run's folder (`RUN`, default `build/signoff/zt_comp`) and the core's (`CORE_RUN`); fails on any missing row, figure or curve |
@@ -412,7 +485,8 @@ each common mode (mean 0.12 mV); `make ate` at tt gave a trip point of -0.099 mV
 three common modes (mean -0.55 mV), `make ate` -0.100 mV (`MODE=offset`; -0.1001 mV in T1, in
 4 s) and 24.21 dB
 (`MODE=gain`; 24.37 dB at O2 itself), and `make typ` 33 runs with none failed. With zt_uvlo and
-the mended d2s (T3), `make ate MODE=offset` gave -0.0108 mV in 5 s.
+the mended d2s (T3), `make ate MODE=offset` gave -0.0108 mV in 5 s; with the hysteresis (T4),
+`make ate MODE=hyst HYS=01` gave 1.912 mV and the default code 11 7.69 mV.
 
 ## Sign-off
 

@@ -10,7 +10,7 @@ shows it in this project and its latest result. Runs, named as in the README ("R
 (in CI on a clean clone of commit 2030ae3), K1 `make core` in that CI run, C1 `make corners`,
 D1, M1, M2, S3 and S4 (the sign-off with the model, the logic flow and the resized shunts), S5
 (CI on a clean clone of commit 42ec639), M3 (`make model` on a clean clone), S6 (CI on a clean
-clone of commit 84620a3, with its `make core` K3), T1 (`make typ` on a clean clone), and of 2026-12-25 M5 (`make model` with CT), S11 (CI on a clean clone of commit 4933c9c, `SIGNOFF PASS`, with its `make core` K5) and C3 (`make corners` on a clean clone of that commit). The DR rows and the second review's cases give S1's figures where they say
+clone of commit 84620a3, with its `make core` K3), T1 (`make typ` on a clean clone), and of 2026-12-25 M5 (`make model` with CT), S11 (CI on a clean clone of commit 4933c9c, `SIGNOFF PASS`, with its `make core` K5), C3 (`make corners` on a clean clone of that commit), and of the hysteresis work C5 (the hysteresis benches at the 21 corners) and S15 (CI on a clean clone of commit 92ccda2, `SIGNOFF PASS`). The DR rows and the second review's cases give S1's figures where they say
 "met", unless a line names another run; S2's are in the README beside them.
 
 | finding | shown by | latest result |
@@ -53,6 +53,6 @@ clone of commit 84620a3, with its `make core` K3), T1 (`make typ` on a clean clo
 | P2-2 OCOUT low while not ready reports "no overcurrent" | not built yet: the start-up row of `zt_dual` | open (no OC channel exists) |
 | P2-3 VOK may stay high below the lowest working supply | bench `chain`: the lowest VDD at which the whole comparator still trips right at +10 and -10 mV (a copy of the output buffer with VOK held high), against V_off; row `uvlo_margin_mv` (at least 20 mV) at every corner and Vcm; row `uvlo_hys_mv` bounds the hysteresis to 150 mV | met (S11): margin at least 245.1 mV (ff_hot, 1.2 V), chain_min_v at most 1.05 V (ss_cold), V_off 1.205 to 1.399 V, hysteresis 86.7 to 91.9 mV |
 | P2-4 a 1 ms transient ramp would break the CI budget | zt_uvlo's thresholds and chain_min_v from DC sweeps of VDD (benches `uvlo` and `chain`); no transient longer than the 10 us ramps; every bench states `minutes` and gives TMAX; the new benches' times in the README ("CI time") | met (S11): `uvlo` 38 s and `chain` 574 s of CPU over all runs, longest run 103 s; CI 10.8 min on 8 cores |
-| P2-5 hysteresis steered from D chatters | not built yet: the chatter row and its planted fault come with the programmable hysteresis | open |
+| P2-5 hysteresis steered from D chatters | zt_hyst steered from NB; bench `chatter` (`.noise`, then a 0.01 mV/ns ramp up and back with seeded white noise of that rms), rows `chatter_up` and `chatter_down` (exactly one edge each way at code 01, every corner, Vcm 1.05 V); planted fault `tests/faults/hyst_from_d.patch` (zt_hyst steered from an inverter of its own on D) must fail `chatter_up` | met (S15): one edge each way at every corner (and at the 21 corners of C5); code 00 makes up to 9 (stretch row `chatter_off`); the fault is caught, 7 edges at ff_hot. Steering from NB alone was not enough: a plain output inverter still glitched at fs, 1.62 V, -40 C, so OUT now comes from a Schmitt trigger on NB ("Design failures"), and the kit's inv_1 on D switches within 35 mV of the NAND4, inside the Schmitt's band, so the planted inverter is the review's case, 0.07 to 0.10 V of D away |
 | CL-1 outside the input range OUT is undefined | not built yet: the datasheet's statement of the input range and a defined state come with the later work on more blocks drawn | open |
 | CL-2 the d2s remembers its past for more than 10 ns | not built yet: comes with the faster d2s; the `tpd` bench starts settled, the converter's case | open; this issue changed the d2s's mirrors for headroom at sf only, and the memory was not measured again |
