@@ -1,13 +1,11 @@
 #!/usr/bin/env tclsh
-# Writes benches/chatter_noise.spice: white Gaussian noise of unit sigma as a PWL source, one
-# sample a nanosecond, from a fixed seed (Tcl's rand, Box-Muller), for the chatter bench.
-#   tclsh scripts/noise_pwl.tcl [OUT]
 
 set out     [expr {[llength $argv] ? [lindex $argv 0] : "benches/chatter_noise.spice"}]
 set seed    13
 set samples 2001
 set step_ns 1
 
+# unit-sigma samples, Box-Muller on Tcl's seeded rand
 expr {srand($seed)}
 proc gauss {} {
     set u1 [expr {1.0 - rand()}]

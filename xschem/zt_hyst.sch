@@ -11,11 +11,12 @@ T {The legs are switched at their sources, which keeps their gate charge on VBN 
 T {P01, P02: 1/0.15 nf=1} -1670 -250 0 0 0.25 0.25 {}
 T {N01, N02: 0.42/0.15 nf=1} -1670 -232 0 0 0.25 0.25 {}
 T {ANYB = NOR(HEN0, HEN1), low
-when any code is on} -1670 -214 0 0 0.2 0.2 {}
+when any code is on; static, so minimum} -1670 -214 0 0 0.2 0.2 {}
 T {P11, P12: 1/0.15 nf=1} -1150 -250 0 0 0.25 0.25 {}
 T {N11, N12: 0.42/0.15 nf=1} -1150 -232 0 0 0.25 0.25 {}
 T {GN = NOR(NB, ANYB), high while
-OUT is high and a code is on} -1150 -214 0 0 0.2 0.2 {}
+OUT is high and a code is on;
+minimum: one 1 um switch gate} -1150 -214 0 0 0.2 0.2 {}
 T {PI: 0.84/0.15 nf=1} -630 -250 0 0 0.25 0.25 {}
 T {NI: 0.42/0.15 nf=1} -630 -232 0 0 0.25 0.25 {}
 T {NB inverter, PI twice NI
@@ -23,7 +24,8 @@ for even edges} -630 -214 0 0 0.2 0.2 {}
 T {P21, P22: 1/0.15 nf=1} -110 -250 0 0 0.25 0.25 {}
 T {N21, N22: 0.42/0.15 nf=1} -110 -232 0 0 0.25 0.25 {}
 T {GP = NOR(NBB, ANYB), high while
-OUT is low and a code is on} -110 -214 0 0 0.2 0.2 {}
+OUT is low and a code is on;
+minimum: one 1 um switch gate} -110 -214 0 0 0.2 0.2 {}
 T {MSP: 1/0.15 nf=1} 380 -510 0 0 0.25 0.25 {}
 T {small, a few fF on each
 stage-2 output} 380 -492 0 0 0.2 0.2 {}
@@ -31,23 +33,24 @@ T {MSN: 1/0.15 nf=1} 1170 -510 0 0 0.25 0.25 {}
 T {matches MSP for equal
 loads on O2P and O2N} 1170 -492 0 0 0.2 0.2 {}
 T {MA: 2/0.5 nf=1} 580 -230 0 0 0.25 0.25 {}
-T {unit leg (code 01),
-about 2 mV at tt} 580 -212 0 0 0.2 0.2 {}
+T {unit leg (code 01), about 2 mV
+at tt; L of the stage-2 tails} 580 -212 0 0 0.2 0.2 {}
 T {SA: 2/0.15 nf=1} 580 -130 0 0 0.25 0.25 {}
 T {source switch,
 a few mV drop} 580 -112 0 0 0.2 0.2 {}
 T {MB: 4/0.5 nf=2} 980 -230 0 0 0.25 0.25 {}
 T {two units, code 10} 980 -212 0 0 0.2 0.2 {}
 T {SB: 4/0.15 nf=2} 980 -130 0 0 0.25 0.25 {}
-T {source switch} 980 -112 0 0 0.2 0.2 {}
+T {source switch, twice SA
+for two units} 980 -112 0 0 0.2 0.2 {}
 T {MC: 2/0.5 nf=1} 1380 -230 0 0 0.25 0.25 {}
 T {fourth unit, code 11
 gives 4 units (8 mV)} 1380 -212 0 0 0.2 0.2 {}
 T {SC1: 4/0.15 nf=1} 1380 -130 0 0 0.25 0.25 {}
-T {in series with SC2,
-on only at code 11} 1380 -112 0 0 0.2 0.2 {}
+T {in series with SC2, twice SA
+for the same drop; on at code 11} 1380 -112 0 0 0.2 0.2 {}
 T {SC2: 4/0.15 nf=1} 1380 -30 0 0 0.25 0.25 {}
-T {in series with SC1} 1380 -12 0 0 0.2 0.2 {}
+T {in series with SC1, as SC1} 1380 -12 0 0 0.2 0.2 {}
 N -2000 -300 -240 -300 {lab=VDD}
 N -2000 80 1240 80 {lab=VSS}
 N -1800 -300 -1800 -250 {lab=VDD}

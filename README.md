@@ -240,9 +240,9 @@ against a stage-2 tail's 37.5/0.5 um) is steered by NB into stage 2's loads. The
   is at most 2.50 ns (ss_cold, S15; 2.50 ns at all 21 corners in C5).
 - The planted fault `hyst_from_d` (review P2-5) steers zt_hyst from an inverter of its own on D:
   S15 caught it on `chatter_up`, 7 edges at ff_hot (3 of the five corners outside).
-- `make ate MODE=hyst` ramps TP against TN in offset-test mode: at tt, code 01 it gave
-  0.930 / -0.982 mV, a width of 1.912 mV (scratch run on the working tree before the `hyst`
-  bench took in the Schmitt's band, whose DC figure was then 1.950 mV).
+- `make ate MODE=hyst` ramps TP against TN in offset-test mode at 1 mV/us: in T4, code 01 gave
+  0.930 / -0.982 mV, a width of 1.912 mV (the `hyst` bench: 2.007 mV in S15), and code 11
+  7.69 mV (7.79 mV).
 - The output stage became a Schmitt trigger for this ("Design failures", "OUT glitched through
   mid-rail"): the 10 mV delay at code 00 grew from 2.25 to 2.47 ns worst, power-down current
   from 1.39 to 1.59 uA (ff_hot), and the offset sigma at tt reads 2.12 mV (2.00 in S11), the

@@ -319,12 +319,14 @@ inverter and its NORs sized for a threshold at mid-rail, moved the miss to tt (f
 falling): NB excursions shorter than the loop's delay (NB, the steering, stage 2, the d2s, D)
 reach OUT before the hysteresis current can follow, whatever the thresholds.
 Fix: zt_outbuf's output stage is a Schmitt trigger on NB (six devices, NB thresholds 0.69 and
-1.15 V at tt), and zt_hyst keeps its first form. Every steering threshold then lies 0.1 to
+1.15 V at tt on a 100 ns ramp of NB in a scratch deck; the `hyst` bench's slower ramp reads
+0.75 and 1.09 V in S15), and zt_hyst keeps its first form. Every steering threshold then lies 0.1 to
 0.3 V inside the Schmitt's band at the five corners (slow NB ramps, scratch deck), so the
 current has switched before OUT moves in either direction. One edge each way at eight corners
 with a first sizing (feedback NMOS 0.5 um, whose rising threshold sat only 0.02 V above the
-steering's at fs, 1.98 V, 125 C), then at the five sign-off corners with the final 1 um. The 10 mV delay grew from 2.255 to 2.475 ns
-worst (ss_hot, 0.9 V) and power-down current from 1.39 to 1.59 uA (ff_hot).
+steering's at fs, 1.98 V, 125 C), then at the five sign-off corners with the final 1 um.
+From S11 to S15 the 10 mV delay grew from 2.255 to 2.475 ns worst (ss_hot, 0.9 V) and
+power-down current from 1.39 to 1.59 uA (ff_hot).
 
 ## The chatter bench's band collapsed under the planted P2-5 fault
 Seen: with NB held by a bench source (as in the `hyst` bench), the steering-from-D fault gave
@@ -351,7 +353,7 @@ every row at the five sign-off corners, but in a sweep of the hysteresis benches
 corners of `make corners` (scratch run, 2026-12-25) 4 of 252 runs at ff, 1.62 V, -40 C never
 finished: every way of finding the operating point failed, and ngspice's transient fallback ran
 until the time-out. It also gave 0 mV at code 00, while a slow transient ramp of TP (`ate_hyst`
-at tt) gave 0.08 mV.
+at tt, scratch run) gave 0.08 mV.
 Cause: the copy's OUT is a Schmitt trigger, bistable over its band; held at VDD/2 it sits on the
 unstable branch, and the operating point has three solutions near it. And a threshold read at
 VDD/2 of that branch misses the Schmitt's own band, about 0.06 mV at the input.
