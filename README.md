@@ -152,6 +152,11 @@ The runs of 2026-12-25, second session (the programmable hysteresis):
   HOME, the machine otherwise idle: 13.2 min on 8 cores, **`SIGNOFF PASS`** (50 of 50 rows),
   all eight planted faults caught; **K6**: `make core` in it, `SIGNOFF PASS`. The tables below,
   where they name S15, and the datasheet are generated from S15 and K6.
+- **S17**: `.ci/run` on a fresh clone of commit 2269d27 (this change's review: labels, docs)
+  beside a copy of `../shared`, empty HOME: 13.8 min on 8 cores (`time`), `SIGNOFF PASS` (50 of
+  50 rows), all eight planted faults caught, the figures as in S15; **K7** `make core` in it,
+  `SIGNOFF PASS`. **T5**: in that clone, `make typ` 98 s (53 runs, none failed) and `make ate
+  MODE=offset` 4 s (0.00003 mV).
 - **T4**: in S15's clone, `make typ` (93 s, 53 runs, none failed, no problem; `chatter_off`
   printed as missed, a stretch row), `make ate MODE=hyst HYS=01` (18 s: 0.930 and -0.982 mV, a
   width of 1.912 mV), `make ate MODE=hyst` (code 11, 16 s: 3.82 and -3.87 mV, 7.69 mV), `make
@@ -220,7 +225,8 @@ The project's own rows:
 ### The programmable hysteresis (S15, C5)
 
 HYS1 HYS0 turn on zt_hyst, whose current (1, 2 or 4 units mirrored from VBN, a unit 2/0.5 um
-against a stage-2 tail's 37.5/0.5 um) is steered by NB into stage 2's loads. The width at each code, total, from the `hyst` bench:
+against a stage-2 tail's 37.5/0.5 um) is steered by NB into stage 2's loads. The width at each
+code, total, from the `hyst` bench:
 
 | code | bound | tt, 1.05 V (S15) | sign-off corners and Vcm (S15) | the 21 corners of `make corners` (C5) |
 |---|---|---|---|---|
@@ -306,51 +312,52 @@ What changed from S8 to S11:
 
 ### CI time
 
-Each bench's runs and their time, from the run folders of S5 (before the CI work), S6 (after it)
-S11, S13 and S15, by `tclsh scripts/bench_time.tcl build/signoff/zt_comp`. A run's time is
-the span from its command file to its log's last write; a run uses one core, so the seconds of
-all runs are the bench's CPU time.
+Each bench's runs and their time, from the run folders of S5 (before the CI work), S6 (after
+it), S11, S13, S15 and S17, by `tclsh scripts/bench_time.tcl build/signoff/zt_comp`; the spec
+check's and the faults' wall times come from each run's `report.json`. A run's time is the span
+from its command file to its log's last write; a run uses one core, so the seconds of all runs
+are the bench's CPU time, and a bench's share is its part of S17's CPU time over all benches.
 
-| bench | runs (S15) | S5: seconds, all runs | S6: seconds, all runs | S11: seconds, all runs | S13: seconds, all runs | S15: seconds, all runs | S15: longest run, s | `minutes` |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| `chain` | 15 | (new) | (new) | 574 | 659 | 739 | 126 | 5 |
-| `offset` | 465 | 15,715 | 437 | 408 | 476 | 433 | 2 | 2 |
-| `tpd` | 18 | 1,722 | 384 | 286 | 343 | 320 | 21 | 5 |
-| `model` | 5 | 1,752 | 252 | 249 | 276 | 287 | 60 | 5 |
-| `hyst` | 60 | (new) | (new) | (new) | (new) | 272 | 6 | 2 |
-| `startup` | 5 | 215 | 214 | 243 | 286 | 262 | 57 | 4 |
-| `chatter` | 5 | (new) | (new) | (new) | (new) | 246 | 59 | 5 |
-| `idd` | 15 | 104 | 120 | 102 | 125 | 125 | 11 | 2 |
-| `tpd_hys` | 15 | (new) | (new) | (new) | (new) | 118 | 12 | 3 |
-| `model_modes` | 1 | 79 | 83 | 78 | 84 | 82 | 82 | 5 |
-| `zin` | 15 | 46 | 70 | 55 | 62 | 67 | 9 | 2 |
-| `logic_flow` | 1 | 61 | 65 | 55 | 64 | 51 | 51 | 10 |
-| `uvlo` | 5 | (new) | (new) | 38 | 42 | 44 | 32 | 2 |
-| `preamp_ac` | 18 | 27 | 26 | 27 | 29 | 27 | 3 | 2 |
-| `noise` | 15 | 17 | 23 | 18 | 25 | 22 | 3 | 2 |
-| `headroom` | 18 | 18 | 19 | 18 | 19 | 20 | 2 | 2 |
-| `ipd` | 1 | 6 | 2 | 2 | 3 | 2 | 2 | 2 |
-| `logic_rtl` | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 2 |
-| `tg` | 5 | 3 | 1 | 2 | 1 | 0 | 0 | 2 |
-| all benches | | 19,765 | 1,696 | 2,155 | 2,494 | 3,117 | | |
+| bench | runs (S17) | S5: seconds, all runs | S6: seconds, all runs | S11: seconds, all runs | S13: seconds, all runs | S15: seconds, all runs | S17: seconds, all runs | S17: share | S17: longest run, s | `minutes` |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| `chain` | 15 | (new) | (new) | 574 | 659 | 739 | 771 | 24.2% | 130 | 5 |
+| `offset` | 465 | 15,715 | 437 | 408 | 476 | 433 | 442 | 13.9% | 2 | 2 |
+| `tpd` | 18 | 1,722 | 384 | 286 | 343 | 320 | 320 | 10.0% | 21 | 5 |
+| `model` | 5 | 1,752 | 252 | 249 | 276 | 287 | 322 | 10.1% | 67 | 5 |
+| `hyst` | 60 | (new) | (new) | (new) | (new) | 272 | 242 | 7.6% | 5 | 2 |
+| `startup` | 5 | 215 | 214 | 243 | 286 | 262 | 282 | 8.8% | 60 | 4 |
+| `chatter` | 5 | (new) | (new) | (new) | (new) | 246 | 249 | 7.8% | 61 | 5 |
+| `idd` | 15 | 104 | 120 | 102 | 125 | 125 | 129 | 4.0% | 10 | 2 |
+| `tpd_hys` | 15 | (new) | (new) | (new) | (new) | 118 | 113 | 3.5% | 9 | 3 |
+| `model_modes` | 1 | 79 | 83 | 78 | 84 | 82 | 80 | 2.5% | 80 | 5 |
+| `zin` | 15 | 46 | 70 | 55 | 62 | 67 | 69 | 2.2% | 9 | 2 |
+| `logic_flow` | 1 | 61 | 65 | 55 | 64 | 51 | 51 | 1.6% | 51 | 10 |
+| `uvlo` | 5 | (new) | (new) | 38 | 42 | 44 | 43 | 1.3% | 36 | 2 |
+| `preamp_ac` | 18 | 27 | 26 | 27 | 29 | 27 | 29 | 0.9% | 3 | 2 |
+| `noise` | 15 | 17 | 23 | 18 | 25 | 22 | 22 | 0.7% | 3 | 2 |
+| `headroom` | 18 | 18 | 19 | 18 | 19 | 20 | 20 | 0.6% | 2 | 2 |
+| `ipd` | 1 | 6 | 2 | 2 | 3 | 2 | 2 | 0.1% | 2 | 2 |
+| `logic_rtl` | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0.0% | 0 | 2 |
+| `tg` | 5 | 3 | 1 | 2 | 1 | 0 | 2 | 0.1% | 1 | 2 |
+| all benches | | 19,765 | 1,696 | 2,155 | 2,494 | 3,117 | 3,188 | 100% | | |
 
-| planted fault | bench it reruns | runs | S6: seconds, all runs | S11: seconds, all runs | S15: seconds, all runs | S15: from patch to verdict, s | S15: caught by |
-|---|---|---:|---:|---:|---:|---:|---|
-| `vok_not_gating` | `startup` | 5 | (new) | 449 | 465 | 259 | `startup_out`, 1.17 V at ss_cold |
-| `d2s_tail_one_unit` | `model` | 5 | 438 | 444 | 512 | 285 | `model_delay`, 15.3% to 22.6% |
-| `model_param` | `model` | 5 | 451 | 433 | 506 | 282 | `model_delay`, 22.4% at tt |
-| `hyst_from_d` | `chatter` | 5 | (new) | (new) | 418 | 238 | `chatter_up`, 7 edges at ff_hot |
-| `no_startup` | `startup` | 5 | 353 | 422 | 433 | 243 | `startup_ok`, 0 at every corner |
-| `no_mid_bypass` | `zin` | 15 | 116 | 108 | 126 | 67 | `gate_re`, -890 ohm at ss_cold |
-| `v2spice_vnb` | `logic_flow` | 1 | 68 | 59 | 57 | 57 | `logic_lvs`, 3 |
-| `ctrl_aen_mode` | `logic_rtl` | 1 | 0 | 0 | 0 | 0 | `logic_failures`, 8 |
+| planted fault | bench it reruns | runs | S6: seconds, all runs | S11: seconds, all runs | S15: seconds, all runs | S17: seconds, all runs | S17: from patch to verdict, s | S15 and S17: caught by |
+|---|---|---:|---:|---:|---:|---:|---:|---|
+| `vok_not_gating` | `startup` | 5 | (new) | 449 | 465 | 493 | 276 | `startup_out`, 1.17 V at ss_cold |
+| `d2s_tail_one_unit` | `model` | 5 | 438 | 444 | 512 | 560 | 313 | `model_delay`, 15.3% to 22.6% |
+| `model_param` | `model` | 5 | 451 | 433 | 506 | 550 | 307 | `model_delay`, 22.4% at tt |
+| `hyst_from_d` | `chatter` | 5 | (new) | (new) | 418 | 445 | 259 | `chatter_up`, 7 edges at ff_hot |
+| `no_startup` | `startup` | 5 | 353 | 422 | 433 | 461 | 261 | `startup_ok`, 0 at every corner |
+| `no_mid_bypass` | `zin` | 15 | 116 | 108 | 126 | 113 | 62 | `gate_re`, -890 ohm at ss_cold |
+| `v2spice_vnb` | `logic_flow` | 1 | 68 | 59 | 57 | 49 | 50 | `logic_lvs`, 3 |
+| `ctrl_aen_mode` | `logic_rtl` | 1 | 0 | 0 | 0 | 0 | 1 | `logic_failures`, 8 |
 
 The whole `.ci/run`: 71 min in S5, 10.6 min in S6, 10.8 min in S11 (the sign-off's spec check
 316 s, its faults 251 s, the rest about 80 s, from `report.json` and the CI log), 11.8 min in
-S13 (361 s and 245 s) and 13.2 min in S15 (430 s and 287 s; S14 took 15.5 min with scratch runs
-beside it). The faults run
-side by side, so their wall time is the longest one's. Each bench gives `minutes`, its time-out a
-run. The new benches are short: `uvlo` takes 1 to 2 s a corner and 31 s at ff_cold (DC sweeps
+S13 (361 s and 245 s), 13.2 min in S15 (430 s and 287 s; S14 took 15.5 min with scratch runs
+beside it) and 13.8 min in S17 (439 s and 315 s; `time` of the whole `.ci/run`, 77 min of
+CPU). The faults run side by side, so their wall time is the longest one's. Each bench gives
+`minutes`, its time-out a run. The new benches are short: `uvlo` takes 1 to 2 s a corner and 31 s at ff_cold (DC sweeps
 of the block alone, which fall back on gmin stepping there), and `chain` 20 to 103 s a run,
 because every point of a whole-comparator DC sweep is a full operating-point search under the
 sign-off's ngspice mode. No transient is longer than the existing 10 us ramps (review P2-4).
@@ -435,8 +442,8 @@ On a fresh machine of this kind (Debian with the EDA tools, the kit under `PDK_R
 time, gnuplot) and checks the rest (xschem, ngspice, Magic, Icarus Verilog, Yosys, OpenROAD and
 its flow scripts under `FLOW_HOME`, netgen, `signoff`). CI (`.ci/run`) runs the second command on a clean clone with an empty HOME.
 
-On a clean clone of commit 92ccda2 with an empty HOME and 8 cores, the first command took
-93 s (run T4: 53 runs, none failed) and the second, inside `.ci/run`, 13.2 min (run S15).
+On a clean clone of commit 2269d27 with an empty HOME and 8 cores, the first command took
+98 s (run T5: 53 runs, none failed) and the second, inside `.ci/run`, 13.8 min (run S17).
 `make typ` prints each bench's figures under that bench, with units; its first two tables in
 T2 (S10's clone; T3 printed the same):
 
