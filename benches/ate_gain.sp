@@ -3,6 +3,7 @@
 * ATP-ATN with 1 Mohm and 2 pF a pin. gain_db is the change of ATP-ATN over the 10 mV step;
 * gain_o2_db the change of O2P-O2N itself (inside the block), for comparison (review DR-7).
 .include spice/zt_ctrl.spice
+.include spice/zt_chan.spice
 .include spice/zt_comp.spice
 .param vcm=1.05
 .csparam vhalf={vdd/2}
@@ -34,7 +35,7 @@ let lo = vt0 - 0.005
 let hi = vt0 + 0.005
 dc vv $&lo $&hi 0.01
 let a = v(atp) - v(atn)
-let o = v(xdut.o2p) - v(xdut.o2n)
+let o = v(xdut.xch.o2p) - v(xdut.xch.o2n)
 let gain_db = db(abs((a[1] - a[0])/0.01))
 let gain_o2_db = db(abs((o[1] - o[0])/0.01))
 print gain_db gain_o2_db

@@ -4,6 +4,7 @@
 * trip_up_mv is TP-TN where OUT rises, trip_down_mv where it falls on the way back, and hys_mv
 * their difference.
 .include spice/zt_ctrl.spice
+.include spice/zt_chan.spice
 .include spice/zt_comp.spice
 .param vcm=1.05 hys1=1 hys0=1
 .csparam vhalf={vdd/2}

@@ -3,6 +3,7 @@
 * TN holds vcm; TP ramps from vcm-20 mV to vcm+20 mV in 40 us, then back; both through 500 ohm
 * as the inputs. trip_mv is TP-TN where OUT rises; trip_fall_mv where it falls on the way back.
 .include spice/zt_ctrl.spice
+.include spice/zt_chan.spice
 .include spice/zt_comp.spice
 .param vcm=1.05
 .csparam vhalf={vdd/2}

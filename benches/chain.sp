@@ -14,6 +14,7 @@
 * the crossing of its decision OK.
 * uvlo_margin_mv = V_off - chain_min_v.
 .include spice/zt_ctrl.spice
+.include spice/zt_chan.spice
 .include spice/zt_comp.spice
 .param vcm=1.05 vd=0.01
 .csparam vtop={vdd}
@@ -34,7 +35,7 @@ xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 hys1 hys0 out zt_comp
 xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
 
 * the chain's answer with VOK held high
-ecd   cd   0 xdut.d 0 1
+ecd   cd   0 xdut.xch.d 0 1
 ecpdb cpdb 0 xdut.pdb 0 1
 ecrdy crdy 0 xdut.rdy 0 1
 xcopy vdd 0 cd cpdb crdy vdd cout cnb zt_outbuf

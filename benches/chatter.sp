@@ -15,6 +15,7 @@
 * code 01; edges_off_up and edges_off_down the same at code 00. Lines 'curve chatter01 ...' and
 * 'curve chatter00 ...' give vd and OUT at each nanosecond for the datasheet's plot.
 .include spice/zt_ctrl.spice
+.include spice/zt_chan.spice
 .include spice/zt_comp.spice
 .include benches/chatter_noise.spice
 .param vcm=1.05 hys0=1 gpon=1 rhold=1 servo=1 v0=0 v1=0 t1=100n t2=200n sig=0
@@ -40,9 +41,9 @@ xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
 * the switch gates held for the band
 bgp gph 0 v = {gpon}*v(vdd)
 bgn gnh 0 v = {1-gpon}*v(vdd)
-rgp gph xdut.xhyst.gp {rhold}
-rgn gnh xdut.xhyst.gn {rhold}
-ecd cd 0 xdut.d 0 1
+rgp gph xdut.xch.xhyst.gp {rhold}
+rgn gnh xdut.xch.xhyst.gn {rhold}
+ecd cd 0 xdut.xch.d 0 1
 xcopy vdd 0 cd vdd vdd vdd cout cnb zt_outbuf
 * the copy's OUT held low: its Schmitt is bistable inside its band, and only its NB is read
 vcout cout 0 0
@@ -56,7 +57,7 @@ alterparam hys0=0
 alterparam servo=0
 alterparam rhold=1e12
 reset
-noise v(xdut.o2p,xdut.o2n) vd dec 20 1k 502meg
+noise v(xdut.xch.o2p,xdut.xch.o2n) vd dec 20 1k 502meg
 setplot noise2
 let vn = inoise_total
 set s_vn = "$&vn"

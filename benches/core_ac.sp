@@ -11,7 +11,7 @@ bp gp 0 v = {vcm} + v(vdn)/2
 bn gn 0 v = {vcm} - v(vdn)/2
 ib vdd vbn 20u
 xmb vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xdut vdd 0 gp gn vbn o2p o2n zt_preamp
+xdut vdd 0 gp gn vbn o2p o2n 0 zt_preamp
 .control
 set num_threads=1
 op

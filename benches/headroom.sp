@@ -7,6 +7,7 @@
 * (GP, GN, VBN, O1P, O1N, O2P, O2N, S1A, S1B, S2A, S2B) through ideal voltage copies, so it sits
 * at the same operating point and loads nothing. The d2s is still a schematic: read in place.
 .include spice/zt_ctrl.spice
+.include spice/zt_chan.spice
 .include spice/zt_comp.spice
 .param vcm=1.05
 vdd  vdd  0 {vdd}
@@ -25,17 +26,17 @@ vtn tn 0 {vcm}
 xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 hys1 hys0 out zt_comp
 xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
 * voltage copies of the core's labelled nets
-egp  cgp  0 xdut.gp 0 1
-egn  cgn  0 xdut.gn 0 1
+egp  cgp  0 xdut.xch.gp 0 1
+egn  cgn  0 xdut.xch.gn 0 1
 evbn cvbn 0 xdut.vbn 0 1
-eo1p co1p 0 xdut.xpre.o1p 0 1
-eo1n co1n 0 xdut.xpre.o1n 0 1
-eo2p co2p 0 xdut.o2p 0 1
-eo2n co2n 0 xdut.o2n 0 1
-es1a cs1a 0 xdut.xpre.s1a 0 1
-es1b cs1b 0 xdut.xpre.s1b 0 1
-es2a cs2a 0 xdut.xpre.s2a 0 1
-es2b cs2b 0 xdut.xpre.s2b 0 1
+eo1p co1p 0 xdut.xch.xpre.o1p 0 1
+eo1n co1n 0 xdut.xch.xpre.o1n 0 1
+eo2p co2p 0 xdut.xch.o2p 0 1
+eo2n co2n 0 xdut.xch.o2n 0 1
+es1a cs1a 0 xdut.xch.xpre.s1a 0 1
+es1b cs1b 0 xdut.xch.xpre.s1b 0 1
+es2a cs2a 0 xdut.xch.xpre.s2a 0 1
+es2b cs2b 0 xdut.xch.xpre.s2b 0 1
 * replicas (sizes as in xschem/zt_preamp.sch)
 xr1a  co1n cgp  cs1a 0 sky130_fd_pr__nfet_01v8_lvt L=0.3 W=96 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
 xr1b  co1p cgn  cs1b 0 sky130_fd_pr__nfet_01v8_lvt L=0.3 W=96 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
@@ -56,9 +57,9 @@ let m_m2a_mv = (@m.xr2a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xr2a.msky130_fd_p
 let m_m2b_mv = (@m.xr2b.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xr2b.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1000
 let m_mt2a_mv = (@m.xrt2a.msky130_fd_pr__nfet_01v8[vds] - @m.xrt2a.msky130_fd_pr__nfet_01v8[vdsat])*1000
 let m_mt2b_mv = (@m.xrt2b.msky130_fd_pr__nfet_01v8[vds] - @m.xrt2b.msky130_fd_pr__nfet_01v8[vdsat])*1000
-let m_d2s_m1_mv = (@m.xdut.xd2s.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xd2s.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1000
-let m_d2s_m2_mv = (@m.xdut.xd2s.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xd2s.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1000
-let m_d2s_mt_mv = (@m.xdut.xd2s.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xd2s.xmt.msky130_fd_pr__nfet_01v8[vdsat])*1000
+let m_d2s_m1_mv = (@m.xdut.xch.xd2s.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xch.xd2s.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1000
+let m_d2s_m2_mv = (@m.xdut.xch.xd2s.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xch.xd2s.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1000
+let m_d2s_mt_mv = (@m.xdut.xch.xd2s.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xch.xd2s.xmt.msky130_fd_pr__nfet_01v8[vdsat])*1000
 let zset = vector(11)
 let zset[0] = m_m1a_mv
 let zset[1] = m_m1b_mv

@@ -13,6 +13,7 @@
 * direction. At code 00 the width is the Schmitt's own, referred to the input.
 * vh_mv = vup_mv - vdn_mv, the total width; vc_mv the centre; nb_lo_v and nb_hi_v the Schmitt's.
 .include spice/zt_ctrl.spice
+.include spice/zt_chan.spice
 .include spice/zt_comp.spice
 .param vcm=1.05 hys1=0 hys0=1 nbhi=1 nbtrip=0.9 servo=0
 .csparam vhalf={vdd/2}
@@ -32,10 +33,10 @@ vtp tp 0 {vcm}
 vtn tn 0 {vcm}
 xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 hys1 hys0 out zt_comp
 xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
-bnb xdut.nb 0 v = {nbhi}*v(vdd)
+bnb xdut.xch.nb 0 v = {nbhi}*v(vdd)
 
 * the NAND4's answer: zt_outbuf's copy on D, every other input high
-ecd cd 0 xdut.d 0 1
+ecd cd 0 xdut.xch.d 0 1
 xcopy vdd 0 cd vdd vdd vdd cout cnb zt_outbuf
 * the copy's OUT held low: its Schmitt is bistable inside its band, and only its NB is read
 vcout cout 0 0

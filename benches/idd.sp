@@ -3,6 +3,7 @@
 * over the last 0.5 us of its half. idd_ua is the larger. ibuf_ua is zt_outbuf's own share:
 * the sum of its four pull-up currents (each drawn from VDD), the larger of the two states.
 .include spice/zt_ctrl.spice
+.include spice/zt_chan.spice
 .include spice/zt_comp.spice
 .param vcm=1.05
 vdd  vdd  0 {vdd}
@@ -21,15 +22,15 @@ vtp tp 0 {vcm}
 vtn tn 0 {vcm}
 xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 hys1 hys0 out zt_comp
 xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
-.save v(out) i(vdd) @m.xdut.xbuf.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbuf.xmp2.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xbuf.xmp3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbuf.xmp4.msky130_fd_pr__pfet_01v8[id]
+.save v(out) i(vdd) @m.xdut.xch.xbuf.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xch.xbuf.xmp2.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xch.xbuf.xmp3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xch.xbuf.xmp4.msky130_fd_pr__pfet_01v8[id]
 .control
 set num_threads=1
 * TMAX stays at 1 ns: with 2 and 10 ns steps ibuf_ua read 0.67 and 10.6 uA at ff_hot (0.82 uA at
 * 1 ns), so the buffer's settled current depends on the step
 tran 1n 4u 0 1n
-let ib = abs(@m.xdut.xbuf.xmp1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbuf.xmp2.msky130_fd_pr__pfet_01v8[id])
-+ + abs(@m.xdut.xbuf.xmp3.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbuf.xmp4.msky130_fd_pr__pfet_01v8[id])
+let ib = abs(@m.xdut.xch.xbuf.xmp1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xch.xbuf.xmp2.msky130_fd_pr__pfet_01v8[id])
++ + abs(@m.xdut.xch.xbuf.xmp3.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xch.xbuf.xmp4.msky130_fd_pr__pfet_01v8[id])
 let isup = -i(vdd)
 meas tran ilo avg isup from=1.5u to=2u
 meas tran ihi avg isup from=3.5u to=4u

@@ -2,6 +2,7 @@
 * Run 1: EN low from the start, 3 us. Run 2: EN high for 1 us, then low for 3 us. Each current
 * is the mean of VDD's current over the last 0.5 us; ipd_ua is the larger.
 .include spice/zt_ctrl.spice
+.include spice/zt_chan.spice
 .include spice/zt_comp.spice
 .param vcm=1.05 enfirst=0
 vdd  vdd  0 {vdd}

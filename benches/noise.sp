@@ -4,6 +4,7 @@
 * For the datasheet's plot the deck echoes the input-referred density of the first run (source
 * noiseless) at ten points a decade as lines 'curve noise f_hz=F vn_nv=D' (D in nV/rtHz).
 .include spice/zt_ctrl.spice
+.include spice/zt_chan.spice
 .include spice/zt_comp.spice
 .param vcm=1.05
 vdd  vdd  0 {vdd}
@@ -27,7 +28,7 @@ xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
 set num_threads=1
 * The sweep ends at 502 MHz so that its last point, 501.2 MHz, lies at or above 500 MHz: ngspice
 * integrates only up to the last point, and a stop of 500 MHz ended at 446.7 MHz (9% low at tt).
-noise v(xdut.o2p,xdut.o2n) vd dec 20 1k 502meg
+noise v(xdut.xch.o2p,xdut.xch.o2n) vd dec 20 1k 502meg
 setplot noise2
 let vn_uvrms = inoise_total*1e6
 print vn_uvrms
@@ -51,7 +52,7 @@ if kc - 2 < nc - 1
 end
 alter rsp noisy=1
 alter rsn noisy=1
-noise v(xdut.o2p,xdut.o2n) vd dec 20 1k 502meg
+noise v(xdut.xch.o2p,xdut.xch.o2n) vd dec 20 1k 502meg
 setplot noise4
 let vn_src_uvrms = inoise_total*1e6
 print vn_src_uvrms

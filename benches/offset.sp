@@ -3,6 +3,7 @@
 * so one operating point lands on the trip point: vd where OUT sits at VDD/2, within a few
 * microvolts. The comparator's own gain keeps OUT within a few millivolts of VDD/2.
 .include spice/zt_ctrl.spice
+.include spice/zt_chan.spice
 .include spice/zt_comp.spice
 .param vcm=1.05
 .csparam vhalf={vdd/2}

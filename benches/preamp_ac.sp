@@ -9,6 +9,7 @@
 * For the datasheet's plot the deck echoes the responses at ten points a decade as lines
 * 'curve preamp_ac f_hz=F gain_db=G gain1_db=G1 gain2_db=G2' (no 'name = value': not figures).
 .include spice/zt_ctrl.spice
+.include spice/zt_chan.spice
 .include spice/zt_comp.spice
 .param vcm=1.05
 vdd  vdd  0 {vdd}
@@ -31,8 +32,8 @@ xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
 set num_threads=1
 op
 ac dec 50 100k 10g
-let h = db(v(xdut.o2p) - v(xdut.o2n))
-let hin = db(v(xdut.gp) - v(xdut.gn))
+let h = db(v(xdut.xch.o2p) - v(xdut.xch.o2n))
+let hin = db(v(xdut.xch.gp) - v(xdut.xch.gn))
 meas ac gain_db find h at=1e6
 meas ac hmax max h
 let lim = gain_db - 3
@@ -45,8 +46,8 @@ meas ac fin when hin=limin fall=1
 let fin_mhz = fin/1e6
 print bw_mhz peak_db fin_mhz
 * stage 1 alone and stage 2 alone, in place
-let h1 = db((v(xdut.xpre.o1p) - v(xdut.xpre.o1n)) / (v(xdut.gp) - v(xdut.gn)))
-let h2 = db((v(xdut.o2p) - v(xdut.o2n)) / (v(xdut.xpre.o1p) - v(xdut.xpre.o1n)))
+let h1 = db((v(xdut.xch.xpre.o1p) - v(xdut.xch.xpre.o1n)) / (v(xdut.xch.gp) - v(xdut.xch.gn)))
+let h2 = db((v(xdut.xch.o2p) - v(xdut.xch.o2n)) / (v(xdut.xch.xpre.o1p) - v(xdut.xch.xpre.o1n)))
 meas ac gain1_db find h1 at=1e6
 let lim1 = gain1_db - 3
 meas ac fbw1 when h1=lim1 fall=last

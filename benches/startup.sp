@@ -12,6 +12,7 @@
 * out_max_v: the highest OUT wherever it must stay low. start_ok: 1 if every check held.
 * istart_ua: current of the start-up branch (MST in series with MSS, read at MSS) once the bias runs.
 .include spice/zt_ctrl.spice
+.include spice/zt_chan.spice
 .include spice/zt_comp.spice
 .param vcm=1.05 tramp=100n vlo=-0.1 edges=0 dip=0
 .param t1={tramp+1u+dip*3.7u}

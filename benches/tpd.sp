@@ -5,6 +5,7 @@
 * 10 (or 5) mV past it; delay from vd crossing the trip point to OUT at VDD/2.
 * Observe mode (TM=11) carries 2 pF on ATP and ATN.
 .include spice/zt_ctrl.spice
+.include spice/zt_chan.spice
 .include spice/zt_comp.spice
 .param vcm=1.05 vtrip=0 tm=0 servo=1
 .csparam vhalf={vdd/2}

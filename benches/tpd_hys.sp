@@ -8,6 +8,7 @@
 * falling threshold to 10 mV below it, 200 ps edges, inputs behind 500 ohm, OUT into a buf_2.
 * Delay from vd crossing the threshold of that direction to OUT at VDD/2.
 .include spice/zt_ctrl.spice
+.include spice/zt_chan.spice
 .include spice/zt_comp.spice
 .param vcm=1.05 hys1=1 hys0=1 nbhi=1 rnb=1 servo=1 vup=0 vdw=0
 .csparam vhalf={vdd/2}
@@ -30,8 +31,8 @@ vtn tn 0 {vcm}
 xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 hys1 hys0 out zt_comp
 xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
 bnbf nbf 0 v = {nbhi}*v(vdd)
-rnb nbf xdut.nb {rnb}
-ecd cd 0 xdut.d 0 1
+rnb nbf xdut.xch.nb {rnb}
+ecd cd 0 xdut.xch.d 0 1
 xcopy vdd 0 cd vdd vdd vdd cout cnb zt_outbuf
 * the copy's OUT held low: its Schmitt is bistable inside its band, and only its NB is read
 vcout cout 0 0

@@ -24,6 +24,7 @@
 * For the datasheet's plot the deck echoes, at ten points a decade, the least real part over the
 * eight probes as lines 'curve zin f_hz=F re_ohm=R'.
 .include spice/zt_ctrl.spice
+.include spice/zt_chan.spice
 .include spice/zt_comp.spice
 .param vcm=1.05
 vdd  vdd  0 {vdd}
@@ -42,10 +43,10 @@ ln cm inn 1
 vtp tp 0 {vcm}
 vtn tn 0 {vcm}
 * AC probes (one ampere at the chosen gates)
-ip 0 xdut.gp dc 0 ac 0
-in 0 xdut.gn dc 0 ac 0
-iop 0 xdut.xpre.o1p dc 0 ac 0
-ion 0 xdut.xpre.o1n dc 0 ac 0
+ip 0 xdut.xch.gp dc 0 ac 0
+in 0 xdut.xch.gn dc 0 ac 0
+iop 0 xdut.xch.xpre.o1p dc 0 ac 0
+ion 0 xdut.xch.xpre.o1n dc 0 ac 0
 * replica of the stage-1 shunt network, driven by its own AC sources, apart from the comparator
 vrp rp 0 dc {vcm} ac 0
 vrn rn 0 dc {vcm} ac 0
@@ -61,7 +62,7 @@ op
 alter rdp resistance=1e12
 alter @ip[acmag]=1
 ac dec 40 1e6 5e9
-let z = real(v(xdut.gp))
+let z = real(v(xdut.xch.gp))
 meas ac re_gp_ohm min z
 set s_re_gp_ohm = "$&re_gp_ohm"
 set p_gp = $curplot
@@ -71,7 +72,7 @@ alter rdn resistance=1e12
 alter @ip[acmag]=0
 alter @in[acmag]=1
 ac dec 40 1e6 5e9
-let z = real(v(xdut.gn))
+let z = real(v(xdut.xch.gn))
 meas ac re_gn_ohm min z
 set s_re_gn_ohm = "$&re_gn_ohm"
 set p_gn = $curplot
@@ -83,20 +84,20 @@ alter @vrp[acmag]=1
 alter @vrn[acmag]=1
 alter @vrn[acphase]=180
 ac dec 40 1e6 5e9
-let z = real(v(xdut.gp) - v(xdut.gn))/2
+let z = real(v(xdut.xch.gp) - v(xdut.xch.gn))/2
 meas ac re_dm_ohm min z
 let gsh = real(-i(vrp))
-let grest = real(2/(v(xdut.gp) - v(xdut.gn))) - gsh
+let grest = real(2/(v(xdut.xch.gp) - v(xdut.xch.gn))) - gsh
 set s_re_dm_ohm = "$&re_dm_ohm"
 set p_dm = $curplot
 * common mode: each gate's impedance with both driven in phase
 alter @in[acphase]=0
 alter @vrn[acphase]=0
 ac dec 40 1e6 5e9
-let z = real(v(xdut.gp))
+let z = real(v(xdut.xch.gp))
 meas ac re_cm1_ohm min z
 let gsh = real(-i(vrp))
-let grest = real(1/v(xdut.gp)) - gsh
+let grest = real(1/v(xdut.xch.gp)) - gsh
 set s_re_cm1_ohm = "$&re_cm1_ohm"
 set p_cm1 = $curplot
 alter rdp resistance=500
@@ -108,27 +109,27 @@ alter @vrn[acmag]=0
 * stage 2 gates, in place
 alter @iop[acmag]=1
 ac dec 40 1e6 5e9
-let z = real(v(xdut.xpre.o1p))
+let z = real(v(xdut.xch.xpre.o1p))
 meas ac re_o1p_ohm min z
 set s_re_o1p_ohm = "$&re_o1p_ohm"
 set p_o1p = $curplot
 alter @iop[acmag]=0
 alter @ion[acmag]=1
 ac dec 40 1e6 5e9
-let z = real(v(xdut.xpre.o1n))
+let z = real(v(xdut.xch.xpre.o1n))
 meas ac re_o1n_ohm min z
 set s_re_o1n_ohm = "$&re_o1n_ohm"
 set p_o1n = $curplot
 alter @iop[acmag]=1
 alter @ion[acphase]=180
 ac dec 40 1e6 5e9
-let z = real(v(xdut.xpre.o1p) - v(xdut.xpre.o1n))/2
+let z = real(v(xdut.xch.xpre.o1p) - v(xdut.xch.xpre.o1n))/2
 meas ac re_o1dm_ohm min z
 set s_re_o1dm_ohm = "$&re_o1dm_ohm"
 set p_o1dm = $curplot
 alter @ion[acphase]=0
 ac dec 40 1e6 5e9
-let z = real(v(xdut.xpre.o1p))
+let z = real(v(xdut.xch.xpre.o1p))
 meas ac re_o1cm_ohm min z
 set s_re_o1cm_ohm = "$&re_o1cm_ohm"
 set p_o1cm = $curplot

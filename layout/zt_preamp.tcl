@@ -201,17 +201,14 @@ foreach sx {-1 1} {
 }
 
 # Tails MT1A/MT1B: nfet_01v8 7.5/0.5 x 20 fingers in one diffusion, drains alternating
-# A B A B (each drain shared by two fingers: 10 fingers, 75 um a side), sources down to VSS
+# A B A B (each drain shared by two fingers: 10 fingers, 75 um a side), sources on TAIL
 dev MT1 nfet_01v8 0 -22.5 w 7.5 l 0.5 nf 20 topc 1 botc 0 guard 1
 r m1 -7.735 -18.745 7.735 -18.515                 ;# gates: VBN
 stub -4.0 -18.745 -17.3 -17.55
 stub 4.0 -18.745 -17.3 -17.55
 for {set k 0} {$k <= 20} {incr k} {
     set xs [expr {($k - 10) * 0.79}]
-    if {$k % 2 == 0} {
-        r m1 [expr {$xs-0.115}] -31.2 [expr {$xs+0.115}] -26.0
-        r via1 [expr {$xs-0.13}] -31.2 [expr {$xs+0.13}] -29.8
-    } elseif {$k % 4 == 1} { via1on $xs -20.5 } else { via1on $xs -22.5 }
+    if {$k % 2 == 0} { via1on $xs -24.5 } elseif {$k % 4 == 1} { via1on $xs -20.5 } else { via1on $xs -22.5 }
 }
 trk -10.8 5.9 -20.5
 trk -5.9 10.8 -22.5
@@ -221,6 +218,11 @@ foreach sx {-1 1} {
     r mcon [expr {$sx*8.385}] -24.4 [expr {$sx*8.555}] -20.6
     r m1 [expr {min($sx*8.325,$sx*9.55)}] -24.5 [expr {max($sx*8.325,$sx*9.55)}] -20.5
 }
+
+# TAIL: the tails' sources of both stages on one m2 track over their lower halves, a port of
+# its own so that a channel can switch its tails off at their sources (the bodies stay on VSS)
+trk -8.2 38.4 -24.5
+pin TAIL m2 15.0 -24.5 8
 
 # CS1: 3.2 pF bridge capacitor as two antiparallel halves of 28.3 x 28.3 stacked below the
 # stage. CS1A (top S1A, bottom S1B) above CS1B (top S1B, bottom S1A). S1A runs down the left of
@@ -346,10 +348,7 @@ stub 30.0 -19.37 -17.3 -17.55
 stub 36.0 -19.37 -17.3 -17.55
 for {set k 0} {$k <= 12} {incr k} {
     set xs [expr {$X2 + ($k - 6) * 0.79}]
-    if {$k % 2 == 0} {
-        r m1 [expr {$xs-0.115}] -31.2 [expr {$xs+0.115}] -25.5
-        r via1 [expr {$xs-0.13}] -31.2 [expr {$xs+0.13}] -29.8
-    } elseif {$k % 4 == 1} { via1on $xs -20.9 } else { via1on $xs -22.9 }
+    if {$k % 2 == 0} { via1on $xs -24.5 } elseif {$k % 4 == 1} { via1on $xs -20.9 } else { via1on $xs -22.9 }
 }
 trk 21.7 35.6 -20.9
 trk 30.4 44.3 -22.9

@@ -23,7 +23,8 @@ proc run_deck {name body} {
     global root dir header netlist
     set deck "* $name at corner $::corner (written by model/bench.tcl)\n"
     append deck ".include $header\n.include $netlist\n.include [file join $dir kitcells.spice]\n"
-    append deck ".include [file join $root spice zt_ctrl.spice]\n.include [file join $root spice zt_comp.spice]\n"
+    append deck ".include [file join $root spice zt_ctrl.spice]\n.include [file join $root spice zt_chan.spice]\n"
+    append deck ".include [file join $root spice zt_comp.spice]\n"
     append deck $body
     write_file [file join $dir $name.sp] $deck
     if {[catch {exec ngspice -b [file join $dir $name.sp] > [file join $dir $name.log] 2>@1} err]} {
@@ -58,8 +59,8 @@ if {$mode eq "check"} {
     # writes them, and the code's parameters follow the deck's own, as in the sign-off's decks,
     # because ngspice keeps the last .param of a name.
     set deck [zt_model::slurp [file join $root benches hyst.sp]]
-    set n [regsub -all -line {^\.include spice/zt_(ctrl|comp)\.spice\s*$} $deck "" deck]
-    if {$n != 2} {fail "benches/hyst.sp: expected its two includes of spice/, found $n"}
+    set n [regsub -all -line {^\.include spice/zt_(ctrl|chan|comp)\.spice\s*$} $deck "" deck]
+    if {$n != 3} {fail "benches/hyst.sp: expected its three includes of spice/, found $n"}
     set code ".param hys1=1 hys0=1 vcm=$zt_model::hyst_vcm\n.end"
     if {[regsub -line {^\.end\s*$} $deck $code deck] != 1} {fail "benches/hyst.sp: no .end line"}
     set text [run_deck model_hyst $deck]

@@ -111,10 +111,10 @@ N 1200 -210 1200 -150 {lab=O1P}
 N 1200 -150 1200 -30 {lab=O1P}
 N 640 -150 560 -150 {lab=O1N}
 N 1200 -150 1280 -150 {lab=O1P}
-N 640 870 640 900 {lab=VSS}
-N 640 900 640 970 {lab=VSS}
-N 1200 870 1200 900 {lab=VSS}
-N 1200 900 1200 970 {lab=VSS}
+N 640 900 640 940 {lab=TAIL}
+N 640 870 700 870 {lab=VSS}
+N 1200 900 1200 940 {lab=TAIL}
+N 1200 870 1140 870 {lab=VSS}
 N 860 520 920 520 {lab=SC1}
 N 920 520 980 520 {lab=SC1}
 N 920 520 920 660 {lab=SC1}
@@ -148,10 +148,10 @@ N 2840 0 2730 0 {lab=VSS}
 N 2280 -210 2280 -30 {lab=O2N}
 N 2840 -210 2840 -150 {lab=O2P}
 N 2840 -150 2840 -30 {lab=O2P}
-N 2280 870 2280 900 {lab=VSS}
-N 2280 900 2280 970 {lab=VSS}
-N 2840 870 2840 900 {lab=VSS}
-N 2840 900 2840 970 {lab=VSS}
+N 2280 900 2280 940 {lab=TAIL}
+N 2280 870 2340 870 {lab=VSS}
+N 2840 900 2840 940 {lab=TAIL}
+N 2840 870 2780 870 {lab=VSS}
 N 2500 520 2560 520 {lab=SC2}
 N 2560 520 2620 520 {lab=SC2}
 N 2560 520 2560 660 {lab=SC2}
@@ -183,6 +183,10 @@ N 640 -340 1200 -340 {lab=VDD}
 N 1200 -340 2280 -340 {lab=VDD}
 N 2280 -340 2840 -340 {lab=VDD}
 N 0 970 640 970 {lab=VSS}
+N 0 940 640 940 {lab=TAIL}
+N 640 940 1200 940 {lab=TAIL}
+N 1200 940 2280 940 {lab=TAIL}
+N 2280 940 2840 940 {lab=TAIL}
 N 640 970 920 970 {lab=VSS}
 N 920 970 1200 970 {lab=VSS}
 N 1200 970 2280 970 {lab=VSS}
@@ -202,6 +206,7 @@ C {devices/ipin.sym} 0 200 0 0 {name=pGN lab=GN}
 C {devices/ipin.sym} 0 870 0 0 {name=pVBN lab=VBN}
 C {devices/opin.sym} 3260 -150 0 0 {name=pO2P lab=O2P}
 C {devices/opin.sym} 3260 -190 0 0 {name=pO2N lab=O2N}
+C {devices/iopin.sym} 0 940 0 1 {name=pTAIL lab=TAIL}
 C {sky130_fd_pr/res_high_po.sym} 640 -240 0 0 {name=RD1A W=2.85 L=12 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1200 -240 0 1 {name=RD1B W=2.85 L=12 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 0 0 0 {name=M1A W=96 L=0.3 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -263,3 +268,7 @@ C {devices/lab_pin.sym} 1280 -150 0 1 {name=l38 sig_type=std_logic lab=O1P}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l39 sig_type=std_logic lab=O1P}
 C {devices/lab_pin.sym} 1660 200 0 0 {name=l40 sig_type=std_logic lab=O1N}
 C {devices/lab_pin.sym} 2240 870 0 0 {name=l41 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 700 870 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1140 870 0 0 {name=l43 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2340 870 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2780 870 0 0 {name=l45 sig_type=std_logic lab=VSS}
