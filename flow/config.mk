@@ -16,10 +16,10 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
-# A handful of cells (21, about 160 um2): a fixed die of 60.26 x 62.56 um and a core of
+# A handful of cells (37, about 250 um2): a fixed die of 60.26 x 62.56 um and a core of
 # 40.02 x 40.80 um on the site grid (0.46 x 2.72 um), wide enough that the platform's grid
 # (stripes at a 27.2 um pitch, 13.6 um in) puts a VDD and a VSS stripe on met4 inside the core
-# and three on met5 (6_final.def); the core is about 10% used.
+# and three on met5 (6_final.def); the core is about 17% used, tap cells included.
 export DIE_AREA  = 0 0 60.26 62.56
 export CORE_AREA = 10.12 10.88 50.14 51.68
 export PLACE_DENSITY = 0.30

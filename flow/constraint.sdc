@@ -18,13 +18,20 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 
 # Loads (pF): the gates that each output drives, from the leaf netlists, at about 8.3 fF/um2
 # of gate oxide plus overlap and about 10 fF of wire.
-#   TSEL, TSELB: two pfet_01v8_lvt W 110 L 0.35 and two nfet_01v8_lvt W 40 L 0.15 in the test
-#                mux's input TGs, 89 um2 of gate: about 0.85 pF.
+#   TSEL, TSELB: both channels' test muxes in zt_dual, two muxes, 178 um2 of gate: 1.7 pF.
+#                Each mux has two pfet_01v8_lvt W 110 L 0.35 and two nfet_01v8_lvt W 40 L 0.15
+#                in its input TGs.
 #   PD:  the d2s power switch (pfet W 20 L 0.15), the bias and D clamps: 3.2 um2.
-#   PDB: the bias's start-up and PD switches, the output buffer's NAND3: 1 um2.
+#   PDB: the bias's start-up and PD switches, the output buffer's NAND4: 1 um2.
 #   AEN, AENB: the ATEST TGs (nfet W 1, pfet W 2): under 1.5 um2.
 #   HEN0, HEN1: a NOR input and two source switches in zt_hyst: about 1 um2.
-set_load 0.85  [get_ports {TSEL TSELB}]
-set_load 0.05  [get_ports {PD}]
+#   PDOC: the OC channel's d2s power switch and D clamp, as PD without the bias.
+#   PDBOC: zt_ocen's input inverter and NAND4 input and the OC channel's buffer NAND4 input,
+#          about 10 fF of gate, taken as 0.05 pF. The tail switch has its own slow driver
+#          inside zt_ocen.
+#   HEN0OC, HEN1OC: the OC channel's zt_hyst, as HEN0, HEN1.
+#   READY: a pin of zt_dual, taken as 0.05 pF of wire and the SoC's gate.
+set_load 1.7   [get_ports {TSEL TSELB}]
+set_load 0.05  [get_ports {PD PDOC PDBOC READY}]
 set_load 0.025 [get_ports {PDB AEN AENB}]
-set_load 0.02  [get_ports {HEN0 HEN1}]
+set_load 0.02  [get_ports {HEN0 HEN1 HEN0OC HEN1OC}]

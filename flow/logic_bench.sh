@@ -9,7 +9,8 @@
 #
 # signoff runs it as a command bench (no corners: the RTL has no supply or temperature).
 # Prints the bench's figures as "name = value":
-#   vectors  = distinct input vectors applied (32: all of EN, TM1, TM0, HYS1, HYS0)
+#   vectors  = distinct input vectors applied (512: all of EN, TM1, TM0, HYS1, HYS0, ENOC, RDY,
+#              VOK, OCWOKE)
 #   failures = vectors whose outputs differ from the mode table in the bench
 # Exits non-zero when the compile or the run fails, or the bench's summary line is missing:
 # a bench that can't run never prints a figure.

@@ -13,7 +13,8 @@
 # a constant, a bus, a pin the kit's cell does not have, a cell the kit lacks) stops it with an
 # error and no output.
 
-set PORTS {VDD VSS EN TM1 TM0 HYS1 HYS0 PD PDB TSEL TSELB AEN AENB HEN0 HEN1}
+set PORTS {VDD VSS EN TM1 TM0 HYS1 HYS0 ENOC RDY VOK OCWOKE PD PDB TSEL TSELB AEN AENB HEN0
+           HEN1 PDOC PDBOC HEN0OC HEN1OC READY}
 set TOP zt_ctrl
 set SUPPLY {VPWR VDD VPB VDD VGND VSS VNB VSS}
 
@@ -181,6 +182,9 @@ lappend out "*   PD    = !EN                  PDB   = EN"
 lappend out "*   TSEL  = EN & (TM1 ^ TM0)     TSELB = !TSEL"
 lappend out "*   AEN   = EN & TM1             AENB  = !AEN"
 lappend out "*   HEN0  = EN & HYS0            HEN1  = EN & HYS1"
+lappend out "*   PDOC  = !(EN & ENOC)         PDBOC = EN & ENOC"
+lappend out "*   HEN0OC = EN & ENOC & HYS0    HEN1OC = EN & ENOC & HYS1"
+lappend out "*   READY = EN & RDY & VOK & (!ENOC | OCWOKE)"
 lappend out "* Kit pins VPWR and VPB on VDD, VGND and VNB on VSS."
 set counts {}
 dict for {cell k} $used { lappend counts "$k $cell" }

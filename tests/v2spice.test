@@ -21,10 +21,12 @@ proc slurp {path} { set f [open $path r]; set t [read $f]; close $f; return $t }
 proc spit {path text} { set f [open $path w]; puts -nonewline $f $text; close $f; return $path }
 
 # A netlist of the flow's form: named pins, no supplies, a fill and a tap cell.
-set good {module zt_ctrl (AEN, AENB, EN, HEN0, HEN1, HYS0, HYS1, PD, PDB, TM0, TM1, TSEL, TSELB);
- output AEN; output AENB; input EN; output HEN0; output HEN1; input HYS0; input HYS1;
- output PD; output PDB; input TM0; input TM1; output TSEL; output TSELB;
- wire x;
+set good {module zt_ctrl (AEN, AENB, EN, ENOC, HEN0, HEN0OC, HEN1, HEN1OC, HYS0, HYS1, OCWOKE,
+    PD, PDB, PDBOC, PDOC, RDY, READY, TM0, TM1, TSEL, TSELB, VOK);
+ output AEN; output AENB; input EN; input ENOC; output HEN0; output HEN0OC; output HEN1;
+ output HEN1OC; input HYS0; input HYS1; input OCWOKE; output PD; output PDB; output PDBOC;
+ output PDOC; input RDY; output READY; input TM0; input TM1; output TSEL; output TSELB; input VOK;
+ wire x, y, z;
  sky130_fd_sc_hd__inv_1 u2 (.Y(PD), .A(EN));
  sky130_fd_sc_hd__buf_2 u1 (.X(PDB), .A(EN));
  sky130_fd_sc_hd__xor2_1 u3 (.X(x), .B(TM0), .A(TM1));
@@ -34,6 +36,13 @@ set good {module zt_ctrl (AEN, AENB, EN, HEN0, HEN1, HYS0, HYS1, PD, PDB, TM0, T
  sky130_fd_sc_hd__nand2_1 u7 (.Y(AENB), .A(EN), .B(TM1));
  sky130_fd_sc_hd__and2_1 u8 (.X(HEN0), .A(EN), .B(HYS0));
  sky130_fd_sc_hd__and2_1 u9 (.X(HEN1), .B(HYS1), .A(EN));
+ sky130_fd_sc_hd__nand2_1 u10 (.Y(PDOC), .A(EN), .B(ENOC));
+ sky130_fd_sc_hd__and2_1 u11 (.X(PDBOC), .A(EN), .B(ENOC));
+ sky130_fd_sc_hd__and3_1 u12 (.X(HEN0OC), .A(EN), .B(ENOC), .C(HYS0));
+ sky130_fd_sc_hd__and3_1 u13 (.X(HEN1OC), .C(HYS1), .B(ENOC), .A(EN));
+ sky130_fd_sc_hd__inv_1 u14 (.Y(y), .A(OCWOKE));
+ sky130_fd_sc_hd__nand3_1 u15 (.Y(z), .A(EN), .B(RDY), .C(VOK));
+ sky130_fd_sc_hd__a21oi_1 u16 (.Y(READY), .A1(ENOC), .A2(y), .B1(z));
  sky130_fd_sc_hd__fill_1 FILLER_1 ();
  sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_1 ();
 endmodule
@@ -42,10 +51,10 @@ endmodule
 test v2spice-1.1 {one X line a cell, pins in the kit's order, supplies on VDD and VSS} {
     run v2spice.tcl [spit $tmp/good.v $good] $kit $tmp/good.spice
     lsearch -all -inline [split [slurp $tmp/good.spice] \n] X*
-} {{Xu1 EN VSS VSS VDD VDD PDB sky130_fd_sc_hd__buf_2} {Xu2 EN VSS VSS VDD VDD PD sky130_fd_sc_hd__inv_1} {Xu3 TM1 TM0 VSS VSS VDD VDD x sky130_fd_sc_hd__xor2_1} {Xu4 EN x VSS VSS VDD VDD TSEL sky130_fd_sc_hd__and2_2} {Xu5 EN x VSS VSS VDD VDD TSELB sky130_fd_sc_hd__nand2_1} {Xu6 EN TM1 VSS VSS VDD VDD AEN sky130_fd_sc_hd__and2_2} {Xu7 EN TM1 VSS VSS VDD VDD AENB sky130_fd_sc_hd__nand2_1} {Xu8 EN HYS0 VSS VSS VDD VDD HEN0 sky130_fd_sc_hd__and2_1} {Xu9 EN HYS1 VSS VSS VDD VDD HEN1 sky130_fd_sc_hd__and2_1}}
+} {{Xu1 EN VSS VSS VDD VDD PDB sky130_fd_sc_hd__buf_2} {Xu2 EN VSS VSS VDD VDD PD sky130_fd_sc_hd__inv_1} {Xu3 TM1 TM0 VSS VSS VDD VDD x sky130_fd_sc_hd__xor2_1} {Xu4 EN x VSS VSS VDD VDD TSEL sky130_fd_sc_hd__and2_2} {Xu5 EN x VSS VSS VDD VDD TSELB sky130_fd_sc_hd__nand2_1} {Xu6 EN TM1 VSS VSS VDD VDD AEN sky130_fd_sc_hd__and2_2} {Xu7 EN TM1 VSS VSS VDD VDD AENB sky130_fd_sc_hd__nand2_1} {Xu8 EN HYS0 VSS VSS VDD VDD HEN0 sky130_fd_sc_hd__and2_1} {Xu9 EN HYS1 VSS VSS VDD VDD HEN1 sky130_fd_sc_hd__and2_1} {Xu10 EN ENOC VSS VSS VDD VDD PDOC sky130_fd_sc_hd__nand2_1} {Xu11 EN ENOC VSS VSS VDD VDD PDBOC sky130_fd_sc_hd__and2_1} {Xu12 EN ENOC HYS0 VSS VSS VDD VDD HEN0OC sky130_fd_sc_hd__and3_1} {Xu13 EN ENOC HYS1 VSS VSS VDD VDD HEN1OC sky130_fd_sc_hd__and3_1} {Xu14 OCWOKE VSS VSS VDD VDD y sky130_fd_sc_hd__inv_1} {Xu15 EN RDY VOK VSS VSS VDD VDD z sky130_fd_sc_hd__nand3_1} {Xu16 ENOC y z VSS VSS VDD VDD READY sky130_fd_sc_hd__a21oi_1}}
 test v2spice-1.2 {the subcircuit's pins; fill and tap left out and named} {
     set t [slurp $tmp/good.spice]
-    list [regexp -line {^\.subckt zt_ctrl VDD VSS EN TM1 TM0 HYS1 HYS0 PD PDB TSEL TSELB AEN AENB HEN0 HEN1$} $t] \
+    list [regexp -line {^\.subckt zt_ctrl VDD VSS EN TM1 TM0 HYS1 HYS0 ENOC RDY VOK OCWOKE PD PDB TSEL TSELB AEN AENB HEN0 HEN1 PDOC PDBOC HEN0OC HEN1OC READY$} $t] \
          [regexp -line {^\* Left out, no transistors.*fill_1.*tapvpwrvgnd_1\.$} $t] \
          [regexp -line {^\.ends zt_ctrl$} $t]
 } {1 1 1}
