@@ -1,22 +1,24 @@
 # zinc-trip: make targets (the specification's "Make targets", and the project's own)
 SHELL      := /bin/bash
 CONFIG     := signoff/zt_comp.toml
+DUAL       := signoff/zt_dual.toml
 SWEEP      := signoff/corners.toml
 FIT        := signoff/model_fit.toml
-CELLS      := zt_bias zt_preamp zt_d2s zt_outbuf zt_testmux zt_uvlo zt_hyst
+CELLS      := zt_bias zt_preamp zt_d2s zt_outbuf zt_testmux zt_uvlo zt_hyst zt_ocen
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS        := build/gds/zt_preamp.gds
 JOBS       ?= $(shell nproc)
 BENCHES    := tpd preamp_ac noise offset zin idd ipd startup uvlo chain headroom tg hyst tpd_hys chatter
+DUAL_BENCHES := dual_tpd dual_enoc dual_xtalk dual_idd dual_offset dual_startup
 SEED       ?= 7
 SAMPLES    ?= 50
 MODE       ?=
 HYS        ?= 11
 TCLSH      ?= tclsh
 
-.PHONY: all netlist typ corners mc ate core pictures model logic logic-check datasheet test signoff clean
+.PHONY: all netlist typ dual corners mc ate core pictures model logic logic-check datasheet test signoff clean
 
 all: netlist
 
@@ -46,6 +48,11 @@ typ: netlist $(GDS)
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/typ | tee build/typ.log; \
 	  status=$${PIPESTATUS[0]}; $(TCLSH) scripts/results.tcl build/typ.log && exit $$status
 
+# zt_dual's benches at the typical corner, mismatch off.
+dual: netlist $(GDS)
+	signoff sim $(DUAL) $(DUAL_BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/dual_typ | tee build/dual_typ.log; \
+	  status=$${PIPESTATUS[0]}; $(TCLSH) scripts/results.tcl build/dual_typ.log && exit $$status
+
 # The designers' sweep: five processes at 1.62 and 1.98 V, -40 and 125 C (not a sign-off).
 corners: netlist $(GDS)
 	signoff sim $(SWEEP) $(BENCHES) --samples 0 -j $(JOBS) --out build/signoff/corners | tee build/corners.log; \
@@ -58,12 +65,13 @@ mc: netlist $(GDS)
 	signoff sim $(CONFIG) offset --corner tt --samples $(SAMPLES) --seed $(SEED) -j $(JOBS) --out build/signoff/mc | tee build/mc.log; \
 	  status=$${PIPESTATUS[0]}; $(TCLSH) scripts/mc_summary.tcl build/signoff/mc $(SAMPLES) && exit $$status
 
-# The tester's view: MODE=offset prints the trip point, MODE=gain the ATEST gain, MODE=hyst both
-# thresholds and their difference at the code HYS (HYS1 HYS0, default 11).
+# The tester's view: MODE=offset prints both channels' trip points (zt_dual in offset test),
+# MODE=gain the ATEST gain, MODE=hyst both thresholds and their difference at the code HYS (HYS1
+# HYS0, default 11).
 ate: netlist $(GDS)
 	@$(TCLSH) scripts/check_arg.tcl mode "$(MODE)"
 	@$(TCLSH) scripts/check_arg.tcl hys "$(HYS)"
-	signoff sim $(CONFIG) ate_$(MODE) --corner tt --samples 0 -j $(JOBS) --out build/signoff/ate \
+	signoff sim $(if $(filter offset,$(MODE)),$(DUAL) dual_ate_offset,$(CONFIG) ate_$(MODE)) --corner tt --samples 0 -j $(JOBS) --out build/signoff/ate \
 	  $(if $(filter hyst,$(MODE)),--at hys1=$(firstword $(subst 0,0 ,$(subst 1,1 ,$(HYS)))) --at hys0=$(lastword $(subst 0,0 ,$(subst 1,1 ,$(HYS))))) | tee build/ate.log; \
 	  status=$${PIPESTATUS[0]}; $(TCLSH) scripts/ate_readout.tcl "$(MODE)" build/ate.log && exit $$status
 
@@ -110,25 +118,30 @@ logic:
 	flow/logic_bench.sh build/logic
 	flow/run.sh build/flow spice/zt_ctrl.spice
 
-# The datasheet, doc/datasheet.md and its plots (generated), from a complete sign-off run and the
-# core's: make datasheet RUN_NAME=S3 (RUN and CORE_RUN default to the folders make test leaves).
+# The datasheet, doc/datasheet.md and its plots (generated), from complete sign-off runs of zt_comp,
+# the core and zt_dual: make datasheet RUN_NAME=S3 (RUN, CORE_RUN and DUAL_RUN default to the
+# folders make test leaves).
 RUN       ?= build/signoff/zt_comp
 CORE_RUN  ?= build/signoff/zt_preamp
+DUAL_RUN  ?= build/signoff/zt_dual
 RUN_NAME  ?=
 CORE_NAME ?= $(RUN_NAME)
+DUAL_NAME ?= $(RUN_NAME)
 datasheet:
 	@test -n "$(RUN_NAME)" || { echo "make datasheet: RUN_NAME must name the run (e.g. RUN_NAME=S3)"; exit 1; }
-	$(TCLSH) scripts/datasheet.tcl $(if $(NO_MODEL),--no-model) --core-name "$(CORE_NAME)" $(RUN) $(CORE_RUN) doc "$(RUN_NAME)"
+	$(TCLSH) scripts/datasheet.tcl $(if $(NO_MODEL),--no-model) --core-name "$(CORE_NAME)" --dual-run $(DUAL_RUN) \
+	  --dual-name "$(DUAL_NAME)" $(RUN) $(CORE_RUN) doc "$(RUN_NAME)"
 
 # What CI runs: the Tcl tests, the drawn core's sign-off, the logic's flow (for the rebuilt check),
-# then the comparator's sign-off, and the datasheet's generator on that run (into build/, to show
-# that it reruns; the committed sheet names the run it came from).
+# then the comparator's sign-off and zt_dual's, and the datasheet's generator on those runs (into
+# build/, to show that it reruns; the committed sheet names the runs it came from).
 test: netlist $(GDS)
 	$(TCLSH) tests/all.tcl
 	$(MAKE) core
 	$(MAKE) logic-check
 	signoff run $(CONFIG)
-	$(TCLSH) scripts/datasheet.tcl --core-name CI $(RUN) $(CORE_RUN) build/datasheet CI
+	signoff run $(DUAL)
+	$(TCLSH) scripts/datasheet.tcl --core-name CI --dual-run $(DUAL_RUN) --dual-name CI $(RUN) $(CORE_RUN) build/datasheet CI
 
 clean:
 	rm -rf build
