@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
 # ate_readout.tcl MODE LOGFILE
 #
-# The tester's reading from a `signoff sim ... ate_offset`, `ate_gain` or `ate_hyst` log:
-# MODE offset prints trip_mv from the ate_offset lines (the trip point of the
-# TM=01 ramp of TP against TN), MODE gain prints gain_db from the ate_gain lines
+# The tester's reading from a `signoff sim ... dual_ate_offset`, `ate_gain` or `ate_hyst` log:
+# MODE offset prints trip_mv and oc_trip_mv from the dual_ate_offset lines (the trip points of
+# both channels of zt_dual on the TM=01 ramp of TP against TN), MODE gain prints gain_db from the ate_gain lines
 # (ATP-ATN against a DC TP-TN, TM=10), MODE hyst prints trip_up_mv, trip_down_mv and
 # hys_mv from the ate_hyst lines (the same ramp up and down at one HYS code). One line
 # per corner and parameter set. Exit 1 when the log has a line it can't read, no line
@@ -12,7 +12,7 @@
 source [file join [file dirname [file normalize [info script]]] results.tcl]
 
 set readout {
-    offset {ate_offset {trip_mv} mV}
+    offset {dual_ate_offset {trip_mv oc_trip_mv} mV}
     gain   {ate_gain {gain_db} dB}
     hyst   {ate_hyst {trip_up_mv trip_down_mv hys_mv} mV}
 }

@@ -1,11 +1,12 @@
 #!/usr/bin/env tclsh
-# datasheet.tcl [OPTIONS] RUN_DIR CORE_RUN_DIR OUT_DIR "RUN NAME"
+# datasheet.tcl [OPTIONS] --dual-run DUAL_RUN_DIR RUN_DIR CORE_RUN_DIR OUT_DIR "RUN NAME"
 #
 # Writes OUT_DIR/datasheet.md, its plots OUT_DIR/datasheet_*.png and (outside doc/) a copy of the
 # core's two pictures, from the output folder of `signoff run signoff/zt_comp.toml` (RUN_DIR) and
-# of `signoff run signoff/zt_preamp.toml` (CORE_RUN_DIR). The sheet names the runs by RUN NAME and
-# --core-name, never by their folders. doc/datasheet.md is this script's output: regenerate it,
-# don't edit it.
+# of `signoff run signoff/zt_preamp.toml` (CORE_RUN_DIR), with a section on zt_dual from the output
+# folder of `signoff run signoff/zt_dual.toml` (DUAL_RUN_DIR, required). The sheet names the runs
+# by RUN NAME, --core-name and --dual-name, never by their folders. doc/datasheet.md is this
+# script's output: regenerate it, don't edit it.
 #
 # What it reads, and nothing else:
 #   the configuration (signoff/zt_comp.toml and the locked limits file it includes): each row's
@@ -24,6 +25,10 @@
 #   CORE_RUN_DIR/report.json (zt_preamp.area_um2) and CORE_RUN_DIR/netlists/zt_preamp.spice,
 #     RUN_DIR/netlists/CELL.schematic.spice, the zt_ctrl subcircuit in a run's deck and the kit's
 #     LEF (cell sizes): the area estimate
+#   zt_dual's configuration and DUAL_RUN_DIR's report.json, spec/table.md, spec/values.csv and
+#     spec/BENCH/*/cells.spice, as for RUN_DIR: its rows (a row that sweeps run or dir gives the
+#     worst of them at each corner); spec/dual_idd/WHERE/run.log at the typical point (the supply
+#     currents that are no rows) and spec/dual_enoc/WHERE/run.log at each corner (oc_wake_ns)
 #
 # It fails (exit 1, one line 'datasheet: ...' on stderr) on a missing file, row, figure or curve,
 # on a line it can't parse and on a number that is none (nan, inf), and then writes nothing (a
@@ -36,6 +41,9 @@
 #   --config FILE       the sign-off configuration (default signoff/zt_comp.toml)
 #   --kit-lef FILE      the standard cells' LEF (default: sky130_fd_sc_hd's under PDK_ROOT)
 #   --core-name NAME    the core run's name in the sheet (default: RUN NAME)
+#   --dual-run DIR      zt_dual's sign-off folder; without it the script fails
+#   --dual-name NAME    zt_dual's run's name in the sheet (default: RUN NAME)
+#   --dual-config FILE  zt_dual's configuration (default signoff/zt_dual.toml)
 
 package require Tcl 8.6
 package require json
@@ -447,9 +455,10 @@ proc ds::extremes {records} {
         if {$greatest eq "" || $value > [dict get $greatest value]} {set greatest $record}
         if {[dict get $record corner] eq $typ_corner} {lappend tt $record}
     }
-    # a row at one hysteresis code carries it in every record: the code does not move the typical
+    # a row at one hysteresis code carries it in every record, so the code does not move the
+    # typical; neither do run and dir, whose records reach here as the worst of each corner
     foreach record $tt {
-        set params [dict remove [dict get $record params] hys1 hys0]
+        set params [dict remove [dict get $record params] hys1 hys0 run dir]
         if {[dict exists $params vcm] && [dict get $params vcm] == $typ_vcm && [dict size $params] == 1} {
             set typical $record
         }
@@ -687,69 +696,8 @@ proc ds::colour {index} {
     return [lindex $colours [expr {$index % [llength $colours]}]]
 }
 
-# ---- the sheet ----
-
-proc ds::main {argv} {
-    variable root
-    variable pictures
-    variable typ_corner
-    variable typ_vcm
-    variable overdrives
-    set nomodel 0
-    set config_path [file join $root signoff zt_comp.toml]
-    set lef ""
-    set core_name ""
-    set args {}
-    while {[llength $argv]} {
-        set argv [lassign $argv word]
-        switch -glob -- $word {
-            --no-model  {set nomodel 1}
-            --config    {set argv [lassign $argv config_path]}
-            --kit-lef   {set argv [lassign $argv lef]}
-            --core-name {set argv [lassign $argv core_name]}
-            --help - -h {puts [usage]; return 0}
-            --*         {puts stderr "datasheet: unknown option $word\n[usage]"; return 2}
-            default     {lappend args $word}
-        }
-    }
-    if {[llength $args] != 4 || [lindex $args 3] eq ""} {
-        puts stderr [usage]
-        return 2
-    }
-    lassign $args run core out name
-    if {$core_name eq ""} {set core_name $name}
-    if {$lef eq ""} {
-        if {![info exists ::env(PDK_ROOT)]} {fail "PDK_ROOT is not set and no --kit-lef given"}
-        set lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
-    }
-    foreach folder [list $run $core] {
-        if {![file isdirectory $folder]} {fail "missing folder: $folder"}
-    }
-
-    # -- the rows
-    set config [read_config $config_path]
-    set corners [dict get $config corner_order]
-    if {$typ_corner ni $corners} {fail "the configuration has no corner $typ_corner"}
-    lassign [read_rows $config $run] rows verdict
-    set vcms {}
-    dict for {rowname row} $rows {
-        foreach record [dict get $row records] {
-            if {[dict exists $record params vcm]} {
-                set v [dict get $record params vcm]
-                if {$v ni $vcms} {lappend vcms $v}
-            }
-        }
-    }
-    set vcms [lsort -real $vcms]
-    if {$typ_vcm ni $vcms} {fail "values.csv has no point at vcm=$typ_vcm"}
-    set typ_where "${typ_corner}_vcm_$typ_vcm"
-    set drawn [dict get $config drawn]
-    set schematic_cells [lmap cell [dict get $config cells] {
-        if {$cell in $drawn} continue
-        set cell
-    }]
-
-    # -- each row's source: the benches' cells files say whether the core was extracted
+# Each row's source, from the cells files of its bench's runs: whether the core was extracted.
+proc ds::row_sources {config run rows schematic_cells} {
     set sources {}
     dict for {rowname row} $rows {
         set bench [dict get $row bench]
@@ -797,6 +745,239 @@ proc ds::main {argv} {
         dict set sources @$bench $source
         dict set sources $rowname $source
     }
+    return $sources
+}
+
+# ---- zt_dual ----
+
+# The parameters that a row sweeps inside one corner and common mode (the start-up bench's runs,
+# the crosstalk bench's directions). The sheet gives the worst of them at each corner.
+namespace eval ds {
+    variable swept {run dir}
+}
+
+# How far a figure lies inside a row's limit ('at most 6', 'at least 1', both): negative outside.
+proc ds::margin {limit value} {
+    set margins {}
+    if {[regexp {at most ([-+0-9.eE]+)} $limit -> high] && [is_number $high]} {
+        lappend margins [expr {$high - $value}]
+    }
+    if {[regexp {at least ([-+0-9.eE]+)} $limit -> low] && [is_number $low]} {
+        lappend margins [expr {$value - $low}]
+    }
+    if {![llength $margins]} {fail "can't read the limit '$limit'"}
+    return [tcl::mathfunc::min {*}$margins]
+}
+
+# A row's records with its swept parameters folded: for each corner, common mode and note the
+# record nearest its limit or beyond it. Returns {records {NAME {VALUE ...}}}, the second the
+# values that each swept parameter took.
+proc ds::fold_swept {rowname row} {
+    variable swept
+    set limit [dict get $row limit]
+    set groups {}
+    set taken {}
+    foreach record [dict get $row records] {
+        set params [dict get $record params]
+        dict lappend groups [list [dict get $record corner] [dict remove $params {*}$swept] \
+                                 [dict get $record note]] $record
+        foreach name $swept {
+            if {![dict exists $params $name]} continue
+            set value [dict get $params $name]
+            if {![dict exists $taken $name] || $value ni [dict get $taken $name]} {
+                dict lappend taken $name $value
+            }
+        }
+    }
+    set folded {}
+    dict for {key records} $groups {
+        set seen {}
+        set worst ""
+        foreach record $records {
+            set params [dict get $record params]
+            set where [lmap name $swept {expr {[dict exists $params $name] ? [dict get $params $name] : ""}}]
+            if {$where in $seen} {fail "row $rowname has two figures at [place $record]"}
+            lappend seen $where
+            if {$worst eq "" || [margin $limit [dict get $record value]] < [margin $limit [dict get $worst value]]} {
+                set worst $record
+            }
+        }
+        lappend folded $worst
+    }
+    dict for {name values} $taken {
+        dict set taken $name [lsort -real $values]
+    }
+    return [list $folded $taken]
+}
+
+# The folder of a record's run under spec/BENCH, as signoff names it: tt_vcm_1.05, ss_hot_run_2.
+proc ds::folder {record} {
+    set name [dict get $record corner]
+    dict for {key value} [dict get $record params] {append name _${key}_$value}
+    return $name
+}
+
+# Two prints of one figure (values.csv and a run log) agree to five digits.
+proc ds::agree {a b} {
+    return [expr {abs($a - $b) <= 1e-5 * max(abs($a), abs($b))}]
+}
+
+# A row of zt_dual that the sheet reads by name, with figures in this run.
+proc ds::dual_row {rows run name} {
+    if {![dict exists $rows $name]} {fail "missing row: zt_dual's configuration has no row $name"}
+    set row [dict get $rows $name]
+    if {![llength [dict get $row records]]} {fail "missing row: $name has no figure in $run/spec/values.csv"}
+    return $row
+}
+
+# zt_dual's sign-off run, read and checked in full: {config rows verdict sources idd wake}. Each
+# row's records are folded over its swept parameters (its 'swept' key says which it took); idd
+# holds the dual_idd bench's figures at the typical point, wake the OC channel's wake time at
+# each corner, as records.
+proc ds::read_dual {config_path run corners} {
+    variable typ_corner
+    variable typ_vcm
+    if {![file isdirectory $run]} {fail "missing folder: $run (--dual-run)"}
+    set config [read_config $config_path]
+    set own [dict get $config corner_order]
+    if {[lsort $own] ne [lsort $corners]} {
+        fail "zt_dual's configuration runs the corners [join $own {, }], the comparator's [join $corners {, }]"
+    }
+    lassign [read_rows $config $run] rows verdict
+    set drawn [dict get $config drawn]
+    set schematic_cells [lmap cell [dict get $config cells] {
+        if {$cell in $drawn} continue
+        set cell
+    }]
+    set sources [row_sources $config $run $rows $schematic_cells]
+    dict for {rowname row} $rows {
+        lassign [fold_swept $rowname $row] folded taken
+        dict set rows $rowname records $folded
+        dict set rows $rowname swept $taken
+    }
+
+    # supply current: the bench's log at the typical point, checked against its two rows
+    set row [dual_row $rows $run dual_idd]
+    set typical [dict get [extremes [dict get $row records]] typical]
+    if {$typical eq ""} {fail "row dual_idd has no figure at $typ_corner, Vcm $typ_vcm V"}
+    set path [log_path $run [dict get $row bench] [folder $typical]]
+    set log [parse_log $path]
+    set idd {}
+    foreach figure {idd_dual_ua idd_dual_off_ua idd_comp_ua idd_off_pct} {
+        dict set idd $figure [log_figure $log $path $figure]
+    }
+    set offrow [dual_row $rows $run dual_idd_enoc_low]
+    set offtypical [dict get [extremes [dict get $offrow records]] typical]
+    if {$offtypical eq ""} {fail "row dual_idd_enoc_low has no figure at $typ_corner, Vcm $typ_vcm V"}
+    foreach {figure record rowname} [list idd_dual_ua $typical dual_idd idd_off_pct $offtypical dual_idd_enoc_low] {
+        if {![agree [dict get $idd $figure] [dict get $record value]]} {
+            fail "$path: $figure is [dict get $idd $figure] but row $rowname is [dict get $record value] at [place $record] (a log of another run?)"
+        }
+    }
+
+    # the OC channel's wake time, from the logs of the runs that gave enoc_vbn
+    set row [dual_row $rows $run enoc_vbn]
+    regexp {^\w+\.(\w+)$} [dict get $row figure] -> vbn_figure
+    set wake {}
+    foreach record [dict get $row records] {
+        set path [log_path $run [dict get $row bench] [folder $record]]
+        set log [parse_log $path]
+        set vbn [log_figure $log $path $vbn_figure]
+        if {![agree $vbn [dict get $record value]]} {
+            fail "$path: $vbn_figure is $vbn but row enoc_vbn is [dict get $record value] at [place $record] (a log of another run?)"
+        }
+        set ns [log_figure $log $path oc_wake_ns]
+        # the bench prints 500 when OCOUT did not fall while ENOC was high
+        if {$ns >= 500 || $ns <= 0} {fail "$path: oc_wake_ns is $ns: OCOUT did not fall while ENOC was high"}
+        lappend wake [dict replace $record value $ns note ""]
+    }
+    foreach record [list [dict get [extremes $wake] typical] [dict get [extremes [dict get $row records]] typical]] {
+        if {$record eq ""} {fail "row enoc_vbn has no figure at $typ_corner, Vcm $typ_vcm V"}
+    }
+    foreach corner $corners {
+        set count 0
+        foreach record $wake {
+            if {[dict get $record corner] eq $corner} {incr count}
+        }
+        if {$count != 1} {fail "row enoc_vbn has $count figures at $corner (one expected, for the wake time)"}
+    }
+    return [dict create config $config rows $rows verdict $verdict sources $sources idd $idd wake $wake]
+}
+
+# ---- the sheet ----
+
+proc ds::main {argv} {
+    variable root
+    variable pictures
+    variable typ_corner
+    variable typ_vcm
+    variable overdrives
+    set nomodel 0
+    set config_path [file join $root signoff zt_comp.toml]
+    set lef ""
+    set core_name ""
+    set dual_config_path [file join $root signoff zt_dual.toml]
+    set dual_run ""
+    set dual_name ""
+    set args {}
+    while {[llength $argv]} {
+        set argv [lassign $argv word]
+        switch -glob -- $word {
+            --no-model  {set nomodel 1}
+            --config    {set argv [lassign $argv config_path]}
+            --kit-lef   {set argv [lassign $argv lef]}
+            --core-name {set argv [lassign $argv core_name]}
+            --dual-run  {set argv [lassign $argv dual_run]}
+            --dual-name {set argv [lassign $argv dual_name]}
+            --dual-config {set argv [lassign $argv dual_config_path]}
+            --help - -h {puts [usage]; return 0}
+            --*         {puts stderr "datasheet: unknown option $word\n[usage]"; return 2}
+            default     {lappend args $word}
+        }
+    }
+    if {[llength $args] != 4 || [lindex $args 3] eq ""} {
+        puts stderr [usage]
+        return 2
+    }
+    lassign $args run core out name
+    if {$dual_run eq ""} {
+        fail "no --dual-run DIR: the sheet covers zt_dual and needs the output folder of `signoff run signoff/zt_dual.toml`"
+    }
+    if {$core_name eq ""} {set core_name $name}
+    if {$dual_name eq ""} {set dual_name $name}
+    if {$lef eq ""} {
+        if {![info exists ::env(PDK_ROOT)]} {fail "PDK_ROOT is not set and no --kit-lef given"}
+        set lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+    }
+    foreach folder [list $run $core] {
+        if {![file isdirectory $folder]} {fail "missing folder: $folder"}
+    }
+
+    # -- the rows
+    set config [read_config $config_path]
+    set corners [dict get $config corner_order]
+    if {$typ_corner ni $corners} {fail "the configuration has no corner $typ_corner"}
+    lassign [read_rows $config $run] rows verdict
+    set vcms {}
+    dict for {rowname row} $rows {
+        foreach record [dict get $row records] {
+            if {[dict exists $record params vcm]} {
+                set v [dict get $record params vcm]
+                if {$v ni $vcms} {lappend vcms $v}
+            }
+        }
+    }
+    set vcms [lsort -real $vcms]
+    if {$typ_vcm ni $vcms} {fail "values.csv has no point at vcm=$typ_vcm"}
+    set typ_where "${typ_corner}_vcm_$typ_vcm"
+    set dual [read_dual $dual_config_path $dual_run $corners]
+    set drawn [dict get $config drawn]
+    set schematic_cells [lmap cell [dict get $config cells] {
+        if {$cell in $drawn} continue
+        set cell
+    }]
+
+    set sources [row_sources $config $run $rows $schematic_cells]
 
     # -- the figures that are no rows, at every corner and common mode
     set points {}
@@ -942,15 +1123,10 @@ proc ds::main {argv} {
 
     # -- the sheet's text first: nothing is written until every figure has been read and checked
     # The sheet names the runs and the command, never the folders read: they are one machine's.
-    set config_file [file normalize $config_path]
-    if {[string first $root/ $config_file] == 0} {
-        set config_file [string range $config_file [string length $root/] end]
-    } else {
-        set config_file [file tail $config_file]
-    }
     set md [sheet $config $rows $verdict $sources $extra $extra_records $margins $unbounded \
-                $margin_detail $nomodel $corners $vcms $config_file $out $name $core_name \
-                $core_area $core_devices $factor $blocks $schematic_cells $drawn $hyst]
+                $margin_detail $nomodel $corners $vcms [shown_path $config_path] $out $name $core_name \
+                $core_area $core_devices $factor $blocks $schematic_cells $drawn $hyst \
+                $dual $dual_name [shown_path $dual_config_path]]
     file mkdir $out
     set pngs {}
     lappend pngs [plot_preamp $out $curves $corners $typ_corner $typ_vcm $name]
@@ -981,6 +1157,14 @@ proc ds::main {argv} {
     return 0
 }
 
+# A configuration as the sheet names it: from the project's root, else its file name alone.
+proc ds::shown_path {path} {
+    variable root
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {return [string range $path [string length $root/] end]}
+    return [file tail $path]
+}
+
 proc ds::read_report_figures {path} {
     set text [slurp $path "report"]
     if {[catch {json::json2dict $text} report]} {fail "$path: can't parse: $report"}
@@ -989,7 +1173,7 @@ proc ds::read_report_figures {path} {
 }
 
 proc ds::usage {} {
-    return "usage: tclsh scripts/datasheet.tcl \[--no-model\] \[--config FILE\] \[--kit-lef FILE\] \[--core-name NAME\] RUN_DIR CORE_RUN_DIR OUT_DIR \"RUN NAME\""
+    return "usage: tclsh scripts/datasheet.tcl \[--no-model\] \[--config FILE\] \[--kit-lef FILE\] \[--core-name NAME\] \[--dual-config FILE\] \[--dual-name NAME\] --dual-run DUAL_RUN_DIR RUN_DIR CORE_RUN_DIR OUT_DIR \"RUN NAME\""
 }
 
 # ---- the four plots ----
@@ -1119,7 +1303,7 @@ proc ds::edges {count} {
 
 proc ds::sheet {config rows verdict sources extra extra_records margins unbounded margin_detail
                 nomodel corners vcms config_file out name core_name core_area core_devices factor
-                blocks schematic_cells drawn hyst} {
+                blocks schematic_cells drawn hyst dual dual_name dual_config_file} {
     variable root
     variable pictures
     variable typ_corner
@@ -1136,12 +1320,12 @@ proc ds::sheet {config rows verdict sources extra extra_records margins unbounde
     set vcm_hi [lindex $vcms end]
 
     lappend L "# zinc-trip: datasheet" ""
-    lappend L "Generated by `scripts/datasheet.tcl` from the sign-off run **$name** (`signoff run $config_file`, verdict SIGNOFF [string toupper $verdict]) and the core's sign-off **$core_name** (`signoff run signoff/zt_preamp.toml`). Do not edit: regenerate it from the two runs with `make datasheet`."
+    lappend L "Generated by `scripts/datasheet.tcl` from the sign-off run **$name** (`signoff run $config_file`, verdict SIGNOFF [string toupper $verdict]), the core's sign-off **$core_name** (`signoff run signoff/zt_preamp.toml`) and zt_dual's sign-off **$dual_name** (`signoff run $dual_config_file`, verdict SIGNOFF [string toupper [dict get $dual verdict]]). Do not edit: regenerate it from the three runs with `make datasheet`."
     if {$nomodel} {
         lappend L "" "Generated with `--no-model`: the real-number model's bench is not in this run, so its row and its plot read \"not in this run\"."
     }
     lappend L "" "## What it is" ""
-    lappend L "zinc-trip is a continuous-time comparator for the zero-current detector of a synchronous buck converter. It watches the converter's level-shifted current sense and raises OUT when the inductor current crosses zero, so that the controller turns the low-side switch off before the current reverses. A production tester reaches its offset and gain through static test-mode pins; there is no clock."
+    lappend L "zinc-trip is a continuous-time comparator for the zero-current detector of a synchronous buck converter. It watches the converter's level-shifted current sense and raises OUT when the inductor current crosses zero, so that the controller turns the low-side switch off before the current reverses. A production tester reaches its offset and gain through static test-mode pins; there is no clock. A second top, `zt_dual`, adds the converter's overcurrent comparator, a second channel of the same design with its own enable ENOC and a READY pin (section \"zt_dual\" at the end)."
     lappend L "" "Inside: an RC-degenerated two-stage preamp (`nfet_01v8_lvt` pairs, `res_high_po` loads, split tails bridged by 2Rs in parallel with Cs/2, gate shunts to a bypassed mid node), a differential-to-single-ended stage (current-mirror OTA), a CMOS output buffer (a NAND4 of D, PDB, RDY and VOK into a Schmitt trigger that drives OUT), a programmable hysteresis (`zt_hyst`: 1, 2 or 4 units of current mirrored from the bias's VBN and steered by the buffer's NAND4 node NB into the stage-2 loads, as positive feedback), a constant-gm bias with start-up, a supply qualification (`zt_uvlo`: VOK high above its threshold V_on, low again below V_off, from device thresholds and a resistor current, no reference), and a transmission-gate test mux. The preamp core `[join $drawn {, }]` is drawn; [names_are $schematic_cells] still schematics, and `zt_ctrl` is kit cells."
     lappend L "" "## Pins" ""
     lappend L "| pin | direction | function |" "|---|---|---|"
@@ -1351,8 +1535,133 @@ proc ds::sheet {config rows verdict sources extra extra_records margins unbounde
         if {![file exists $path]} {fail "missing file: $path"}
         lappend L "!\[$text\]($file)" ""
     }
-    lappend L ""
+    lappend L {*}[lrange [dual_sheet $dual $dual_name $dual_config_file $corners $vcms] 1 end] ""
     return [join $L \n]
+}
+
+# 'a', 'a and b', 'a, b and c'.
+proc ds::joined {items} {
+    if {[llength $items] < 2} {return [lindex $items 0]}
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
+# The section on zt_dual, as lines of the sheet.
+proc ds::dual_sheet {dual name config_file corners vcms} {
+    variable typ_corner
+    variable typ_vcm
+    set rows [dict get $dual rows]
+    set sources [dict get $dual sources]
+    set verdict [string toupper [dict get $dual verdict]]
+    set cfg [dict get $dual config corners]
+    set vdds [lmap c $corners {dict get $cfg $c vdd}]
+    set L {}
+    lappend L "" "## zt_dual: zero-current and overcurrent comparator" ""
+    lappend L "`zt_dual` puts the zero-current channel (the ZCD, INP and INN to OUT, as in `zt_comp`) and an overcurrent channel of the same design (OCP and OCN to OCOUT) on one bias, one `zt_uvlo` and one `zt_ctrl`. ENOC enables the OC channel. `zt_ocen` switches the OC channel's preamp tails at their sources while their gates stay on VBN, so that enabling it charges no gates from the bias line that the ZCD shares; the switch turns on over about 150 ns, and VBN moves by tens of millivolts (row `enoc_vbn`). The OC channel's d2s, hysteresis and output buffer take a power-down of their own, PDOC = PD or not ENOC. Its figures come from zt_dual's sign-off run **$name** (`signoff run $config_file`, verdict SIGNOFF $verdict)."
+
+    # -- pins
+    lappend L "" "### Pins of zt_dual" ""
+    lappend L "| pin | direction | function |" "|---|---|---|"
+    foreach {pin dir text} {
+        VDD supply "[tcl::mathfunc::min {*}$vdds] to [tcl::mathfunc::max {*}$vdds] V"
+        VSS supply "ground"
+        INP input "ZCD input, P side, as in zt_comp"
+        INN input "ZCD input, N side"
+        TP input "tester input, P side: in offset-test and gain-test modes both channels take TP and TN"
+        TN input "tester input, N side"
+        ATP output "the ZCD's stage-2 output O2P through 20 kohm and a transmission gate (gain-test and observe modes), as in zt_comp; the OC channel has no ATEST"
+        ATN output "the ZCD's O2N, likewise"
+        EN input "enable of both channels, the bias and zt_uvlo, CMOS level: low is power-down"
+        TM1 input "test mode of both channels, static, CMOS level"
+        TM0 input "test mode of both channels, static, CMOS level"
+        HYS1 input "hysteresis code of both channels, static, CMOS level"
+        HYS0 input "hysteresis code of both channels, static, CMOS level"
+        OUT output "the ZCD's output, as in zt_comp"
+        OCP input "OC channel input, P side; common mode [lindex $vcms 0] to [lindex $vcms end] V behind 500 ohm"
+        OCN input "OC channel input, N side"
+        ENOC input "enable of the OC channel, CMOS level: low switches it off"
+        OCOUT output "high when OCP is above OCN by more than the OC channel's trip point; held high while the OC channel is off or waking and while the bias or the supply is not ready"
+        READY output "high while EN, RDY (the bias) and VOK (zt_uvlo) are high and, with ENOC high, the OC channel has woken"
+    } {
+        lappend L "| $pin | $dir | [subst $text] |"
+    }
+    lappend L "" "In offset test (TM1 TM0 = 01) both channels take TP and TN, and each output shows its own trip point. ATEST (ATP, ATN) belongs to the ZCD alone. HYS1 HYS0 set the hysteresis of both channels."
+
+    # -- READY and OCOUT
+    lappend L "" "### READY and OCOUT" ""
+    lappend L "In normal operation EN and ENOC are high, the bias and the supply are ready and the OC channel has woken. READY is then high, OUT compares INP with INN as in zt_comp, and OCOUT goes high when OCP is above OCN by more than the OC channel's trip point. Low on OCOUT means \"no overcurrent\", so OCOUT is never low by default. With ENOC low the OC channel is off and OCOUT is held high. READY then depends on EN, RDY and VOK alone, and the ZCD keeps working."
+    lappend L "" "READY is low and OCOUT is held high in these cases:" ""
+    lappend L "- in power-down (EN low)"
+    lappend L "- until the bias is ready (RDY)"
+    lappend L "- while VDD is below zt_uvlo's V_on (rising) or V_off (falling)"
+    lappend L "- from ENOC's rise until the OC channel has woken (its wake time is given below)."
+    lappend L "" "OUT is held low in the first three cases, as in zt_comp, and keeps comparing while the OC channel wakes. The controller should trust OUT and OCOUT only while READY is high."
+
+    # -- the rows
+    # the benches whose rows carry run or dir, each explained once
+    set swept_any {}
+    dict for {rowname row} $rows {
+        dict for {param values} [dict get $row swept] {
+            dict set swept_any [dict get $row bench] $param 1
+        }
+    }
+    lappend L "" "### Electrical characteristics of zt_dual" ""
+    lappend L "Every row of zt_dual's configuration (all are the project's own), from run **$name**: the least and the greatest figure over the [llength $corners] corners, with the corner and parameters of each, and the typical figure ($typ_corner at Vcm $typ_vcm V, or $typ_corner where the row has no common mode). A row whose bench is run several times at each corner (parameter run or dir) gives the worst of those runs at each corner against its limit, and min, typ and max are taken over these worst figures. The words of such a row name the runs that it folds. In every bench OUT and OCOUT each drive a `sky130_fd_sc_hd__buf_2`, and HYS1 HYS0 are 00."
+    set legends {
+        dual_startup run "`dual_startup`: run 0 ramps VDD from 0 V in 100 ns, run 1 in 10 us, run 2 holds VDD and dips it to 1.0 V for 2 us, and run 3 holds VDD and toggles EN and ENOC."
+        dual_xtalk dir "`dual_xtalk`: at dir 0 the OC channel steps 100 mV at 20 MHz while the ZCD is crossed slowly, and at dir 1 the other way round."
+    }
+    set shown {}
+    foreach {bench param text} $legends {
+        if {[dict exists $swept_any $bench $param]} {lappend shown "- $text"}
+    }
+    if {[llength $shown]} {lappend L "" {*}$shown}
+    lappend L "" "| row | what | limit | min | typ | max | unit | result | source, run |" "|---|---|---|---|---|---|---|---|---|"
+    set notes {}
+    dict for {rowname row} $rows {
+        set aside ""
+        dict for {param values} [dict get $row swept] {
+            if {[llength $values] > 1} {append aside " (at each corner the worst of $param [joined $values])"}
+        }
+        lappend L [row_line $rowname $row [dict get $sources $rowname] 0 $name notes $aside]
+    }
+    if {[llength $notes]} {
+        lappend L "" "Rows missed or not measured, with their reason:" ""
+        foreach note $notes {lappend L "- $note"}
+    }
+
+    # -- supply current
+    set idd [dict get $dual idd]
+    set idd_row [dict get $rows dual_idd]
+    set off_row [dict get $rows dual_idd_enoc_low]
+    lappend L "" "### Supply current of zt_dual" ""
+    lappend L "The `dual_idd` bench runs zt_dual and zt_comp side by side on supplies of their own, in normal mode. Each current is the larger of two, with the outputs settled low and settled high. The row `dual_idd` has both channels on, and `dual_idd_enoc_low` compares zt_dual with ENOC low against zt_comp in the same run." ""
+    lappend L "| figure | row | limit | min | typ | max | unit | result |" "|---|---|---|---|---|---|---|---|"
+    foreach {about rowname} {"both channels on" dual_idd "ENOC low, against zt_comp" dual_idd_enoc_low} {
+        set row [dict get $rows $rowname]
+        set e [extremes [dict get $row records]]
+        lappend L "| $about | `$rowname` | [dict get $row limit] | [cell [dict get $e least]] | [fmt [dict get $e typical value]] | [cell [dict get $e greatest]] | [dict get $row unit] | [hyst_result $row] |"
+    }
+    set where [place [dict get [extremes [dict get $idd_row records]] typical]]
+    lappend L "" "At $where, the bench's log gives:" ""
+    lappend L "| supply current at $where | uA |" "|---|---|"
+    foreach {about figure} {
+        "zt_dual, both channels on" idd_dual_ua
+        "zt_dual, ENOC low" idd_dual_off_ua
+        "zt_comp in the same run" idd_comp_ua
+    } {
+        lappend L "| $about (`dual_idd.$figure`) | [fmt [dict get $idd $figure]] |"
+    }
+
+    # -- wake time and VBN
+    set wake [extremes [dict get $dual wake]]
+    set vbn_row [dict get $rows enoc_vbn]
+    set vbn [extremes [dict get $vbn_row records]]
+    lappend L "" "### Enabling the OC channel" ""
+    lappend L "The `dual_enoc` bench toggles ENOC at 1 MHz while the ZCD steps 5 mV each side of its trip point every 25 ns, with OCP 20 mV below OCN. The OC channel's wake time runs from ENOC's rise to OCOUT's fall, which the bench prints beside its rows (`dual_enoc.oc_wake_ns`). VBN's excursion is the largest move of the shared bias line from its value before the first ENOC edge (row `enoc_vbn`, a stretch row, which gates nothing)." ""
+    lappend L "| figure | limit | min | typ | max | unit | result |" "|---|---|---|---|---|---|---|"
+    lappend L "| OC channel's wake time (`dual_enoc.oc_wake_ns`) | none | [cell [dict get $wake least]] | [fmt [dict get $wake typical value]] | [cell [dict get $wake greatest]] | ns | printed |"
+    lappend L "| VBN's excursion (`enoc_vbn`) | [dict get $vbn_row limit] | [cell [dict get $vbn least]] | [fmt [dict get $vbn typical value]] | [cell [dict get $vbn greatest]] | [dict get $vbn_row unit] | [hyst_result $vbn_row] |"
+    return $L
 }
 
 # A width in mV to 10 uV, as a datasheet gives it.
@@ -1378,7 +1687,8 @@ proc ds::offset_source {rows sources} {
 }
 
 # One line of the electrical table; a missed or unmeasured row adds a note.
-proc ds::row_line {rowname row source nomodel name notesVar} {
+# ASIDE is added to the row's words (the runs that it folds).
+proc ds::row_line {rowname row source nomodel name notesVar {aside ""}} {
     upvar 1 $notesVar notes
     set about [dict get $row about]
     set records [dict get $row records]
@@ -1397,7 +1707,7 @@ proc ds::row_line {rowname row source nomodel name notesVar} {
         set none "not measured in this run"
         set reason [dict get $row pending]
         lappend notes "`$rowname`: not measured in run $name[expr {$reason ne "" ? "; pending: $reason" : ""}]"
-        return "| `$rowname` | $about | [dict get $row limit] | $none | $none | $none | $unit | not measured$stretch | $source |"
+        return "| `$rowname` | $about$aside | [dict get $row limit] | $none | $none | $none | $unit | not measured$stretch | $source |"
     }
     set e [extremes $records]
     set typ [dict get $e typical]
@@ -1415,7 +1725,7 @@ proc ds::row_line {rowname row source nomodel name notesVar} {
     } else {
         set result "met"
     }
-    return "| `$rowname` | $about$suffix | [dict get $row limit] | [cell [dict get $e least]] | $typtext | [cell [dict get $e greatest]] | $unit | $result$stretch | $source, $name |"
+    return "| `$rowname` | $about$suffix$aside | [dict get $row limit] | [cell [dict get $e least]] | $typtext | [cell [dict get $e greatest]] | $unit | $result$stretch | $source, $name |"
 }
 
 # The figure that decides a row: the greatest for 'at most', the least for 'at least'.

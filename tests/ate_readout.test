@@ -16,9 +16,9 @@ proc run {script args} {
     return [list 0 $output]
 }
 
-test ate-1.1 {offset: the trip point from the ate_offset line} {
-    run ate_readout.tcl offset [file join $cases ate_offset.log]
-} {0 {ate_offset tt: trip_mv = -0.09911 mV}}
+test ate-1.1 {offset: both channels' trip points from the dual_ate_offset line} {
+    run ate_readout.tcl offset [file join $cases dual_ate_offset.log]
+} {0 {dual_ate_offset tt: trip_mv = -0.09911 mV, oc_trip_mv = -0.0523 mV}}
 test ate-1.2 {gain: the ATEST gain from the ate_gain line} {
     run ate_readout.tcl gain [file join $cases ate_gain.log]
 } {0 {ate_gain tt: gain_db = 24.301 dB}}
@@ -30,21 +30,21 @@ test ate-1.4 {hyst: a line without the falling threshold is a problem, exit 1} {
     list $status [regexp {printed no trip_down_mv} $out] [regexp {no trip_up_mv, trip_down_mv, hys_mv read} $out]
 } {1 1 1}
 test ate-1.5 {hyst asked of an offset log: absent, exit 1} {
-    lindex [run ate_readout.tcl hyst [file join $cases ate_offset.log]] 0
+    lindex [run ate_readout.tcl hyst [file join $cases dual_ate_offset.log]] 0
 } 1
 test ate-2.1 {offset asked of a gain log: absent, exit 1} {
     lassign [run ate_readout.tcl offset [file join $cases ate_gain.log]] status out
-    list $status [regexp {no trip_mv read from a ate_offset line} $out]
+    list $status [regexp {no trip_mv, oc_trip_mv read from a dual_ate_offset line} $out]
 } {1 1}
 test ate-2.2 {gain asked of an offset log: absent, exit 1} {
-    lindex [run ate_readout.tcl gain [file join $cases ate_offset.log]] 0
+    lindex [run ate_readout.tcl gain [file join $cases dual_ate_offset.log]] 0
 } 1
 test ate-2.3 {a log with no ate line at all: exit 1} {
     lindex [run ate_readout.tcl offset [file join $cases typ_ok.log]] 0
 } 1
 test ate-2.4 {a failed ate run: exit 1, with the fault} {
     lassign [run ate_readout.tcl offset [file join $cases ate_failed.log]] status out
-    list $status [regexp {ate_offset tt failed: ngspice: Error: measure tup failed} $out]
+    list $status [regexp {dual_ate_offset tt failed: ngspice: Error: measure tup failed} $out]
 } {1 1}
 test ate-2.5 {trip_mv printed as none: exit 1} {
     lassign [run ate_readout.tcl offset [file join $cases ate_none.log]] status out

@@ -379,4 +379,10 @@ test fit-config-1 {signoff/model_fit.toml has the corners of the specification's
     list [llength $fit] [expr {$fit eq $locked}]
 } -result {5 1}
 
+test dual-config-1 {signoff/zt_dual.toml has the corners of the specification's limits} -body {
+    set dual [corner_tables [file join $root signoff zt_dual.toml]]
+    set locked [corner_tables [file join $root signoff zt_comp.limits.toml]]
+    list [llength $dual] [expr {$dual eq $locked}]
+} -result {5 1}
+
 cleanupTests
