@@ -38,8 +38,10 @@ T {WOKE = NOT WB} 2310 -742 0 0 0.2 0.2 {}
 T {MW6: 0.42/0.15 nf=1} 2310 -395 0 0 0.25 0.25 {}
 T {TAIL SWITCH} 2730 -860 0 0 0.4 0.4 {}
 T {MSW: 160/0.15 nf=16} 2730 -395 0 0 0.25 0.25 {}
-T {2.6 ohm at tt, about 2 mV drop
-at the OC tails' 650 uA} 2730 -377 0 0 0.2 0.2 {}
+T {the OC tails' sources 3.3 mV above VSS
+at tt, 5.8 mV at ff_hot (dual_offset's
+operating point), so about 4 to 8% less
+tail current (estimated as 2 drop/Vov)} 2730 -377 0 0 0.2 0.2 {}
 T {READY} 60 -80 0 0 0.4 0.4 {}
 T {MR1: 1/0.15 nf=1} 110 30 0 0 0.25 0.25 {}
 T {NAND4 pull-up, PDB input} 110 48 0 0 0.2 0.2 {}

@@ -7,7 +7,11 @@ turns the low-side switch off before the current reverses. A tester reaches its 
 through static test-mode pins. VDD 1.62 to 1.98 V, -40 to 125 C. A supply qualification
 (`zt_uvlo`) holds OUT low while VDD is below its threshold (1.30 to 1.49 V over the corners) and
 through a brown-out. Two static pins HYS1 HYS0 select a hysteresis of 2, 4 or 8 mV (typical), so
-that a slow crossing inside the comparator's own noise gives OUT a single edge.
+that a slow crossing inside the comparator's own noise gives OUT a single edge. A second top,
+`zt_dual`, adds the converter's overcurrent comparator on the high-side sense: a second channel of
+the same design on the same bias, enabled by ENOC, whose output OCOUT is held high (the safe state
+for the protection) while that channel is off, waking or not ready, with a READY pin that tells
+the controller when the IP works.
 
 Every block is in transistors (xschem leaf schematics, hand-written SPICE above them), and the
 preamp core `zt_preamp` is drawn (`layout/zt_preamp.tcl`, Magic with the kit's generators) and
@@ -23,44 +27,58 @@ area, the curves).
 ## Block diagram
 
 ```
- EN TM1 TM0 HYS1 HYS0 ──► zt_ctrl ──► PD PDB TSEL TSELB AEN AENB HEN0 HEN1 (static)
-                                 │
+ EN TM1 TM0 HYS1 HYS0 ENOC ──► zt_ctrl ──► PD PDB TSEL TSELB AEN AENB HEN0 HEN1 (static)
+                        RDY VOK OCWOKE ──►   └─► PDOC PDBOC HEN0OC HEN1OC, READY
+ zt_chan (one channel):          │
  INP ─┐   zt_testmux             ▼
  INN ─┼─► input TGs ─► GP,GN ─► zt_preamp ─► O2P,O2N ─► zt_d2s ─► D ─► zt_outbuf ─► OUT
  TP  ─┤   (lvt TGs)             stage 1 ─ O1P,O1N ─ stage 2   (PD: D low)  (OUT = D·PDB·RDY·VOK)
- TN  ─┘                           ▲ VBN            ▲ VBN  │              ▲ RDY ▲ VOK  └─► NB
+ TN  ─┘                           ▲ VBN   TAIL     ▲ VBN  │              ▲ RDY ▲ VOK  └─► NB
                        zt_bias ───┴── VBN ─────────┴──────┤              │     │
                        (constant gm, start-up) ── RDY ────┼──────────────┘     │
                        zt_uvlo (V_on, V_off, delayed rise) ── VOK ─────────────┘
                          zt_testmux ATEST: 20 kohm, TG (AEN) ─► ATP, ATN
                        zt_hyst (HEN0 HEN1, VBN): 1, 2 or 4 units steered by NB into O2N or O2P
+
+ zt_comp = zt_ctrl + zt_bias + zt_uvlo + zt_chan (TAIL on VSS)                ─► OUT
+ zt_dual = zt_ctrl + zt_bias + zt_uvlo + zt_chan (ZCD: INP INN, TAIL on VSS)  ─► OUT
+                                       + zt_chan (OC: OCP OCN, PDOC PDBOC HEN0OC HEN1OC,
+                                                  ATEST open) ─► OCX ─► zt_ocen ─► OCOUT
+                                         zt_ocen: TAIL switch (slow gate), wake timer ─► OCWOKE,
+                                                  OCOUT = OCX + not ready
 ```
 
 | block | source | drawn | what it is |
 |---|---|---|---|
 | `zt_bias` | `xschem/zt_bias.sch` | no | beta multiplier (Rb of `res_high_po`, so gm·Rd tracks), start-up from the RDY replica, RDY about 100 ns after the replica passes half its current, power-down of every branch |
-| `zt_preamp` | `xschem/zt_preamp.sch` | yes: `layout/zt_preamp.tcl` | two RC-degenerated stages: `nfet_01v8_lvt` pairs, `res_high_po` loads, split tails, a centre-tapped bridge 2Rs ‖ Cs/2 (two antiparallel MIM halves) with its tap bypassed, gate shunts to a bypassed mid node |
+| `zt_preamp` | `xschem/zt_preamp.sch` | yes: `layout/zt_preamp.tcl` | two RC-degenerated stages: `nfet_01v8_lvt` pairs, `res_high_po` loads, split tails, a centre-tapped bridge 2Rs ‖ Cs/2 (two antiparallel MIM halves) with its tap bypassed, gate shunts to a bypassed mid node; the tails' sources on a port TAIL of their own (bodies on VSS), so that a channel can switch them |
 | `zt_d2s` | `xschem/zt_d2s.sch` | no | current-mirror OTA, D rail to rail; power-down switch on the mirrors and a clamp on D |
 | `zt_outbuf` | `xschem/zt_outbuf.sch` | no | NAND4 and a Schmitt trigger: OUT = D·PDB·RDY·VOK; the NAND4's output is the port NB, which steers zt_hyst; the Schmitt moves OUT only once NB is 0.1 to 0.3 V past the steering's threshold |
 | `zt_hyst` | `xschem/zt_hyst.sch` | no | programmable hysteresis: a current of 1, 2 or 4 units (codes 01, 10, 11) mirrored from VBN, switched at its sources, steered by NB into O2N while OUT is high and into O2P while OUT is low; both switches off at code 00 and in power-down |
 | `zt_uvlo` | `xschem/zt_uvlo.sch` | no | supply qualification: VOK high once VDD passes V_on and has stayed above it for 120 to 350 ns, low at once below V_off; the threshold is MNS's Vgs at the current of a `res_high_po` load against a resistive tap of VDD, no reference; off in power-down |
 | `zt_testmux` | `xschem/zt_testmux.sch` | no | lvt input TGs (INP/INN or TP/TN), ATEST through 20 kohm and a TG |
-| `zt_ctrl` | `rtl/zt_ctrl.sv`; `spice/zt_ctrl.spice` generated from the flow's netlist by `flow/v2spice.tcl` | yes: OpenROAD flow `flow/run.sh` (sky130hd, 21 cells) | mode decode (PD, PDB, TSEL, TSELB, AEN, AENB from EN, TM1, TM0; HEN0 = EN·HYS0, HEN1 = EN·HYS1), combinational |
-| `zt_comp` | `spice/zt_comp.spice` | no (marked wire loads on GP, GN, O2P, O2N) | the top level |
+| `zt_ctrl` | `rtl/zt_ctrl.sv`; `spice/zt_ctrl.spice` generated from the flow's netlist by `flow/v2spice.tcl` | yes: OpenROAD flow `flow/run.sh` (sky130hd, 37 cells in run L2, `make logic`, 2026-12-25) | mode decode (PD, PDB, TSEL, TSELB, AEN, AENB from EN, TM1, TM0; HEN0 = EN·HYS0, HEN1 = EN·HYS1), the OC channel's enables (PDBOC = EN·ENOC and PDOC its complement, HEN0OC = EN·ENOC·HYS0, HEN1OC = EN·ENOC·HYS1) and READY = EN·RDY·VOK, held low while ENOC is high and OCWOKE low, combinational |
+| `zt_ocen` | `xschem/zt_ocen.sch` | no | the OC channel's enable and safe output: the tail switch (nfet 160/0.15 from TAIL to VSS) whose gate ramps over about 150 ns through a weak driver, a wake timer (the same weak pull-up into 0.35 pF, then two inverters: WOKE), and OCOUT = OUT + not (PDB·RDY·VOK·WOKE) |
+| `zt_chan` | `spice/zt_chan.spice` | no (marked wire loads on GP, GN, O2P, O2N) | one channel: test mux, the drawn core, zt_hyst, d2s and output buffer |
+| `zt_comp` | `spice/zt_comp.spice` | no | the zero-current comparator: bias, zt_uvlo, zt_ctrl (ENOC and OCWOKE on VSS) and one channel |
+| `zt_dual` | `spice/zt_dual.spice` | no | the zero-current and the overcurrent comparator: bias, zt_uvlo, zt_ctrl, two channels and zt_ocen |
 
 The leaf blocks' ports, in the order of their subcircuits:
 
 | block | ports |
 |---|---|
 | `zt_bias` | VDD VSS PD PDB VBN RDY |
-| `zt_preamp` | VDD VSS GP GN VBN O2P O2N |
+| `zt_preamp` | VDD VSS GP GN VBN O2P O2N TAIL |
 | `zt_d2s` | VDD VSS O2P O2N VBN PD D |
 | `zt_outbuf` | VDD VSS D PDB RDY VOK OUT NB (NB: the NAND4's output, high when OUT is low) |
 | `zt_hyst` | VDD VSS VBN NB HEN0 HEN1 O2P O2N |
 | `zt_uvlo` | VDD VSS PDB VOK |
 | `zt_testmux` | VDD VSS INP INN TP TN GP GN O2P O2N ATP ATN TSEL TSELB AEN AENB |
-| `zt_ctrl` | VDD VSS EN TM1 TM0 HYS1 HYS0 PD PDB TSEL TSELB AEN AENB HEN0 HEN1 |
+| `zt_ctrl` | VDD VSS EN TM1 TM0 HYS1 HYS0 ENOC RDY VOK OCWOKE PD PDB TSEL TSELB AEN AENB HEN0 HEN1 PDOC PDBOC HEN0OC HEN1OC READY |
+| `zt_ocen` | VDD VSS PDB RDY VOK OUT TAIL OCOUT WOKE (PDB: the OC channel's PDBOC; OUT: its buffer's output) |
+| `zt_chan` | VDD VSS INP INN TP TN ATP ATN VBN TAIL PD PDB RDY VOK TSEL TSELB AEN AENB HEN0 HEN1 OUT |
 | `zt_comp` | VDD VSS INP INN TP TN ATP ATN EN TM1 TM0 HYS1 HYS0 OUT |
+| `zt_dual` | VDD VSS INP INN TP TN ATP ATN EN TM1 TM0 HYS1 HYS0 OUT OCP OCN ENOC OCOUT READY |
 
 ## Results
 
@@ -218,9 +236,16 @@ The project's own rows:
 | model's hysteresis width at code 11 against the transistors' | within 15% | (new row) | 0.0002% | 0.0011%, ss_hot |
 | model's own bench: every mode and code, wake-up, offset draws, supply qualification | 0 failures | (new row) | 0 of 46 | (no corners) |
 | model's noise at 10 ps and 500 ps input updates (FC-7) | within 5% | (new row) | 0.005% | (no corners) |
-| zt_ctrl RTL bench, all 32 vectors / the gate netlist's | 0 failures | (new rows) | 0 / 0 | (no corners) |
+| zt_ctrl RTL bench, all 512 vectors / the gate netlist's | 0 failures | (new rows) | 0 / 0 (of 32 vectors then) | (no corners) |
 | zt_ctrl routed: setup / hold slack, slow and fast Liberty | at least 0 ns | (new rows) | 2.238 / 0.231 ns | (no corners) |
 | zt_ctrl: unconstrained outputs, router DRC, Magic DRC, LVS mismatches | 0 each | (new rows) | 0, 0, 0, 0 | (no corners) |
+
+zt_ctrl gained the OC channel's enables, OCWOKE and READY after S17, so the S15 column above
+predates them. In run L2 (`make logic`, 2026-12-25), on the working tree with the new decode,
+none of the 512 vectors failed on the RTL or on the gate netlist. The setup slack was 1.763 ns
+(slow corner, TM0 to TSEL, which now drives both channels' test muxes, 1.7 pF) and the hold
+slack 0.248 ns (fast corner), no output was unconstrained, and the router's DRC, Magic's DRC and
+LVS found nothing in the 37 cells.
 
 ### The programmable hysteresis (S15, C5)
 
@@ -471,18 +496,19 @@ preamp_ac
 | `make netlist` | the leaf netlists from the xschem schematics, into `build/netlist/` |
 | `make build/gds/zt_preamp.gds` | the drawn core: runs `layout/zt_preamp.tcl` in Magic (in `build/gds/run/`), which places the kit's device generators and wires them; every target that simulates needs it and builds it first |
 | `make typ` | every bench at tt (mismatch off), then each bench's figures as a table of its own (`scripts/results.tcl`) |
+| `make dual` | zt_dual's benches (`signoff/zt_dual.toml`) at tt, mismatch off, as tables |
 | `make corners` | the designers' sweep, `signoff/corners.toml`: tt, ss, ff, sf, fs at 1.62 and 1.98 V, -40 and 125 C, as a table (not a sign-off); the core extracted, as in the sign-off (run C2) |
 | `make pictures` | the two PNGs in `doc/` (generated): the `zt_preamp` sheet printed by xschem under Xvfb, the drawn core by `scripts/layout_png.py` in KLayout; needs `xvfb-run` and ImageMagick's `convert`, which CI does not install |
 | `make mc SEED=7` | offset under mismatch from that seed (SAMPLES=50): each sample and their sigma |
-| `make ate MODE=offset` | the tester's offset ramp in offset-test mode; prints the trip point |
+| `make ate MODE=offset` | the tester's offset ramp on zt_dual in offset-test mode (both channels take TP and TN); prints both channels' trip points, `trip_mv` (OUT) and `oc_trip_mv` (OCOUT) |
 | `make ate MODE=gain` | the tester's gain read-out in gain-test mode; prints the gain |
 | `make ate MODE=hyst HYS=01` | the tester's ramp of TP against TN up and down in offset-test mode at the code HYS (HYS1 HYS0, default 11); prints both thresholds and their difference |
 | `make core` | the drawn core and its own sign-off, `signoff run signoff/zt_preamp.toml`: DRC with the kit's KLayout deck and Magic's full rules, netgen LVS against `build/netlist/zt_preamp.spice`, C-only extraction, and the row `core_bw` (bench `core_ac`) at the five corners |
 | `make model` | the model's fit: `signoff sim signoff/model_fit.toml` at the five corners (the transistors' steps at 2, 5, 20 and 50 mV, ramps at 1 and 0.05 mV/ns, ATEST, wake-up; the noise bench; the `uvlo` bench; the `hyst` bench at codes 01, 10, 11; 50 offset samples from SEED), `model/fit.tcl` rewrites `model/params/CORNER.svh` (generated), then the check at tt prints `err10_pct`, `ramp_err_pct` and `hyst_err_pct` (see `model/README.md`). Run M7, on the working tree: it printed 1.86%, 6.60% and 0.0002% |
 | `make logic-check` | the logic: the exhaustive bench on `rtl/zt_ctrl.sv` (Icarus), then the OpenROAD flow in `build/flow` (`flow/run.sh`: timing at the slow and fast Liberty against a 10 ns virtual clock, the router's and Magic's DRC, Magic extraction and netgen LVS, the bench on the gate netlist) and `build/flow/zt_ctrl.spice` |
 | `make logic` | the same, and rewrites `spice/zt_ctrl.spice` (generated) |
-| `make datasheet RUN_NAME=S11 CORE_NAME=K5` | `doc/datasheet.md` and its plots (generated) by `scripts/datasheet.tcl` from a sign-off run's folder (`RUN`, default `build/signoff/zt_comp`) and the core's (`CORE_RUN`); fails on any missing row, figure or curve |
-| `make test` | what CI runs: `tclsh tests/all.tcl`, `make core`, `make logic-check`, `signoff run signoff/zt_comp.toml`, then the datasheet's generator on that run into `build/datasheet` |
+| `make datasheet RUN_NAME=S11 CORE_NAME=K5 DUAL_NAME=D2` | `doc/datasheet.md` and its plots (generated) by `scripts/datasheet.tcl` from a sign-off run's folder (`RUN`, default `build/signoff/zt_comp`), the core's (`CORE_RUN`) and zt_dual's (`DUAL_RUN`, default `build/signoff/zt_dual`); fails on any missing row, figure or curve |
+| `make test` | what CI runs: `tclsh tests/all.tcl`, `make core`, `make logic-check`, `signoff run signoff/zt_comp.toml`, `signoff run signoff/zt_dual.toml`, then the datasheet's generator on those runs into `build/datasheet` |
 
 A bad `MODE`, `HYS` or `SEED` stops with a one-line error naming what is allowed. On the first cut
 (schematics), `make mc SEED=7`, run on 2026-12-24, gave a sigma of 1.90 mV over 50 samples at
@@ -501,9 +527,12 @@ The project needs the machine's `signoff` command; it is the sign-off, and the p
 configuration is `signoff/zt_comp.toml`, which includes the locked copy of the specification's
 limits, `signoff/zt_comp.limits.toml`, and simulates the core from its extracted layout. The
 drawn core has its own, `signoff/zt_preamp.toml` (kind analog), which includes the locked
-`signoff/zt_preamp.limits.toml` (its corners and the row `core_bw`). The last line of `signoff run` decides: only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
-pending list; CI accepts it and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+`signoff/zt_preamp.limits.toml` (its corners and the row `core_bw`). The two-channel top has
+`signoff/zt_dual.toml` (kind models, the project's own rows at the specification's five
+corners; a test checks that its corners equal the locked ones). The last line of `signoff run`
+decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
+on the pending list; CI needs a verdict from each of the three runs and fails on `SIGNOFF FAIL`,
+`SIGNOFF ERROR` or a missing verdict.
 
 ## Documents
 
@@ -514,10 +543,11 @@ pending list; CI accepts it and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
   fault that shows it and its latest result.
 - `doc/failures.md`: design failures met, with their cause and fix.
 - `doc/zt_preamp_sch.png`, `doc/zt_preamp_layout.png`: the `zt_preamp` sheet and the drawn
-  core, generated by `make pictures`.
+  core, generated by `make pictures` (redrawn with the port TAIL, 2026-12-25).
 - `doc/design_review.rst`: the second review's cases that held for the plan.
 - `doc/datasheet.md` with `doc/datasheet_*.png`: the datasheet, generated by
-  `scripts/datasheet.tcl` from a sign-off run (it names the run).
+  `scripts/datasheet.tcl` from the sign-off runs of zt_comp, the core and zt_dual (it names the
+  runs).
 - `model/README.md`: the real-number model: pins, equations, parameters, the fit and its checks.
 - `tests/`: the Tcl tests (`tclsh tests/all.tcl`), the inputs that the project wrote for them in
   `tests/cases/`, those taken from elsewhere (an excerpt of the kit's LEF) in `tests/fixtures/`, and

@@ -365,3 +365,36 @@ sweep of the 21 corners (scratch run, 6.4 min on 8 cores) every `tpd_hys` and `c
 finished, and 250 of 252 `hyst` runs: the operating point still fails at code 01 at sf,
 1.62 V, -40 C (0.9 V) and at code 00 at tt, 1.62 V, -40 C (1.2 V), two corners the sign-off
 does not run. Those two stay open for the next work on the benches.
+
+# The overcurrent twin
+
+## The OC channel's D sat at mid-rail while it woke
+Seen: in a first scratch run of zt_dual at tt (ENOC toggled at 1 MHz, 2026-12-25), the OC
+channel's D stood at 0.8 V for about 100 ns after each ENOC rise, then went to its rail. With
+OCOUT gated by PDB, RDY and VOK alone, OCOUT would have followed it.
+Cause: the tail switch's gate ramps over about 150 ns (on purpose, below), so the preamp and
+the d2s start from a channel with no current, both stage outputs at VDD, and settle after it.
+Fix: a wake timer in zt_ocen, the same weak pull-up as the switch's gate driver into a larger
+load, whose output WOKE gates OCOUT (held high until then) and READY.
+
+## The first wake timer never ended at ss_cold
+Seen: with 16 x 16 um of MIM (0.5 pF) on the timer node, WOKE did not rise within the 500 ns
+that ENOC stays high at 1 MHz at ss_cold; at tt it took 340 ns (scratch runs, 2026-12-25).
+Cause: the weak pfet is weakest at ss_cold, and the load was three times the switch gate's.
+Fix: 13 x 13 um (0.35 pF), about twice the gate's charge: WOKE 229 ns after ENOC at tt
+(dual_enoc); the D settling it hides ends about 110 ns after ENOC there.
+
+## Servo on OCOUT stalled the operating point
+Seen: `dual_tpd`'s first servo, from OCOUT back to the OC input, never found its operating point
+at tt: gmin and source stepping failed and the transient fallback ran into the time-out.
+Cause: OCOUT follows the OC channel's Schmitt output through a NOR and an inverter; held at
+VDD/2 the Schmitt sits on its unstable branch (as in "Servos on a Schmitt output").
+Fix: every dual bench's servo holds the channel's NB (single-valued in D) at VDD/2 and holds
+both Schmitt outputs low for that one operating point (1 ohm to VSS, opened for the transient).
+
+## Bench faults met (zt_dual)
+- `dual_xtalk` and `dual_idd` lost figures kept with `let` across two operating points or two
+  transients (a `let` vector lives in its plot); they are kept with `set` now.
+- `dual_startup` first read OUT's and OCOUT's answer from READY's crossing on: OCOUT falls with
+  WOKE, a gate's delay before READY, so the measure found nothing; both are now read from 20 ns
+  before READY, and the not-ready windows end 5 ns before it.
