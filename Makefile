@@ -134,16 +134,15 @@ datasheet:
 
 # What CI runs: the Tcl tests, the drawn core's sign-off, the logic's flow (for the rebuilt check),
 # then the comparator's sign-off and zt_dual's, and the datasheet's generator on those runs (into
-# build/, to show that it reruns; the committed sheet names the runs it came from). The two
-# sign-offs run side by side, so that zt_dual's runs fill the cores that zt_comp's long runs and
-# faults leave idle; zt_dual's log is printed once both have ended, and either failing fails.
+# build/, to show that it reruns; the committed sheet names the runs it came from). zt_dual's
+# sign-off starts first, in the background, so that its runs fill the cores that the tests, the
+# core, the logic's flow and zt_comp's faults leave idle (one after the other, S18 took 29.3 min);
+# its log is printed once everything else has ended, and any step failing fails.
 test: netlist $(GDS)
-	$(TCLSH) tests/all.tcl
-	$(MAKE) core
-	$(MAKE) logic-check
 	@mkdir -p build
 	signoff run $(DUAL) >build/zt_dual.log 2>&1 & dual=$$!; \
-	  signoff run $(CONFIG); comp=$$?; wait $$dual; status=$$?; cat build/zt_dual.log; \
+	  $(TCLSH) tests/all.tcl && $(MAKE) core && $(MAKE) logic-check && signoff run $(CONFIG); \
+	  comp=$$?; wait $$dual; status=$$?; cat build/zt_dual.log; \
 	  test $$comp -eq 0 && test $$status -eq 0
 	$(TCLSH) scripts/datasheet.tcl --core-name CI --dual-run $(DUAL_RUN) --dual-name CI $(RUN) $(CORE_RUN) build/datasheet CI
 

@@ -108,8 +108,10 @@ foreach code 1 0
   alterparam rhold=1e12
   reset
 
-  * the ramp, then OUT's crossings of VDD/2 counted on each half
-  tran 1n $s_tf 0 50p
+  * the ramp, then OUT's crossings of VDD/2 counted on each half. TMAX 100 ps: the noise source's
+  * breakpoints fall every nanosecond, and against 50 ps the counts stayed the same at tt and
+  * ff_hot (scratch runs) in three quarters of the time
+  tran 1n $s_tf 0 100p
   let on = v(out) gt $&vhalf
   let n = length(on)
   let a = on[1,n-1]

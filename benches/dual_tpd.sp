@@ -48,7 +48,7 @@ alterparam vtrip=$vts
 alterparam servo=0
 alterparam rhold=1e12
 reset
-tran 10p 60n 0 20p
+tran 10p 60n 0 50p
 meas tran tor when v(ocout)=$&vhalf rise=1 from=10n
 meas tran tir when v(vdn)=$vts rise=1 from=10n
 meas tran tof when v(ocout)=$&vhalf fall=1 from=40n

@@ -43,7 +43,9 @@ set vts = "$&vta"
 alterparam vtrip=$vts
 alterparam servo=0
 reset
-tran 10p 580n 0 20p
+* TMAX 50 ps: against 20 ps err10_pct and ramp_err_pct moved by under 0.05 points at tt and
+* ss_cold (scratch runs), and the run takes 40% less time
+tran 10p 580n 0 50p
 
 * the 10 mV steps
 let tor = 0

@@ -45,7 +45,9 @@ set vts = "$&vta"
 alterparam vtrip=$vts
 alterparam servo=0
 reset
-tran 10p 120n 0 20p
+* TMAX 50 ps: against 20 ps the delays moved by under 10 ps (tt, 1.05 V, scratch run) and the
+* run takes a third less time
+tran 10p 120n 0 50p
 meas tran tor1 when v(out)=$&vhalf rise=1 from=10n
 meas tran tir1 when v(vdn)=$vts rise=1 from=10n
 meas tran tof1 when v(out)=$&vhalf fall=1 from=40n
@@ -78,7 +80,7 @@ set vto = "$&vtb"
 alterparam vtrip=$vto
 alterparam servo=0
 reset
-tran 10p 60n 0 20p
+tran 10p 60n 0 50p
 meas tran toro when v(out)=$&vhalf rise=1 from=10n
 meas tran tiro when v(vdn)=$vto rise=1 from=10n
 meas tran tofo when v(out)=$&vhalf fall=1 from=40n

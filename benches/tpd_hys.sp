@@ -61,7 +61,7 @@ alterparam vdw=$s_dw
 alterparam servo=0
 alterparam rnb=1e12
 reset
-tran 10p 60n 0 20p
+tran 10p 60n 0 50p
 meas tran tor when v(out)=$&vhalf rise=1 from=10n
 meas tran tir when v(vdn)=$s_up rise=1 from=10n
 meas tran tof when v(out)=$&vhalf fall=1 from=40n
