@@ -113,7 +113,7 @@ The runs, all of 2026-12-24:
 - **S6**: `.ci/run` on a clean clone of commit 84620a3 (the trip point from a servo, the model
   bench's short check, M3's parameters) beside `../shared`, empty HOME: 10.6 min on 8 cores,
   `SIGNOFF OPEN` (only `startup_out`), all six planted faults caught; **K3**: `make core` in it,
-  `SIGNOFF PASS`. The datasheet is generated from S6 and K3.
+  `SIGNOFF PASS`. The datasheet was generated from S6 and K3.
 - **T1**: `bash scripts/setup.sh && make typ`, then `make ate MODE=offset`, on a clean clone of
   84620a3 with an empty HOME.
 - **S8**: `.ci/run` on a clean clone of commit d83eef3 (this issue's last code and docs change)
@@ -143,7 +143,7 @@ The runs of 2026-12-25 (the supply qualification and the d2s mended at sf):
 - **S11**: `.ci/run` on a clean clone of commit 4933c9c beside a copy of `../shared`, empty
   HOME: 10.8 min on 8 cores, **`SIGNOFF PASS`** (42 of 42 rows, the pending list empty), all
   seven planted faults caught; **K5**: `make core` in it, `SIGNOFF PASS`. The tables below and
-  the datasheet are generated from S11 and K5.
+  the datasheet were generated from S11 and K5.
 - **T3**: in S11's clone, `make typ` (53 s, 37 runs, none failed, no problem) and `make ate
   MODE=offset` (5 s, -0.0108 mV).
 - **C3**: `make corners` run whole on a clean clone of commit 4933c9c, the core extracted
@@ -169,7 +169,7 @@ The runs of 2026-12-25, second session (the programmable hysteresis):
 - **S15**: `.ci/run` on a clean clone of commit 92ccda2 beside a copy of `../shared`, empty
   HOME, the machine otherwise idle: 13.2 min on 8 cores, **`SIGNOFF PASS`** (50 of 50 rows),
   all eight planted faults caught; **K6**: `make core` in it, `SIGNOFF PASS`. The tables below,
-  where they name S15, and the datasheet are generated from S15 and K6.
+  where they name S15, come from S15 and K6, and so did the datasheet until S21.
 - **S17**: `.ci/run` on a fresh clone of commit 2269d27 (this change's review: labels, docs)
   beside a copy of `../shared`, empty HOME: 13.8 min on 8 cores (`time`), `SIGNOFF PASS` (50 of
   50 rows), all eight planted faults caught, the figures as in S15; **K7** `make core` in it,
@@ -180,6 +180,42 @@ The runs of 2026-12-25, second session (the programmable hysteresis):
   width of 1.912 mV), `make ate MODE=hyst` (code 11, 16 s: 3.82 and -3.87 mV, 7.69 mV), `make
   ate MODE=hyst HYS=2` (the one-line error) and `make ate MODE=offset` (0.00003 mV: the offset
   ramp reads OUT on a 100 ns grid, 0.1 mV of TP).
+
+The runs of 2026-12-25, third session (the overcurrent twin, on a machine that ran the same
+benches about 1.6 times slower than the one of S17):
+
+- **B1**: `signoff run signoff/zt_comp.toml` on a clean clone of commit b5c66f6 (before this
+  work), after `make netlist`, the GDS and `make logic-check`, empty HOME: `SIGNOFF PASS`, 50 of
+  50 rows, all eight faults caught (18.7 min, sharing the machine with scratch runs).
+- **A1**: the same on a clean clone of commit 9963a58 (one channel in `zt_chan`, the core's tail
+  sources on TAIL, zt_ctrl as before): `SIGNOFF PASS`, 50 of 50, all eight faults caught.
+- **L1**, **L2**: `make logic` on the working tree after zt_ctrl gained the OC enables and READY
+  (L1) and OCWOKE (L2): 512 vectors, 0 failures on the RTL and the gate netlist, 37 cells, setup
+  slack 1.763 ns, hold 0.248 ns, router and Magic DRC 0, LVS 0.
+- **D1**: `signoff run signoff/zt_dual.toml` on the working tree (the benches as at commit
+  ceb80d2, except `dual_enoc` and `dual_xtalk` at TMAX 100 ps and `dual_idd` over 4 us, since
+  shortened): `SIGNOFF PASS`, the fault caught; 12.8 min, sharing the machine with A1.
+- **S18**: `.ci/run` on a clean clone of commit c2811f3 beside a copy of `../shared`, empty HOME:
+  `SIGNOFF PASS` for the core, zt_comp (50 of 50, eight faults) and zt_dual (17 of 17, its fault
+  caught), but 29.3 min on 8 cores, over the budget: the two sign-offs ran one after the other.
+- **S19**: `.ci/run` on a clean clone of commit a5496a1 (the two sign-offs side by side, the OC
+  offset sigma at 1.05 V only) beside a copy of `../shared`, empty HOME: `SIGNOFF PASS` for the core,
+  zt_comp (50 of 50, eight faults) and zt_dual (every row met, its fault caught), in 29.5 min on
+  8 cores, still over the budget.
+- **S20**: `.ci/run` on a clean clone of commit fc0e5db (TMAX 50 ps in the delay benches, 100 ps
+  in `chatter`; zt_dual's sign-off started first, in the background) beside a copy of
+  `../shared`, empty HOME, on another 8-core machine (Intel Xeon, 2.3 GHz): passed, `SIGNOFF PASS`
+  for all three, 18.4 min. Its folder was lost when that machine was shut down.
+- **S21**: the same commit, the same way, on this session's 8-core machine (AMD EPYC), otherwise
+  idle: passed in 17.0 min (1017 s, from the script's start to its end), `SIGNOFF PASS` for the
+  core (**K8**: its `make core`, 28 devices and 8 ports, TAIL among them, in LVS; DRC clean),
+  zt_comp (50 of 50 rows, eight faults caught) and zt_dual (16 of 16 items and the stretch row
+  `enoc_vbn` met, its fault caught); the pending list holds `sweep_hyst_op` only. The figures
+  noted from S20 (zt_dual's rows, `chatter_off`) are the same in S21. The tables below that name
+  S21, and the datasheet (with K8), are generated from it.
+- **T6**: in S21's clone, empty HOME: `make typ` 79 s (53 runs, none failed; `chatter_off`
+  printed as missed, a stretch row), `make ate MODE=offset` 5 s (the ZCD 0.00003 mV and the OC
+  channel 0.00001 mV), `make dual` 39 s (14 runs, none failed).
 
 The sign-off prints every zt_comp row "on the schematic" because six analog blocks are still
 schematics; each deck's `cells.spice` holds "zt_preamp, extracted by Magic". Each figure is the
@@ -246,6 +282,69 @@ none of the 512 vectors failed on the RTL or on the gate netlist. The setup slac
 (slow corner, TM0 to TSEL, which now drives both channels' test muxes, 1.7 pF) and the hold
 slack 0.248 ns (fast corner), no output was unconstrained, and the router's DRC, Magic's DRC and
 LVS found nothing in the 37 cells.
+
+### The overcurrent twin (B1, A1, S21)
+
+`zt_dual` carries the zero-current channel as signed off and an overcurrent channel of the same
+design on one bias, one `zt_uvlo` and one `zt_ctrl`. One channel is `spice/zt_chan.spice` (test
+mux, drawn core, `zt_hyst`, d2s, buffer); `zt_comp` is now the bias, `zt_uvlo`, `zt_ctrl` and one
+channel, with the same pins.
+
+- **The tails are switched at their sources (P2-1).** The drawn core's tail sources left VSS
+  for a port TAIL of their own (an m2 track over both tail rows; the bodies stay on VSS, and LVS
+  and DRC of the core pass, K8 above). `zt_comp` and the ZCD channel tie TAIL to VSS. In the OC
+  channel it goes to `zt_ocen`'s switch (nfet 160/0.15), whose gate ramps over about 150 ns
+  through a weak driver, so the tails' channel charge comes from VBN slowly: VBN moves by 23 to
+  31 mV while ENOC toggles, against 0.23 V when the same tails are switched at their gates
+  (scratch run at tt). The switch leaves the OC tails' sources 3.3 mV above VSS at tt and
+  5.8 mV at ff_hot. The OC channel's d2s, `zt_hyst` and buffer take PDOC = PD or not ENOC and
+  HEN0OC, HEN1OC from `zt_ctrl`, so its D is clamped low while it is off.
+- **OCOUT is safe (P2-2).** The OC channel's buffer is `zt_outbuf` as in the ZCD. `zt_ocen`
+  follows it with OCOUT = OUT + not (PDBOC·RDY·VOK·WOKE), so OCOUT is high while the channel is
+  off, while the bias or the supply is not ready, and until a wake timer (the switch driver's
+  weak pull-up into 0.35 pF) says the channel has settled: 123 to 426 ns after ENOC rises. READY
+  = EN·RDY·VOK, and with ENOC high also the OC channel woken, decoded in `zt_ctrl`.
+- **zt_comp is unchanged (part 1).** B1 (before) against A1 (one channel in `zt_chan`, TAIL on
+  VSS), row by row over both runs' `spec/values.csv` (385 figures, compared by a throwaway
+  script): 145 identical, 213 within 0.1%, 14 within 1%, and 13 further apart. Those are the nine
+  offset sigmas, 4 to 5% lower in A1 (2.12 to 2.02 mV at tt), and four figures near zero:
+  `startup_current` at ff_cold (1.85 against 1.31 nA of leakage), `hyst_00` at tt (0.058
+  against 0.056 mV, at 0.9 and 1.05 V) and `model_hyst` at tt (0.0002 against 0.0003%). Every
+  verdict is the same. The systematic offset rows, with no mismatch, agree to 1e-9 mV, so we take
+  the sigmas' move to be the fixed seeds' draws falling on the devices in their new netlist
+  order; a sigma from 50 samples has a standard error of about 10%.
+
+The rows of `signoff/zt_dual.toml` (the project's, kind models, the five corners): the sign-off's
+table `spec/table.md` from S21, copied as it is:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| the OC channel's propagation delay, 100 mV step ending 10 mV past its trip point, both edges, the worse | at most 6 | 2.6635 | ns | ss_hot vcm=0.9 | 1.8783 | 2.6635 | met on the schematic |
+| review P2-1: ENOC toggled at 1 MHz, the ZCD stepping 5 mV each side of its trip point every 25 ns: its longest delay to OUT (a missed edge reads 25 ns) | at most 6 | 2.3398 | ns | ss_cold vcm=1.05 | 1.5897 | 2.3398 | met on the schematic |
+| review P2-1: OUT's crossings of VDD/2 in that run, one for each of the 40 input edges (no missed or false edge) | at least 40, at most 40 | 40 |  | tt vcm=1.05 | 40 | 40 | met on the schematic |
+| review P2-1: VBN's largest excursion while ENOC toggles (printed; switched at the tails' gates it fell by about 0.23 V) | at most 50 | 31.195 | mV | ff_hot vcm=1.05 | 22.75 | 31.195 | met on the schematic (stretch) |
+| the ZCD's trip point, crossed at 0.01 mV/ns, moved by the OC channel stepping 100 mV at 20 MHz | at most 0.5 | 0.0013222 | mV | tt dir=0 vcm=1.05 | 0.0003508 | 0.0013222 | met on the schematic |
+| OUT's false edges 5 mV past the ZCD's trip point while the OC channel steps 100 mV at 20 MHz | at most 0 | 0 |  | tt dir=0 vcm=1.05 | 0 | 0 | met on the schematic |
+| the OC channel's trip point, crossed at 0.01 mV/ns, moved by the ZCD stepping 100 mV at 20 MHz | at most 0.5 | 0.0024933 | mV | ff_hot dir=1 vcm=1.05 | 0.00025038 | 0.0024933 | met on the schematic |
+| OCOUT's false edges 5 mV past the OC channel's trip point while the ZCD steps 100 mV at 20 MHz | at most 0 | 0 |  | tt dir=1 vcm=1.05 | 0 | 0 | met on the schematic |
+| review P2-2: the highest OUT while READY is low, through the 100 ns and 10 us ramps, the dip to 1.0 V and EN and ENOC edges; below VDD/2 at 1.62 V | at most 0.81 | 0.4487 | V | ss_cold run=0 | 0.00010858 | 0.4487 | met on the schematic |
+| review P2-2: the highest READY before it rises for good (the zt_ctrl gates at a low supply), as OUT | at most 0.81 | 0.57847 | V | ss_cold run=0 | 4.4696e-06 | 0.57847 | met on the schematic |
+| review P2-2: the largest VDD - OCOUT while READY is low or the OC channel is off or waking, with the OC input at -10 mV (no overcurrent): OCOUT stays high | at most 0.81 | 0.54423 | V | ss_cold run=0 | 0.00062515 | 0.54423 | met on the schematic |
+| review P2-2: READY's rise to OUT's answer of +10 mV and OCOUT's of -10 mV, the later: READY rises only once the chain trips right | at most 6 | 2.0258 | ns | ss_cold run=3 | 1.136 | 2.0258 | met on the schematic |
+| review P2-2: READY rose, both channels settled right before and after the input steps, READY fell while the OC channel woke again (1 = yes) | at least 1 | 1 |  | tt run=0 | 1 | 1 | met on the schematic |
+| supply current of zt_dual, both channels on, OUT and OCOUT settled low and high, the larger | at most 1900 | 1587.6 | uA | tt vcm=1.05 | 1587.6 | 1587.6 | met on the schematic |
+| review P2-1: supply current of zt_dual with ENOC low against zt_comp's in the same run, difference | at most 5 | 0.39139 | % | ff_hot vcm=1.05 | 0 | 0.39139 | met on the schematic |
+| the OC channel's input offset sigma under mismatch, 50 fixed-seed samples, at the middle of the input range (over 0.9, 1.05 and 1.2 V it moved by 0.015 mV in run D1) | at most 3 | 1.7536 | mV | tt vcm=1.05, sigma of 50 samples | 1.7536 | 1.7536 | met on the schematic |
+| the OC channel's trip point with no mismatch, at every corner | at least -1, at most 1 | -0.31628 | mV | ss_cold vcm=0.9 | -0.31628 | 0.11016 | met on the schematic |
+
+The crosstalk rows read microvolts: in these benches the channels share VBN, zt_ctrl's outputs
+and the rails (1 ohm each in series, the IP's straps), and the preamps are differential. No run
+has planted a coupling to show how much the crosstalk bench would see. READY, like OUT, rises to
+about half of a low supply during the 100 ns ramp (0.58 V at ss_cold, VDD near 1 V), where
+zt_ctrl's gates cannot yet hold a level; both stay under the 0.81 V that the specification's
+start-up row allows OUT. The planted fault `oc_tail_gates` (the OC tails switched at their gates)
+fails `enoc_delay` at every corner in S21: the ZCD's longest delay 18.3 to 25 ns over the
+five corners (25 ns reads a missed edge), against at most 6 ns, in 92 s.
 
 ### The programmable hysteresis (S15, C5)
 
@@ -389,6 +488,29 @@ sign-off's ngspice mode. No transient is longer than the existing 10 us ramps (r
 The hysteresis benches: `hyst` at most 6 s a run (a 1 us transient and two operating points),
 `tpd_hys` 12 s, and `chatter` 59 s (a `.noise`, then about 0.7 and 0.3 us of noisy ramp).
 
+With the overcurrent twin (S21, `tclsh scripts/bench_time.tcl` on `build/signoff/zt_comp` and
+`build/signoff/zt_dual`, and each `report.json`): the whole `.ci/run` took 17.0 min on 8 cores
+(S20, the same commit on another machine, 18.4 min; S18, the sign-offs one after the other on
+a slower machine, 29.3 min). zt_dual's sign-off starts first, in the background, and runs
+beside the tests, `make core`, `make logic-check` and zt_comp's sign-off: zt_comp's spec check
+took 591 s and its faults 317 s, zt_dual's spec check 333 s and its fault 92 s. Since the two
+share the cores, a run's span includes its wait for one: zt_comp's benches add up to 4,512 s in
+S21 against 3,188 s in S17, from the same runs. In S21 `ctrl_aen_mode` is caught by 128 failing
+vectors of 512 and `v2spice_vnb` by 5 LVS differences (8 and 3 before zt_ctrl gained the OC
+channel's outputs); every other fault as in the table above (`vok_not_gating` at 1.17 V,
+`hyst_from_d` 7 edges at ff_hot, `model_delay` 14.9% to 22.6%).
+
+| zt_dual bench (S21) | runs | seconds, all runs | longest run, s |
+|---|---:|---:|---:|
+| `dual_startup` | 20 | 1,082 | 100 |
+| `dual_offset` | 65 | 479 | 12 |
+| `dual_xtalk` | 10 | 413 | 67 |
+| `dual_enoc` | 5 | 233 | 56 |
+| `dual_idd` | 5 | 221 | 61 |
+| `dual_tpd` | 15 | 199 | 16 |
+| all | | 2,627 | |
+| fault `oc_tail_gates` (reruns `dual_enoc`) | 5 | 306 | 91 from patch to verdict |
+
 What changed from S2 to S4, read from S4's decks and logs:
 
 - **The shunts (review FC-5).** S3 found the margin 1.41 to 3.12 once zt_ctrl came from the flow:
@@ -507,7 +629,7 @@ preamp_ac
 | `make model` | the model's fit: `signoff sim signoff/model_fit.toml` at the five corners (the transistors' steps at 2, 5, 20 and 50 mV, ramps at 1 and 0.05 mV/ns, ATEST, wake-up; the noise bench; the `uvlo` bench; the `hyst` bench at codes 01, 10, 11; 50 offset samples from SEED), `model/fit.tcl` rewrites `model/params/CORNER.svh` (generated), then the check at tt prints `err10_pct`, `ramp_err_pct` and `hyst_err_pct` (see `model/README.md`). Run M7, on the working tree: it printed 1.86%, 6.60% and 0.0002% |
 | `make logic-check` | the logic: the exhaustive bench on `rtl/zt_ctrl.sv` (Icarus), then the OpenROAD flow in `build/flow` (`flow/run.sh`: timing at the slow and fast Liberty against a 10 ns virtual clock, the router's and Magic's DRC, Magic extraction and netgen LVS, the bench on the gate netlist) and `build/flow/zt_ctrl.spice` |
 | `make logic` | the same, and rewrites `spice/zt_ctrl.spice` (generated) |
-| `make datasheet RUN_NAME=S11 CORE_NAME=K5 DUAL_NAME=D2` | `doc/datasheet.md` and its plots (generated) by `scripts/datasheet.tcl` from a sign-off run's folder (`RUN`, default `build/signoff/zt_comp`), the core's (`CORE_RUN`) and zt_dual's (`DUAL_RUN`, default `build/signoff/zt_dual`); fails on any missing row, figure or curve |
+| `make datasheet RUN_NAME=S21 CORE_NAME=K8 DUAL_NAME=S21` | `doc/datasheet.md` and its plots (generated) by `scripts/datasheet.tcl` from a sign-off run's folder (`RUN`, default `build/signoff/zt_comp`), the core's (`CORE_RUN`) and zt_dual's (`DUAL_RUN`, default `build/signoff/zt_dual`); fails on any missing row, figure or curve |
 | `make test` | what CI runs: `tclsh tests/all.tcl`, `make core`, `make logic-check`, `signoff run signoff/zt_comp.toml`, `signoff run signoff/zt_dual.toml`, then the datasheet's generator on those runs into `build/datasheet` |
 
 A bad `MODE`, `HYS` or `SEED` stops with a one-line error naming what is allowed. On the first cut
