@@ -1,8 +1,4 @@
 * dual_ate_offset: the tester's offset ramp on zt_dual in offset-test mode (TM=01), both channels
-* Both channels take TP and TN; INP, INN and OCP, OCN sit 50 mV apart the wrong way (they must
-* not matter). TN holds vcm; TP ramps from vcm-20 mV to vcm+20 mV in 40 us, then back; both
-* through 500 ohm. trip_mv and oc_trip_mv are TP-TN where OUT and OCOUT rise; trip_fall_mv and
-* oc_trip_fall_mv where they fall on the way back.
 .include spice/zt_ctrl.spice
 .include spice/zt_chan.spice
 .include spice/zt_dual.spice
@@ -16,10 +12,12 @@ vtm1 tm1  0 0
 vtm0 tm0  0 {vdd}
 vhys1 hys1 0 0
 vhys0 hys0 0 0
+* normal inputs 50 mV apart the wrong way: offset test must ignore them
 vinp inp 0 {vcm-0.025}
 vinn inn 0 {vcm+0.025}
 vocp ocp 0 {vcm-0.025}
 vocn ocn 0 {vcm+0.025}
+* TP from -20 to +20 mV of TN in 40 us, then back, both through 500 ohm
 vramp vr 0 pwl(0 -0.02 2u -0.02 42u 0.02 44u 0.02 84u -0.02)
 btps tps 0 v = {vcm} + v(vr)
 vtns tns 0 {vcm}

@@ -1,28 +1,25 @@
 * dual_enoc: ENOC toggled at 1 MHz while the ZCD switches 5 mV each side of its trip point
-* ENOC is low until 100 ns, high until 600 ns and low again to 1.1 us. The ZCD's input steps
-* between its trip point - 5 mV and + 5 mV every 25 ns from 110 ns (40 edges, 200 ps each), so
-* edges fall at every phase of the OC channel's wake and shut-down; the trip point comes first,
-* from one operating point with a servo on the ZCD's NB, as in dual_tpd. The OC channel sits at -20 mV, so OCOUT
-* falls once it is awake. The rails reach zt_dual through 1 ohm each, the IP's shared straps.
-* enoc_td_ns: the longest delay from an input edge to OUT at VDD/2 (25 ns when none came);
-* enoc_edges: OUT's crossings of VDD/2 from 100 ns to the end (40 when none is missed or false);
-* enoc_vbn_mv: VBN's largest excursion from its value before the first ENOC edge;
-* oc_wake_ns: ENOC's rise to OCOUT's fall.
 .include spice/zt_ctrl.spice
 .include spice/zt_chan.spice
 .include spice/zt_dual.spice
 .param vcm=1.05 vtrip=0 servo=1 rhold=1
 .csparam vhalf={vdd/2}
+.csparam vgate={0.9*vdd}
+* rails through 1 ohm each, the IP's shared straps
 vdd  vdds 0 {vdd}
 rvdd vdds vdd 1
 rvss vss 0 1
 vbuf vddb 0 {vdd}
 ven  en   0 {vdd}
+* ENOC high from 100 to 600 ns
 venoc enoc 0 pwl(0 0 100n 0 100.2n {vdd} 600n {vdd} 600.2n 0)
 vtm1 tm1  0 0
 vtm0 tm0  0 0
 vhys1 hys1 0 0
 vhys0 hys0 0 0
+* ZCD input: an edge every 25 ns from 110 ns, 40 before the end, at every phase of the OC
+* channel's wake and shut-down. The edges stay written out: a pulse source of the same shape gave
+* 1.90 against 1.84 ns at tt (scratch run).
 vzd vzp 0 pwl(0 {vtrip-0.005} 110n {vtrip-0.005} 110.2n {vtrip+0.005}
 + 135n {vtrip+0.005} 135.2n {vtrip-0.005} 160n {vtrip-0.005} 160.2n {vtrip+0.005}
 + 185n {vtrip+0.005} 185.2n {vtrip-0.005} 210n {vtrip-0.005} 210.2n {vtrip+0.005}
@@ -44,6 +41,7 @@ vzd vzp 0 pwl(0 {vtrip-0.005} 110n {vtrip-0.005} 110.2n {vtrip+0.005}
 + 985n {vtrip+0.005} 985.2n {vtrip-0.005} 1010n {vtrip-0.005} 1010.2n {vtrip+0.005}
 + 1035n {vtrip+0.005} 1035.2n {vtrip-0.005} 1060n {vtrip-0.005} 1060.2n {vtrip+0.005}
 + 1085n {vtrip+0.005} 1085.2n {vtrip-0.005})
+* trip point first, from a servo on the ZCD's NB, as in dual_tpd
 bvd vdn 0 v = servo*(0.01*tanh((v(xdut.xch.nb) - v(vdd)/2)/0.01)) + (1 - servo)*v(vzp)
 rhz out 0 {rhold}
 rho xdut.ocx 0 {rhold}
@@ -51,6 +49,7 @@ bp sp 0 v = {vcm} + v(vdn)/2
 bn sn 0 v = {vcm} - v(vdn)/2
 rsp sp inp 500
 rsn sn inn 500
+* OC channel at -20 mV, so OCOUT falls once it is awake
 bop sop 0 v = {vcm} - 0.01
 bon son 0 v = {vcm} + 0.01
 rop sop ocp 500
@@ -60,7 +59,7 @@ vtn tn 0 {vcm}
 xdut vdd vss inp inn tp tn atp atn en tm1 tm0 hys1 hys0 out ocp ocn enoc ocout ready zt_dual
 xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
 xlocl ocout 0 0 vddb vddb loadoc sky130_fd_sc_hd__buf_2
-.save v(out) v(ocout) v(vdn) v(xdut.vbn)
+.save v(out) v(ocout) v(vdn) v(xdut.vbn) v(xdut.xen.g)
 .include benches/dual_start.spice
 .control
 set num_threads=1
@@ -115,12 +114,19 @@ let enoc_vbn_mv = (dlo gt dhi)*dlo + (dlo le dhi)*dhi
 echo "vbn_mv_down = $&dlo"
 echo "vbn_mv_up = $&dhi"
 
+* the OC channel's wake: the tail switch's gate at 90% of VDD, then OCOUT's fall (500 when none)
+let tg = 0
+meas tran tg when v(xdut.xen.g)=$&vgate rise=1 from=100n to=600n
+let gate_ramp_ns = (tg - 100e-9)*1e9
+if tg eq 0
+  let gate_ramp_ns = 500
+end
 let toc = 0
 meas tran toc when v(ocout)=$&vhalf fall=1 from=100n to=600n
 let oc_wake_ns = (toc - 100e-9)*1e9
 if toc eq 0
   let oc_wake_ns = 500
 end
-print enoc_td_ns enoc_edges enoc_vbn_mv oc_wake_ns
+print enoc_td_ns enoc_edges enoc_vbn_mv gate_ramp_ns oc_wake_ns
 .endc
 .end

@@ -1,15 +1,10 @@
 * dual_idd: supply current of zt_dual with both channels on and with ENOC low, against zt_comp's
-* zt_dual and zt_comp on their own supplies, side by side, normal mode, from a transient. ZCD and
-* OC inputs at -50 mV for 1 us, then +50 mV for 1 us; each current is the mean over the last
-* 0.5 us of its half, and each figure the larger of its two halves. ENOC is low in the first run
-* and high in the second; zt_comp runs in both.
-* idd_dual_ua: zt_dual with both channels on; idd_dual_off_ua: with ENOC low; idd_comp_ua:
-* zt_comp; idd_off_pct: how far zt_dual with ENOC low lies from zt_comp, in percent.
 .include spice/zt_ctrl.spice
 .include spice/zt_chan.spice
 .include spice/zt_comp.spice
 .include spice/zt_dual.spice
 .param vcm=1.05 enoc=0
+* zt_dual and zt_comp side by side, each on its own supply
 vdd  vdd  0 {vdd}
 vddc vddc 0 {vdd}
 vbuf vddb 0 {vdd}
@@ -19,6 +14,7 @@ vtm1 tm1  0 0
 vtm0 tm0  0 0
 vhys1 hys1 0 0
 vhys0 hys0 0 0
+* every input at -50 mV, then +50 mV
 vd vdn 0 pwl(0 -0.05 1u -0.05 1.0002u 0.05 2u 0.05)
 bp sp 0 v = {vcm} + v(vdn)/2
 bn sn 0 v = {vcm} - v(vdn)/2
@@ -39,6 +35,7 @@ xlc cout 0 0 vddb vddb loadc sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 * TMAX 5 ns: these are whole supply currents, not the buffer's leakage that the idd bench reads
+* ENOC low, then high; each current the larger of its two halves, from the last 0.5 us of each
 foreach run 0 1
   alterparam enoc=$run
   reset

@@ -1,7 +1,4 @@
-* dual_offset: the OC channel's trip point in zt_dual, signed, normal mode, both channels on
-* A servo in the bench closes the loop from the OC channel's NB (its buffer's NAND4 output) back to
-* vd (slope 1, limited to +-10 mV by a tanh), both Schmitt outputs held low, as in dual_tpd, so one
-* operating point lands on the trip point. The ZCD sits at -50 mV.
+* dual_offset: the OC channel's trip point in zt_dual, normal mode, both channels on
 .include spice/zt_ctrl.spice
 .include spice/zt_chan.spice
 .include spice/zt_dual.spice
@@ -14,6 +11,7 @@ vtm1 tm1  0 0
 vtm0 tm0  0 0
 vhys1 hys1 0 0
 vhys0 hys0 0 0
+* servo on the OC channel's NB, both Schmitt outputs held low, as in dual_tpd
 bvd vdn 0 v = 0.01*tanh((v(xdut.xoc.nb) - v(vdd)/2)/0.01)
 rhz out 0 1
 rho xdut.ocx 0 1
@@ -21,6 +19,7 @@ bop sop 0 v = {vcm} + v(vdn)/2
 bon son 0 v = {vcm} - v(vdn)/2
 rop sop ocp 500
 ron son ocn 500
+* ZCD at -50 mV
 bp sp 0 v = {vcm} - 0.025
 bn sn 0 v = {vcm} + 0.025
 rsp sp inp 500
@@ -30,7 +29,7 @@ vtn tn 0 {vcm}
 xdut vdd 0 inp inn tp tn atp atn en tm1 tm0 hys1 hys0 out ocp ocn enoc ocout ready zt_dual
 xload out 0 0 vddb vddb loadout sky130_fd_sc_hd__buf_2
 xlocl ocout 0 0 vddb vddb loadoc sky130_fd_sc_hd__buf_2
-.save v(vdn) v(xdut.xoc.nb) v(vdd)
+.save v(vdn) v(xdut.xoc.nb) v(vdd) v(xdut.tailoc)
 .include benches/dual_start.spice
 .control
 set num_threads=1
@@ -41,6 +40,8 @@ let nb_err_mv = (v(xdut.xoc.nb) - v(vdd)/2)*1000
 if abs(nb_err_mv) gt 20
 echo "Error: servo did not hold the OC channel's NB at VDD/2"
 end
-print oc_vos_mv nb_err_mv
+* the tail switch's drop
+let tail_mv = v(xdut.tailoc)*1000
+print oc_vos_mv nb_err_mv tail_mv
 .endc
 .end

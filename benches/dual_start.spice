@@ -1,5 +1,4 @@
-* The dual servo benches' start for their operating point, as benches/servo_start.spice for both
-* channels (the outputs left free).
+* operating-point start of the dual servo benches, both channels, as benches/servo_start.spice
 .nodeset v(xdut.vbn)=0.74 v(xdut.xbias.vpg)=0.63 v(xdut.xbias.nr)=0.05 v(xdut.xbias.rx)=0.37
 + v(xdut.rdy)={vdd} v(xdut.xch.d)=0.72 v(xdut.xch.o2p)=1.335 v(xdut.xch.o2n)=1.335
 + v(xdut.xch.xpre.o1p)=1.38 v(xdut.xch.xpre.o1n)=1.38 v(xdut.xch.xd2s.t)=0.6 v(xdut.xch.xd2s.a)=0.79

@@ -1,21 +1,9 @@
 * dual_startup: OUT, OCOUT and READY through supply ramps, a brown-out dip and EN and ENOC edges
-* run 0: VDD from 0 in 100 ns; run 1: in 10 us; run 2: VDD steady, at 1 us it falls to 1.0 V in
-* 100 ns, stays 2 us and comes back in 100 ns; run 3: VDD steady, EN rises at 0.5 us and falls at
-* 6 us, ENOC falls at 4 us and rises at 5 us. EN and ENOC are tied to VDD otherwise.
-* The OC channel sits at -10 mV (no overcurrent), so OCOUT shows whether it is forced high. The
-* ZCD sits at -10 mV until READY rises and then steps to +10 mV, so the chain must trip right as
-* soon as READY claims it (armed from 0, from 1.3 us in the dip run). At t2 the ZCD goes back to
-* -10 mV and the OC channel to +10 mV (OUT low, OCOUT high 0.5 us later); in run 3 the OC channel
-* returns to -10 mV at t2 + 0.5 us.
-* out_max_v: the highest OUT, ready_max_v the highest READY and ocout_drop_v the largest
-* VDD - OCOUT while not ready (from the start, or from READY's fall in the dip, to READY's rise; in run 3 also while ENOC is low and
-* the OC channel wakes again); ready_trip_ns: READY's rise to OUT's rise and OCOUT's fall, the
-* later; start_ok: 1 if READY rose before t2, both outputs settled right at every check, and
-* READY fell while the OC channel woke again (run 3).
 .include spice/zt_ctrl.spice
 .include spice/zt_chan.spice
 .include spice/zt_dual.spice
 .param vcm=1.05 run=0
+* run 0: VDD from 0 in 100 ns; 1: in 10 us; 2: a dip to 1.0 V for 2 us; 3: EN and ENOC edges
 .param edges={run==3} dip={run==2} steady={run>=2}
 .param tramp={run==1 ? 10u : 100n}
 .param t2={run==3 ? 3u : tramp + 2u + dip*3u}
@@ -39,7 +27,9 @@ vtm1 tm1  0 0
 vtm0 tm0  0 0
 vhys1 hys1 0 0
 vhys0 hys0 0 0
-* ZCD: +10 mV while armed and READY is high, -10 mV otherwise; OC: -10 mV, +10 mV from t2
+* The ZCD steps to +10 mV as soon as READY rises, so the chain must trip right when READY claims
+* it. The OC channel holds -10 mV (no overcurrent) to show whether OCOUT is forced high; from t2
+* the two swap for 0.5 us.
 varm arm 0 pwl(0 {a0} 1.3u {a0} 1.301u 1 {t2-0.1u} 1 {t2-0.1u+1n} 0)
 bvz vz 0 v = -0.01 + 0.02*v(arm)*(0.5 + 0.5*tanh((v(ready) - {vdd/2})/0.02))
 vvo vo 0 pwl(0 -0.01 {t2} -0.01 {t2+1n} 0.01 {t2+0.5u} 0.01 {t2+0.5u+1n} -0.01 20u -0.01)
@@ -148,6 +138,7 @@ if $&run eq 3
   let rt = (rt gt dc2)*rt + (rt le dc2)*dc2
 end
 
+* figures over the not-ready windows (in run 3 also ENOC low and the OC channel waking)
 let out_max_v = om
 let ready_max_v = rm
 let ocout_drop_v = od

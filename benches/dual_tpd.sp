@@ -1,9 +1,4 @@
 * dual_tpd: the OC channel's delay at 10 mV overdrive in zt_dual, both channels on
-* OCP = vcm + vd/2, OCN = vcm - vd/2, each through 500 ohm, 200 ps edges; OCOUT drives a
-* sky130_fd_sc_hd__buf_2. The OC trip point comes first, from one operating point with a servo
-* that holds the OC channel's NB (its buffer's NAND4 output) at VDD/2, both Schmitt outputs held
-* low for that operating point (a bistable Schmitt inside its band stalls Newton); each step is
-* 100 mV and ends 10 mV past it. The ZCD sits at -50 mV.
 .include spice/zt_ctrl.spice
 .include spice/zt_chan.spice
 .include spice/zt_dual.spice
@@ -17,8 +12,11 @@ vtm1 tm1  0 0
 vtm0 tm0  0 0
 vhys1 hys1 0 0
 vhys0 hys0 0 0
+* OC input: 100 mV steps ending 10 mV past the trip point
 vd vdp 0 pwl(0 {vtrip-0.09} 10n {vtrip-0.09} 10.2n {vtrip+0.01} 30n {vtrip+0.01}
 + 30.2n {vtrip+0.09} 40n {vtrip+0.09} 40.2n {vtrip-0.01} 60n {vtrip-0.01})
+* The trip point comes from one operating point with a servo on the OC channel's NB. Both
+* Schmitt outputs are held low for it, because a bistable Schmitt inside its band stalls Newton.
 bvd vdn 0 v = servo*(0.01*tanh((v(xdut.xoc.nb) - v(vdd)/2)/0.01)) + (1 - servo)*v(vdp)
 rhz out 0 {rhold}
 rho xdut.ocx 0 {rhold}
@@ -26,6 +24,7 @@ bop sop 0 v = {vcm} + v(vdn)/2
 bon son 0 v = {vcm} - v(vdn)/2
 rop sop ocp 500
 ron son ocn 500
+* ZCD at -50 mV
 bp sp 0 v = {vcm} - 0.025
 bn sn 0 v = {vcm} + 0.025
 rsp sp inp 500

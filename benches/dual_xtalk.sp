@@ -1,19 +1,11 @@
-* dual_xtalk: one channel stepping 100 mV at 20 MHz, the other near its trip point
-* dir 0: the OC channel is the aggressor and the ZCD the victim; dir 1 the other way round.
-* Both trip points come first, from one operating point each with a servo on the channel's NB,
-* as in dual_tpd. The aggressor then swings 50 mV each side of its trip point, a 20 MHz square wave with
-* 200 ps edges, so its d2s and output switch every 25 ns. The victim holds 5 mV below its trip
-* point (to 40 ns), ramps from -0.75 to +0.75 mV at 0.01 mV/ns, holds 5 mV above (to 230 ns),
-* ramps back down and holds 5 mV below (to 420 ns). The same run with the aggressor held at
-* -50 mV is the reference. The rails reach zt_dual through 1 ohm each, the IP's shared straps.
-* xt_shift_mv: the larger move of the victim's rising or falling crossing (input at its output's
-* VDD/2) against the reference; xt_false: the victim's output crossings while it holds 5 mV past
-* its trip point with the aggressor running.
+* dual_xtalk: one channel stepping 100 mV at 20 MHz, the other crossing its trip point slowly
 .include spice/zt_ctrl.spice
 .include spice/zt_chan.spice
 .include spice/zt_dual.spice
+* dir 0: the OC channel is the aggressor and the ZCD the victim; dir 1 the other way round
 .param vcm=1.05 dir=0 vtv=0 vta=0 agg=0 servo_v=1 servo_a=0 rhold=1
 .csparam vhalf={vdd/2}
+* rails through 1 ohm each, the IP's shared straps
 vdd  vdds 0 {vdd}
 rvdd vdds vdd 1
 rvss vss 0 1
@@ -24,7 +16,9 @@ vtm1 tm1  0 0
 vtm0 tm0  0 0
 vhys1 hys1 0 0
 vhys0 hys0 0 0
-* victim and aggressor drives, each relative to its own trip point
+* Victim: 5 mV below its trip point, a 0.01 mV/ns ramp through it, 5 mV above, and back down.
+* Aggressor: 50 mV each side of its trip point at 20 MHz, or held at -50 mV (agg=0, the
+* reference).
 vvp vvp 0 pwl(0 {vtv-0.005} 40n {vtv-0.005} 40.2n {vtv-0.00075} 190n {vtv+0.00075}
 + 190.2n {vtv+0.005} 230n {vtv+0.005} 230.2n {vtv+0.00075} 380n {vtv-0.00075}
 + 380.2n {vtv-0.005} 420n {vtv-0.005})
@@ -96,6 +90,7 @@ foreach run 0 1
     set s_xu = "$&xu"
     set s_xd = "$&xd"
   else
+    * the crossings' move, and the victim's edges while it holds 5 mV past its trip point
     let su = abs(xu - $s_xu)*1000
     let sd = abs(xd - $s_xd)*1000
     let xt_shift_mv = (su gt sd)*su + (su le sd)*sd

@@ -38,15 +38,19 @@ proc bench_times {spec} {
     return [lsort -integer -decreasing -index 2 $out]
 }
 
+# share: a bench's part of the seconds of all benches
 proc table {rows} {
-    set lines [list "| bench | runs | seconds, all runs | longest run, s |" "|---|---:|---:|---:|"]
+    set lines [list "| bench | runs | seconds, all runs | share | longest run, s |" "|---|---:|---:|---:|---:|"]
     set sum 0
     foreach row $rows {
-        lassign $row bench runs total longest
-        lappend lines "| `$bench` | $runs | $total | $longest |"
-        incr sum $total
+        incr sum [lindex $row 2]
     }
-    lappend lines "| all | | $sum | |"
+    foreach row $rows {
+        lassign $row bench runs total longest
+        set share [expr {$sum > 0 ? [format %.1f%% [expr {100.0 * $total / $sum}]] : "-"}]
+        lappend lines "| `$bench` | $runs | $total | $share | $longest |"
+    }
+    lappend lines "| all | | $sum | 100% | |"
     return [join $lines \n]
 }
 

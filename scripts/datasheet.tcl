@@ -472,8 +472,7 @@ proc ds::extremes {records} {
 
 # 'a', 'a and b', 'a, b and c', with 'is' or 'are' after it.
 proc ds::names_are {names} {
-    if {[llength $names] == 1} {return "[lindex $names 0] is"}
-    return "[join [lrange $names 0 end-1] {, }] and [lindex $names end] are"
+    return "[joined $names] [expr {[llength $names] == 1 ? "is" : "are"}]"
 }
 
 proc ds::cell {record {nocode 0}} {
@@ -696,6 +695,15 @@ proc ds::colour {index} {
     return [lindex $colours [expr {$index % [llength $colours]}]]
 }
 
+# The configuration's cells that are not drawn.
+proc ds::schematic_cells {config} {
+    set drawn [dict get $config drawn]
+    return [lmap cell [dict get $config cells] {
+        if {$cell in $drawn} continue
+        set cell
+    }]
+}
+
 # Each row's source, from the cells files of its bench's runs: whether the core was extracted.
 proc ds::row_sources {config run rows schematic_cells} {
     set sources {}
@@ -844,12 +852,7 @@ proc ds::read_dual {config_path run corners} {
         fail "zt_dual's configuration runs the corners [join $own {, }], the comparator's [join $corners {, }]"
     }
     lassign [read_rows $config $run] rows verdict
-    set drawn [dict get $config drawn]
-    set schematic_cells [lmap cell [dict get $config cells] {
-        if {$cell in $drawn} continue
-        set cell
-    }]
-    set sources [row_sources $config $run $rows $schematic_cells]
+    set sources [row_sources $config $run $rows [schematic_cells $config]]
     dict for {rowname row} $rows {
         lassign [fold_swept $rowname $row] folded taken
         dict set rows $rowname records $folded
@@ -972,10 +975,7 @@ proc ds::main {argv} {
     set typ_where "${typ_corner}_vcm_$typ_vcm"
     set dual [read_dual $dual_config_path $dual_run $corners]
     set drawn [dict get $config drawn]
-    set schematic_cells [lmap cell [dict get $config cells] {
-        if {$cell in $drawn} continue
-        set cell
-    }]
+    set schematic_cells [schematic_cells $config]
 
     set sources [row_sources $config $run $rows $schematic_cells]
 
@@ -1556,7 +1556,7 @@ proc ds::dual_sheet {dual name config_file corners vcms} {
     set vdds [lmap c $corners {dict get $cfg $c vdd}]
     set L {}
     lappend L "" "## zt_dual: zero-current and overcurrent comparator" ""
-    lappend L "`zt_dual` puts the zero-current channel (the ZCD, INP and INN to OUT, as in `zt_comp`) and an overcurrent channel of the same design (OCP and OCN to OCOUT) on one bias, one `zt_uvlo` and one `zt_ctrl`. ENOC enables the OC channel. `zt_ocen` switches the OC channel's preamp tails at their sources while their gates stay on VBN, so that enabling it charges no gates from the bias line that the ZCD shares; the switch turns on over about 150 ns, and VBN moves by tens of millivolts (row `enoc_vbn`). The OC channel's d2s, hysteresis and output buffer take a power-down of their own, PDOC = PD or not ENOC. Its figures come from zt_dual's sign-off run **$name** (`signoff run $config_file`, verdict SIGNOFF $verdict)."
+    lappend L "`zt_dual` puts the zero-current channel (the ZCD, INP and INN to OUT, as in `zt_comp`) and an overcurrent channel of the same design (OCP and OCN to OCOUT) on one bias, one `zt_uvlo` and one `zt_ctrl`. ENOC enables the OC channel. `zt_ocen` switches the OC channel's preamp tails at their sources while their gates stay on VBN, so that enabling it charges no gates from the bias line that the ZCD shares. The switch's gate ramps up slowly, and VBN moves by tens of millivolts (row `enoc_vbn`). The OC channel's d2s, hysteresis and output buffer take a power-down of their own, PDOC = PD or not ENOC. Its figures come from zt_dual's sign-off run **$name** (`signoff run $config_file`, verdict SIGNOFF $verdict)."
 
     # -- pins
     lappend L "" "### Pins of zt_dual" ""

@@ -1,17 +1,16 @@
-* One comparator channel: test mux, the drawn preamp core, zt_hyst, d2s and output buffer.
-* TAIL is the preamp's tail sources: VSS for a channel that is always on, a switch for one that
-* is enabled on its own (zt_dual's OC channel).
+* comparator channel
 .subckt zt_chan VDD VSS INP INN TP TN ATP ATN VBN TAIL PD PDB RDY VOK TSEL TSELB AEN AENB
 + HEN0 HEN1 OUT
 xmux  VDD VSS INP INN TP TN GP GN O2P O2N ATP ATN TSEL TSELB AEN AENB zt_testmux
+* TAIL: the preamp's tail sources, on VSS or on a switch that enables the channel alone
 xpre  VDD VSS GP GN VBN O2P O2N TAIL zt_preamp
 xd2s  VDD VSS O2P O2N VBN PD D zt_d2s
 xbuf  VDD VSS D PDB RDY VOK OUT NB zt_outbuf
 xhyst VDD VSS VBN NB HEN0 HEN1 O2P O2N zt_hyst
 
 * wire loads outside the drawn core
-* GP and GN from the test mux (about 100 um of minimum m2 at 0.1 fF/um), O2P and O2N to the d2s
-* and the ATEST resistors (the 20 fF that the preamp's schematic carried before it was drawn).
+* GP and GN: about 100 um of minimum m2 from the test mux at 0.1 fF/um. O2P and O2N: the 20 fF
+* to the d2s and the ATEST resistors that the preamp's schematic carried before it was drawn.
 cwgp GP  VSS 10f
 cwgn GN  VSS 10f
 cwop O2P VSS 20f

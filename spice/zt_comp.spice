@@ -1,4 +1,4 @@
-* The zero-current comparator: bias, supply qualification, mode decode and one channel.
+* zero-current comparator
 .subckt zt_comp VDD VSS INP INN TP TN ATP ATN EN TM1 TM0 HYS1 HYS0 OUT
 xctrl VDD VSS EN TM1 TM0 HYS1 HYS0 VSS RDY VOK VSS PD PDB TSEL TSELB AEN AENB HEN0 HEN1 PDOC PDBOC
 + HEN0OC HEN1OC READY zt_ctrl

@@ -1,4 +1,4 @@
-* The zero-current and the overcurrent comparator on one bias, one zt_uvlo and one zt_ctrl.
+* zero-current and overcurrent comparators
 .subckt zt_dual VDD VSS INP INN TP TN ATP ATN EN TM1 TM0 HYS1 HYS0 OUT OCP OCN ENOC OCOUT READY
 xctrl VDD VSS EN TM1 TM0 HYS1 HYS0 ENOC RDY VOK OCWOKE PD PDB TSEL TSELB AEN AENB HEN0 HEN1 PDOC PDBOC
 + HEN0OC HEN1OC READY zt_ctrl
@@ -10,9 +10,9 @@ xch   VDD VSS INP INN TP TN ATP ATN VBN VSS PD PDB RDY VOK TSEL TSELB AEN AENB H
 + zt_chan
 
 * overcurrent channel
-* Its tails keep their gates on VBN and are switched at their sources (TAILOC) by zt_ocen, so
-* that enabling it charges no gates from VBN. ATEST is the ZCD's alone: the OC channel's
-* ATEST switches stay open and their pins sit on VSS.
+* Its tails are switched at their sources (TAILOC) with their gates left on VBN, so enabling
+* it charges no gate from the ZCD's bias. ATEST is the ZCD's alone, so the OC channel's ATEST
+* switches stay open with their pins on VSS.
 xoc   VDD VSS OCP OCN TP TN VSS VSS VBN TAILOC PDOC PDBOC RDY VOK TSEL TSELB VSS VDD HEN0OC HEN1OC
 + OCX zt_chan
 xen   VDD VSS PDBOC RDY VOK OCX TAILOC OCOUT OCWOKE zt_ocen

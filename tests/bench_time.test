@@ -40,7 +40,7 @@ test bench_time-1 {sums, longest and the order by total} -body {
     make_run [file join $dir spec model tt] command $t0 [expr {$t0 + 40}]
     lassign [run_script $dir] status out
     list $status [regexp -all -inline -line {^\| `\w+` .*$} $out] [regexp -inline -line {^\| all .*$} $out]
-} -result {0 {{| `model` | 1 | 40 | 40 |} {| `offset` | 2 | 8 | 5 |}} {{| all | | 48 | |}}}
+} -result {0 {{| `model` | 1 | 40 | 83.3% | 40 |} {| `offset` | 2 | 8 | 16.7% | 5 |}} {{| all | | 48 | 100% | |}}}
 
 test bench_time-2 {the order does not follow the names} -body {
     set dir [fresh]

@@ -9,13 +9,15 @@ T {PDB connects the preamp tails of the OC channel to VSS through MSW, whose gat
 T {OCOUT is high while the channel is off or waking and while the bias (RDY) or the supply (VOK) is not ready. Otherwise it follows OUT.} -200 -1042 0 0 0.25 0.25 {}
 T {GATE DRIVE} 60 -860 0 0 0.4 0.4 {}
 T {MG1: 0.84/0.15 nf=1} 230 -760 0 0 0.25 0.25 {}
-T {PB = NOT PDB} 230 -742 0 0 0.2 0.2 {}
+T {PB = NOT PDB, a minimum
+inverter, p twice n} 230 -742 0 0 0.2 0.2 {}
 T {MG2: 0.42/0.15 nf=1} 230 -395 0 0 0.25 0.25 {}
+T {minimum width} 230 -377 0 0 0.2 0.2 {}
 T {MG3: 0.42/8 nf=1} 670 -760 0 0 0.25 0.25 {}
-T {weak driver of G, which ramps
-over about 150 ns (tt), so the
-tails draw their channel charge
-from VBN slowly} 670 -742 0 0 0.2 0.2 {}
+T {weak driver of G, so the tails
+draw their channel charge from
+VBN slowly (G at 90% of VDD
+about 0.3 us after ENOC at tt)} 670 -742 0 0 0.2 0.2 {}
 T {MG4: 0.42/8 nf=1} 670 -395 0 0 0.25 0.25 {}
 T {VBN moves about 25 mV.
 Switched at their gates, the
@@ -31,18 +33,22 @@ T {about 0.35 pF. W crosses VDD/2
 later than G, which holds OCOUT
 high until the channel has settled} 1490 -377 0 0 0.2 0.2 {}
 T {MW3: 0.84/0.15 nf=1} 1910 -760 0 0 0.25 0.25 {}
-T {WB = NOT W} 1910 -742 0 0 0.2 0.2 {}
+T {WB = NOT W, a minimum
+inverter, p twice n} 1910 -742 0 0 0.2 0.2 {}
 T {MW4: 0.42/0.15 nf=1} 1910 -395 0 0 0.25 0.25 {}
+T {minimum width} 1910 -377 0 0 0.2 0.2 {}
 T {MW5: 0.84/0.15 nf=1} 2310 -760 0 0 0.25 0.25 {}
-T {WOKE = NOT WB} 2310 -742 0 0 0.2 0.2 {}
+T {WOKE = NOT WB, as MW3, MW4:
+only zt_ctrl and MR4 load it} 2310 -742 0 0 0.2 0.2 {}
 T {MW6: 0.42/0.15 nf=1} 2310 -395 0 0 0.25 0.25 {}
+T {minimum width} 2310 -377 0 0 0.2 0.2 {}
 T {TAIL SWITCH} 2730 -860 0 0 0.4 0.4 {}
 T {MSW: 160/0.15 nf=16} 2730 -395 0 0 0.25 0.25 {}
 T {the OC tails' sources 3.3 mV above VSS
 at tt, 5.8 mV at ff_hot (dual_offset's
 operating point), so about 4 to 8% less
 tail current (estimated as 2 drop/Vov)} 2730 -377 0 0 0.2 0.2 {}
-T {READY} 60 -80 0 0 0.4 0.4 {}
+T {NOT READY} 60 -80 0 0 0.4 0.4 {}
 T {MR1: 1/0.15 nf=1} 110 30 0 0 0.25 0.25 {}
 T {NAND4 pull-up, PDB input} 110 48 0 0 0.2 0.2 {}
 T {MR2: 1/0.15 nf=1} 310 30 0 0 0.25 0.25 {}
@@ -63,16 +69,24 @@ T {MR8: 2/0.15 nf=1} 850 582 0 0 0.25 0.25 {}
 T {NAND4 stack} 850 600 0 0 0.2 0.2 {}
 T {OUTPUT} 1360 -80 0 0 0.4 0.4 {}
 T {MO1: 2/0.15 nf=1} 1530 30 0 0 0.25 0.25 {}
-T {NOR2 pull-up, OUT at VDD} 1530 48 0 0 0.2 0.2 {}
+T {NOR2 pull-up, OUT at VDD; 2 um,
+two in series about as strong
+as one 0.5 um pull-down} 1530 48 0 0 0.2 0.2 {}
 T {MO2: 2/0.15 nf=1} 1650 212 0 0 0.25 0.25 {}
-T {NOR2 pull-up, NR at X} 1650 230 0 0 0.2 0.2 {}
+T {NOR2 pull-up, NR at X,
+as MO1} 1650 230 0 0 0.2 0.2 {}
 T {MO4: 0.5/0.15 nf=1} 1530 415 0 0 0.25 0.25 {}
-T {NOR2 pull-down, NR} 1530 433 0 0 0.2 0.2 {}
+T {NOR2 pull-down, NR,
+as MO3} 1530 433 0 0 0.2 0.2 {}
 T {MO3: 0.5/0.15 nf=1} 1730 415 0 0 0.25 0.25 {}
-T {NOR2 pull-down, OUT} 1730 433 0 0 0.2 0.2 {}
+T {NOR2 pull-down, OUT; 0.5 um:
+X drives only MO5 and MO6} 1730 433 0 0 0.2 0.2 {}
 T {MO5: 3/0.15 nf=1} 2330 130 0 0 0.25 0.25 {}
-T {OCOUT = NOT X} 2330 148 0 0 0.2 0.2 {}
+T {OCOUT = NOT X; 3 um drives the
+pin's wire and a buf_2 in the
+benches, p twice n} 2330 148 0 0 0.2 0.2 {}
 T {MO6: 1.5/0.15 nf=1} 2330 415 0 0 0.25 0.25 {}
+T {half of MO5} 2330 433 0 0 0.2 0.2 {}
 N -200 -780 200 -780 {lab=VDD}
 N 200 -780 200 -670 {lab=VDD}
 N 200 -670 200 -640 {lab=VDD}

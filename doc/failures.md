@@ -382,7 +382,8 @@ Seen: with 16 x 16 um of MIM (0.5 pF) on the timer node, WOKE did not rise withi
 that ENOC stays high at 1 MHz at ss_cold; at tt it took 340 ns (scratch runs, 2026-12-25).
 Cause: the weak pfet is weakest at ss_cold, and the load was three times the switch gate's.
 Fix: 13 x 13 um (0.35 pF), about twice the gate's charge: WOKE 229 ns after ENOC at tt
-(dual_enoc); the D settling it hides ends about 110 ns after ENOC there.
+(`dual_enoc` in run S21, 426 ns at ss_hot); the D settling it hides ends about 110 ns after
+ENOC there (the first scratch run).
 
 ## Servo on OCOUT stalled the operating point
 Seen: `dual_tpd`'s first servo, from OCOUT back to the OC input, never found its operating point
