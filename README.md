@@ -169,7 +169,7 @@ The runs of 2026-12-25, second session (the programmable hysteresis):
 - **S15**: `.ci/run` on a clean clone of commit 92ccda2 beside a copy of `../shared`, empty
   HOME, the machine otherwise idle: 13.2 min on 8 cores, **`SIGNOFF PASS`** (50 of 50 rows),
   all eight planted faults caught; **K6**: `make core` in it, `SIGNOFF PASS`. The tables below,
-  where they name S15, come from S15 and K6, and so did the datasheet until S21.
+  where they name S15, come from S15 and K6, and so did the datasheet until the overcurrent twin.
 - **S17**: `.ci/run` on a fresh clone of commit 2269d27 (this change's review: labels, docs)
   beside a copy of `../shared`, empty HOME: 13.8 min on 8 cores (`time`), `SIGNOFF PASS` (50 of
   50 rows), all eight planted faults caught, the figures as in S15; **K7** `make core` in it,
@@ -211,11 +211,23 @@ benches about 1.6 times slower than the one of S17):
   core (**K8**: its `make core`, 28 devices and 8 ports, TAIL among them, in LVS; DRC clean),
   zt_comp (50 of 50 rows, eight faults caught) and zt_dual (16 of 16 items and the stretch row
   `enoc_vbn` met, its fault caught); the pending list holds `sweep_hyst_op` only. The figures
-  noted from S20 (zt_dual's rows, `chatter_off`) are the same in S21. The tables below that name
-  S21, and the datasheet (with K8), are generated from it.
+  noted from S20 (zt_dual's rows, `chatter_off`) are the same in S21.
 - **T6**: in S21's clone, empty HOME: `make typ` 79 s (53 runs, none failed; `chatter_off`
   printed as missed, a stretch row), `make ate MODE=offset` 5 s (the ZCD 0.00003 mV and the OC
   channel 0.00001 mV), `make dual` 39 s (14 runs, none failed).
+- **S22**: `.ci/run` on a clean clone of commit 8234f3b (the docs of S21) the same way: passed in
+  17.1 min, the same verdicts and figures.
+- **S23**: `.ci/run` on a clean clone of commit 9ecd211 (the review: decks and netlists without
+  summary headers, zt_ocen's size reasons, `dual_enoc` printing the tail switch's gate ramp and
+  `dual_offset` its drop, shares in `scripts/bench_time.tcl`) beside a copy of `../shared`, empty
+  HOME, on the machine of S21, otherwise idle: passed in 18.6 min (`time`: 18 min 36 s, 118.7 min
+  of CPU), `SIGNOFF PASS` for the core (**K9**, its `make core`), zt_comp (50 of 50 rows, eight
+  faults caught) and zt_dual (16 of 16 items and the stretch row `enoc_vbn`, its fault caught).
+  Every figure of `spec/values.csv` of zt_comp and zt_dual equals S22's. The tables below that
+  name S23, and the datasheet (with K9), are generated from it.
+- **T7**: in S23's clone, empty HOME: `make typ` 97 s (53 runs, none failed; `chatter_off` 7 at
+  tt, printed as missed, a stretch row) and `make ate MODE=offset` 8 s (the ZCD 0.00003 mV and the
+  OC channel 0.00001 mV).
 
 The sign-off prints every zt_comp row "on the schematic" because six analog blocks are still
 schematics; each deck's `cells.spice` holds "zt_preamp, extracted by Magic". Each figure is the
@@ -283,7 +295,7 @@ none of the 512 vectors failed on the RTL or on the gate netlist. The setup slac
 slack 0.248 ns (fast corner), no output was unconstrained, and the router's DRC, Magic's DRC and
 LVS found nothing in the 37 cells.
 
-### The overcurrent twin (B1, A1, S21)
+### The overcurrent twin (B1, A1, S23)
 
 `zt_dual` carries the zero-current channel as signed off and an overcurrent channel of the same
 design on one bias, one `zt_uvlo` and one `zt_ctrl`. One channel is `spice/zt_chan.spice` (test
@@ -292,17 +304,19 @@ channel, with the same pins.
 
 - **The tails are switched at their sources (P2-1).** The drawn core's tail sources left VSS
   for a port TAIL of their own (an m2 track over both tail rows; the bodies stay on VSS, and LVS
-  and DRC of the core pass, K8 above). `zt_comp` and the ZCD channel tie TAIL to VSS. In the OC
-  channel it goes to `zt_ocen`'s switch (nfet 160/0.15), whose gate ramps over about 150 ns
-  through a weak driver, so the tails' channel charge comes from VBN slowly: VBN moves by 23 to
-  31 mV while ENOC toggles, against 0.23 V when the same tails are switched at their gates
-  (scratch run at tt). The switch leaves the OC tails' sources 3.3 mV above VSS at tt and
-  5.8 mV at ff_hot. The OC channel's d2s, `zt_hyst` and buffer take PDOC = PD or not ENOC and
+  and DRC of the core pass, K8 and K9 above). `zt_comp` and the ZCD channel tie TAIL to VSS. In the OC
+  channel it goes to `zt_ocen`'s switch (nfet 160/0.15), whose gate a weak driver takes to 90%
+  of VDD 199 to 457 ns after ENOC rises (`dual_enoc`'s `gate_ramp_ns`, S23), so the tails'
+  channel charge comes from VBN slowly: VBN moves by 23 to 31 mV while ENOC toggles, against 229
+  to 237 mV when the same tails are switched at their gates (the planted fault's runs in S23).
+  The switch leaves the OC tails' sources 2.2 to 5.8 mV above VSS, 3.3 mV at tt (`dual_offset`'s
+  `tail_mv` at 1.05 V, S23). The OC channel's d2s, `zt_hyst` and buffer take PDOC = PD or not ENOC and
   HEN0OC, HEN1OC from `zt_ctrl`, so its D is clamped low while it is off.
 - **OCOUT is safe (P2-2).** The OC channel's buffer is `zt_outbuf` as in the ZCD. `zt_ocen`
   follows it with OCOUT = OUT + not (PDBOC·RDY·VOK·WOKE), so OCOUT is high while the channel is
   off, while the bias or the supply is not ready, and until a wake timer (the switch driver's
-  weak pull-up into 0.35 pF) says the channel has settled: 123 to 426 ns after ENOC rises. READY
+  weak pull-up into 0.35 pF) says the channel has settled: 123 to 426 ns after ENOC rises
+  (`dual_enoc`'s `oc_wake_ns`, S23), before the switch's gate is at 90% of VDD. READY
   = EN·RDY·VOK, and with ENOC high also the OC channel woken, decoded in `zt_ctrl`.
 - **zt_comp is unchanged (part 1).** B1 (before) against A1 (one channel in `zt_chan`, TAIL on
   VSS), row by row over both runs' `spec/values.csv` (385 figures, compared by a throwaway
@@ -315,14 +329,14 @@ channel, with the same pins.
   order; a sigma from 50 samples has a standard error of about 10%.
 
 The rows of `signoff/zt_dual.toml` (the project's, kind models, the five corners): the sign-off's
-table `spec/table.md` from S21, copied as it is:
+table `spec/table.md` from S23, copied as it is:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | the OC channel's propagation delay, 100 mV step ending 10 mV past its trip point, both edges, the worse | at most 6 | 2.6635 | ns | ss_hot vcm=0.9 | 1.8783 | 2.6635 | met on the schematic |
 | review P2-1: ENOC toggled at 1 MHz, the ZCD stepping 5 mV each side of its trip point every 25 ns: its longest delay to OUT (a missed edge reads 25 ns) | at most 6 | 2.3398 | ns | ss_cold vcm=1.05 | 1.5897 | 2.3398 | met on the schematic |
 | review P2-1: OUT's crossings of VDD/2 in that run, one for each of the 40 input edges (no missed or false edge) | at least 40, at most 40 | 40 |  | tt vcm=1.05 | 40 | 40 | met on the schematic |
-| review P2-1: VBN's largest excursion while ENOC toggles (printed; switched at the tails' gates it fell by about 0.23 V) | at most 50 | 31.195 | mV | ff_hot vcm=1.05 | 22.75 | 31.195 | met on the schematic (stretch) |
+| review P2-1: VBN's largest excursion while ENOC toggles (printed; with the tails switched at their gates, the planted fault oc_tail_gates, it falls by about 0.23 V) | at most 50 | 31.195 | mV | ff_hot vcm=1.05 | 22.75 | 31.195 | met on the schematic (stretch) |
 | the ZCD's trip point, crossed at 0.01 mV/ns, moved by the OC channel stepping 100 mV at 20 MHz | at most 0.5 | 0.0013222 | mV | tt dir=0 vcm=1.05 | 0.0003508 | 0.0013222 | met on the schematic |
 | OUT's false edges 5 mV past the ZCD's trip point while the OC channel steps 100 mV at 20 MHz | at most 0 | 0 |  | tt dir=0 vcm=1.05 | 0 | 0 | met on the schematic |
 | the OC channel's trip point, crossed at 0.01 mV/ns, moved by the ZCD stepping 100 mV at 20 MHz | at most 0.5 | 0.0024933 | mV | ff_hot dir=1 vcm=1.05 | 0.00025038 | 0.0024933 | met on the schematic |
@@ -343,8 +357,8 @@ has planted a coupling to show how much the crosstalk bench would see. READY, li
 about half of a low supply during the 100 ns ramp (0.58 V at ss_cold, VDD near 1 V), where
 zt_ctrl's gates cannot yet hold a level; both stay under the 0.81 V that the specification's
 start-up row allows OUT. The planted fault `oc_tail_gates` (the OC tails switched at their gates)
-fails `enoc_delay` at every corner in S21: the ZCD's longest delay 18.3 to 25 ns over the
-five corners (25 ns reads a missed edge), against at most 6 ns, in 92 s.
+fails `enoc_delay` at every corner in S23: the ZCD's longest delay 18.3 to 25 ns over the
+five corners (25 ns reads a missed edge), against at most 6 ns, in 99 s.
 
 ### The programmable hysteresis (S15, C5)
 
@@ -488,28 +502,64 @@ sign-off's ngspice mode. No transient is longer than the existing 10 us ramps (r
 The hysteresis benches: `hyst` at most 6 s a run (a 1 us transient and two operating points),
 `tpd_hys` 12 s, and `chatter` 59 s (a `.noise`, then about 0.7 and 0.3 us of noisy ramp).
 
-With the overcurrent twin (S21, `tclsh scripts/bench_time.tcl` on `build/signoff/zt_comp` and
-`build/signoff/zt_dual`, and each `report.json`): the whole `.ci/run` took 17.0 min on 8 cores
-(S20, the same commit on another machine, 18.4 min; S18, the sign-offs one after the other on
-a slower machine, 29.3 min). zt_dual's sign-off starts first, in the background, and runs
-beside the tests, `make core`, `make logic-check` and zt_comp's sign-off: zt_comp's spec check
-took 591 s and its faults 317 s, zt_dual's spec check 333 s and its fault 92 s. Since the two
-share the cores, a run's span includes its wait for one: zt_comp's benches add up to 4,512 s in
-S21 against 3,188 s in S17, from the same runs. In S21 `ctrl_aen_mode` is caught by 128 failing
-vectors of 512 and `v2spice_vnb` by 5 LVS differences (8 and 3 before zt_ctrl gained the OC
-channel's outputs); every other fault as in the table above (`vok_not_gating` at 1.17 V,
-`hyst_from_d` 7 edges at ff_hot, `model_delay` 14.9% to 22.6%).
+With the overcurrent twin, from S23 (`time` of the whole `.ci/run`, each sign-off's
+`report.json` for its checks, and `tclsh scripts/bench_time.tcl` on `build/signoff/zt_comp` and
+`build/signoff/zt_dual` for the benches): CI took 18.6 min on 8 cores and 118.7 min of CPU. S21
+and S22 took 17.0 and 17.1 min on the same machine, S20 18.4 min on another, and S18, with the
+two sign-offs one after the other, 29.3 min on a slower one. zt_dual's sign-off starts first, in
+the background, and runs beside the tests, `make core`, `make logic-check` and zt_comp's
+sign-off.
 
-| zt_dual bench (S21) | runs | seconds, all runs | longest run, s |
-|---|---:|---:|---:|
-| `dual_startup` | 20 | 1,082 | 100 |
-| `dual_offset` | 65 | 479 | 12 |
-| `dual_xtalk` | 10 | 413 | 67 |
-| `dual_enoc` | 5 | 233 | 56 |
-| `dual_idd` | 5 | 221 | 61 |
-| `dual_tpd` | 15 | 199 | 16 |
-| all | | 2,627 | |
-| fault `oc_tail_gates` (reruns `dual_enoc`) | 5 | 306 | 91 from patch to verdict |
+| check (S23, `report.json`) | wall time, s |
+|---|---:|
+| zt_preamp: DRC, LVS, extraction and `core_bw` | 20 |
+| zt_comp: spec (every bench at every corner) | 673 |
+| zt_comp: faults (eight, side by side) | 326 |
+| zt_dual: spec | 362 |
+| zt_dual: fault | 99 |
+
+A bench's share is its part of the seconds of all runs of its sign-off. Since the two sign-offs
+share the cores, a run's span includes its wait for one, so these seconds are upper bounds on
+CPU time: zt_comp's benches add up to 5,168 s in S23 against 3,188 s in S17, for the same runs.
+
+| zt_comp bench (S23) | runs | seconds, all runs | share | longest run, s |
+|---|---:|---:|---:|---:|
+| `chain` | 15 | 1,047 | 20.3% | 179 |
+| `offset` | 465 | 954 | 18.5% | 4 |
+| `tpd` | 18 | 568 | 11.0% | 39 |
+| `model` | 5 | 541 | 10.5% | 122 |
+| `startup` | 5 | 475 | 9.2% | 101 |
+| `hyst` | 60 | 408 | 7.9% | 11 |
+| `zin` | 15 | 288 | 5.6% | 55 |
+| `idd` | 15 | 278 | 5.4% | 46 |
+| `chatter` | 5 | 194 | 3.8% | 47 |
+| `preamp_ac` | 18 | 86 | 1.7% | 9 |
+| `noise` | 15 | 80 | 1.5% | 11 |
+| `tpd_hys` | 15 | 73 | 1.4% | 7 |
+| `model_modes` | 1 | 53 | 1.0% | 53 |
+| `logic_flow` | 1 | 48 | 0.9% | 48 |
+| `uvlo` | 5 | 44 | 0.9% | 33 |
+| `headroom` | 18 | 21 | 0.4% | 2 |
+| `ipd` | 1 | 8 | 0.2% | 8 |
+| `tg` | 5 | 2 | 0.0% | 1 |
+| `logic_rtl` | 1 | 0 | 0.0% | 0 |
+| all | | 5,168 | 100% | |
+
+| zt_dual bench (S23) | runs | seconds, all runs | share | longest run, s |
+|---|---:|---:|---:|---:|
+| `dual_startup` | 20 | 1,142 | 40.2% | 112 |
+| `dual_offset` | 65 | 628 | 22.1% | 19 |
+| `dual_xtalk` | 10 | 401 | 14.1% | 58 |
+| `dual_idd` | 5 | 249 | 8.8% | 68 |
+| `dual_enoc` | 5 | 231 | 8.1% | 58 |
+| `dual_tpd` | 15 | 192 | 6.8% | 18 |
+| all | | 2,843 | 100% | |
+
+The planted fault `oc_tail_gates` reruns `dual_enoc` (5 runs, 360 s) and took 99 s from patch to
+verdict. In S23 `ctrl_aen_mode` is caught by 128 failing vectors of 512 and `v2spice_vnb` by 5
+LVS differences (8 and 3 before zt_ctrl gained the OC channel's outputs). Every other fault is
+caught as in the table above: `vok_not_gating` at 1.17 V, `hyst_from_d` with 7 edges at ff_hot,
+and `model_delay` at 14.9% to 22.6%.
 
 What changed from S2 to S4, read from S4's decks and logs:
 
@@ -589,8 +639,8 @@ On a fresh machine of this kind (Debian with the EDA tools, the kit under `PDK_R
 time, gnuplot) and checks the rest (xschem, ngspice, Magic, Icarus Verilog, Yosys, OpenROAD and
 its flow scripts under `FLOW_HOME`, netgen, `signoff`). CI (`.ci/run`) runs the second command on a clean clone with an empty HOME.
 
-On a clean clone of commit 2269d27 with an empty HOME and 8 cores, the first command took
-98 s (run T5: 53 runs, none failed) and the second, inside `.ci/run`, 13.8 min (run S17).
+On a clean clone of commit 9ecd211 with an empty HOME and 8 cores, the first command took
+97 s (run T7: 53 runs, none failed) and the second, inside `.ci/run`, 18.6 min (run S23).
 `make typ` prints each bench's figures under that bench, with units; its first two tables in
 T2 (S10's clone; T3 printed the same):
 
@@ -629,7 +679,7 @@ preamp_ac
 | `make model` | the model's fit: `signoff sim signoff/model_fit.toml` at the five corners (the transistors' steps at 2, 5, 20 and 50 mV, ramps at 1 and 0.05 mV/ns, ATEST, wake-up; the noise bench; the `uvlo` bench; the `hyst` bench at codes 01, 10, 11; 50 offset samples from SEED), `model/fit.tcl` rewrites `model/params/CORNER.svh` (generated), then the check at tt prints `err10_pct`, `ramp_err_pct` and `hyst_err_pct` (see `model/README.md`). Run M7, on the working tree: it printed 1.86%, 6.60% and 0.0002% |
 | `make logic-check` | the logic: the exhaustive bench on `rtl/zt_ctrl.sv` (Icarus), then the OpenROAD flow in `build/flow` (`flow/run.sh`: timing at the slow and fast Liberty against a 10 ns virtual clock, the router's and Magic's DRC, Magic extraction and netgen LVS, the bench on the gate netlist) and `build/flow/zt_ctrl.spice` |
 | `make logic` | the same, and rewrites `spice/zt_ctrl.spice` (generated) |
-| `make datasheet RUN_NAME=S21 CORE_NAME=K8 DUAL_NAME=S21` | `doc/datasheet.md` and its plots (generated) by `scripts/datasheet.tcl` from a sign-off run's folder (`RUN`, default `build/signoff/zt_comp`), the core's (`CORE_RUN`) and zt_dual's (`DUAL_RUN`, default `build/signoff/zt_dual`); fails on any missing row, figure or curve |
+| `make datasheet RUN_NAME=S23 CORE_NAME=K9 DUAL_NAME=S23` | `doc/datasheet.md` and its plots (generated) by `scripts/datasheet.tcl` from a sign-off run's folder (`RUN`, default `build/signoff/zt_comp`), the core's (`CORE_RUN`) and zt_dual's (`DUAL_RUN`, default `build/signoff/zt_dual`); fails on any missing row, figure or curve |
 | `make test` | what CI runs: `tclsh tests/all.tcl`, `make core`, `make logic-check`, `signoff run signoff/zt_comp.toml`, `signoff run signoff/zt_dual.toml`, then the datasheet's generator on those runs into `build/datasheet` |
 
 A bad `MODE`, `HYS` or `SEED` stops with a one-line error naming what is allowed. On the first cut

@@ -10,7 +10,7 @@ shows it in this project and its latest result. Runs, named as in the README ("R
 (in CI on a clean clone of commit 2030ae3), K1 `make core` in that CI run, C1 `make corners`,
 D1, M1, M2, S3 and S4 (the sign-off with the model, the logic flow and the resized shunts), S5
 (CI on a clean clone of commit 42ec639), M3 (`make model` on a clean clone), S6 (CI on a clean
-clone of commit 84620a3, with its `make core` K3), T1 (`make typ` on a clean clone), and of 2026-12-25 M5 (`make model` with CT), S11 (CI on a clean clone of commit 4933c9c, `SIGNOFF PASS`, with its `make core` K5), C3 (`make corners` on a clean clone of that commit), and of the hysteresis work C5 (the hysteresis benches at the 21 corners) and S15 (CI on a clean clone of commit 92ccda2, `SIGNOFF PASS`), and of the overcurrent twin S21 (CI on a clean clone of commit fc0e5db, `SIGNOFF PASS` for the core, zt_comp and zt_dual). The DR rows and the second review's cases give S1's figures where they say
+clone of commit 84620a3, with its `make core` K3), T1 (`make typ` on a clean clone), and of 2026-12-25 M5 (`make model` with CT), S11 (CI on a clean clone of commit 4933c9c, `SIGNOFF PASS`, with its `make core` K5), C3 (`make corners` on a clean clone of that commit), and of the hysteresis work C5 (the hysteresis benches at the 21 corners) and S15 (CI on a clean clone of commit 92ccda2, `SIGNOFF PASS`), and of the overcurrent twin S23 (CI on a clean clone of commit 9ecd211, `SIGNOFF PASS` for the core, zt_comp and zt_dual). The DR rows and the second review's cases give S1's figures where they say
 "met", unless a line names another run; S2's are in the README beside them.
 
 | finding | shown by | latest result |
@@ -47,10 +47,10 @@ clone of commit 84620a3, with its `make core` K3), T1 (`make typ` on a clean clo
 | LR-5 the model's scripts sat in `scripts/` | `model/bench.tcl`, `model/fit.tcl`, `model/lib.tcl` and `model/modes.tcl` beside the model, its parameters and benches | the sign-off's `model` and `model_modes` benches and `make model` run them from there (S6, M3) |
 | LR-7 `make typ` printed one table of 33 runs by 23 columns | `scripts/results.tcl` prints each bench's figures under that bench, headed with their units; `tests/results.test` | T1: 10 small tables, one a bench, 33 runs, none failed (the first two in the README, "Set-up and the two commands") |
 | LR-8 one planted fault in a circuit | `tests/faults/d2s_tail_one_unit.patch`: the d2s tail drawn as one unit of the bias mirror in place of 2.5; must fail `model_delay` because the committed model no longer agrees with the slower transistors | caught (S6): `model_delay` 16.3% to 22.2% over the five corners. Latest, S15: caught, 15.3% to 22.6% |
-| CI time (review of the landed IP): the offset sweeps took two thirds of CI | the trip point from one servo operating point in `offset`, `tpd` and the model bench; TMAX and saved nodes in the transients; the model bench's check on its judged points only; `minutes` on every bench; `scripts/bench_time.tcl` | S5 71 min, S6 10.6 min on 8 cores, the same verdict; no offset run of S6 falls back on gmin stepping past its only operating point; the README's "CI time" table gives each bench before and after. Latest, S21: 17.0 min on 8 cores with zt_dual's sign-off beside zt_comp's (S18, one after the other, 29.3 min on a slower machine) |
+| CI time (review of the landed IP): the offset sweeps took two thirds of CI | the trip point from one servo operating point in `offset`, `tpd` and the model bench; TMAX and saved nodes in the transients; the model bench's check on its judged points only; `minutes` on every bench; `scripts/bench_time.tcl` | S5 71 min, S6 10.6 min on 8 cores, the same verdict; no offset run of S6 falls back on gmin stepping past its only operating point; the README's "CI time" table gives each bench before and after. Latest, S23: 18.6 min on 8 cores with zt_dual's sign-off beside zt_comp's (S18, one after the other, 29.3 min on a slower machine) |
 | LR-6 OUT rises to 1.22 V at ss_cold after a dip of VDD to 1.0 V | `zt_uvlo`: VOK, the fourth input of the output NAND, falls below V_off and rises only after VDD has stayed above V_on for its delay; the `startup` bench's brown-out dip (VDD to 1.0 V for 2 us, 100 ns edges, vd at -10 mV) at every corner, row `startup_out`; planted fault `tests/faults/vok_not_gating.patch` must fail it | met (S11): OUT at most 0.41 mV through the dip at every corner (0.19 mV at ss_cold) and below 0.1 mV at sf, 1.98 V, -40 C (C3; 0.80 V in C2 before CT, "Design failures"); the fault is caught at 1.07 V in the dip at ss_cold. Latest, S15: `startup_out` at most 0.448 V (ss_cold); the fault caught at 1.17 V (ss_cold) |
-| P2-1 enabling the OC channel by its tails' gates stops the ZCD | the OC tails keep their gates on VBN and are switched at their sources (the core's port TAIL, `zt_ocen`'s switch with a slow gate); the OC channel's d2s, `zt_hyst` and buffer take PDOC and HEN0OC, HEN1OC from `zt_ctrl`; bench `dual_enoc` (ENOC at 1 MHz, the ZCD stepping 5 mV each side of its trip point every 25 ns), rows `enoc_delay` (at most 6 ns), `enoc_edges` (exactly 40), `enoc_vbn` (printed), `dual_idd_enoc_low` (within 5% of zt_comp); planted fault `tests/faults/oc_tail_gates.patch` (the tails switched at their gates) must fail `enoc_delay` | met (S21; S19 gave the same to the digits shown): the ZCD's longest delay 1.59 to 2.34 ns (ss_cold), 40 edges at every corner, VBN moves 22.7 to 31.2 mV (0.23 V with the gates switched, scratch run at tt), ENOC low within 0.39% of zt_comp's current; the fault caught at every corner (18.3 to 25 ns, a missed edge reading 25) |
-| P2-2 OCOUT low while not ready reports "no overcurrent" | `zt_ocen`: OCOUT = OUT + not (PDBOC·RDY·VOK·WOKE), a wake timer for WOKE; READY = EN·RDY·VOK (and, with ENOC high, the OC channel woken) from `zt_ctrl`; bench `dual_startup` (100 ns and 10 us ramps, the dip to 1.0 V, EN and ENOC edges, the OC input at -10 mV), rows `dual_startup_ocout` (VDD - OCOUT at most 0.81 V while not ready), `dual_startup_out`, `dual_startup_ready` (at most 0.81 V), `dual_ready_trip` (READY's rise to both answers at most 6 ns), `dual_startup_ok` | met (S21; S19 gave the same to the digits shown): OCOUT at most 0.54 V below VDD while not ready (ss_cold, the 100 ns ramp), OUT at most 0.45 V, READY at most 0.58 V (a low supply's glitch, ss_cold), both outputs answer within 2.03 ns of READY's rise, every check right at every corner |
+| P2-1 enabling the OC channel by its tails' gates stops the ZCD | the OC tails keep their gates on VBN and are switched at their sources (the core's port TAIL, `zt_ocen`'s switch with a slow gate); the OC channel's d2s, `zt_hyst` and buffer take PDOC and HEN0OC, HEN1OC from `zt_ctrl`; bench `dual_enoc` (ENOC at 1 MHz, the ZCD stepping 5 mV each side of its trip point every 25 ns), rows `enoc_delay` (at most 6 ns), `enoc_edges` (exactly 40), `enoc_vbn` (printed), `dual_idd_enoc_low` (within 5% of zt_comp); planted fault `tests/faults/oc_tail_gates.patch` (the tails switched at their gates) must fail `enoc_delay` | met (S23; S19 and S21 gave the same to the digits shown): the ZCD's longest delay 1.59 to 2.34 ns (ss_cold), 40 edges at every corner, VBN moves 22.7 to 31.2 mV (229 to 237 mV with the gates switched, the planted fault's runs), ENOC low within 0.39% of zt_comp's current; the fault caught at every corner (18.3 to 25 ns, a missed edge reading 25) |
+| P2-2 OCOUT low while not ready reports "no overcurrent" | `zt_ocen`: OCOUT = OUT + not (PDBOC·RDY·VOK·WOKE), a wake timer for WOKE; READY = EN·RDY·VOK (and, with ENOC high, the OC channel woken) from `zt_ctrl`; bench `dual_startup` (100 ns and 10 us ramps, the dip to 1.0 V, EN and ENOC edges, the OC input at -10 mV), rows `dual_startup_ocout` (VDD - OCOUT at most 0.81 V while not ready), `dual_startup_out`, `dual_startup_ready` (at most 0.81 V), `dual_ready_trip` (READY's rise to both answers at most 6 ns), `dual_startup_ok` | met (S23; S19 and S21 gave the same to the digits shown): OCOUT at most 0.54 V below VDD while not ready (ss_cold, the 100 ns ramp), OUT at most 0.45 V, READY at most 0.58 V (a low supply's glitch, ss_cold), both outputs answer within 2.03 ns of READY's rise, every check right at every corner |
 | P2-3 VOK may stay high below the lowest working supply | bench `chain`: the lowest VDD at which the whole comparator still trips right at +10 and -10 mV (a copy of the output buffer with VOK held high), against V_off; row `uvlo_margin_mv` (at least 20 mV) at every corner and Vcm; row `uvlo_hys_mv` bounds the hysteresis to 150 mV | met (S11): margin at least 245.1 mV (ff_hot, 1.2 V), chain_min_v at most 1.05 V (ss_cold), V_off 1.205 to 1.399 V, hysteresis 86.7 to 91.9 mV. Latest, S15: margin at least 245.1 mV (ff_hot, 1.2 V) |
 | P2-4 a 1 ms transient ramp would break the CI budget | zt_uvlo's thresholds and chain_min_v from DC sweeps of VDD (benches `uvlo` and `chain`); no transient longer than the 10 us ramps; every bench states `minutes` and gives TMAX; the new benches' times in the README ("CI time") | met (S11): `uvlo` 38 s and `chain` 574 s of CPU over all runs, longest run 103 s; CI 10.8 min on 8 cores. Latest, S15: `uvlo` 44 s and `chain` 739 s of CPU, longest run 126 s; CI 13.2 min on 8 cores |
 | P2-5 hysteresis steered from D chatters | zt_hyst steered from NB; bench `chatter` (`.noise`, then a 0.01 mV/ns ramp up and back with seeded white noise of that rms), rows `chatter_up` and `chatter_down` (exactly one edge each way at code 01, every corner, Vcm 1.05 V); planted fault `tests/faults/hyst_from_d.patch` (zt_hyst steered from an inverter of its own on D) must fail `chatter_up` | met (S15): one edge each way at every corner (and at the 21 corners of C5); code 00 makes up to 9 (stretch row `chatter_off`); the fault is caught, 7 edges at ff_hot. Steering from NB alone was not enough: a plain output inverter still glitched at fs, 1.62 V, -40 C, so OUT now comes from a Schmitt trigger on NB ("Design failures"), and the kit's inv_1 on D switches within 35 mV of the NAND4, inside the Schmitt's band, so the planted inverter is the review's case, 0.07 to 0.10 V of D away |
