@@ -91,11 +91,11 @@ pictures: $(GDS)
 	convert build/pictures/zt_preamp_sch.png -colors 16 PNG8:doc/zt_preamp_sch.png
 	klayout -zz -rd gds=$(GDS) -rd png=doc/zt_preamp_layout.png -r scripts/layout_png.py
 
-# The model's fit: the transistors at the five corners (steps at 2, 5, 20 and 50 mV, ramps at 1
-# and 0.05 mV/ns, ATEST, wake-up; noise; zt_uvlo's thresholds; offset sigma from 50 fixed-seed
-# samples), then
-# model/fit.tcl rewrites model/params/CORNER.svh (generated, committed), then the check:
-# the sign-off's model bench at tt, whose err10_pct judges the parameters just written.
+# The model's fit: the transistors at the five corners (steps at 2, 5, 20 and 50 mV after earlier
+# input, settled and held, ramps at 1 and 0.05 mV/ns, ATEST, wake-up; noise; zt_uvlo's thresholds;
+# offset sigma from 50 fixed-seed samples), then model/fit.tcl rewrites model/params/CORNER.svh
+# (generated, committed), then the check: the sign-off's model bench at tt, whose err10_pct and
+# err10_settled_pct judge the parameters just written.
 model: netlist $(GDS)
 	@$(TCLSH) scripts/check_arg.tcl seed "$(SEED)"
 	signoff sim $(FIT) model_fit noise uvlo hyst --samples 0 -j $(JOBS) --out build/signoff/model_fit | tee build/model_fit.log; \
@@ -104,7 +104,7 @@ model: netlist $(GDS)
 	  test $${PIPESTATUS[0]} -eq 0
 	$(TCLSH) model/fit.tcl build/signoff/model_fit build/signoff/model_mc model/params
 	signoff sim $(CONFIG) model model_modes --corner tt --samples 0 -j $(JOBS) --out build/signoff/model | tee build/model.log; \
-	  status=$${PIPESTATUS[0]}; grep -E '^model tt: ' build/model.log | tr ',' '\n' | grep -E 'err10_pct|ramp_err_pct|hyst_err_pct' && exit $$status
+	  status=$${PIPESTATUS[0]}; grep -E '^model tt: ' build/model.log | tr ',' '\n' | grep -E 'err10_pct|err10_settled_pct|ramp_err_pct|hyst_err_pct' && exit $$status
 
 # zt_ctrl: the exhaustive bench on the RTL, then the OpenROAD flow in build/flow (timing at the slow
 # and fast Liberty, DRC, Magic/netgen LVS, the bench on the gate netlist); build/flow/zt_ctrl.spice

@@ -1,8 +1,9 @@
 * model_check: the transistors' side of the model bench's check (model/bench.tcl puts the corner's
 * models, the cells, the kit's standard cells, spice/zt_ctrl.spice and spice/zt_comp.spice ahead of
 * this text; it is not run on its own). Only what the check judges: the 10 mV steps and the
-* 0.1 mV/ns ramp, at Vcm 1.05 V in normal mode, with the stimuli of benches/model_tr.sp.
-.param vcm=1.05 vtrip=0 servo=1
+* 0.1 mV/ns ramp, at Vcm 1.05 V in normal mode, with the stimuli of benches/model_tr.sp, and the
+* 10 mV steps from a settled input (the tpd bench's rising step and its mirror).
+.param vcm=1.05 vtrip=0 servo=1 settled=0 sdir=1
 .csparam vhalf={vdd/2}
 vdd  vdd  0 {vdd}
 vbuf vddb 0 {vdd}
@@ -20,7 +21,10 @@ vd vdp 0 pwl(0 {vtrip+0.095} 10n {vtrip+0.095} 10.2n {vtrip-0.005} 30n {vtrip-0.
 + 60.2n {vtrip+0.09} 70n {vtrip+0.09} 70.2n {vtrip-0.01} 90n {vtrip-0.01}
 + 90.2n {vtrip+0.05} 120n {vtrip+0.05} 120.2n {vtrip-0.05} 140n {vtrip-0.05}
 + 140.2n {vtrip-0.01} 160n {vtrip-0.01} 360n {vtrip+0.01} 380n {vtrip+0.01} 580n {vtrip-0.01})
-bvd vdn 0 v = servo*(0.01*tanh((v(vdd)/2 - v(out))/0.01)) + (1 - servo)*v(vdp)
+* the settled 10 mV steps: from the operating point 90 mV before the trip point (sdir 1 below,
+* rising, as the tpd bench; -1 above, falling)
+vq vdq 0 pwl(0 {vtrip-sdir*0.09} 10n {vtrip-sdir*0.09} 10.2n {vtrip+sdir*0.01} 30n {vtrip+sdir*0.01})
+bvd vdn 0 v = servo*(0.01*tanh((v(vdd)/2 - v(out))/0.01)) + (1 - servo)*((1 - settled)*v(vdp) + settled*v(vdq))
 bp sp 0 v = {vcm} + v(vdn)/2
 bn sn 0 v = {vcm} - v(vdn)/2
 rsp sp inp 500
@@ -70,5 +74,26 @@ meas tran vramp_f find v(vdn) at=$&tramp_f
 let ramp_rise_mv = (vramp_r - $vts)*1000
 let ramp_fall_mv = ($vts - vramp_f)*1000
 echo "ramp rise_mv=$&ramp_rise_mv fall_mv=$&ramp_fall_mv"
+
+* the settled 10 mV steps: the starved side of the d2s drifts for microseconds, so these read
+* longer than the steps above, which follow 10 ns below
+alterparam settled=1
+reset
+tran 10p 30n 0 50p
+let tor = 0
+let tir = 0
+meas tran tor when v(out)=$&vhalf rise=1 from=10n
+meas tran tir when v(vdn)=$vts rise=1 from=10n
+let dr = (tor - tir)*1e9
+set drs = "$&dr"
+alterparam sdir=-1
+reset
+tran 10p 30n 0 50p
+let tof = 0
+let tif = 0
+meas tran tof when v(out)=$&vhalf fall=1 from=10n
+meas tran tif when v(vdn)=$vts fall=1 from=10n
+let df = (tof - tif)*1e9
+echo "settled vod_mv=10 rise_ns=$drs fall_ns=$&df"
 .endc
 .end

@@ -9,7 +9,9 @@
 *    (second review, case 3): the trip error is vd past the trip point when OUT crosses VDD/2.
 * 4. The same at 1 mV/ns, then at 0.05 mV/ns from 5 mV below to 5 mV above (the model's fit uses
 *    these two ramps; the check judges the 0.1 mV/ns one).
-.param vcm=1.05 vtrip=0 servo=1
+* 5. Each step again from a settled input, rising and falling, then after a hold of 10 ns (300 ns
+*    at 5 and 20 mV) at the settled level.
+.param vcm=1.05 vtrip=0 servo=1 settled=0 sv=0.01 sdir=1 shold=10n
 .csparam vhalf={vdd/2}
 vdd  vdd  0 {vdd}
 vbuf vddb 0 {vdd}
@@ -34,7 +36,12 @@ vd vdp 0 pwl(0 {vtrip-0.098} 10n {vtrip-0.098} 10.2n {vtrip+0.002} 30n {vtrip+0.
 + 760n {vtrip-0.01} 780n {vtrip+0.01} 800n {vtrip+0.01} 820n {vtrip-0.01} 840n {vtrip-0.01}
 + 850n {vtrip-0.005} 860n {vtrip-0.005} 1060n {vtrip+0.005} 1080n {vtrip+0.005} 1280n {vtrip-0.005}
 + 1300n {vtrip-0.005})
-bvd vdn 0 v = servo*(0.01*tanh((v(vdd)/2 - v(out))/0.01)) + (1 - servo)*v(vdp)
+* settled steps: from the operating point 100 mV before the end point (sdir 1 rising, -1
+* falling), 20 ns past it, back for shold, and the same step again
+vq vdq 0 pwl(0 {vtrip-sdir*(0.1-sv)} 10n {vtrip-sdir*(0.1-sv)} 10.2n {vtrip+sdir*sv} 30n {vtrip+sdir*sv}
++ 30.2n {vtrip-sdir*(0.1-sv)} {30.2e-9+shold} {vtrip-sdir*(0.1-sv)} {30.4e-9+shold} {vtrip+sdir*sv}
++ {60e-9+shold} {vtrip+sdir*sv})
+bvd vdn 0 v = servo*(0.01*tanh((v(vdd)/2 - v(out))/0.01)) + (1 - servo)*((1 - settled)*v(vdp) + settled*v(vdq))
 bp sp 0 v = {vcm} + v(vdn)/2
 bn sn 0 v = {vcm} - v(vdn)/2
 rsp sp inp 500
@@ -103,5 +110,43 @@ meas tran vramp_f find v(vdn) at=$&tramp_f
 let ramp_rise_mv = (vramp_r - $vts)*1000
 let ramp_fall_mv = ($vts - vramp_f)*1000
 echo "slowramp rise_mv=$&ramp_rise_mv fall_mv=$&ramp_fall_mv"
+
+* the settled steps, each edge, and the same steps after the hold
+alterparam settled=1
+foreach vod 2 5 10 20 50
+  let sv = $vod*1e-3
+  set svs = "$&sv"
+  alterparam sv=$svs
+  let hold = 10 + 290*(($vod eq 5) or ($vod eq 20))
+  set holdn = "$&hold"
+  let holdv = hold*1e-9
+  set holds = "$&holdv"
+  alterparam shold=$holds
+  let tend = (60 + hold)*1e-9
+  set tends = "$&tend"
+  foreach dir 1 -1
+    alterparam sdir=$dir
+    reset
+    tran 10p $tends 0 20p
+    let t1 = 0
+    let t2 = 0
+    let c1 = 0
+    let c2 = 0
+    if $dir eq 1
+      meas tran t1 when v(out)=$&vhalf rise=1 from=10n
+      meas tran c1 when v(vdn)=$vts rise=1 from=10n
+      meas tran t2 when v(out)=$&vhalf rise=2 from=10n
+      meas tran c2 when v(vdn)=$vts rise=2 from=10n
+    else
+      meas tran t1 when v(out)=$&vhalf fall=1 from=10n
+      meas tran c1 when v(vdn)=$vts fall=1 from=10n
+      meas tran t2 when v(out)=$&vhalf fall=2 from=10n
+      meas tran c2 when v(vdn)=$vts fall=2 from=10n
+    end
+    let d1 = (t1 - c1)*1e9
+    let d2 = (t2 - c2)*1e9
+    echo "settled vod_mv=$vod dir=$dir settled_ns=$&d1 held_ns=$&d2 hold_ns=$holdn"
+  end
+end
 .endc
 .end

@@ -68,7 +68,7 @@ if {$mode eq "check"} {
     dict set tr hyst_mv $vh
 }
 
-# ---- fit: the transistors' steps, ramps, ATEST and wake-up ----
+# ---- fit: the transistors' steps (after earlier input, settled, held), ramps, ATEST and wake-up ----
 if {$mode eq "fit"} {
     set trtext   [run_deck model_tr   [zt_model::slurp [file join $root benches model_tr.sp]]]
     set waketext [run_deck model_wake [zt_model::slurp [file join $root benches model_wake.sp]]]
@@ -76,7 +76,11 @@ if {$mode eq "fit"} {
 
     puts [format "tr_trip_mv = %.6g" [dict get $tr trip_mv]]
     foreach v $zt_model::vods {
-        foreach edge {rise fall} {puts [format "tr_td${v}_${edge}_ns = %.6g" [dict get $tr $edge,$v]]}
+        foreach edge {rise fall} {
+            puts [format "tr_td${v}_${edge}_ns = %.6g" [dict get $tr $edge,$v]]
+            puts [format "tr_settled_td${v}_${edge}_ns = %.6g" [dict get $tr settled_$edge,$v]]
+            puts [format "tr_held_td${v}_${edge}_ns = %.6g" [dict get $tr held_$edge,$v]]
+        }
     }
     foreach key {ramp fastramp slowramp} {
         foreach edge {rise fall} {puts [format "tr_${key}_${edge}_mv = %.6g" [dict get $tr ${key}_${edge}_mv]]}

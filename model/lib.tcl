@@ -10,12 +10,17 @@ namespace eval zt_model {
     variable tedge 0.2
     # the model's update step, ns (model/zt_comp.sv, DT_NS)
     variable dt 0.01
+    # how many times slower a starved side is pulled back before the input crosses (zt_comp.sv)
+    variable slow 10.0
     # the parameters of model/params/CORNER.svh, in order, with their meaning
     variable params {
         TAU1_NS       "preamp time constant (ns)"
         G2_PER_V_NS   "d2s transconductance over its node, per volt of preamp output (1/(V ns))"
         SR2_PER_NS    "d2s slew limit (swings/ns)"
         TAU2_NS       "d2s node time constant (ns)"
+        TZ_NS         "d2s starved side's drift time constant (ns)"
+        ZR_NS         "d2s starved side's settled drift, OUT rising (ns at full drive)"
+        ZF_NS         "d2s starved side's settled drift, OUT falling (ns at full drive)"
         T0R_NS        "fixed delay, OUT rising (ns)"
         T0F_NS        "fixed delay, OUT falling (ns)"
         VTRIP_MV      "trip point, no mismatch (mV)"
@@ -89,7 +94,8 @@ proc zt_model::check_ngspice {text what} {
 }
 
 # The transistors' figures from the logs of benches/model_tr.sp and benches/model_wake.sp,
-# as a dict: trip_mv, rise,VOD and fall,VOD (ns), ramp_rise_mv, ramp_fall_mv, wake_ns,
+# as a dict: trip_mv, rise,VOD and fall,VOD (ns), the settled and held steps (read_held),
+# ramp_rise_mv, ramp_fall_mv, wake_ns,
 # fastramp_ and slowramp_rise_mv and _fall_mv, atest_gain_db, atest_cm_v, atest_max_v. Delays must lie
 # between 0 and 20 ns, the ramp errors between 0 and 10 mV, the wake-up between 0 and 1400 ns: a figure outside is a failed measure.
 proc zt_model::read_transistors {trtext waketext} {
@@ -97,6 +103,7 @@ proc zt_model::read_transistors {trtext waketext} {
     check_ngspice $waketext "model_wake"
     set r [dict create trip_mv [print_value $trtext trip_mv]]
     set r [dict merge $r [read_steps_ramps $trtext "" transistors "failed measure"]]
+    set r [dict merge $r [read_held $trtext]]
     set f [line_fields $waketext "atest "]
     dict set r atest_gain_db [dict get $f gain_db]
     dict set r atest_cm_v [dict get $f cm_v]
@@ -107,12 +114,34 @@ proc zt_model::read_transistors {trtext waketext} {
     return $r
 }
 
+# The settled steps of benches/model_tr.sp, each overdrive and edge, as a dict: settled_EDGE,VOD
+# and held_EDGE,VOD (ns, between 0 and 20), the latter after the hold that settled_hold gives.
+proc zt_model::read_held {text} {
+    variable vods
+    set r {}
+    foreach v $vods {
+        foreach edge {rise fall} dir {1 -1} {
+            set f [line_fields $text "settled vod_mv=$v dir=$dir "]
+            if {[dict get $f hold_ns] != [settled_hold $v]} {
+                error "transistors: settled step at $v mV held [dict get $f hold_ns] ns, not [settled_hold $v]"
+            }
+            foreach key {settled held} {
+                set t [dict get $f ${key}_ns]
+                if {$t <= 0 || $t >= 20} {error "transistors: $key $edge delay at $v mV is $t ns (failed measure)"}
+                dict set r ${key}_$edge,$v $t
+            }
+        }
+    }
+    return $r
+}
+
 # The model's figures from tb_zt_comp_check's output, in the same dict form, and hyst_mv: the
 # width at code 11 on the slow ramp, less the lag (hyst_lag_mv) that the same ramp shows at code 00.
 proc zt_model::read_model {text} {
     if {[string first "md done" $text] < 0} {error "model: the bench did not finish ('md done' missing)"}
     set r [dict create trip_mv [dict get [line_fields $text "md trip_mv="] trip_mv]]
     set r [dict merge $r [read_steps_ramps $text "md " model "OUT did not switch"]]
+    set r [dict merge $r [read_settled $text "md " model "OUT did not switch"]]
     set w [dict get [line_fields $text "md wake "] ns]
     if {$w <= 0} {error "model: no wake-up"}
     dict set r wake_ns $w
@@ -179,18 +208,34 @@ proc zt_model::pct {a b} {
     return [expr {abs($a - $b) / abs($b) * 100.0}]
 }
 
-# The transistors' figures from the log of benches/model_check.sp (the check: the 10 mV steps and
-# the 0.1 mV/ns ramp only), as a dict: trip_mv, rise,10, fall,10, ramp_rise_mv, ramp_fall_mv.
+# The transistors' figures from the log of benches/model_check.sp (the check: the 10 mV steps after
+# model_tr's input and from a settled one, and the 0.1 mV/ns ramp), as a dict: trip_mv, rise,10,
+# fall,10, settled_rise,10, settled_fall,10, ramp_rise_mv, ramp_fall_mv.
 proc zt_model::read_check {text} {
     check_ngspice $text "model_check"
     set r [dict create trip_mv [print_value $text trip_mv]]
+    set r [dict merge $r [read_settled $text "" transistors "failed measure"]]
     return [dict merge $r [read_steps_ramps $text "" transistors "failed measure" 10 ramp]]
+}
+
+# The 10 mV steps from a settled input 90 mV before the trip point (the tpd bench's rising step
+# and its mirror), on the line "LEADsettled vod_mv=10 ...": settled_rise,10 and settled_fall,10
+# (ns, between 0 and 20).
+proc zt_model::read_settled {text lead who why} {
+    set f [line_fields $text "${lead}settled vod_mv=10 "]
+    set r {}
+    foreach edge {rise fall} {
+        set t [dict get $f ${edge}_ns]
+        if {$t <= 0 || $t >= 20} {error "$who: settled $edge delay at 10 mV is $t ns ($why)"}
+        dict set r settled_$edge,10 $t
+    }
+    return $r
 }
 
 # The check's figures from the transistors' dict (read_check, with hyst_mv from read_hyst) and the
 # model's (read_model), as an ordered list of name value: err10_pct (the worse edge at 10 mV),
-# ramp_err_pct (the worse ramp edge), hyst_err_pct (the width at code 11), the widths of both, the
-# worse-edge 10 mV delay and ramp error of both, the model's delay at each overdrive, the trip
+# err10_settled_pct (the same for the steps from a settled input), ramp_err_pct (the worse ramp edge), hyst_err_pct (the width at code 11), the widths of both, the
+# worse-edge 10 mV delays (after model_tr's input and settled) and ramp error of both, the model's delay at each overdrive, the trip
 # points, the model's wake-up and the lag taken off its width.
 proc zt_model::check_figures {tr md} {
     variable vods
@@ -198,6 +243,9 @@ proc zt_model::check_figures {tr md} {
     set e10 {}
     foreach edge {rise fall} {lappend e10 [pct [dict get $md $edge,10] [dict get $tr $edge,10]]}
     lappend out err10_pct [tcl::mathfunc::max {*}$e10]
+    set es {}
+    foreach edge {rise fall} {lappend es [pct [dict get $md settled_$edge,10] [dict get $tr settled_$edge,10]]}
+    lappend out err10_settled_pct [tcl::mathfunc::max {*}$es]
     set er {}
     foreach edge {rise fall} {lappend er [pct [dict get $md ramp_${edge}_mv] [dict get $tr ramp_${edge}_mv]]}
     lappend out ramp_err_pct [tcl::mathfunc::max {*}$er]
@@ -205,6 +253,8 @@ proc zt_model::check_figures {tr md} {
     lappend out hyst_model_mv [dict get $md hyst_mv]
     lappend out hyst_transistor_mv [dict get $tr hyst_mv]
     lappend out tr_td10_ns [expr {max([dict get $tr rise,10], [dict get $tr fall,10])}]
+    lappend out tr_td10_settled_ns [expr {max([dict get $tr settled_rise,10], [dict get $tr settled_fall,10])}]
+    lappend out md_td10_settled_ns [expr {max([dict get $md settled_rise,10], [dict get $md settled_fall,10])}]
     foreach v $vods {
         lappend out md_td${v}_ns [expr {max([dict get $md rise,$v], [dict get $md fall,$v])}]
     }
@@ -217,84 +267,247 @@ proc zt_model::check_figures {tr md} {
     return $out
 }
 
-# The model's delay equations (model/zt_comp.sv), stepped at DT in Tcl for the fit. P is the
-# list {tau1 g2 sr2 tau2}. The input X(t) is given as a lambda of t (ns); the state starts
-# settled on X(0). Returns the time at which y2 first goes above zero, or -1 by TEND.
-proc zt_model::first_crossing {p xfun tend} {
-    variable dt
-    lassign $p tau1 g2 sr2 tau2
-    set alpha [expr {1.0 - exp(-$dt / $tau1)}]
-    set y1 [apply $xfun 0.0]
-    set i [expr {$g2 * $y1}]
-    set i [expr {$i > $sr2 ? $sr2 : ($i < -$sr2 ? -$sr2 : $i)}]
-    set y2 [expr {$tau2 * $i}]
-    set y2 [expr {$y2 > 1.0 ? 1.0 : ($y2 < -1.0 ? -1.0 : $y2)}]
-    set n [expr {int(round($tend / $dt))}]
-    for {set k 1} {$k <= $n} {incr k} {
-        set t [expr {$k * $dt}]
-        set y1 [expr {$y1 + ([apply $xfun $t] - $y1) * $alpha}]
-        set i [expr {$g2 * $y1}]
-        set i [expr {$i > $sr2 ? $sr2 : ($i < -$sr2 ? -$sr2 : $i)}]
-        set y2 [expr {$y2 + $dt * ($i - $y2 / $tau2)}]
-        set y2 [expr {$y2 > 1.0 ? 1.0 : ($y2 < -1.0 ? -1.0 : $y2)}]
-        if {$y2 > 0.0} {return $t}
+# The input of benches/model_tr.sp relative to the trip point, as a flat list of t (ns) and v (V):
+# the steps of 2, 5, 10, 20 and 50 mV, one 60 ns segment each, then the ramps.
+variable zt_model::tr_pwl {
+    0 -0.098 10 -0.098 10.2 0.002 30 0.002 30.2 0.098 40 0.098 40.2 -0.002 60 -0.002
+    60.2 -0.095 70 -0.095 70.2 0.005 90 0.005 90.2 0.095 100 0.095 100.2 -0.005 120 -0.005
+    120.2 -0.09 130 -0.09 130.2 0.01 150 0.01 150.2 0.09 160 0.09 160.2 -0.01 180 -0.01
+    180.2 -0.08 190 -0.08 190.2 0.02 210 0.02 210.2 0.08 220 0.08 220.2 -0.02 240 -0.02
+    240.2 -0.05 250 -0.05 250.2 0.05 270 0.05 270.2 0.05 280 0.05 280.2 -0.05 300 -0.05
+    300.2 -0.01 320 -0.01 520 0.01 540 0.01 740 -0.01 760 -0.01 780 0.01 800 0.01 820 -0.01 840 -0.01
+    850 -0.005 860 -0.005 1060 0.005 1080 0.005 1280 -0.005 1300 -0.005
+}
+
+# The settled steps of benches/model_tr.sp for a rising edge: from the operating point 100 mV
+# below V (volts), up at 10 ns, back down at 30 ns for HOLD ns, up again. A falling edge is the
+# same input negated.
+proc zt_model::settled_pwl {v hold} {
+    set lo [expr {$v - 0.1}]
+    return [list 0 $lo 10 $lo 10.2 $v 30 $v 30.2 $lo [expr {30.2 + $hold}] $lo \
+        [expr {30.4 + $hold}] $v [expr {60.0 + $hold}] $v]
+}
+
+# the hold after the settled step at each overdrive (mV), as in benches/model_tr.sp
+proc zt_model::settled_hold {vod} {
+    return [expr {$vod in {5 20} ? 300.0 : 10.0}]
+}
+
+proc zt_model::negate {pwl} {
+    set out {}
+    foreach {t v} $pwl {lappend out $t [expr {-$v}]}
+    return $out
+}
+
+# the PWL's value at T
+proc zt_model::pwl_at {pwl t} {
+    set tp [lindex $pwl 0]
+    set vp [lindex $pwl 1]
+    if {$t <= $tp} {return $vp}
+    foreach {tn vn} [lrange $pwl 2 end] {
+        if {$t <= $tn} {return [expr {$vp + ($vn - $vp) * ($t - $tp) / ($tn - $tp)}]}
+        set tp $tn
+        set vp $vn
+    }
+    return $vp
+}
+
+# the time at which the PWL first crosses zero going up after T, or -1
+proc zt_model::pwl_rise {pwl t} {
+    set tp [lindex $pwl 0]
+    set vp [lindex $pwl 1]
+    foreach {tn vn} [lrange $pwl 2 end] {
+        if {$tn > $t && $vp <= 0.0 && $vn > 0.0} {
+            set tc [expr {$tp + ($tn - $tp) * (0.0 - $vp) / ($vn - $vp)}]
+            if {$tc > $t} {return $tc}
+        }
+        set tp $tn
+        set vp $vn
     }
     return -1
 }
 
+# The d2s stage's drive for a preamp output Y, and the memory of its side that a rising D needs:
+# that side drifts off toward ZT with time constant TZ while the pair steers the whole tail away
+# from it, and is pulled back at half the tail's rate plus the drive otherwise (model/zt_comp.sv).
+# One step of DT from Z. P is {tau1 g2 sr2 tau2 tz zt}.
+proc zt_model::memory_step {p y z dt} {
+    lassign $p tau1 g2 sr2 tau2 tz zt
+    variable slow
+    set i [expr {$g2 * $y}]
+    if {$i <= -$sr2} {return [expr {$zt + ($z - $zt) * exp(-double($dt) / $tz)}]}
+    set i [expr {$i > $sr2 ? $sr2 : $i}]
+    set z [expr {$z - $dt * (1.0 + $i / $sr2) / ($i > 0.0 ? 2.0 : 2.0 * $slow)}]
+    return [expr {$z > 0.0 ? $z : 0.0}]
+}
+
+# The memory of the rising side at each of TIMES (ascending, ns) on the input PWL, from a state
+# settled on its first value: the input's level held over each piece, ramps cut into pieces of
+# at most 1 ns. The preamp's pole is left out here, being under a nanosecond.
+proc zt_model::memory {p pwl times} {
+    lassign $p tau1 g2 sr2 tau2 tz zt
+    set v0 [lindex $pwl 1]
+    set z [expr {$g2 * $v0 <= -$sr2 ? $zt : 0.0}]
+    set out {}
+    set k 0
+    set tp [lindex $pwl 0]
+    set vp $v0
+    foreach {tn vn} [list {*}[lrange $pwl 2 end] 1e9 [lindex $pwl end]] {
+        set n [expr {$vn == $vp ? 1 : max(1, int(ceil($tn - $tp)))}]
+        set h [expr {double($tn - $tp) / $n}]
+        for {set j 0} {$j < $n} {incr j} {
+            set ta [expr {$tp + $j * $h}]
+            set tb [expr {$ta + $h}]
+            while {$k < [llength $times] && [lindex $times $k] <= $tb} {
+                set tk [lindex $times $k]
+                set y [expr {$vp + ($vn - $vp) * (($ta + $tk) / 2.0 - $tp) / ($tn - $tp)}]
+                lappend out [memory_step $p $y $z [expr {$tk - $ta}]]
+                incr k
+            }
+            if {$k >= [llength $times]} {return $out}
+            set y [expr {$vp + ($vn - $vp) * ($j + 0.5) / $n}]
+            set z [memory_step $p $y $z $h]
+        }
+        set tp $tn
+        set vp $vn
+    }
+    return $out
+}
+
+# The model's equations (model/zt_comp.sv) stepped at DT from T0 on the input PWL, for OUT's rising
+# edge: the preamp and the d2s stage settled on the input at T0, the rising side's memory Z0.
+# P is {tau1 g2 sr2 tau2 tz zt}. Returns the time from the input's next upward crossing of the trip
+# point to y2 crossing zero (the fixed delay t0 not included), or an error by 40 ns.
+proc zt_model::crossing_delay {p pwl t0 z0} {
+    variable dt
+    variable slow
+    lassign $p tau1 g2 sr2 tau2 tz zt
+    set tin [pwl_rise $pwl $t0]
+    if {$tin < 0} {error "model: the input does not cross the trip point after $t0 ns"}
+    set alpha [expr {1.0 - exp(-$dt / $tau1)}]
+    set beta [expr {1.0 - exp(-$dt / $tz)}]
+    set y1 [pwl_at $pwl $t0]
+    set i [expr {$g2 * $y1}]
+    set i [expr {$i > $sr2 ? $sr2 : ($i < -$sr2 ? -$sr2 : $i)}]
+    set y2 [expr {$tau2 * $i}]
+    set y2 [expr {$y2 > 1.0 ? 1.0 : ($y2 < -1.0 ? -1.0 : $y2)}]
+    set z $z0
+
+    # the PWL's pieces from T0 on, each as its end, slope and value at t = 0
+    set pieces {}
+    set tp [lindex $pwl 0]
+    set vp [lindex $pwl 1]
+    foreach {tn vn} [lrange $pwl 2 end] {
+        if {$tn > $t0} {
+            set b [expr {($vn - $vp) / double($tn - $tp)}]
+            lappend pieces [list $tn $b [expr {$vp - $b * $tp}]]
+        }
+        set tp $tn
+        set vp $vn
+    }
+    lappend pieces [list 1e9 0.0 $vp]
+    lassign [lindex $pieces 0] tb b a
+    set next 1
+    set n [expr {int(round(40.0 / $dt))}]
+    set rslow [expr {2.0 * $slow}]
+    for {set k 1} {$k <= $n} {incr k} {
+        set t [expr {$t0 + $k * $dt}]
+        while {$t > $tb} {
+            lassign [lindex $pieces $next] tb b a
+            incr next
+        }
+        set y1 [expr {$y1 + ($a + $b * $t - $y1) * $alpha}]
+        set i [expr {$g2 * $y1}]
+        set i [expr {$i > $sr2 ? $sr2 : ($i < -$sr2 ? -$sr2 : $i)}]
+        if {$i <= -$sr2} {
+            set z [expr {$z + ($zt - $z) * $beta}]
+        } elseif {$z > 0.0} {
+            set z [expr {$z - $dt * (1.0 + $i / $sr2) / ($i > 0.0 ? 2.0 : $rslow)}]
+            if {$z < 0.0} {set z 0.0} elseif {$i > 0.0} continue
+        }
+        set y2 [expr {$y2 + $dt * ($i - $y2 / $tau2)}]
+        set y2 [expr {$y2 > 1.0 ? 1.0 : ($y2 < -1.0 ? -1.0 : $y2)}]
+        if {$y2 > 0.0} {return [expr {$t - $tin}]}
+    }
+    error "model: no crossing within 40 ns after $t0 ns (parameters $p)"
+}
+
 # The model's delay without t0 for a step from -(vstep - v) to +v past the trip point with a
-# linear edge of te, from the input's crossing; the model is symmetric, so one edge serves both.
-proc zt_model::step_delay {p v} {
+# linear edge of te, from the input's crossing, the rising side's memory Z0 (no memory by
+# default). P is {tau1 g2 sr2 tau2} or {tau1 g2 sr2 tau2 tz zt}.
+proc zt_model::step_delay {p v {z0 0.0}} {
     variable vstep
     variable tedge
+    if {[llength $p] == 4} {lappend p 1.0 0.0}
     set a [expr {-($vstep - $v)}]
-    set x [list t [format {expr {$t >= %.6g ? %.6g : %.6g + %.6g * $t / %.6g}} $tedge $v $a [expr {$v - $a}] $tedge]]
-    set t [first_crossing $p $x 30.0]
-    if {$t < 0} {error "model: no crossing for a $v V step (parameters $p)"}
-    return [expr {$t - $tedge * (0.0 - $a) / ($v - $a)}]
+    return [crossing_delay $p [list 0 $a 1 $a [expr {1 + $tedge}] $v 60 $v] 0.5 $z0]
 }
 
 # The model's lag without t0 on a ramp of SLOPE (V/ns) from FROM (V) below the trip point. The
-# stepping starts, settled, 30 ns of ramp before the crossing when that is nearer than FROM:
-# 30 ns is many times every time constant of the model, so the start is forgotten by then.
+# stepping starts, settled and with no memory, 30 ns of ramp before the crossing when that is
+# nearer than FROM: 30 ns is many times every fast time constant of the model.
 proc zt_model::ramp_delay {p slope {from 0.01}} {
+    if {[llength $p] == 4} {lappend p 1.0 0.0}
     set from [expr {min($from, 30.0 * $slope)}]
-    set x [list t [format {expr {-%.6g + %.6g * $t}} $from $slope]]
-    set t [first_crossing $p $x [expr {2.0 * $from / $slope}]]
-    if {$t < 0} {error "model: no crossing on a ramp of $slope V/ns (parameters $p)"}
-    return [expr {$t - $from / $slope}]
+    set tc [expr {$from / $slope}]
+    return [crossing_delay $p [list 0 [expr {-$from}] [expr {2.0 * $tc + 40.0}] [expr {$from + $slope * 40.0}]] 0.0 0.0]
 }
 
-# The fit's points: the steps at the fit overdrives, the 1 mV/ns ramp from 10 mV below and the
-# 0.05 mV/ns ramp from 5 mV below, each edge, as a list of {edge kind value measured_ns}: the
-# transistors' delay, or the ramp's error over its slope (mV over mV/ns).
+# The fit's points, each edge, as a list of {edge pwl t0 measured_ns}: the input (rising form) and
+# the time the model's stepping starts. From the transistors' dict (read_transistors): the steps
+# of model_tr at 2, 5, 20 and 50 mV after its earlier input, the same steps from a settled input
+# and after a hold, and the ramps at 1 and 0.05 mV/ns (the ramp's error over its slope).
 proc zt_model::fit_points {tr} {
     variable fit_vods
+    variable vods
+    variable tr_pwl
     set pts {}
     foreach edge {rise fall} {
-        foreach v $fit_vods {lappend pts [list $edge step [expr {$v * 1e-3}] [dict get $tr $edge,$v]]}
-        lappend pts [list $edge fastramp 1e-3 [expr {[dict get $tr fastramp_${edge}_mv] / 1.0}]]
-        lappend pts [list $edge slowramp 5e-5 [expr {[dict get $tr slowramp_${edge}_mv] / 0.05}]]
+        set main [expr {$edge eq "rise" ? $tr_pwl : [negate $tr_pwl]}]
+        foreach v $fit_vods {
+            set k [lsearch $vods $v]
+            set t0 [expr {60.0 * $k + ($edge eq "rise" ? 9.0 : 39.0)}]
+            lappend pts [list $edge $main $t0 [dict get $tr $edge,$v]]
+            set s [settled_pwl [expr {$v * 1e-3}] [settled_hold $v]]
+            lappend pts [list $edge $s 9.0 [dict get $tr settled_$edge,$v]]
+            lappend pts [list $edge $s [expr {29.2 + [settled_hold $v]}] [dict get $tr held_$edge,$v]]
+        }
+        lappend pts [list $edge $main [expr {$edge eq "rise" ? 759.0 : 799.0}] [expr {[dict get $tr fastramp_${edge}_mv] / 1.0}]]
+        lappend pts [list $edge $main [expr {$edge eq "rise" ? 930.0 : 1150.0}] [expr {[dict get $tr slowramp_${edge}_mv] / 0.05}]]
     }
     return $pts
 }
 
-# For shared parameters P: the best t0 of each edge (the mean residual) and the sum of squares.
-proc zt_model::fit_cost {p pts} {
-    set model {}
-    set res {rise {} fall {}}
+# The model's delays without t0 at the points (fit_points' form) for the parameters
+# {tau1 g2 sr2 tau2 tz zr zf}: each input's memory first, then the stepping from each point's start.
+proc zt_model::point_delays {p7 pts} {
+    lassign $p7 tau1 g2 sr2 tau2 tz zr zf
+    set starts {}
     foreach pt $pts {
-        lassign $pt edge kind value meas
-        set key $kind,$value
-        if {![dict exists $model $key]} {
-            dict set model $key [switch -- $kind {
-                step     {step_delay $p $value}
-                fastramp {ramp_delay $p $value 0.01}
-                slowramp {ramp_delay $p $value 0.005}
-                default  {error "fit point of unknown kind $kind"}
-            }]
-        }
-        dict lappend res $edge [expr {$meas - [dict get $model $key]}]
+        lassign $pt edge pwl t0
+        dict lappend starts [list $edge $pwl] $t0
+    }
+    set z0 {}
+    dict for {key times} $starts {
+        lassign $key edge pwl
+        set p [list $tau1 $g2 $sr2 $tau2 $tz [expr {$edge eq "rise" ? $zr : $zf}]]
+        set sorted [lsort -real -unique $times]
+        foreach t $sorted z [memory $p $pwl $sorted] {dict set z0 [list $edge $pwl $t] $z}
+    }
+    set out {}
+    foreach pt $pts {
+        lassign $pt edge pwl t0
+        set p [list $tau1 $g2 $sr2 $tau2 $tz [expr {$edge eq "rise" ? $zr : $zf}]]
+        lappend out [crossing_delay $p $pwl $t0 [dict get $z0 [list $edge $pwl $t0]]]
+    }
+    return $out
+}
+
+# For parameters P7: the best t0 of each edge (the mean residual) and the sum of squares.
+proc zt_model::fit_cost {p7 pts} {
+    set res {rise {} fall {}}
+    foreach pt $pts d [point_delays $p7 $pts] {
+        dict lappend res [lindex $pt 0] [expr {[lindex $pt 3] - $d}]
     }
     set t0 {}
     set sum 0.0
@@ -307,49 +520,41 @@ proc zt_model::fit_cost {p pts} {
     return [list $sum {*}$t0]
 }
 
-# Least-squares fit of the delay parameters to the transistors' steps at 2, 5, 20 and 50 mV and
-# their ramps at 1 and 0.05 mV/ns (never the 10 mV step or the 0.1 mV/ns ramp, which the check
-# judges):
-# Nelder-Mead over the logarithms of {tau1 g2 sr2 tau2}, t0 of each edge in closed form, a fixed
-# count of 400 iterations from a fixed start. Returns {tau1 g2 sr2 tau2 t0r t0f rms}.
-proc zt_model::fit_delay {tr} {
-    set pts [fit_points $tr]
-    set cost {{lp} {
-        upvar 1 pts pts
-        set p [lmap x $lp {expr {exp($x)}}]
-        if {[catch {zt_model::fit_cost $p $pts} c]} {return 1e9}
-        return [lindex $c 0]
-    }}
-    set start [lmap x {0.4 3000.0 2.0 1.0} {expr {log($x)}}]
+# Nelder-Mead from START for a fixed count of ITERATIONS, over the logarithms of the parameters;
+# COST is a lambda of the parameter list and the EXTRA arguments. Returns the best parameters.
+proc zt_model::nelder_mead {cost start iterations args} {
+    set eval {{cost lp extra} {apply $cost [lmap x $lp {expr {exp($x)}}] {*}$extra}}
+    set start [lmap x $start {expr {log($x)}}]
+    set dim [llength $start]
     set simplex [list $start]
-    foreach i {0 1 2 3} {
+    for {set i 0} {$i < $dim} {incr i} {
         set v $start
         lset v $i [expr {[lindex $v $i] + 0.5}]
         lappend simplex $v
     }
-    set f [lmap v $simplex {apply $cost $v}]
-    for {set it 0} {$it < 400} {incr it} {
+    set f [lmap v $simplex {apply $eval $cost $v $args}]
+    for {set it 0} {$it < $iterations} {incr it} {
         set order [lsort -real -indices $f]
         set simplex [lmap i $order {lindex $simplex $i}]
         set f [lmap i $order {lindex $f $i}]
         set worst [lindex $simplex end]
         set centre {}
-        foreach j {0 1 2 3} {
+        for {set j 0} {$j < $dim} {incr j} {
             set s 0.0
             foreach v [lrange $simplex 0 end-1] {set s [expr {$s + [lindex $v $j]}]}
-            lappend centre [expr {$s / 4.0}]
+            lappend centre [expr {$s / $dim}]
         }
         set xr [lmap c $centre w $worst {expr {2.0 * $c - $w}}]
-        set fr [apply $cost $xr]
+        set fr [apply $eval $cost $xr $args]
         if {$fr < [lindex $f 0]} {
             set xe [lmap c $centre w $worst {expr {3.0 * $c - 2.0 * $w}}]
-            set fe [apply $cost $xe]
+            set fe [apply $eval $cost $xe $args]
             if {$fe < $fr} {lset simplex end $xe; lset f end $fe} else {lset simplex end $xr; lset f end $fr}
         } elseif {$fr < [lindex $f end-1]} {
             lset simplex end $xr; lset f end $fr
         } else {
             set xc [lmap c $centre w $worst {expr {0.5 * ($c + $w)}}]
-            set fc [apply $cost $xc]
+            set fc [apply $eval $cost $xc $args]
             if {$fc < [lindex $f end]} {
                 lset simplex end $xc; lset f end $fc
             } else {
@@ -357,12 +562,32 @@ proc zt_model::fit_delay {tr} {
                 set simplex [list $best {*}[lmap v [lrange $simplex 1 end] {
                     lmap b $best x $v {expr {0.5 * ($b + $x)}}
                 }]]
-                set f [list [lindex $f 0] {*}[lmap v [lrange $simplex 1 end] {apply $cost $v}]]
+                set f [list [lindex $f 0] {*}[lmap v [lrange $simplex 1 end] {apply $eval $cost $v $args}]]
             }
         }
     }
-    set order [lsort -real -indices $f]
-    set p [lmap x [lindex $simplex [lindex $order 0]] {expr {exp($x)}}]
+    return [lmap x [lindex $simplex [lindex [lsort -real -indices $f] 0]] {expr {exp($x)}}]
+}
+
+# Least-squares fit of the delay parameters to the transistors' points (fit_points; never the
+# 10 mV steps or the 0.1 mV/ns ramp, which the check judges), t0 of each edge in closed form.
+# First {tau1 g2 sr2 tau2} without memory on model_tr's own steps and ramps, from a fixed start;
+# then all of {tau1 g2 sr2 tau2 tz zr zf} on every point, from there. Fixed counts of iterations.
+# Returns {tau1 g2 sr2 tau2 tz zr zf t0r t0f rms}.
+proc zt_model::fit_delay {tr {iterations {300 500}}} {
+    variable tr_pwl
+    set pts [fit_points $tr]
+    set own [lmap pt $pts {
+        if {[lindex $pt 1] ne $tr_pwl && [lindex $pt 1] ne [negate $tr_pwl]} continue
+        set pt
+    }]
+    set cost {{p pts} {
+        if {[llength $p] == 4} {lappend p 100.0 1e-9 1e-9}
+        if {[catch {zt_model::fit_cost $p $pts} c]} {return 1e9}
+        return [lindex $c 0]
+    }}
+    set p4 [nelder_mead $cost {0.4 3000.0 2.0 1.0} [lindex $iterations 0] $own]
+    set p [nelder_mead $cost [list {*}$p4 200.0 0.1 0.1] [lindex $iterations 1] $pts]
     lassign [fit_cost $p $pts] sum t0r t0f
     return [list {*}$p $t0r $t0f [expr {sqrt($sum / [llength $pts])}]]
 }

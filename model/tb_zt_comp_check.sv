@@ -3,8 +3,8 @@
 // the model's own trip point, with the instance's offset and noise off (the transistor runs have
 // neither): 100 mV steps with 200 ps edges ending 2, 5, 10, 20 and 50 mV past the trip point,
 // rising and falling; a 0.1 mV/ns ramp up and down through it, then 1 mV/ns and 0.05 mV/ns
-// ones; the wake-up from power-down; a 0.01 mV/ns ramp up and down through the band at code 00,
-// then 11.
+// ones; the wake-up from power-down; the 10 mV steps from a settled input, each edge (as
+// benches/model_check.sp); a 0.01 mV/ns ramp up and down through the band at code 00, then 11.
 // The inputs are updated every UPDATE_NS, as a chip's real-number nets would be.
 // Prints "md ..." lines that the script reads, and "md done" last.
 `timescale 1ns/1ps
@@ -15,6 +15,7 @@ module tb_zt_comp_check #(parameter real UPDATE_NS = 0.01);
   localparam real VTRIP  = `ZT_VTRIP_MV * 1e-3;
   localparam real HSLOPE = 1e-5;                          // hysteresis ramp, V/ns
   localparam real HSPAN  = `ZT_VH11_MV * 0.5e-3 + 1e-3;   // its ends, 1 mV past both thresholds
+  localparam real SETTLE_NS = 10.0 * `ZT_TZ_NS;            // hold ahead of the settled steps
 
   zt_comp #(.MISMATCH(1'b0), .NOISE(1'b0)) dut (
     .VDD(vdd), .VSS(0.0), .INP(inp), .INN(inn), .TP(tp), .TN(tn), .ATP(atp), .ATN(atn),
@@ -42,6 +43,13 @@ module tb_zt_comp_check #(parameter real UPDATE_NS = 0.01);
       if (t >= pt[i] && t < pt[i+1])
         return pv[i] + (pv[i+1] - pv[i]) * (t - pt[i]) / (pt[i+1] - pt[i]);
     return pv[NP-1];
+  endfunction
+
+  // the settled rising step, relative to the trip point: it crosses at 10.18 ns
+  function automatic real settled_pwl(input real t);
+    if (t < 10.0)  return -0.09;
+    if (t < 10.2)  return -0.09 + 0.1 * (t - 10.0) / 0.2;
+    return 0.01;
   endfunction
 
   // the time at which the PWL crosses the trip point going up (dir 1) or down (dir 0) after t0
@@ -112,6 +120,23 @@ module tb_zt_comp_check #(parameter real UPDATE_NS = 0.01);
     #2000.0;
     tr = first_rise_after(tw0);
     $display("md wake ns=%.6f", (tr < 0.0) ? -1.0 : tr - tw0);
+
+    // the 10 mV steps from a settled input: 90 mV below the trip point for SETTLE_NS, then
+    // 100 mV up (the tpd bench's rising step); then the mirror, falling
+    for (k = 0; k < 2; k++) begin
+      vd = VTRIP + ((k == 0) ? -0.09 : 0.09); inp = VCM + vd / 2; inn = VCM - vd / 2;
+      #(SETTLE_NS);
+      tw0 = $realtime;
+      for (t = 0.0; t <= 20.0; t += UPDATE_NS) begin
+        vd  = VTRIP + ((k == 0) ? 1.0 : -1.0) * settled_pwl(t);
+        inp = VCM + vd / 2;
+        inn = VCM - vd / 2;
+        #(UPDATE_NS);
+      end
+      if (k == 0) tr = first_rise_after(tw0 + 10.0) - (tw0 + 10.18);
+      else        tf = first_fall_after(tw0 + 10.0) - (tw0 + 10.18);
+    end
+    $display("md settled vod_mv=10 rise_ns=%.6f fall_ns=%.6f", tr, tf);
 
     // hysteresis: the input past the trip point at OUT's edges, code 00 then 11. The ramp's
     // lag is the width that code 00 shows, and the script takes it off code 11's.

@@ -25,6 +25,9 @@ module zt_comp #(
   localparam real G2          = `ZT_G2_PER_V_NS;
   localparam real SR2         = `ZT_SR2_PER_NS;
   localparam real TAU2_NS     = `ZT_TAU2_NS;
+  localparam real TZ_NS       = `ZT_TZ_NS;
+  localparam real ZR_NS       = `ZT_ZR_NS;
+  localparam real ZF_NS       = `ZT_ZF_NS;
   localparam real T0R_NS      = `ZT_T0R_NS;
   localparam real T0F_NS      = `ZT_T0F_NS;
   localparam real VTRIP       = `ZT_VTRIP_MV * 1e-3;
@@ -42,6 +45,8 @@ module zt_comp #(
   localparam real VDD_MIN     = 1.62;        // operating range (specification)
   localparam real VDD_MAX     = 1.98;
   localparam real ALPHA       = 1.0 - $exp(-DT_NS / TAU1_NS);
+  localparam real BETA        = 1.0 - $exp(-DT_NS / TZ_NS);
+  localparam real RECOVER_SLOW = 10.0;       // a starved side's recovery before the input crosses
 
   // modes (architecture, "Top level"): TSEL = TM1 ^ TM0 picks TP/TN, AEN = TM1 opens ATEST.
   // Enabled below the operating range the model does not know the answer: OUT is X, except
@@ -51,7 +56,7 @@ module zt_comp #(
   wire tsel   = (TM1 ^ TM0) === 1'b1;
   wire aen    = on && (TM1 === 1'b1);
 
-  real vos, vnoise, y1, yo, y2, x, t_on;
+  real vos, vnoise, y1, yo, y2, x, t_on, i2, zr, zf;
   logic awake, d, out_q, vok;
   integer seed_os, seed_vn;
 
@@ -63,6 +68,8 @@ module zt_comp #(
     y1      = 0.0;
     yo      = 0.0;
     y2      = -1.0;
+    zr      = 0.0;
+    zf      = 0.0;
     t_on    = 0.0;
     awake   = 1'b0;
     vok     = 1'b0;
@@ -94,13 +101,16 @@ module zt_comp #(
   // noise: drawn on its own clock, held between draws
   always #(TNOISE_NS) if (NOISE) vnoise = VN_RMS * $dist_normal(seed_vn, 0, 1000000) * 1e-6;
 
-  // power-up: the wake-up time starts; the preamp state starts settled on the input
+  // power-up: the wake-up time starts; the preamp state starts settled on the input, the d2s
+  // stage's sides with no drift
   always @(posedge on) begin
     t_on  = $realtime;
     awake = 1'b0;
     y1    = vdiff() - VTRIP - vos - vhys();
     yo    = y1 + vnoise;
     y2    = clamp(TAU2_NS * clamp(G2 * yo, SR2), 1.0);
+    zr    = 0.0;
+    zf    = 0.0;
     d     = (y2 > 0.0);
   end
   always @(negedge on) awake = 1'b0;
@@ -111,7 +121,20 @@ module zt_comp #(
     x  = vdiff() - VTRIP - vos - vhys();                              // input past the threshold
     y1 = y1 + (x - y1) * ALPHA;                                       // preamp pole, TAU1
     yo = y1 + vnoise;                                                 // noise, input-referred
-    y2 = clamp(y2 + DT_NS * (clamp(G2 * yo, SR2) - y2 / TAU2_NS), 1.0); // d2s slews into TAU2
+    i2 = clamp(G2 * yo, SR2);                                         // d2s pair, SR2 the whole tail
+
+    // A side of the d2s that the pair starves drifts off (its diode node in subthreshold) and
+    // must be pulled back by the pair's current on that side before D can move its way: at
+    // full rate once the input has crossed, RECOVER_SLOW times slower before
+    if (i2 <= -SR2) zr = zr + (ZR_NS - zr) * BETA;
+    else            zr = zr - DT_NS * (1.0 + i2 / SR2) / (i2 > 0.0 ? 2.0 : 2.0 * RECOVER_SLOW);
+    if (i2 >= SR2)  zf = zf + (ZF_NS - zf) * BETA;
+    else            zf = zf - DT_NS * (1.0 - i2 / SR2) / (i2 < 0.0 ? 2.0 : 2.0 * RECOVER_SLOW);
+    if (zr < 0.0) zr = 0.0;
+    if (zf < 0.0) zf = 0.0;
+
+    if (!((zr > 0.0 && i2 > 0.0) || (zf > 0.0 && i2 < 0.0)))         // D held while starved
+      y2 = clamp(y2 + DT_NS * (i2 - y2 / TAU2_NS), 1.0);              // d2s slews into TAU2
     d  = (y2 > 0.0);                                                  // buffer threshold
   end
 

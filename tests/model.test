@@ -9,13 +9,20 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model lib.tcl]
 
-# A made-up transistors' log pair (not from a simulation), with DELAYS {rise fall} a step.
+# A made-up transistors' log pair (not from a simulation), with DELAYS {rise fall} a step; each
+# settled step 0.1 ns (rising) and 0.15 ns (falling) slower, and 0.02 ns more after its hold.
 proc tr_logs {{delays {}} {extra ""}} {
     if {$delays eq ""} {
         set delays {2 {2.53 2.51} 5 {2.11 2.23} 10 {1.87 1.99} 20 {1.62 1.76} 50 {1.28 1.42}}
     }
     set tr "made-up log\ntrip_mv = -9.67e-02\n"
     foreach {v d} $delays {append tr "step vod_mv=$v rise_ns=[lindex $d 0] fall_ns=[lindex $d 1]\n"}
+    foreach {v d} $delays {
+        set hold [expr {$v in {5 20} ? 300 : 10}]
+        foreach dir {1 -1} x $d more {0.1 0.15} {
+            append tr "settled vod_mv=$v dir=$dir settled_ns=[expr {$x + $more}] held_ns=[expr {$x + 0.02}] hold_ns=$hold\n"
+        }
+    }
     append tr "ramp rise_mv=0.2058 fall_mv=0.2181\nfastramp rise_mv=1.749 fall_mv=1.811\n"
     append tr "slowramp rise_mv=0.15 fall_mv=0.16\n$extra"
     set wake "made-up log\natest gain_db=24.22 cm_v=1.38 max_v=0.748\nwake ns=115.76\n"
@@ -29,6 +36,7 @@ proc md_log {{tail "md done\n"}} {
     }
     append t "md ramp rise_mv=0.21 fall_mv=0.22\nmd fastramp rise_mv=1.7 fall_mv=1.8\n"
     append t "md slowramp rise_mv=0.15 fall_mv=0.16\nmd wake ns=115.0\n"
+    append t "md settled vod_mv=10 rise_ns=1.97 fall_ns=1.95\n"
     append t "md hyst code=00 rise_mv=0.021 fall_mv=-0.021\nmd hyst code=11 rise_mv=3.9 fall_mv=-3.9\n$tail"
     return $t
 }
@@ -39,6 +47,22 @@ test read-tr-1 {the transistors' figures are read} -body {
     list [dict get $r trip_mv] [dict get $r rise,10] [dict get $r fall,50] \
         [dict get $r ramp_fall_mv] [dict get $r slowramp_rise_mv] [dict get $r wake_ns] [dict get $r atest_cm_v]
 } -result {-0.0967 1.87 1.42 0.2181 0.15 115.76 1.38}
+
+test read-tr-1b {the settled and held steps are read, each edge} -body {
+    lassign [tr_logs] a b
+    set r [zt_model::read_transistors $a $b]
+    list [dict get $r settled_rise,10] [dict get $r settled_fall,10] [dict get $r held_rise,5] [dict get $r held_fall,50]
+} -result {1.9700000000000002 2.14 2.13 1.44}
+
+test read-tr-1c {a settled step held for the wrong time fails} -body {
+    lassign [tr_logs] a b
+    zt_model::read_transistors [regsub -line {^(settled vod_mv=5 dir=-1 .* hold_ns=)300$} $a {\110}] $b
+} -returnCodes error -result {transistors: settled step at 5 mV held 10.0 ns, not 300.0}
+
+test read-tr-1d {a missing settled step fails} -body {
+    lassign [tr_logs] a b
+    zt_model::read_transistors [regsub -line {^settled vod_mv=20 dir=1 .*$} $a ""] $b
+} -returnCodes error -match glob -result {no line 'settled vod_mv=20 dir=1 *}
 
 test read-tr-2 {a missing step fails} -body {
     lassign [tr_logs {2 {2.5 2.5} 5 {2.1 2.2} 20 {1.6 1.7} 50 {1.3 1.4}}] a b
@@ -72,8 +96,9 @@ test read-tr-7 {a trip point printed twice fails} -body {
 
 test read-md-1 {the model's figures are read} -body {
     set r [zt_model::read_model [md_log]]
-    list [dict get $r rise,10] [dict get $r fall,10] [dict get $r ramp_rise_mv] [dict get $r wake_ns]
-} -result {1.85 1.9500000000000002 0.21 115.0}
+    list [dict get $r rise,10] [dict get $r fall,10] [dict get $r ramp_rise_mv] [dict get $r wake_ns] \
+        [dict get $r settled_rise,10] [dict get $r settled_fall,10]
+} -result {1.85 1.9500000000000002 0.21 115.0 1.97 1.95}
 
 test read-md-2 {a bench that did not finish fails} -body {
     zt_model::read_model [md_log ""]
@@ -182,14 +207,23 @@ test fit-run-1 {model/fit.tcl stops at a missing hyst log and writes no paramete
 
 # A made-up log of the check's transistor deck (not from a simulation), and its dict with the
 # width at code 11 that model/bench.tcl adds from its hyst deck.
-proc check_log {{rise 1.87} {fall 1.99} {extra ""}} {
-    return "made-up log\ntrip_mv = -9.67e-02\nstep vod_mv=10 rise_ns=$rise fall_ns=$fall\nramp rise_mv=0.2058 fall_mv=0.2181\n$extra"
+proc check_log {{rise 1.87} {fall 1.99} {extra ""} {srise 2.05} {sfall 1.99}} {
+    return "made-up log\ntrip_mv = -9.67e-02\nstep vod_mv=10 rise_ns=$rise fall_ns=$fall\nramp rise_mv=0.2058 fall_mv=0.2181\nsettled vod_mv=10 rise_ns=$srise fall_ns=$sfall\n$extra"
 }
 
 test read-check-1 {the check's transistor figures are read} -body {
     set r [zt_model::read_check [check_log]]
-    list [dict get $r trip_mv] [dict get $r rise,10] [dict get $r fall,10] [dict get $r ramp_fall_mv]
-} -result {-0.0967 1.87 1.99 0.2181}
+    list [dict get $r trip_mv] [dict get $r rise,10] [dict get $r fall,10] [dict get $r ramp_fall_mv] \
+        [dict get $r settled_rise,10] [dict get $r settled_fall,10]
+} -result {-0.0967 1.87 1.99 0.2181 2.05 1.99}
+
+test read-check-5 {a missing settled step fails} -body {
+    zt_model::read_check [regsub -line {^settled .*$} [check_log] ""]
+} -returnCodes error -match glob -result {no line 'settled vod_mv=10 *}
+
+test read-check-6 {a failed settled measure fails} -body {
+    zt_model::read_check [check_log 1.87 1.99 "" 2.05 0]
+} -returnCodes error -match glob -result {*settled fall delay at 10 mV is 0.0 ns*}
 
 test read-check-2 {a failed measure (zero delay) fails} -body {
     zt_model::read_check [check_log 0 1.99]
@@ -216,6 +250,15 @@ test check-1 {err10_pct is the worse edge, ramp_err_pct the worse ramp edge} -bo
         [dict get $f tr_td10_ns] [format %.3f [dict get $f md_td50_ns]] [dict get $f md_wake_ns]
 } -result {2.010 2.041 1.99 1.400 115.0}
 
+test check-5 {err10_settled_pct is the worse edge of the settled steps, whichever edge} -body {
+    # rise 1.97 against 2.05 (3.90%), fall 1.95 against 1.99 (2.01%); then against 1.98 (0.51%)
+    # and 2.30 (15.22%)
+    set a [zt_model::check_figures [check_tr] [zt_model::read_model [md_log]]]
+    set b [zt_model::check_figures [check_tr 1.87 1.99 "" 1.98 2.30] [zt_model::read_model [md_log]]]
+    list [format %.2f [dict get $a err10_settled_pct]] [dict get $a tr_td10_settled_ns] \
+        [format %.2f [dict get $b err10_settled_pct]] [dict get $b tr_td10_settled_ns] [dict get $b md_td10_settled_ns]
+} -result {3.90 2.05 15.22 2.3 1.97}
+
 test check-1b {the worse edge is taken whichever edge it is} -body {
     # rise 1.85 against 2.10 (11.9%), fall 1.95 against 1.96 (0.5%)
     set f [zt_model::check_figures [check_tr 2.10 1.96] [zt_model::read_model [md_log]]]
@@ -227,7 +270,7 @@ test check-3 {hyst_err_pct compares the widths at code 11} -body {
     set f [zt_model::check_figures [check_tr] [zt_model::read_model [md_log]]]
     list [format %.2f [dict get $f hyst_err_pct]] [format %.3f [dict get $f hyst_model_mv]] \
         [dict get $f hyst_transistor_mv] [lrange [dict keys $f] 0 2]
-} -result {4.84 7.758 7.40 {err10_pct ramp_err_pct hyst_err_pct}}
+} -result {4.84 7.758 7.40 {err10_pct err10_settled_pct ramp_err_pct}}
 
 test check-4 {the check without the transistors' width fails} -body {
     zt_model::check_figures [zt_model::read_check [check_log]] [zt_model::read_model [md_log]]
@@ -265,43 +308,92 @@ test eq-4 {delay falls with overdrive} -body {
     expr {[lsort -real -decreasing $d] eq $d}
 } -result 1
 
-# The fit recovers delays made from known parameters: the points it fits on within 6 ps rms (the
-# crossings fall on the 10 ps update grid, so the cost is flat below a few ps), and the 10 mV
-# step and 0.1 mV/ns ramp, which it never sees, within 2%.
-test fit-1 {the fit recovers known parameters' delays} -body {
-    set p {0.4 3000.0 2.5 1.0}
-    set tr {}
-    foreach v {2 5 10 20 50} {
-        set d [zt_model::step_delay $p [expr {$v * 1e-3}]]
-        dict set tr rise,$v [expr {$d + 0.75}]
-        dict set tr fall,$v [expr {$d + 0.85}]
-    }
-    set fr [zt_model::ramp_delay $p 1e-3 0.01]
-    set sr [zt_model::ramp_delay $p 5e-5 0.005]
-    foreach edge {rise fall} t0 {0.75 0.85} {
-        dict set tr fastramp_${edge}_mv [expr {($fr + $t0) * 1.0}]
-        dict set tr slowramp_${edge}_mv [expr {($sr + $t0) * 0.05}]
-    }
-    lassign [zt_model::fit_delay $tr] tau1 g2 sr2 tau2 t0r t0f rms
-    set q [list $tau1 $g2 $sr2 $tau2]
-    set e10 [expr {abs([zt_model::step_delay $q 0.01] + $t0r - [dict get $tr rise,10]) / [dict get $tr rise,10]}]
-    set truth [expr {[zt_model::ramp_delay $p 1e-4] + 0.75}]
-    set er [expr {abs([zt_model::ramp_delay $q 1e-4] + $t0r - $truth) / $truth}]
-    list [expr {$rms < 0.006}] [expr {$e10 < 0.02}] [expr {$er < 0.02}] [expr {abs(($t0f - $t0r) - 0.1) < 0.005}]
-} -result {1 1 1 1}
+# A starved side's memory: held for long enough it reaches ZT, and a step then waits for it;
+# a step right after the opposite level carries none. In the settled step's input the level
+# returns at 30.2 ns, so 99 and 299 ns later the memory is 1 - exp(-0.99) and 1 - exp(-2.99) of ZT.
+test eq-5 {the memory of a starved side adds to a step's delay, more as it grows} -body {
+    set p {0.4 3000.0 2.5 1.0 100.0 0.3}
+    set d [lmap z {0.0 0.1 0.3} {zt_model::step_delay $p 0.05 $z}]
+    list [expr {[lsort -real -increasing $d] eq $d}] [expr {abs([lindex $d 2] - [lindex $d 0] - 0.3) < 0.03}]
+} -result {1 1}
 
-test fit-2 {the fit never reads the 10 mV step or the 0.1 mV/ns ramp} -body {
-    set pts [zt_model::fit_points [dict create \
-        rise,2 2.5 rise,5 2.1 rise,20 1.6 rise,50 1.3 fall,2 2.5 fall,5 2.2 fall,20 1.7 fall,50 1.4 \
-        fastramp_rise_mv 1.7 fastramp_fall_mv 1.8 slowramp_rise_mv 0.15 slowramp_fall_mv 0.16]]
-    lsort -unique [lmap p $pts {lrange $p 1 2}]
-} -result {{fastramp 1e-3} {slowramp 5e-5} {step 0.002} {step 0.005} {step 0.02} {step 0.05}}
+test eq-6 {the memory grows toward its settled value while starved and is pulled back after} -body {
+    set p {0.4 3000.0 2.5 1.0 100.0 0.3}
+    set s [zt_model::settled_pwl 0.01 300.0]
+    lassign [zt_model::memory $p $s {9.0 29.0 129.2 329.2}] settled after held100 held300
+    list [format %.4f $settled] [format %.4f $after] [format %.4f $held100] [format %.4f $held300]
+} -result {0.3000 0.0000 0.1887 0.2849}
+
+test eq-7 {a step from a settled input is slower than one after a short hold} -body {
+    set p7 {0.4 3000.0 2.5 1.0 100.0 0.3 0.2}
+    set s [zt_model::settled_pwl 0.01 10.0]
+    lassign [zt_model::point_delays $p7 [list [list rise $s 9.0] [list rise $s 39.2] \
+        [list fall $s 9.0] [list fall $s 39.2]]] rs rh fs fh
+    list [expr {$rs > $rh + 0.2}] [expr {$fs > $fh + 0.1}] [expr {$rs - $rh > $fs - $fh}]
+} -result {1 1 1}
+
+# Made-up transistors' figures: the model's own delays for known parameters P7 and fixed delays
+# T0R, T0F, at every point of benches/model_tr.sp that the fit or the check reads.
+proc synth_tr {p7 t0r t0f} {
+    set tr {}
+    set pts {}
+    set keys {}
+    foreach edge {rise fall} {
+        set main [expr {$edge eq "rise" ? $zt_model::tr_pwl : [zt_model::negate $zt_model::tr_pwl]}]
+        foreach v {2 5 10 20 50} k {0 1 2 3 4} {
+            set s [zt_model::settled_pwl [expr {$v * 1e-3}] [zt_model::settled_hold $v]]
+            lappend pts [list $edge $main [expr {60.0 * $k + ($edge eq "rise" ? 9.0 : 39.0)}]] \
+                [list $edge $s 9.0] [list $edge $s [expr {29.2 + [zt_model::settled_hold $v]}]]
+            lappend keys $edge,$v settled_$edge,$v held_$edge,$v
+        }
+        foreach key {fastramp slowramp ramp} t0 [expr {$edge eq "rise" ? {759.0 930.0 390.0} : {799.0 1150.0 610.0}}] {
+            lappend pts [list $edge $main $t0]
+            lappend keys ${key}_${edge}_mv
+        }
+    }
+    foreach key $keys pt $pts d [zt_model::point_delays $p7 $pts] {
+        set d [expr {$d + ([lindex $pt 0] eq "rise" ? $t0r : $t0f)}]
+        switch -glob -- $key {
+            fastramp* {set d [expr {$d * 1.0}]}
+            slowramp* {set d [expr {$d * 0.05}]}
+            ramp*     {set d [expr {$d * 0.1}]}
+        }
+        dict set tr $key $d
+    }
+    return $tr
+}
+
+# The fit recovers delays made from known parameters: the points it fits on within 15 ps rms (the
+# crossings fall on the 10 ps update grid, so the cost is flat below a few ps, and the fixed count
+# of iterations stops at about 10 ps here), and the 10 mV steps after model_tr's input and from a
+# settled one, which it never sees, within 2%.
+test fit-1 {the fit recovers known parameters' delays} -body {
+    set truth {0.4 3000.0 2.5 1.0 100.0 0.2 0.3}
+    set tr [synth_tr $truth 0.75 0.85]
+    lassign [zt_model::fit_delay $tr] tau1 g2 sr2 tau2 tz zr zf t0r t0f rms
+    set fit [synth_tr [list $tau1 $g2 $sr2 $tau2 $tz $zr $zf] $t0r $t0f]
+    set worst 0.0
+    foreach key {rise,10 fall,10 settled_rise,10 settled_fall,10} {
+        set worst [expr {max($worst, abs([dict get $fit $key] - [dict get $tr $key]) / [dict get $tr $key])}]
+    }
+    list [expr {$rms < 0.015}] [expr {$worst < 0.02}] [expr {abs(($t0f - $t0r) - 0.1) < 0.02}]
+} -result {1 1 1}
+
+test fit-2 {the fit never reads the 10 mV steps or the 0.1 mV/ns ramp} -body {
+    set tr [synth_tr {0.4 3000.0 2.5 1.0 100.0 0.2 0.3} 0.75 0.85]
+    foreach key [dict keys $tr] {
+        if {[string match *,10 $key] || [string match ramp_* $key]} {dict unset tr $key}
+    }
+    set pts [zt_model::fit_points $tr]
+    list [llength $pts] [lsort -real -unique [lmap p $pts {lindex $p 2}]]
+} -result {28 {9.0 39.0 39.2 69.0 99.0 189.0 219.0 249.0 279.0 329.2 759.0 799.0 930.0 1150.0}}
 
 test fit-3 {a missing fit point fails} -body {
-    zt_model::fit_points [dict create rise,2 2.5]
+    zt_model::fit_points [dict create rise,2 2.5 settled_rise,2 2.6 held_rise,2 2.55]
 } -returnCodes error -match glob -result {*rise,5*}
 
-set values {TAU1_NS 0.371 G2_PER_V_NS 2827 SR2_PER_NS 2.31 TAU2_NS 1.35 T0R_NS 0.696 T0F_NS 0.786
+set values {TAU1_NS 0.371 G2_PER_V_NS 2827 SR2_PER_NS 2.31 TAU2_NS 1.35 TZ_NS 120.0 ZR_NS 0.21
+    ZF_NS 0.3 T0R_NS 0.696 T0F_NS 0.786
     VTRIP_MV -0.0967 SIGMA_OS_MV 1.85 VN_UVRMS 138.8 TWAKE_NS 115.8 ATEST_GAIN_DB 24.22
     ATEST_CM_V 1.38 ATEST_MAX_V 0.748 VON_V 1.407 VOFF_V 1.318 VH01_MV 1.95 VH10_MV 3.88 VH11_MV 7.73}
 

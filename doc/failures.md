@@ -307,6 +307,32 @@ at all five corners; the sign-off's `model` bench judges the committed parameter
 After the shunt resize the model was refitted (M2); in S4 the model's 10 mV delay is within
 4.57% and its 0.1 mV/ns ramp within 6.79% at every corner.
 
+## The model's delay from a settled input
+Seen: the project row `model_delay_settled` holds the model's 10 mV delay to the transistors'
+from a settled input 90 mV before the trip point (the `tpd` bench's rising step and its mirror).
+On M7's parameters it missed at ss_cold, 16.31% (falling: transistors 2.825 ns, model 2.364 ns;
+rising 14.14%, 2.400 against 2.061 ns), in run Q1, while `model_delay`, judged after the 30 ns
+of input that `model_tr` gives each step, read 4.88% there.
+Cause: the d2s pair steers its whole tail to one side, and the starved side's diode-connected
+PMOS (A for a rising OUT, B and the mirror's C for a falling one) drifts toward the rail in
+subthreshold, logarithmically, for about 100 us; a step must pull it back first. At ss_cold the
+10 mV rising delay is 2.165 ns after 10 ns at -90 mV, 2.253 ns after 300 ns and 2.400 ns from the
+operating point, with A at 1.16, 1.28 and 1.49 V (VDD 1.62 V; scratch runs, 2026-12-26). The model
+had no memory, and every step it was fitted on but one followed 10 ns below.
+Attempt 1: a first-order memory of each side, pulled back at the pair's current once the drive
+leaves full steering. At ss_cold the model's d2s leaves full steering 14 mV before the trip point,
+so a 2 mV step spent its memory in the preamp's own transient: 0.03 ns of delay against the
+transistors' 0.30 ns (the fit's equations in Tcl).
+Attempt 2: one Nelder-Mead over all seven delay parameters from a fixed start stopped at ss_cold
+with a memory of 0.03 ns and a fit rms of 145 ps.
+Fix: the memory is pulled back ten times slower until the input crosses, and D is held while it
+lasts (model/README.md, "Equations"); a slow ramp still recovers it first, as the transistors do
+(0.1 mV/ns from a settled -20 mV trips within 7 ps of the same ramp after a short hold, scratch
+run at ss_cold). The fit adds settled steps and held steps (10 ns, and 300 ns at 5 and 20 mV) and
+runs in two stages. In M8 and Q2: `model_delay_settled` 0.60% to 5.06%, `model_delay` 3.21% to
+8.11% (4.88% at most before, when the parameters served one history), `model_ramp` 2.97% to
+13.93% (13.63% at ff_hot before).
+
 ## OUT glitched through mid-rail with the hysteresis on (review P2-5)
 Seen: the first chatter runs at code 01 (scratch decks of the chatter bench, the five sign-off
 corners and six of `make corners`, 2026-12-25, not kept): one edge each way everywhere but at

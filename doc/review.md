@@ -55,4 +55,4 @@ clone of commit 84620a3, with its `make core` K3), T1 (`make typ` on a clean clo
 | P2-4 a 1 ms transient ramp would break the CI budget | zt_uvlo's thresholds and chain_min_v from DC sweeps of VDD (benches `uvlo` and `chain`); no transient longer than the 10 us ramps; every bench states `minutes` and gives TMAX; the new benches' times in the README ("CI time") | met (S11): `uvlo` 38 s and `chain` 574 s of CPU over all runs, longest run 103 s; CI 10.8 min on 8 cores. Latest, S15: `uvlo` 44 s and `chain` 739 s of CPU, longest run 126 s; CI 13.2 min on 8 cores |
 | P2-5 hysteresis steered from D chatters | zt_hyst steered from NB; bench `chatter` (`.noise`, then a 0.01 mV/ns ramp up and back with seeded white noise of that rms), rows `chatter_up` and `chatter_down` (exactly one edge each way at code 01, every corner, Vcm 1.05 V); planted fault `tests/faults/hyst_from_d.patch` (zt_hyst steered from an inverter of its own on D) must fail `chatter_up` | met (S15): one edge each way at every corner (and at the 21 corners of C5); code 00 makes up to 9 (stretch row `chatter_off`); the fault is caught, 7 edges at ff_hot. Steering from NB alone was not enough: a plain output inverter still glitched at fs, 1.62 V, -40 C, so OUT now comes from a Schmitt trigger on NB ("Design failures"), and the kit's inv_1 on D switches within 35 mV of the NAND4, inside the Schmitt's band, so the planted inverter is the review's case, 0.07 to 0.10 V of D away |
 | CL-1 outside the input range OUT is undefined | not built yet: the datasheet's statement of the input range and a defined state come with the later work on more blocks drawn | open |
-| CL-2 the d2s remembers its past for more than 10 ns | not built yet: comes with the faster d2s; the `tpd` bench starts settled, the converter's case | open; this issue changed the d2s's mirrors for headroom at sf only, and the memory was not measured again |
+| CL-2 the d2s remembers its past for more than 10 ns | the node: the starved side's diode PMOS drifts for about 100 us; the model carries it, row `model_delay_settled` (settled steps, each edge) | the model met (Q2: at most 5.06%); the circuit's memory stays for the faster d2s |

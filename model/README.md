@@ -51,8 +51,14 @@ Voltages input-referred, in volts; every update at the fixed step DT, whatever t
     h   = +VH/2 with OUT low, -VH/2 with OUT high     the hysteresis of the code
     y1 += (x - y1) * (1 - exp(-DT/TAU1))              preamp: one pole
     yo  = y1 + vnoise                                 its output, with the input-referred noise
-    y2 += DT * (clamp(G2 * yo, SR2) - y2/TAU2)        d2s: a transconductor slewing at SR2 into a
-    y2  = clamp(y2, 1)                                node of time constant TAU2, swing +-1
+    i   = clamp(G2 * yo, SR2)                         d2s pair: SR2 is the whole tail on one side
+    zr += (ZR - zr) * (1 - exp(-DT/TZ))  if i = -SR2  the side a rising D needs, starved, drifts
+    zr -= DT * (1 + i/SR2) / 2           if i > 0     and is pulled back by the pair's current,
+    zr -= DT * (1 + i/SR2) / 20          otherwise    ten times slower before the input crosses
+    zf                                                the same for a falling D (i = +SR2, 1 - i/SR2)
+    y2 += DT * (i - y2/TAU2)                          d2s: a transconductor slewing at SR2 into a
+    y2  = clamp(y2, 1)                                node of time constant TAU2, swing +-1, held
+                                                      while zr > 0 and i > 0 (zf > 0 and i < 0)
     D   = y2 > 0                                      the buffer's threshold
     OUT = D, T0R later rising, T0F later falling
     ATP, ATN = ATEST_CM +- clamp(A * yo, ATEST_MAX)/2 in gain test and observe
@@ -60,6 +66,15 @@ Voltages input-referred, in volts; every update at the fixed step DT, whatever t
 - **Delay against overdrive (review FC-8).** The transistors' delay falls about 0.7 to 0.9 ns a
   decade of overdrive, which `t0 + k/Vod` fits poorly. Here a large step is set by the preamp's
   pole (`TAU1 * ln(100 mV / Vod)`) and the d2s stage's slewing; the 10 mV step is never fitted on.
+- **Memory of a starved side.** With the input far past the trip point the d2s pair steers its
+  whole tail to one side, and the other side's diode-connected PMOS (A for a rising OUT, B and the
+  NMOS mirror's C for a falling one) drifts toward the rail in subthreshold. A step must pull it
+  back before D can move, so a step from a settled input is slower than one that follows a short
+  hold. The transistors' drift is logarithmic and settles after about 100 us; the model's is first
+  order (`TZ_NS`, 32 to 239 ns over the corners in M8), so it reaches the settled delay `ZR_NS`
+  (`ZF_NS` falling, in ns at full drive) sooner and is the slower of the two in between. Before
+  the input crosses, the pull-back is ten times slower: a step carries the memory into its delay,
+  while a slow ramp recovers the side before its crossing, as the transistors do.
 - **Ramps (second review, case 3).** On a slow ramp the d2s stage is linear and its node's time
   constant adds to the lag: the converter's ramp needs no rule of its own, and the lag does not
   depend on the simulator's step. The plan's integrating rule (accumulate `Vod * dt / k` after the
@@ -83,27 +98,31 @@ Voltages input-referred, in volts; every update at the fixed step DT, whatever t
 ## Parameters and the fit (`make model`)
 
 `make model` runs `signoff sim signoff/model_fit.toml` at the five corners: the transistors' steps
-(100 mV, 200 ps edges, ending 2, 5, 10, 20 and 50 mV past the trip point), ramps at 0.1, 1 and
-0.05 mV/ns, the trip point (one operating point with a servo from OUT to the input, as in the `offset`
+(100 mV, 200 ps edges, ending 2, 5, 10, 20 and 50 mV past the trip point, each after the input of
+the segment before it, from a settled input, and after a hold of 10 ns, or 300 ns at 5 and
+20 mV), ramps at 0.1, 1 and 0.05 mV/ns, the trip point (one operating point with a servo from OUT to the input, as in the `offset`
 bench), ATEST in gain test and the wake-up (`benches/model_tr.sp`, `benches/model_wake.sp` through
 `model/bench.tcl fit`), the noise bench, the `uvlo` bench, the `hyst` bench at codes 01, 10 and 11
 (Vcm 1.05 V), and 50 fixed-seed offset samples (SEED, 7 by default). `model/fit.tcl` fits the delay
-parameters by least squares on the steps at 2, 5, 20 and 50 mV and the ramps at 1 and 0.05 mV/ns
-(the model's equations stepped in Tcl; Nelder-Mead, 400 iterations from a fixed start), takes the
-rest as measured (the widths are the `hyst` bench's `vh_mv`), and rewrites
-`model/params/CORNER.svh`. Then it runs the check at tt and prints `err10_pct`, `ramp_err_pct` and
-`hyst_err_pct`.
+parameters by least squares on the steps at 2, 5, 20 and 50 mV (all three histories) and the
+ramps at 1 and 0.05 mV/ns (the model's equations stepped in Tcl, each point after the input that
+precedes it; Nelder-Mead from a fixed start, 300 iterations on the four parameters without memory
+and `model_tr`'s own points, then 500 on all seven and every point), takes the rest as measured (the widths are the `hyst` bench's `vh_mv`), and rewrites
+`model/params/CORNER.svh`. Then it runs the check at tt and prints `err10_pct`, `err10_settled_pct`,
+`ramp_err_pct` and `hyst_err_pct`.
 
 ## The checks
 
 - **`model` bench** (sign-off, every corner; review PL-2: its `cell` lists the leaf blocks, so the
   drawn core stays extracted): the transistors' 10 mV steps and 0.1 mV/ns ramp, nothing else
-  (`benches/model_check.sp`: each after the 30 ns of input that `benches/model_tr.sp` gives it,
-  because the d2s does not settle in a 10 ns hold and the delay depends on what came before), then
-  the model on the stimuli of `model_tr.sp` with the **committed** parameters of that corner (review
-  PL-4: never a fit made in the same run) in Icarus (`model/tb_zt_comp_check.sv`). `err10_pct` is
-  the locked row `model_delay` (within 15%, the worse edge); `ramp_err_pct`, the same for the trip
-  error on the 0.1 mV/ns ramp, is the project row `model_ramp` (second review, case 3). The bench
+  (`benches/model_check.sp`: each after the 30 ns of input that `benches/model_tr.sp` gives it),
+  and 10 mV steps from a settled input 90 mV before the trip point (the `tpd` bench's rising step
+  and its mirror), then the model on the same stimuli with the **committed** parameters of that
+  corner (review PL-4: never a fit made in the same run) in Icarus (`model/tb_zt_comp_check.sv`,
+  which holds the settled level for ten `TZ_NS`). `err10_pct` is the locked row `model_delay`
+  (within 15%, the worse edge), and `err10_settled_pct` the project row `model_delay_settled` (the
+  same on the settled steps); `ramp_err_pct`, the same for the trip error on the 0.1 mV/ns ramp,
+  is the project row `model_ramp` (second review, case 3). The bench
   also compares the width at code 11: the transistors' from the two operating points of
   `benches/hyst.sp`, the model's from a 0.01 mV/ns ramp up and down through the band, less the lag
   that the same ramp shows at code 00. `hyst_err_pct` is the project row `model_hyst` (within 15%).
