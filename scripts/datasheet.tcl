@@ -1332,12 +1332,12 @@ proc ds::sheet {config rows verdict sources extra extra_records margins unbounde
     foreach {pin dir text} {
         VDD supply "$vdd_lo to $vdd_hi V"
         VSS supply "ground"
-        INP input "comparator input, P side (normal and observe modes); common mode $vcm_lo to $vcm_hi V behind 500 ohm"
+        INP input "comparator input, P side (normal and observe modes); common mode $vcm_lo to $vcm_hi V behind 500 ohm; in offset test and gain test, hold INP and INN at equal levels"
         INN input "comparator input, N side"
-        TP input "tester input, P side (offset-test and gain-test modes)"
+        TP input "tester input, P side (offset-test and gain-test modes); outside offset test and gain test, hold TP and TN at equal levels (both at the input common mode, or both on VSS)"
         TN input "tester input, N side"
-        ATP output "stage-2 output O2P through 20 kohm and a transmission gate (gain-test and observe modes); open otherwise"
-        ATN output "stage-2 output O2N, likewise"
+        ATP output "stage-2 output O2P through 20 kohm and a transmission gate (gain-test and observe modes); leave unconnected outside gain test and observe mode: held at VSS, the off switch leaks and power-down current exceeds 2 uA at ff_hot"
+        ATN output "stage-2 output O2N, likewise, and likewise left unconnected outside gain test and observe mode"
         EN input "enable, CMOS level: low is power-down"
         TM1 input "test mode, static, CMOS level"
         TM0 input "test mode, static, CMOS level"
@@ -1354,6 +1354,7 @@ proc ds::sheet {config rows verdict sources extra extra_records margins unbounde
     lappend L "| 1 | 0 1 | offset test | TP, TN | open | compares |"
     lappend L "| 1 | 1 0 | gain test | TP, TN | stage-2 output | compares |"
     lappend L "| 1 | 1 1 | observe | INP, INN | stage-2 output | compares |"
+    lappend L "" "The input pair that a mode does not select (TP and TN in normal and observe modes, INP and INN in offset test and gain test) must be held at equal levels, because its off input switches leak into the selected path's 500 ohm at 125 C. With that pair at opposite rails the trip point moves by more than the 10 mV overdrive at ff_hot, and a tester in offset test reads a false offset of the same order."
     lappend L "" "HYS1 HYS0 select the hysteresis, which applies in every mode while EN is high (`zt_ctrl` decodes HEN0 = EN & HYS0 and HEN1 = EN & HYS1). The width is the total width between the rising and the falling threshold, and the band is centred on the trip point. Because the output stage is a Schmitt trigger on NB, the hysteresis current switches before OUT moves." ""
     lappend L "| HYS1 HYS0 | hysteresis | typical width at $typ_corner (mV) |" "|---|---|---|"
     foreach {code text} {00 off 01 "2 mV" 10 "4 mV" 11 "8 mV"} {
@@ -1564,19 +1565,19 @@ proc ds::dual_sheet {dual name config_file corners vcms} {
     foreach {pin dir text} {
         VDD supply "[tcl::mathfunc::min {*}$vdds] to [tcl::mathfunc::max {*}$vdds] V"
         VSS supply "ground"
-        INP input "ZCD input, P side, as in zt_comp"
+        INP input "ZCD input, P side, as in zt_comp; in offset test and gain test, hold INP and INN at equal levels"
         INN input "ZCD input, N side"
-        TP input "tester input, P side: in offset-test and gain-test modes both channels take TP and TN"
+        TP input "tester input, P side: in offset-test and gain-test modes both channels take TP and TN; outside offset test and gain test, hold TP and TN at equal levels (both at the input common mode, or both on VSS)"
         TN input "tester input, N side"
-        ATP output "the ZCD's stage-2 output O2P through 20 kohm and a transmission gate (gain-test and observe modes), as in zt_comp; the OC channel has no ATEST"
-        ATN output "the ZCD's O2N, likewise"
+        ATP output "the ZCD's stage-2 output O2P through 20 kohm and a transmission gate (gain-test and observe modes), as in zt_comp; the OC channel has no ATEST pins; leave unconnected outside gain test and observe mode: held at VSS, the off switch leaks and power-down current exceeds 2 uA at ff_hot"
+        ATN output "the ZCD's O2N, likewise, and likewise left unconnected outside gain test and observe mode"
         EN input "enable of both channels, the bias and zt_uvlo, CMOS level: low is power-down"
         TM1 input "test mode of both channels, static, CMOS level"
         TM0 input "test mode of both channels, static, CMOS level"
         HYS1 input "hysteresis code of both channels, static, CMOS level"
         HYS0 input "hysteresis code of both channels, static, CMOS level"
         OUT output "the ZCD's output, as in zt_comp"
-        OCP input "OC channel input, P side; common mode [lindex $vcms 0] to [lindex $vcms end] V behind 500 ohm"
+        OCP input "OC channel input, P side; common mode [lindex $vcms 0] to [lindex $vcms end] V behind 500 ohm; in offset test and gain test, hold OCP and OCN at equal levels"
         OCN input "OC channel input, N side"
         ENOC input "enable of the OC channel, CMOS level: low switches it off"
         OCOUT output "high when OCP is above OCN by more than the OC channel's trip point; held high while the OC channel is off or waking and while the bias or the supply is not ready"
@@ -1651,6 +1652,7 @@ proc ds::dual_sheet {dual name config_file corners vcms} {
     } {
         lappend L "| $about (`dual_idd.$figure`) | [fmt [dict get $idd $figure]] |"
     }
+    lappend L "" "Power-down current is not a row of zt_dual's sign-off. It is higher than zt_comp's, because the OC channel's ATEST switches, whose pins are tied to VSS, carry the whole supply in power-down. The power-down row `ipd` of the electrical characteristics is zt_comp's."
 
     # -- wake time and VBN
     set wake [extremes [dict get $dual wake]]

@@ -14,12 +14,12 @@ Inside: an RC-degenerated two-stage preamp (`nfet_01v8_lvt` pairs, `res_high_po`
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground |
-| INP | input | comparator input, P side (normal and observe modes); common mode 0.9 to 1.2 V behind 500 ohm |
+| INP | input | comparator input, P side (normal and observe modes); common mode 0.9 to 1.2 V behind 500 ohm; in offset test and gain test, hold INP and INN at equal levels |
 | INN | input | comparator input, N side |
-| TP | input | tester input, P side (offset-test and gain-test modes) |
+| TP | input | tester input, P side (offset-test and gain-test modes); outside offset test and gain test, hold TP and TN at equal levels (both at the input common mode, or both on VSS) |
 | TN | input | tester input, N side |
-| ATP | output | stage-2 output O2P through 20 kohm and a transmission gate (gain-test and observe modes); open otherwise |
-| ATN | output | stage-2 output O2N, likewise |
+| ATP | output | stage-2 output O2P through 20 kohm and a transmission gate (gain-test and observe modes); leave unconnected outside gain test and observe mode: held at VSS, the off switch leaks and power-down current exceeds 2 uA at ff_hot |
+| ATN | output | stage-2 output O2N, likewise, and likewise left unconnected outside gain test and observe mode |
 | EN | input | enable, CMOS level: low is power-down |
 | TM1 | input | test mode, static, CMOS level |
 | TM0 | input | test mode, static, CMOS level |
@@ -38,6 +38,8 @@ Mode pins are static ("zinc-trip: architecture", "Top level").
 | 1 | 0 1 | offset test | TP, TN | open | compares |
 | 1 | 1 0 | gain test | TP, TN | stage-2 output | compares |
 | 1 | 1 1 | observe | INP, INN | stage-2 output | compares |
+
+The input pair that a mode does not select (TP and TN in normal and observe modes, INP and INN in offset test and gain test) must be held at equal levels, because its off input switches leak into the selected path's 500 ohm at 125 C. With that pair at opposite rails the trip point moves by more than the 10 mV overdrive at ff_hot, and a tester in offset test reads a false offset of the same order.
 
 HYS1 HYS0 select the hysteresis, which applies in every mode while EN is high (`zt_ctrl` decodes HEN0 = EN & HYS0 and HEN1 = EN & HYS1). The width is the total width between the rising and the falling threshold, and the band is centred on the trip point. Because the output stage is a Schmitt trigger on NB, the hysteresis current switches before OUT moves.
 
@@ -253,19 +255,19 @@ Pictures made by `make pictures` (from the layout script's GDS and from the xsch
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground |
-| INP | input | ZCD input, P side, as in zt_comp |
+| INP | input | ZCD input, P side, as in zt_comp; in offset test and gain test, hold INP and INN at equal levels |
 | INN | input | ZCD input, N side |
-| TP | input | tester input, P side: in offset-test and gain-test modes both channels take TP and TN |
+| TP | input | tester input, P side: in offset-test and gain-test modes both channels take TP and TN; outside offset test and gain test, hold TP and TN at equal levels (both at the input common mode, or both on VSS) |
 | TN | input | tester input, N side |
-| ATP | output | the ZCD's stage-2 output O2P through 20 kohm and a transmission gate (gain-test and observe modes), as in zt_comp; the OC channel has no ATEST |
-| ATN | output | the ZCD's O2N, likewise |
+| ATP | output | the ZCD's stage-2 output O2P through 20 kohm and a transmission gate (gain-test and observe modes), as in zt_comp; the OC channel has no ATEST pins; leave unconnected outside gain test and observe mode: held at VSS, the off switch leaks and power-down current exceeds 2 uA at ff_hot |
+| ATN | output | the ZCD's O2N, likewise, and likewise left unconnected outside gain test and observe mode |
 | EN | input | enable of both channels, the bias and zt_uvlo, CMOS level: low is power-down |
 | TM1 | input | test mode of both channels, static, CMOS level |
 | TM0 | input | test mode of both channels, static, CMOS level |
 | HYS1 | input | hysteresis code of both channels, static, CMOS level |
 | HYS0 | input | hysteresis code of both channels, static, CMOS level |
 | OUT | output | the ZCD's output, as in zt_comp |
-| OCP | input | OC channel input, P side; common mode 0.9 to 1.2 V behind 500 ohm |
+| OCP | input | OC channel input, P side; common mode 0.9 to 1.2 V behind 500 ohm; in offset test and gain test, hold OCP and OCN at equal levels |
 | OCN | input | OC channel input, N side |
 | ENOC | input | enable of the OC channel, CMOS level: low switches it off |
 | OCOUT | output | high when OCP is above OCN by more than the OC channel's trip point; held high while the OC channel is off or waking and while the bias or the supply is not ready |
@@ -329,6 +331,8 @@ At tt, 1.05 V, the bench's log gives:
 | zt_dual, both channels on (`dual_idd.idd_dual_ua`) | 1588 |
 | zt_dual, ENOC low (`dual_idd.idd_dual_off_ua`) | 840.5 |
 | zt_comp in the same run (`dual_idd.idd_comp_ua`) | 840.5 |
+
+Power-down current is not a row of zt_dual's sign-off. It is higher than zt_comp's, because the OC channel's ATEST switches, whose pins are tied to VSS, carry the whole supply in power-down. The power-down row `ipd` of the electrical characteristics is zt_comp's.
 
 ### Enabling the OC channel
 
