@@ -132,16 +132,20 @@ datasheet:
 	$(TCLSH) scripts/datasheet.tcl $(if $(NO_MODEL),--no-model) --core-name "$(CORE_NAME)" --dual-run $(DUAL_RUN) \
 	  --dual-name "$(DUAL_NAME)" $(RUN) $(CORE_RUN) doc "$(RUN_NAME)"
 
-# What CI runs: the Tcl tests, the drawn core's sign-off, the logic's flow (for the rebuilt check),
-# then the comparator's sign-off and zt_dual's, and the datasheet's generator on those runs (into
-# build/, to show that it reruns; the committed sheet names the runs it came from). zt_dual's
-# sign-off starts first, in the background, so that its runs fill the cores that the tests, the
-# core, the logic's flow and zt_comp's faults leave idle (one after the other, S18 took 29.3 min);
-# its log is printed once everything else has ended, and any step failing fails.
+# What CI runs: the Tcl tests beside the drawn core's sign-off and the logic's flow (for the
+# rebuilt check), then the comparator's sign-off and zt_dual's, and the datasheet's generator on
+# those runs (into build/, to show that it reruns; the committed sheet names the runs it came
+# from). zt_dual's sign-off starts first, in the background, so that its runs fill the cores that
+# the tests, the core, the logic's flow and zt_comp's faults leave idle (one after the other, S18
+# took 29.3 min); the tests' log is printed when they end and zt_dual's once everything else has
+# ended, and any step failing fails.
 test: netlist $(GDS)
 	@mkdir -p build
 	signoff run $(DUAL) >build/zt_dual.log 2>&1 & dual=$$!; \
-	  $(TCLSH) tests/all.tcl && $(MAKE) core && $(MAKE) logic-check && signoff run $(CONFIG); \
+	  $(TCLSH) tests/all.tcl >build/tests.log 2>&1 & tests=$$!; \
+	  $(MAKE) core && $(MAKE) logic-check; built=$$?; \
+	  wait $$tests; tested=$$?; cat build/tests.log; \
+	  test $$tested -eq 0 && test $$built -eq 0 && signoff run $(CONFIG); \
 	  comp=$$?; wait $$dual; status=$$?; cat build/zt_dual.log; \
 	  test $$comp -eq 0 && test $$status -eq 0
 	$(TCLSH) scripts/datasheet.tcl --core-name CI --dual-run $(DUAL_RUN) --dual-name CI $(RUN) $(CORE_RUN) build/datasheet CI

@@ -364,13 +364,14 @@ proc synth_tr {p7 t0r t0f} {
 }
 
 # The fit recovers delays made from known parameters: the points it fits on within 15 ps rms (the
-# crossings fall on the 10 ps update grid, so the cost is flat below a few ps, and the fixed count
-# of iterations stops at about 10 ps here), and the 10 mV steps after model_tr's input and from a
-# settled one, which it never sees, within 2%.
+# crossings fall on the 10 ps update grid, so the cost is flat below a few ps; it stops at about
+# 10 ps here), and the 10 mV steps after model_tr's input and from a settled one, which it never
+# sees, within 2%. To keep the test short it runs 100 and 150 iterations, against make model's
+# 300 and 500; on this case both counts end at the same parameters (a scratch run, 2026-12-26).
 test fit-1 {the fit recovers known parameters' delays} -body {
     set truth {0.4 3000.0 2.5 1.0 100.0 0.2 0.3}
     set tr [synth_tr $truth 0.75 0.85]
-    lassign [zt_model::fit_delay $tr] tau1 g2 sr2 tau2 tz zr zf t0r t0f rms
+    lassign [zt_model::fit_delay $tr {100 150}] tau1 g2 sr2 tau2 tz zr zf t0r t0f rms
     set fit [synth_tr [list $tau1 $g2 $sr2 $tau2 $tz $zr $zf] $t0r $t0f]
     set worst 0.0
     foreach key {rise,10 fall,10 settled_rise,10 settled_fall,10} {
