@@ -229,6 +229,21 @@ benches about 1.6 times slower than the one of S17):
   tt, printed as missed, a stretch row) and `make ate MODE=offset` 8 s (the ZCD 0.00003 mV and the
   OC channel 0.00001 mV).
 
+Runs of 2026-12-26 (the model from a settled input):
+
+- **Q1**: `signoff sim signoff/zt_comp.toml model` at the five corners on the working tree, the
+  check with its settled steps and M7's parameters: `model_delay_settled` missed at ss_cold.
+- **M8**: `make model` on the working tree with the model's memory of a starved d2s side:
+  19.0 min on 8 cores, exit 0. The committed `model/params/`.
+- **Q2**: the same bench as Q1 with M8's parameters.
+- **S24**: `.ci/run` on a clean clone of commit 3505d17 beside a copy of `../shared`, empty HOME,
+  8 cores (AMD EPYC): passed, `SIGNOFF PASS` for the core, zt_comp (51 of 51 items, eight faults
+  caught) and zt_dual, but in 25.1 min, over the budget (below, "CI time").
+- **S25**: the same on commit 32d2fd1 (the tests beside `make core` and `make logic-check`):
+  passed in 24.0 min (155.5 min of CPU), `SIGNOFF PASS` for the core (**K10**, its `make core`),
+  zt_comp and zt_dual, every figure of both `spec/values.csv` files equal to S24's. The
+  datasheet (with K10) is generated from it.
+
 The sign-off prints every zt_comp row "on the schematic" because six analog blocks are still
 schematics; each deck's `cells.spice` holds "zt_preamp, extracted by Magic". Each figure is the
 worst over the three common modes 0.9, 1.05 and 1.2 V (Vcm in brackets where it matters).
@@ -294,6 +309,31 @@ none of the 512 vectors failed on the RTL or on the gate netlist. The setup slac
 (slow corner, TM0 to TSEL, which now drives both channels' test muxes, 1.7 pF) and the hold
 slack 0.248 ns (fast corner), no output was unconstrained, and the router's DRC, Magic's DRC and
 LVS found nothing in the 37 cells.
+
+### The model from a settled input (Q1, M8, Q2, S25)
+
+With the input far past the trip point the d2s pair steers its whole tail to one side, and the
+starved side's diode-connected PMOS drifts toward the rail in subthreshold for about 100 us, so a
+step from a settled input is slower than the `model` bench's steps, which each follow 10 ns below
+(at ss_cold, 10 mV rising: 2.165 ns after 10 ns, 2.253 ns after 300 ns, 2.400 ns settled; scratch
+runs). The project row `model_delay_settled` holds the model to 15% on 10 mV steps from a settled
+input 90 mV before the trip point, each edge. In Q1 it missed at ss_cold (16.31%, falling); the
+model now carries a memory of each side (`model/README.md`, "Equations"), fitted on steps after
+each history in M8.
+
+| corner | settled step, rising / falling: transistors (ns) | the model (ns) | `model_delay_settled` | `model_delay` | `model_ramp` |
+|---|---|---|---|---|---|
+| tt | 2.018 / 2.257 | 1.984 / 2.224 | 1.68% | 3.58% | 5.51% |
+| ss_hot | 2.317 / 2.561 | 2.251 / 2.513 | 2.84% | 3.32% | 3.80% |
+| ss_cold | 2.400 / 2.825 | 2.279 / 2.713 | 5.06% | 8.11% | 2.97% |
+| ff_cold | 1.760 / 1.981 | 1.736 / 1.961 | 1.35% | 3.21% | 8.79% |
+| ff_hot | 1.792 / 1.925 | 1.791 / 1.936 | 0.60% | 4.76% | 13.93% |
+
+In Q1, with M7's parameters, `model_delay_settled` read 4.38% to 16.31%, `model_delay` 1.46% to
+4.88% and `model_ramp` 2.41% to 13.63%: one set of parameters now serves both histories, and the
+steps after 10 ns lose some of their fit at ss_cold. M8's offset sigmas read 1.50 to 1.52 mV (1.82
+to 1.89 mV in M7), the seed-7 draws falling on the netlist's device order since the channel split.
+The planted fault `d2s_tail_one_unit` is caught at 16.4% to 24.4% (S25), at every corner.
 
 ### The overcurrent twin (B1, A1, S23)
 
@@ -518,6 +558,13 @@ sign-off.
 | zt_dual: spec | 362 |
 | zt_dual: fault | 99 |
 
+S24 and S25 (the model's memory) took 25.1 and 24.0 min, with 160.7 and 155.5 min of CPU: the
+benches this work left alone ran 25 to 55% longer than in S23 (`chain` 1,640 s in S24 against
+1,047 s), the machine slower that day, and zt_comp's `model` bench 602 and 823 s over its five
+runs (541 s in S23). S24 ran the tests, with the new fit's recovery test at 75 s, ahead of the
+core and the logic; since S25 they run beside them, the test at 12 s for its file. In S25: zt_comp's
+spec check 928 s and its faults 412 s, zt_dual's 512 and 146 s. The tables below are S23's.
+
 A bench's share is its part of the seconds of all runs of its sign-off. Since the two sign-offs
 share the cores, a run's span includes its wait for one, so these seconds are upper bounds on
 CPU time: zt_comp's benches add up to 5,168 s in S23 against 3,188 s in S17, for the same runs.
@@ -640,7 +687,8 @@ time, gnuplot) and checks the rest (xschem, ngspice, Magic, Icarus Verilog, Yosy
 its flow scripts under `FLOW_HOME`, netgen, `signoff`). CI (`.ci/run`) runs the second command on a clean clone with an empty HOME.
 
 On a clean clone of commit 9ecd211 with an empty HOME and 8 cores, the first command took
-97 s (run T7: 53 runs, none failed) and the second, inside `.ci/run`, 18.6 min (run S23).
+97 s (run T7: 53 runs, none failed); the second, inside `.ci/run`, took 18.6 min there (run S23)
+and 24.0 min on commit 32d2fd1 (run S25, on a slower day of the same kind of machine).
 `make typ` prints each bench's figures under that bench, with units; its first two tables in
 T2 (S10's clone; T3 printed the same):
 
@@ -676,11 +724,11 @@ preamp_ac
 | `make ate MODE=gain` | the tester's gain read-out in gain-test mode; prints the gain |
 | `make ate MODE=hyst HYS=01` | the tester's ramp of TP against TN up and down in offset-test mode at the code HYS (HYS1 HYS0, default 11); prints both thresholds and their difference |
 | `make core` | the drawn core and its own sign-off, `signoff run signoff/zt_preamp.toml`: DRC with the kit's KLayout deck and Magic's full rules, netgen LVS against `build/netlist/zt_preamp.spice`, C-only extraction, and the row `core_bw` (bench `core_ac`) at the five corners |
-| `make model` | the model's fit: `signoff sim signoff/model_fit.toml` at the five corners (the transistors' steps at 2, 5, 20 and 50 mV, ramps at 1 and 0.05 mV/ns, ATEST, wake-up; the noise bench; the `uvlo` bench; the `hyst` bench at codes 01, 10, 11; 50 offset samples from SEED), `model/fit.tcl` rewrites `model/params/CORNER.svh` (generated), then the check at tt prints `err10_pct`, `ramp_err_pct` and `hyst_err_pct` (see `model/README.md`). Run M7, on the working tree: it printed 1.86%, 6.60% and 0.0002% |
+| `make model` | the model's fit: `signoff sim signoff/model_fit.toml` at the five corners (the transistors' steps at 2, 5, 20 and 50 mV after earlier input, settled and held, ramps at 1 and 0.05 mV/ns, ATEST, wake-up; the noise bench; the `uvlo` bench; the `hyst` bench at codes 01, 10, 11; 50 offset samples from SEED), `model/fit.tcl` rewrites `model/params/CORNER.svh` (generated), then the check at tt prints `err10_pct`, `err10_settled_pct`, `ramp_err_pct` and `hyst_err_pct` (see `model/README.md`). Run M8, on the working tree, 19.0 min: it printed 3.58%, 1.68%, 5.51% and 0.00008% |
 | `make logic-check` | the logic: the exhaustive bench on `rtl/zt_ctrl.sv` (Icarus), then the OpenROAD flow in `build/flow` (`flow/run.sh`: timing at the slow and fast Liberty against a 10 ns virtual clock, the router's and Magic's DRC, Magic extraction and netgen LVS, the bench on the gate netlist) and `build/flow/zt_ctrl.spice` |
 | `make logic` | the same, and rewrites `spice/zt_ctrl.spice` (generated) |
-| `make datasheet RUN_NAME=S23 CORE_NAME=K9 DUAL_NAME=S23` | `doc/datasheet.md` and its plots (generated) by `scripts/datasheet.tcl` from a sign-off run's folder (`RUN`, default `build/signoff/zt_comp`), the core's (`CORE_RUN`) and zt_dual's (`DUAL_RUN`, default `build/signoff/zt_dual`); fails on any missing row, figure or curve |
-| `make test` | what CI runs: `tclsh tests/all.tcl`, `make core`, `make logic-check`, `signoff run signoff/zt_comp.toml`, `signoff run signoff/zt_dual.toml`, then the datasheet's generator on those runs into `build/datasheet` |
+| `make datasheet RUN_NAME=S25 CORE_NAME=K10 DUAL_NAME=S25` | `doc/datasheet.md` and its plots (generated) by `scripts/datasheet.tcl` from a sign-off run's folder (`RUN`, default `build/signoff/zt_comp`), the core's (`CORE_RUN`) and zt_dual's (`DUAL_RUN`, default `build/signoff/zt_dual`); fails on any missing row, figure or curve |
+| `make test` | what CI runs: `tclsh tests/all.tcl` beside `make core` and `make logic-check`, then `signoff run signoff/zt_comp.toml`, with `signoff run signoff/zt_dual.toml` in the background throughout, then the datasheet's generator on those runs into `build/datasheet` |
 
 A bad `MODE`, `HYS` or `SEED` stops with a one-line error naming what is allowed. On the first cut
 (schematics), `make mc SEED=7`, run on 2026-12-24, gave a sigma of 1.90 mV over 50 samples at

@@ -129,7 +129,10 @@ and `model_tr`'s own points, then 500 on all seven and every point), takes the r
   Two planted faults must fail `model_delay`: `tests/faults/model_param.patch` perturbs one
   committed parameter, and `tests/faults/d2s_tail_one_unit.patch` draws the d2s tail as one unit of
   the bias mirror in place of 2.5 (review LR-8), so that the transistors slow down and the committed
-  model no longer agrees with them.
+  model no longer agrees with them. In run S25 (the README's "Results"), with M8's parameters:
+  `model_delay` 3.21% (ff_cold) to 8.11% (ss_cold), `model_delay_settled` 0.60% (ff_hot) to 5.06%
+  (ss_cold), `model_ramp` 2.97% (ss_cold) to 13.93% (ff_hot), `model_hyst` under 0.002%; the
+  faults read 22.5% (`model_param`, tt) and 16.4% to 24.4% (`d2s_tail_one_unit`).
 - **`model_modes` bench** (sign-off, no corners; `model/tb_zt_comp_modes.sv`): every mode of the
   table, the wake-up, the band of every hysteresis code (OUT holds at 0.4 of the width past the trip
   point and switches at 0.6), none at code 00, and EN low clearing it, X below the operating range
