@@ -234,9 +234,10 @@ proc zt_model::read_settled {text lead who why} {
 
 # The check's figures from the transistors' dict (read_check, with hyst_mv from read_hyst) and the
 # model's (read_model), as an ordered list of name value: err10_pct (the worse edge at 10 mV),
-# err10_settled_pct (the same for the steps from a settled input), ramp_err_pct (the worse ramp edge), hyst_err_pct (the width at code 11), the widths of both, the
-# worse-edge 10 mV delays (after model_tr's input and settled) and ramp error of both, the model's delay at each overdrive, the trip
-# points, the model's wake-up and the lag taken off its width.
+# err10_settled_pct (the same for the steps from a settled input), ramp_err_pct (the worse ramp
+# edge), hyst_err_pct (the width at code 11), the widths of both, the worse-edge 10 mV delays
+# (after model_tr's input and settled) and ramp error of both, the model's delay at each
+# overdrive, the trip points, the model's wake-up and the lag taken off its width.
 proc zt_model::check_figures {tr md} {
     variable vods
     set out {}
@@ -267,21 +268,33 @@ proc zt_model::check_figures {tr md} {
     return $out
 }
 
-# The input of benches/model_tr.sp relative to the trip point, as a flat list of t (ns) and v (V):
-# the steps of 2, 5, 10, 20 and 50 mV, one 60 ns segment each, then the ramps.
-variable zt_model::tr_pwl {
-    0 -0.098 10 -0.098 10.2 0.002 30 0.002 30.2 0.098 40 0.098 40.2 -0.002 60 -0.002
-    60.2 -0.095 70 -0.095 70.2 0.005 90 0.005 90.2 0.095 100 0.095 100.2 -0.005 120 -0.005
-    120.2 -0.09 130 -0.09 130.2 0.01 150 0.01 150.2 0.09 160 0.09 160.2 -0.01 180 -0.01
-    180.2 -0.08 190 -0.08 190.2 0.02 210 0.02 210.2 0.08 220 0.08 220.2 -0.02 240 -0.02
-    240.2 -0.05 250 -0.05 250.2 0.05 270 0.05 270.2 0.05 280 0.05 280.2 -0.05 300 -0.05
-    300.2 -0.01 320 -0.01 520 0.01 540 0.01 740 -0.01 760 -0.01 780 0.01 800 0.01 820 -0.01 840 -0.01
-    850 -0.005 860 -0.005 1060 0.005 1080 0.005 1280 -0.005 1300 -0.005
+# The source "vd vdp 0 pwl(...)" of a deck, relative to the trip point, as a flat list of t (ns)
+# and v (V): times as N or Nn, values as {vtrip+V} or {vtrip-V}.
+proc zt_model::deck_pwl {text} {
+    if {![regexp {\nvd vdp 0 pwl\(([^)]*)\)} [string map {"\n+" " "} $text] -> body]} {
+        error "no source 'vd vdp 0 pwl(...)'"
+    }
+    set out {}
+    # a Tcl list of the words, so the braces round each value are gone
+    foreach {t v} $body {
+        if {![regexp {^(\d+(?:\.\d+)?)(n?)$} $t -> tn unit] || ($unit eq "" && $tn != 0)} {
+            error "pwl: time '$t' is not in ns"
+        }
+        if {![regexp {^vtrip([+-]\d*\.?\d+)$} $v -> dv]} {error "pwl: value '$v' is not {vtrip+-V}"}
+        lappend out [expr {double($tn)}] [expr {double($dv)}]
+    }
+    if {[llength $out] < 4} {error "pwl: fewer than two points"}
+    return $out
 }
 
+# the input of benches/model_tr.sp: the steps of 2, 5, 10, 20 and 50 mV, one 60 ns segment each,
+# then the ramps
+variable zt_model::tr_pwl [zt_model::deck_pwl [zt_model::slurp \
+    [file join [file dirname [file dirname [file normalize [info script]]]] benches model_tr.sp]]]
+
 # The settled steps of benches/model_tr.sp for a rising edge: from the operating point 100 mV
-# below V (volts), up at 10 ns, back down at 30 ns for HOLD ns, up again. A falling edge is the
-# same input negated.
+# below V (volts), up at 10 ns, back down at 30 ns for HOLD ns, up again. The transistors' falling
+# edge is this input negated; the model, symmetric but for ZF, steps it on this form.
 proc zt_model::settled_pwl {v hold} {
     set lo [expr {$v - 0.1}]
     return [list 0 $lo 10 $lo 10.2 $v 30 $v 30.2 $lo [expr {30.2 + $hold}] $lo \

@@ -308,6 +308,23 @@ test eq-4 {delay falls with overdrive} -body {
     expr {[lsort -real -decreasing $d] eq $d}
 } -result 1
 
+# The fit's input comes from the deck itself (a made-up deck here, and benches/model_tr.sp).
+test pwl-1 {the deck's source is read across continuation lines, in ns and volts} -body {
+    zt_model::deck_pwl "* made-up deck\nvd vdp 0 pwl(0 {vtrip-0.09} 10n {vtrip-0.09}\n+ 10.2n {vtrip+.01} 30n {vtrip+0.01})\nbvd x 0 v=0\n"
+} -result {0.0 -0.09 10.0 -0.09 10.2 0.01 30.0 0.01}
+
+test pwl-2 {a deck without the source fails} -body {
+    zt_model::deck_pwl "* made-up deck\nvq vdq 0 pwl(0 {vtrip-0.09} 10n {vtrip+0.01})\n"
+} -returnCodes error -result {no source 'vd vdp 0 pwl(...)'}
+
+test pwl-3 {a value not relative to the trip point fails} -body {
+    zt_model::deck_pwl "* made-up deck\nvd vdp 0 pwl(0 -0.09 10n {vtrip+0.01})\n"
+} -returnCodes error -result {pwl: value '-0.09' is not {vtrip+-V}}
+
+test pwl-4 {model_tr's input: 56 points from the settled 2 mV step to the slow ramp's end} -body {
+    list [expr {[llength $zt_model::tr_pwl] / 2}] [lrange $zt_model::tr_pwl 0 5] [lrange $zt_model::tr_pwl end-1 end]
+} -result {56 {0.0 -0.098 10.0 -0.098 10.2 0.002} {1300.0 -0.005}}
+
 # A starved side's memory: held for long enough it reaches ZT, and a step then waits for it;
 # a step right after the opposite level carries none. In the settled step's input the level
 # returns at 30.2 ns, so 99 and 299 ns later the memory is 1 - exp(-0.99) and 1 - exp(-2.99) of ZT.

@@ -106,7 +106,7 @@ bench), ATEST in gain test and the wake-up (`benches/model_tr.sp`, `benches/mode
 (Vcm 1.05 V), and 50 fixed-seed offset samples (SEED, 7 by default). `model/fit.tcl` fits the delay
 parameters by least squares on the steps at 2, 5, 20 and 50 mV (all three histories) and the
 ramps at 1 and 0.05 mV/ns (the model's equations stepped in Tcl, each point after the input that
-precedes it; Nelder-Mead from a fixed start, 300 iterations on the four parameters without memory
+precedes it, read from `benches/model_tr.sp` itself; Nelder-Mead from a fixed start, 300 iterations on the four parameters without memory
 and `model_tr`'s own points, then 500 on all seven and every point), takes the rest as measured (the widths are the `hyst` bench's `vh_mv`), and rewrites
 `model/params/CORNER.svh`. Then it runs the check at tt and prints `err10_pct`, `err10_settled_pct`,
 `ramp_err_pct` and `hyst_err_pct`.
@@ -122,10 +122,9 @@ and `model_tr`'s own points, then 500 on all seven and every point), takes the r
   which holds the settled level for ten `TZ_NS`). `err10_pct` is the locked row `model_delay`
   (within 15%, the worse edge), and `err10_settled_pct` the project row `model_delay_settled` (the
   same on the settled steps); `ramp_err_pct`, the same for the trip error on the 0.1 mV/ns ramp,
-  is the project row `model_ramp` (second review, case 3). The bench
-  also compares the width at code 11: the transistors' from the two operating points of
-  `benches/hyst.sp`, the model's from a 0.01 mV/ns ramp up and down through the band, less the lag
-  that the same ramp shows at code 00. `hyst_err_pct` is the project row `model_hyst` (within 15%).
+  is the project row `model_ramp` (second review, case 3). The bench also compares the width at
+  code 11: the transistors' from the two operating points of `benches/hyst.sp`, the model's from a
+  0.01 mV/ns ramp up and down through the band, less the lag that the same ramp shows at code 00. `hyst_err_pct` is the project row `model_hyst` (within 15%).
   Two planted faults must fail `model_delay`: `tests/faults/model_param.patch` perturbs one
   committed parameter, and `tests/faults/d2s_tail_one_unit.patch` draws the d2s tail as one unit of
   the bias mirror in place of 2.5 (review LR-8), so that the transistors slow down and the committed
