@@ -105,10 +105,11 @@ bench), ATEST in gain test and the wake-up (`benches/model_tr.sp`, `benches/mode
 `model/bench.tcl fit`), the noise bench, the `uvlo` bench, the `hyst` bench at codes 01, 10 and 11
 (Vcm 1.05 V), and 50 fixed-seed offset samples (SEED, 7 by default). `model/fit.tcl` fits the delay
 parameters by least squares on the steps at 2, 5, 20 and 50 mV (all three histories) and the
-ramps at 1 and 0.05 mV/ns (the model's equations stepped in Tcl, each point after the input that
-precedes it, read from `benches/model_tr.sp` itself; Nelder-Mead from a fixed start, 300 iterations on the four parameters without memory
-and `model_tr`'s own points, then 500 on all seven and every point), takes the rest as measured (the widths are the `hyst` bench's `vh_mv`), and rewrites
-`model/params/CORNER.svh`. Then it runs the check at tt and prints `err10_pct`, `err10_settled_pct`,
+ramps at 1 and 0.05 mV/ns. The model's equations are stepped in Tcl, each point after the input
+that precedes it, read from `benches/model_tr.sp` itself. Nelder-Mead runs from a fixed start,
+300 iterations on the four parameters without memory and `model_tr`'s own points, then 500 on
+all seven and every point. The rest is taken as measured (the widths are the `hyst` bench's
+`vh_mv`), and the fit rewrites `model/params/CORNER.svh`. Then it runs the check at tt and prints `err10_pct`, `err10_settled_pct`,
 `ramp_err_pct` and `hyst_err_pct`.
 
 ## The checks
