@@ -3,14 +3,16 @@
 The findings of "zinc-trip: design review of the architecture" (DR-1 to DR-7), of the second
 review of the plan (cases 1 to 3), of the review of the first cut (FC-1 to FC-8), of the review
 of the plan for the drawn core and the model (PL-1 to PL-7), of the review of the landed IP (LR-1
-to LR-8) of the review of the plan beyond the specification (P2-1 to P2-5) and of the review of the CI
-issue's landing (CL-1, CL-2), each with what
+to LR-8) of the review of the plan beyond the specification (P2-1 to P2-5), of the review of the CI
+issue's landing (CL-1, CL-2), of the reviews of the plan for drawing the whole IP (R3-1 to R3-5,
+R4-1 to R4-5) and of the review of the landings of the supply qualification, the hysteresis and
+the twin (LT-1 to LT-5), each with what
 shows it in this project and its latest result. Runs, named as in the README ("Results"), of
 2026-12-24: S1 the first cut's sign-off (schematics), S2 the sign-off with the core extracted
 (in CI on a clean clone of commit 2030ae3), K1 `make core` in that CI run, C1 `make corners`,
 D1, M1, M2, S3 and S4 (the sign-off with the model, the logic flow and the resized shunts), S5
 (CI on a clean clone of commit 42ec639), M3 (`make model` on a clean clone), S6 (CI on a clean
-clone of commit 84620a3, with its `make core` K3), T1 (`make typ` on a clean clone), and of 2026-12-25 M5 (`make model` with CT), S11 (CI on a clean clone of commit 4933c9c, `SIGNOFF PASS`, with its `make core` K5), C3 (`make corners` on a clean clone of that commit), and of the hysteresis work C5 (the hysteresis benches at the 21 corners) and S15 (CI on a clean clone of commit 92ccda2, `SIGNOFF PASS`), and of the overcurrent twin S23 (CI on a clean clone of commit 9ecd211, `SIGNOFF PASS` for the core, zt_comp and zt_dual). The DR rows and the second review's cases give S1's figures where they say
+clone of commit 84620a3, with its `make core` K3), T1 (`make typ` on a clean clone), and of 2026-12-25 M5 (`make model` with CT), S11 (CI on a clean clone of commit 4933c9c, `SIGNOFF PASS`, with its `make core` K5), C3 (`make corners` on a clean clone of that commit), and of the hysteresis work C5 (the hysteresis benches at the 21 corners) and S15 (CI on a clean clone of commit 92ccda2, `SIGNOFF PASS`), and of the overcurrent twin S23 (CI on a clean clone of commit 9ecd211, `SIGNOFF PASS` for the core, zt_comp and zt_dual), and of 2026-12-26 Q2 (the model bench at five corners with the model's memory) and S25 (CI on a clean clone of commit 32d2fd1, `SIGNOFF PASS` for all three). The DR rows and the second review's cases give S1's figures where they say
 "met", unless a line names another run; S2's are in the README beside them.
 
 | finding | shown by | latest result |
@@ -56,3 +58,18 @@ clone of commit 84620a3, with its `make core` K3), T1 (`make typ` on a clean clo
 | P2-5 hysteresis steered from D chatters | zt_hyst steered from NB; bench `chatter` (`.noise`, then a 0.01 mV/ns ramp up and back with seeded white noise of that rms), rows `chatter_up` and `chatter_down` (exactly one edge each way at code 01, every corner, Vcm 1.05 V); planted fault `tests/faults/hyst_from_d.patch` (zt_hyst steered from an inverter of its own on D) must fail `chatter_up` | met (S15): one edge each way at every corner (and at the 21 corners of C5); code 00 makes up to 9 (stretch row `chatter_off`); the fault is caught, 7 edges at ff_hot. Steering from NB alone was not enough: a plain output inverter still glitched at fs, 1.62 V, -40 C, so OUT now comes from a Schmitt trigger on NB ("Design failures"), and the kit's inv_1 on D switches within 35 mV of the NAND4, inside the Schmitt's band, so the planted inverter is the review's case, 0.07 to 0.10 V of D away |
 | CL-1 outside the input range OUT is undefined | not built yet: the datasheet's statement of the input range and a defined state come with the later work on more blocks drawn | open |
 | CL-2 the d2s remembers its past for more than 10 ns | the node: the starved side's diode PMOS drifts for about 100 us; the model carries it, row `model_delay_settled` (settled steps, each edge) | the model met (Q2: at most 5.06%); the circuit's memory stays for the faster d2s |
+| R3-1 drawing a leaf breaks the rows that probe its devices | not built yet: the leaves are drawn in part 4 of the plan ("The whole IP drawn"), each with labelled nets or replicas before its layout key | open; no leaf but the core is drawn |
+| R3-2 straps as marked loads are no extraction; the whole-IP LVS fails ideal elements | not built yet: part 4 lists each top with its layout and labels every probed net in the top cell | open |
+| R3-3 O2, D, NB and OUT straps kick the gates | not built yet: part 4 puts the ATEST branch in a leaf `zt_atest` beside stage 2 and D, NB and OUT behind a VSS shield | open |
+| R3-4 same-named cells across leaf GDS files | not built yet: part 4 prefixes every generated cell with its leaf's name, with a test for repeated names | open; the core is the only drawn leaf |
+| R3-5 CI time with about ten drawn cells | a CPU budget per bench and fault from `report.json` (README, "CI time") | open; S25 took 24.0 min on 8 cores with the core alone drawn |
+| R4-1 top-level faults stop reaching the simulation once a top is extracted | not built yet: part 4 patches the script that builds the simulated GDS | open; every fault patches what is simulated today (S25: eight of eight caught) |
+| R4-2 the model bench's copies of `hyst` and `model_check` name hierarchical nets | not built yet: part 4 maps the names when the netlist is flat, with a test both ways | open |
+| R4-3 only the top cell's labels count under a layout fault | not built yet: part 4 labels the flattened names in the top, with a test over every `xdut.` reference | open |
+| R4-4 strap resistance is unseen in a C-only extraction | not built yet: part 4's strap budget, shown once with resistance extracted | open |
+| R4-5 ENOC-driven and OC-output nets switch rail to rail | not built yet: part 4 routes them as switching nets; `dual_enoc` also at code 01 | open |
+| LT-1 `shunt_margin` fell to 3.49 with no note | row `shunt_margin` (at least 3) at every corner | open: 3.487 (S25, ff_cold, 0.9 V), as in S23; restoring 4 is not done |
+| LT-2 `model_ramp` near its limit at ff_hot | row `model_ramp` (within 15%) | open: 13.93% (S25, ff_hot), 13.63% before the model's memory (S23) |
+| LT-3 the review table is not the specification's `.rst` with severities | this file and `doc/design_review.rst` | open |
+| LT-4 the README and the datasheet generator grew with their history | the README keeps one CI-time table, of the last run; earlier CI-time tables are in `doc/changelog.md` | open for the rest (the run list and the 1.75k-line generator) |
+| LT-5 power-down current at 19% room | row `ipd` (at most 2 uA) at ff_hot | open: 1.624 uA (S25, ff_hot), as in S23 |
