@@ -243,6 +243,12 @@ Runs of 2026-12-26 (the model from a settled input):
   passed in 24.0 min (155.5 min of CPU), `SIGNOFF PASS` for the core (**K10**, its `make core`),
   zt_comp and zt_dual, every figure of both `spec/values.csv` files equal to S24's. The
   datasheet (with K10) is generated from it.
+- **S26**: the same on commit 236634f (the review table's rows R3 to LT, the changelog): passed
+  in 22.6 min (148.8 min of CPU), `SIGNOFF PASS` for the core, zt_comp and zt_dual, every
+  figure of both `spec/values.csv` files equal to S25's.
+- **T8**: in S26's clone, empty HOME: `make typ` 100 s (53 runs, none failed; `chatter_off` 7 at
+  tt, printed as missed, a stretch row) and `make ate MODE=offset` 6 s (the ZCD 0.00003 mV and the
+  OC channel 0.00001 mV).
 
 The sign-off prints every zt_comp row "on the schematic" because six analog blocks are still
 schematics; each deck's `cells.spice` holds "zt_preamp, extracted by Magic". Each figure is the
@@ -490,63 +496,63 @@ What changed from S8 to S11:
 
 ### CI time
 
-From run S25 (`.ci/run` on a clean clone of commit 32d2fd1, 8 cores): the whole run took 24.0 min by `time`, with 155.5 min of CPU. The checks' wall times come from each sign-off's `report.json`; each bench's seconds are the sum of its runs' spans, from its command file to its log's last write, by `tclsh scripts/bench_time.tcl build/signoff/NAME`. zt_dual's sign-off runs in the background from the start; the tests run beside `make core` and `make logic-check`, and zt_comp's sign-off follows them. The two sign-offs share the cores, so a run's span includes its waits, and the seconds are upper bounds on CPU time. Earlier runs' tables are in `doc/changelog.md`.
+From run S26 (`.ci/run` on a clean clone of commit 236634f, 8 cores): the whole run took 22.6 min by `time`, with 148.8 min of CPU. The checks' wall times come from each sign-off's `report.json`; each bench's seconds are the sum of its runs' spans, from its command file to its log's last write, by `tclsh scripts/bench_time.tcl build/signoff/NAME`. zt_dual's sign-off runs in the background from the start; the tests run beside `make core` and `make logic-check`, and zt_comp's sign-off follows them. The two sign-offs share the cores, so a run's span includes its waits, and the seconds are upper bounds on CPU time. Earlier runs' tables are in `doc/changelog.md`.
 
-| check (S25, `report.json`) | wall time, s |
+| check (S26, `report.json`) | wall time, s |
 |---|---:|
 | zt_preamp: DRC, LVS, extraction and `core_bw` | 18 |
-| zt_comp: spec (every bench at every corner) | 928 |
-| zt_comp: faults (eight, side by side) | 412 |
-| zt_dual: spec | 512 |
-| zt_dual: fault | 146 |
+| zt_comp: spec (every bench at every corner) | 900 |
+| zt_comp: faults (eight, side by side) | 361 |
+| zt_dual: spec | 481 |
+| zt_dual: fault | 116 |
 
-| zt_comp bench (S25) | runs | seconds, all runs | share | longest run, s |
+| zt_comp bench (S26) | runs | seconds, all runs | share | longest run, s |
 |---|---:|---:|---:|---:|
-| `chain` | 15 | 1543 | 21.8% | 252 |
-| `offset` | 465 | 1201 | 16.9% | 5 |
-| `model` | 5 | 823 | 11.6% | 169 |
-| `startup` | 5 | 777 | 11.0% | 172 |
-| `tpd` | 18 | 735 | 10.4% | 56 |
-| `hyst` | 60 | 539 | 7.6% | 12 |
-| `idd` | 15 | 376 | 5.3% | 48 |
-| `zin` | 15 | 313 | 4.4% | 55 |
-| `chatter` | 5 | 223 | 3.1% | 53 |
-| `noise` | 15 | 111 | 1.6% | 17 |
-| `preamp_ac` | 18 | 110 | 1.6% | 13 |
-| `tpd_hys` | 15 | 107 | 1.5% | 9 |
+| `chain` | 15 | 1604 | 23.2% | 274 |
+| `offset` | 465 | 1151 | 16.6% | 5 |
+| `model` | 5 | 743 | 10.7% | 154 |
+| `tpd` | 18 | 727 | 10.5% | 52 |
+| `hyst` | 60 | 591 | 8.5% | 14 |
+| `startup` | 5 | 589 | 8.5% | 123 |
+| `idd` | 15 | 387 | 5.6% | 53 |
+| `zin` | 15 | 317 | 4.6% | 59 |
+| `chatter` | 5 | 247 | 3.6% | 62 |
+| `preamp_ac` | 18 | 120 | 1.7% | 14 |
+| `noise` | 15 | 102 | 1.5% | 13 |
+| `tpd_hys` | 15 | 102 | 1.5% | 8 |
 | `model_modes` | 1 | 71 | 1.0% | 71 |
-| `uvlo` | 5 | 68 | 1.0% | 50 |
-| `logic_flow` | 1 | 53 | 0.7% | 53 |
-| `headroom` | 18 | 30 | 0.4% | 3 |
-| `ipd` | 1 | 7 | 0.1% | 7 |
+| `uvlo` | 5 | 66 | 1.0% | 49 |
+| `logic_flow` | 1 | 52 | 0.8% | 52 |
+| `headroom` | 18 | 37 | 0.5% | 3 |
+| `ipd` | 1 | 9 | 0.1% | 9 |
 | `tg` | 5 | 1 | 0.0% | 1 |
 | `logic_rtl` | 1 | 0 | 0.0% | 0 |
-| all | | 7088 | 100% | |
+| all | | 6916 | 100% | |
 
-| zt_comp fault (S25) | bench | runs | seconds, all runs | fault from patch to verdict, s |
+| zt_comp fault (S26) | bench | runs | seconds, all runs | fault from patch to verdict, s |
 |---|---|---:|---:|---:|
-| `ctrl_aen_mode` | `logic_rtl` | 1 | 0 | 0 |
-| `d2s_tail_one_unit` | `model` | 5 | 480 | 268 |
-| `hyst_from_d` | `chatter` | 5 | 420 | 240 |
-| `model_param` | `model` | 5 | 483 | 272 |
-| `no_mid_bypass` | `zin` | 15 | 191 | 100 |
-| `no_startup` | `startup` | 5 | 681 | 379 |
-| `v2spice_vnb` | `logic_flow` | 1 | 52 | 52 |
-| `vok_not_gating` | `startup` | 5 | 733 | 409 |
+| `ctrl_aen_mode` | `logic_rtl` | 1 | 0 | 1 |
+| `d2s_tail_one_unit` | `model` | 5 | 426 | 238 |
+| `hyst_from_d` | `chatter` | 5 | 387 | 225 |
+| `model_param` | `model` | 5 | 448 | 250 |
+| `no_mid_bypass` | `zin` | 15 | 195 | 103 |
+| `no_startup` | `startup` | 5 | 600 | 333 |
+| `v2spice_vnb` | `logic_flow` | 1 | 53 | 53 |
+| `vok_not_gating` | `startup` | 5 | 652 | 359 |
 
-| zt_dual bench (S25) | runs | seconds, all runs | share | longest run, s |
+| zt_dual bench (S26) | runs | seconds, all runs | share | longest run, s |
 |---|---:|---:|---:|---:|
-| `dual_startup` | 20 | 1524 | 38.1% | 135 |
-| `dual_xtalk` | 10 | 929 | 23.2% | 145 |
-| `dual_offset` | 65 | 666 | 16.6% | 21 |
-| `dual_enoc` | 5 | 348 | 8.7% | 104 |
-| `dual_tpd` | 15 | 279 | 7.0% | 25 |
-| `dual_idd` | 5 | 258 | 6.4% | 70 |
-| all | | 4004 | 100% | |
+| `dual_startup` | 20 | 1571 | 41.5% | 127 |
+| `dual_xtalk` | 10 | 835 | 22.1% | 139 |
+| `dual_offset` | 65 | 611 | 16.2% | 20 |
+| `dual_enoc` | 5 | 273 | 7.2% | 78 |
+| `dual_idd` | 5 | 246 | 6.5% | 67 |
+| `dual_tpd` | 15 | 245 | 6.5% | 22 |
+| all | | 3781 | 100% | |
 
-| zt_dual fault (S25) | bench | runs | seconds, all runs | fault from patch to verdict, s |
+| zt_dual fault (S26) | bench | runs | seconds, all runs | fault from patch to verdict, s |
 |---|---|---:|---:|---:|
-| `oc_tail_gates` | `dual_enoc` | 5 | 537 | 144 |
+| `oc_tail_gates` | `dual_enoc` | 5 | 413 | 115 |
 
 What changed from S2 to S4, read from S4's decks and logs:
 
@@ -626,9 +632,8 @@ On a fresh machine of this kind (Debian with the EDA tools, the kit under `PDK_R
 time, gnuplot) and checks the rest (xschem, ngspice, Magic, Icarus Verilog, Yosys, OpenROAD and
 its flow scripts under `FLOW_HOME`, netgen, `signoff`). CI (`.ci/run`) runs the second command on a clean clone with an empty HOME.
 
-On a clean clone of commit 9ecd211 with an empty HOME and 8 cores, the first command took
-97 s (run T7: 53 runs, none failed); the second, inside `.ci/run`, took 18.6 min there (run S23)
-and 24.0 min on commit 32d2fd1 (run S25, on a slower day of the same kind of machine).
+On a clean clone of commit 236634f with an empty HOME and 8 cores, the first command took
+100 s (run T8: 53 runs, none failed) and the second, inside `.ci/run`, 22.6 min (run S26).
 `make typ` prints each bench's figures under that bench, with units; its first two tables in
 T2 (S10's clone; T3 printed the same):
 

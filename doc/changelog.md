@@ -6,7 +6,69 @@ The history that the README no longer carries, with the runs named as in the REA
 ## CI time of earlier runs
 
 The README keeps the CI-time table of the last run only; these are the earlier ones, as they
-stood in the README.
+stood in the README, the newest first.
+
+### S25
+
+From run S25 (`.ci/run` on a clean clone of commit 32d2fd1, 8 cores): the whole run took 24.0 min by `time`, with 155.5 min of CPU. The checks' wall times come from each sign-off's `report.json`; each bench's seconds are the sum of its runs' spans, from its command file to its log's last write, by `tclsh scripts/bench_time.tcl build/signoff/NAME`. zt_dual's sign-off runs in the background from the start; the tests run beside `make core` and `make logic-check`, and zt_comp's sign-off follows them. The two sign-offs share the cores, so a run's span includes its waits, and the seconds are upper bounds on CPU time. Earlier runs' tables are in `doc/changelog.md`.
+
+| check (S25, `report.json`) | wall time, s |
+|---|---:|
+| zt_preamp: DRC, LVS, extraction and `core_bw` | 18 |
+| zt_comp: spec (every bench at every corner) | 928 |
+| zt_comp: faults (eight, side by side) | 412 |
+| zt_dual: spec | 512 |
+| zt_dual: fault | 146 |
+
+| zt_comp bench (S25) | runs | seconds, all runs | share | longest run, s |
+|---|---:|---:|---:|---:|
+| `chain` | 15 | 1543 | 21.8% | 252 |
+| `offset` | 465 | 1201 | 16.9% | 5 |
+| `model` | 5 | 823 | 11.6% | 169 |
+| `startup` | 5 | 777 | 11.0% | 172 |
+| `tpd` | 18 | 735 | 10.4% | 56 |
+| `hyst` | 60 | 539 | 7.6% | 12 |
+| `idd` | 15 | 376 | 5.3% | 48 |
+| `zin` | 15 | 313 | 4.4% | 55 |
+| `chatter` | 5 | 223 | 3.1% | 53 |
+| `noise` | 15 | 111 | 1.6% | 17 |
+| `preamp_ac` | 18 | 110 | 1.6% | 13 |
+| `tpd_hys` | 15 | 107 | 1.5% | 9 |
+| `model_modes` | 1 | 71 | 1.0% | 71 |
+| `uvlo` | 5 | 68 | 1.0% | 50 |
+| `logic_flow` | 1 | 53 | 0.7% | 53 |
+| `headroom` | 18 | 30 | 0.4% | 3 |
+| `ipd` | 1 | 7 | 0.1% | 7 |
+| `tg` | 5 | 1 | 0.0% | 1 |
+| `logic_rtl` | 1 | 0 | 0.0% | 0 |
+| all | | 7088 | 100% | |
+
+| zt_comp fault (S25) | bench | runs | seconds, all runs | fault from patch to verdict, s |
+|---|---|---:|---:|---:|
+| `ctrl_aen_mode` | `logic_rtl` | 1 | 0 | 0 |
+| `d2s_tail_one_unit` | `model` | 5 | 480 | 268 |
+| `hyst_from_d` | `chatter` | 5 | 420 | 240 |
+| `model_param` | `model` | 5 | 483 | 272 |
+| `no_mid_bypass` | `zin` | 15 | 191 | 100 |
+| `no_startup` | `startup` | 5 | 681 | 379 |
+| `v2spice_vnb` | `logic_flow` | 1 | 52 | 52 |
+| `vok_not_gating` | `startup` | 5 | 733 | 409 |
+
+| zt_dual bench (S25) | runs | seconds, all runs | share | longest run, s |
+|---|---:|---:|---:|---:|
+| `dual_startup` | 20 | 1524 | 38.1% | 135 |
+| `dual_xtalk` | 10 | 929 | 23.2% | 145 |
+| `dual_offset` | 65 | 666 | 16.6% | 21 |
+| `dual_enoc` | 5 | 348 | 8.7% | 104 |
+| `dual_tpd` | 15 | 279 | 7.0% | 25 |
+| `dual_idd` | 5 | 258 | 6.4% | 70 |
+| all | | 4004 | 100% | |
+
+| zt_dual fault (S25) | bench | runs | seconds, all runs | fault from patch to verdict, s |
+|---|---|---:|---:|---:|
+| `oc_tail_gates` | `dual_enoc` | 5 | 537 | 144 |
+
+### S5 to S24
 
 Each bench's runs and their time, from the run folders of S5 (before the CI work), S6 (after
 it), S11, S13, S15 and S17, by `tclsh scripts/bench_time.tcl build/signoff/zt_comp`; the spec

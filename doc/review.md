@@ -62,7 +62,7 @@ clone of commit 84620a3, with its `make core` K3), T1 (`make typ` on a clean clo
 | R3-2 straps as marked loads are no extraction; the whole-IP LVS fails ideal elements | not built yet: part 4 lists each top with its layout and labels every probed net in the top cell | open |
 | R3-3 O2, D, NB and OUT straps kick the gates | not built yet: part 4 puts the ATEST branch in a leaf `zt_atest` beside stage 2 and D, NB and OUT behind a VSS shield | open |
 | R3-4 same-named cells across leaf GDS files | not built yet: part 4 prefixes every generated cell with its leaf's name, with a test for repeated names | open; the core is the only drawn leaf |
-| R3-5 CI time with about ten drawn cells | a CPU budget per bench and fault from `report.json` (README, "CI time") | open; S25 took 24.0 min on 8 cores with the core alone drawn |
+| R3-5 CI time with about ten drawn cells | a CPU budget per bench and fault from `report.json` (README, "CI time") | open; S26 took 22.6 min on 8 cores with the core alone drawn |
 | R4-1 top-level faults stop reaching the simulation once a top is extracted | not built yet: part 4 patches the script that builds the simulated GDS | open; every fault patches what is simulated today (S25: eight of eight caught) |
 | R4-2 the model bench's copies of `hyst` and `model_check` name hierarchical nets | not built yet: part 4 maps the names when the netlist is flat, with a test both ways | open |
 | R4-3 only the top cell's labels count under a layout fault | not built yet: part 4 labels the flattened names in the top, with a test over every `xdut.` reference | open |
